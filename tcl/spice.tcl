@@ -1,0 +1,58 @@
+namespace eval spice {
+    # ngspice goes on after these, so the log is searched for them.
+    variable fatal {(?mi)^\s*(error\b.*|.*fatal.*|.*timestep too small.*|.*simulation\(s\) aborted.*|.*singular matrix.*|.*could not find .*|.*unknown (subckt|model|parameter).*|.*no such vector.*|\S+\s*=\s*failed\s*$|.*measure.* failed!?)$}
+}
+
+# RUN ONE DECK
+# The deck goes to ngspice in batch mode in its own folder; any error line or a
+# non-zero exit raises an error that names the log.
+proc spice::run {deck} {
+    variable fatal
+    set folder [file dirname [file normalize $deck]]
+    set log [file rootname $deck].log
+    set status [catch {
+        exec -ignorestderr sh -c "cd '$folder' && exec stdbuf -oL ngspice -b '[file tail $deck]' > '[file tail $log]' 2>&1"
+    } message]
+    set text [read_file $log]
+    if {$status} {
+        return -code error "ngspice failed on $deck ($message); see $log"
+    }
+    if {[regexp $fatal $text line]} {
+        return -code error "ngspice reported \"[string trim $line]\" on $deck; see $log"
+    }
+    return $text
+}
+
+proc spice::read_file {path} {
+    if {![file isfile $path]} {
+        return -code error "no file $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc spice::write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# VALUES PRINTED BY MEAS OR ECHO
+# Every name asked for must appear once as "name = number".
+proc spice::values {text names} {
+    set found {}
+    foreach name $names {
+        set matches [regexp -all -inline -line "^\\s*[string tolower $name]\\s*=\\s*(\\S+)" [string tolower $text]]
+        if {[llength $matches] == 0} {
+            return -code error "no value of $name in the log"
+        }
+        set value [lindex $matches end]
+        if {![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $value]} {
+            return -code error "$name is not a finite number: $value"
+        }
+        dict set found $name [expr {double($value)}]
+    }
+    return $found
+}

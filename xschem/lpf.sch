@@ -69,4 +69,7 @@ C {lab_pin.sym} 1050 -70 0 0 {name=l36 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1150 -100 0 0 {name=C10 model=cap_mim_m3_1 W=4.6 L=4.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1150 -130 0 0 {name=l37 lab=vctrl}
 C {lab_pin.sym} 1150 -70 0 0 {name=l38 lab=vss}
-T {10 units of about 45 fF (0.45 pF), the count follows the measured oscillator gain} 200 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 -100 0 0 {name=C11 model=cap_mim_m3_1 W=4.6 L=4.6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1250 -130 0 0 {name=l39 lab=vctrl}
+C {lab_pin.sym} 1250 -70 0 0 {name=l40 lab=vss}
+T {11 units of about 45 fF (0.50 pF), for G = 0.22 at tt from K_T = 0.70 ns/V (delay_line bench, tt, schematic)} 200 -20 0 0 0.2 0.2 {}

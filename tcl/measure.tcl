@@ -354,6 +354,105 @@ proc measure::compared_errors {gate_rises ref_rises fb_rises} {
     return $result
 }
 
+# The phase error of an injected cycle, taken where it acts: at the mux
+# output. The ring's own edge would have reached the mux output one fb path
+# delay after its fb rise, and that delay is the median over the free cycles
+# (fb rises that are not compared). The injected edge is the first mux rise
+# after the reference rise. Negative: the ring's edge came first (ring fast).
+proc measure::injection_errors {gate_rises ref_rises fb_rises mux_rises} {
+    set gate_rises [edges injection_errors gate_rises $gate_rises 1]
+    set ref_rises [edges injection_errors ref_rises $ref_rises 1]
+    set fb_rises [edges injection_errors fb_rises $fb_rises 2]
+    set mux_rises [edges injection_errors mux_rises $mux_rises 2]
+
+    set compared {}
+    set windows {}
+    set index 0
+    foreach gate $gate_rises {
+        incr index
+        set next_gate [lindex $gate_rises $index]
+        set ref [first_between $ref_rises $gate $next_gate]
+        set fb [first_between $fb_rises $gate $next_gate]
+        if {$ref ne {} && $fb ne {}} {
+            set mux [first_between $mux_rises $ref $next_gate]
+            if {$mux ne {}} {
+                lappend windows [list $fb $mux]
+            }
+        }
+        if {$fb ne {}} {
+            lappend compared $fb
+        }
+    }
+    if {[llength $windows] == 0} {
+        fail injection_errors "no gate window holds a ref rise, an fb rise and a later mux rise"
+    }
+
+    # fb path delay from the free cycles
+    set delays {}
+    set index 0
+    foreach fb $fb_rises {
+        incr index
+        if {$fb in $compared} continue
+        set mux [first_between $mux_rises $fb [lindex $fb_rises $index]]
+        if {$mux ne {}} {
+            lappend delays [expr {$mux - $fb}]
+        }
+    }
+    if {[llength $delays] == 0} {
+        fail injection_errors "no free cycle gives the fb path delay"
+    }
+    set delays [lsort -real $delays]
+    set middle [expr {[llength $delays] / 2}]
+    if {[llength $delays] % 2} {
+        set delay [lindex $delays $middle]
+    } else {
+        set delay [expr {([lindex $delays $middle-1] + [lindex $delays $middle]) / 2.0}]
+    }
+
+    set result {}
+    foreach window $windows {
+        lassign $window fb mux
+        lappend result [expr {$fb + $delay - $mux}]
+    }
+    return $result
+}
+
+# Trapezoidal mean of values over [start, stop], with the values at both ends
+# interpolated.
+proc measure::mean_between {times values start stop} {
+    set times [numbers mean_between times $times]
+    set values [numbers mean_between values $values]
+    same_length mean_between times $times values $values
+    at_least mean_between times $times 2
+    set start [to_double mean_between start $start]
+    set stop [to_double mean_between stop $stop]
+    if {!($stop > $start)} {
+        fail mean_between "empty interval from $start to $stop"
+    }
+    if {$start < [lindex $times 0] || $stop > [lindex $times end]} {
+        fail mean_between "interval from $start to $stop lies outside the data"
+    }
+    set area 0.0
+    set last_time {}
+    set last_value {}
+    foreach time $times value $values {
+        if {$last_time ne {} && $time < $last_time} {
+            fail mean_between "times go backwards at $time"
+        }
+        if {$last_time ne {} && $time > $start && $last_time < $stop && $time > $last_time} {
+            set left [expr {max($last_time, $start)}]
+            set right [expr {min($time, $stop)}]
+            set slope [expr {($value - $last_value) / ($time - $last_time)}]
+            set value_left [expr {$last_value + $slope * ($left - $last_time)}]
+            set value_right [expr {$last_value + $slope * ($right - $last_time)}]
+            set area [expr {$area + 0.5 * ($value_left + $value_right) * ($right - $left)}]
+        }
+        set last_time $time
+        set last_value $value
+    }
+    return [expr {$area / ($stop - $start)}]
+}
+
 # SWEEPS
 
 # A run of samples exactly at zero between the two signs gives the middle of

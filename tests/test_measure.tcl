@@ -226,6 +226,64 @@ test compared_errors_bad_input {
     expect_error {measure::compared_errors {10e-9 0} {1e-9} {2e-9}} {measure::compared_errors: *not strictly increasing*}
 }
 
+# A ring of 1 ns period whose mux output follows fb by 50 ps, injected at
+# 10 ns and 20 ns. The ring's edge is 200 ps early at the first injection and
+# 100 ps late at the second; the mux output follows the reference by 30 ps.
+test injection_errors_sign_and_delay {
+    set gate {9.4e-9 19.4e-9}
+    set ref {10e-9 20e-9}
+    set fb {}
+    set mux {}
+    foreach start {0 11.03e-9} count {9 8} {
+        for {set cycle 0} {$cycle < $count} {incr cycle} {
+            set edge [expr {$start + $cycle * 1e-9}]
+            if {$edge > 0} {
+                lappend fb $edge
+                lappend mux [expr {$edge + 50e-12}]
+            }
+        }
+    }
+    set fb [lsort -real [concat $fb 9.8e-9 20.1e-9]]
+    set mux [lsort -real [concat $mux 10.03e-9 20.03e-9]]
+    test_measure::expect_list [measure::injection_errors $gate $ref $fb $mux] {-180e-12 120e-12} 1e-16
+}
+
+test injection_errors_bad_input {
+    expect_error {measure::injection_errors {10e-9} {1e-9} {2e-9 3e-9} {2.1e-9 3.1e-9}} {measure::injection_errors: no gate window*}
+    expect_error {measure::injection_errors {0} {1e-9} {0.5e-9} {1.1e-9 2e-9}} {measure::injection_errors: *needs at least 2}
+    expect_error {measure::injection_errors {0} {1e-9} {0.5e-9 0.4e-9} {1.1e-9 2e-9}} {measure::injection_errors: *not strictly increasing*}
+    expect_error {measure::injection_errors {0} {1e-9} {0.9e-9 5e-9} {1.1e-9 1.2e-9}} {measure::injection_errors: no free cycle*}
+}
+
+# A 1 mA pulse high for 0.4 of each 1 ns period, so the mean over whole
+# periods is 0.4 mA and over the first 0.2 ns it is 1 mA.
+test mean_between_known_answer {
+    set times {}
+    set values {}
+    for {set cycle 0} {$cycle < 4} {incr cycle} {
+        set base [expr {$cycle * 1e-9}]
+        lappend times $base [expr {$base + 0.4e-9}] [expr {$base + 0.4e-9 + 1e-15}] [expr {$base + 1e-9 - 1e-15}]
+        lappend values 1e-3 1e-3 0 0
+    }
+    expect_close [measure::mean_between $times $values 0 3e-9] 0.4e-3 1e-8
+    expect_close [measure::mean_between $times $values 0 0.2e-9] 1e-3 1e-9
+    expect_close [measure::mean_between $times $values 0.6e-9 0.9e-9] 0 1e-9
+}
+
+test mean_between_ramp_interpolated {
+    expect_close [measure::mean_between {0 1 2} {0 1 2} 0.5 1.5] 1.0 1e-12
+    expect_close [measure::mean_between {0 1 2} {0 1 2} 0 2] 1.0 1e-12
+    expect_close [measure::mean_between {0 1 2} {2 1 0} 0 0.5] 1.75 1e-12
+}
+
+test mean_between_bad_input {
+    expect_error {measure::mean_between {0 1 2} {0 1 2} 1 1} {measure::mean_between: empty interval*}
+    expect_error {measure::mean_between {0 1 2} {0 1 2} -1 1} {measure::mean_between: *outside the data}
+    expect_error {measure::mean_between {0 1 2} {0 1} 0 1} {measure::mean_between: *values*}
+    expect_error {measure::mean_between {0 2 1} {0 1 2} 0 1} {measure::mean_between: times go backwards*}
+    expect_error {measure::mean_between {0 1 x} {0 1 2} 0 1} {measure::mean_between: *not a number*}
+}
+
 # BAND OVERLAP
 
 test band_overlap_narrow_last {

@@ -1,0 +1,230 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root model loop.tcl]
+source [file join $root bench offset.tcl]
+
+namespace eval mdll {
+    variable root $::root
+    variable tref 10e-9
+    variable fast 300e-12                ;# preset: N ring periods this much short of the reference
+    variable search_margin [expr {66.0 / 64.0}]
+    variable voltages {0.6 0.75 0.9 1.05 1.2}
+    variable ring_steps 50               ;# time steps a ring cycle while measuring frequency
+    variable loop_steps 200              ;# and in the closed loop
+    variable ratios {8 5}
+}
+
+proc mdll::setting {name} {
+    global env
+    if {![info exists env(SIGNOFF_$name)] || $env(SIGNOFF_$name) eq {}} {
+        error "loop bench: SIGNOFF_$name is not set"
+    }
+    return $env(SIGNOFF_$name)
+}
+
+proc mdll::setup {} {
+    return [dict create header [setting HEADER] netlist [setting NETLIST]]
+}
+
+# CODES
+
+proc mdll::code_params {names code} {
+    set result {}
+    set bit [llength $names]
+    foreach name $names {
+        incr bit -1
+        dict set result $name [expr {($code >> $bit) & 1}]
+    }
+    return $result
+}
+
+proc mdll::ratio_params {n} {
+    return [code_params {nsel1 nsel0} [expr {$n - 5}]]
+}
+
+proc mdll::band_params {band} {
+    return [code_params {band2 band1 band0} $band]
+}
+
+proc mdll::trim_params {code} {
+    return [code_params {trim4 trim3 trim2 trim1 trim0} $code]
+}
+
+# RING AT THIS CORNER
+# The ring runs free in the whole core (start low), so it carries every load
+# it has in the loop.
+
+proc mdll::periods {folder n band voltages {preset 0}} {
+    variable tref
+    variable ring_steps
+    set step [expr {$tref / $n / $ring_steps}]
+    set params [dict merge [ratio_params $n] [band_params $band] \
+        [list vdd [setting VDD] use_preset $preset tstep $step]]
+    return [loop::ring_periods $folder {} $params $voltages [setup]]
+}
+
+# The logic's band search: a binary search for the slowest band that runs
+# fast enough at vpre, where fast enough is 66 terminal counts in 64
+# reference cycles.
+proc mdll::band_search {folder n} {
+    variable tref
+    variable search_margin
+    set band 0
+    set passed {}
+    foreach bit {4 2 1} {
+        set trial [expr {$band | $bit}]
+        set period [lindex [periods [file join $folder search$trial] $n $trial {1.2} 1] 0]
+        if {$n * $period * $search_margin <= $tref} {
+            set band $trial
+            lappend passed $trial
+        }
+    }
+    if {[llength $passed] == 0} {
+        set period [lindex [periods [file join $folder search0] $n 0 {1.2} 1] 0]
+        if {$n * $period * $search_margin > $tref} {
+            error "loop bench: no band runs fast enough at vpre for N = $n (band 0: N*T = [format %.4g [expr {$n * $period}]] s)"
+        }
+    }
+    return $band
+}
+
+# vctrl at the preset point (fast) and at lock, from the periods across the
+# window of the chosen band.
+proc mdll::preset {folder n band} {
+    variable voltages
+    variable tref
+    variable fast
+    set periods [periods [file join $folder window] $n $band $voltages]
+    return [list [loop::preset_voltage $voltages $periods $n $tref $fast] \
+        [loop::preset_voltage $voltages $periods $n $tref 0] $periods]
+}
+
+# TRIM
+# The code whose static offset, measured by the offset bench at the lock
+# voltage, lies nearest zero: linear between the measured codes, rounded.
+
+proc mdll::trim_code {offsets} {
+    set codes [lsort -integer [dict keys $offsets]]
+    set values [lmap code $codes {dict get $offsets $code}]
+    if {[llength $codes] < 2} {
+        error "mdll::trim_code: needs offsets at two codes or more"
+    }
+    set chosen {}
+    foreach low [lrange $codes 0 end-1] high [lrange $codes 1 end] {
+        set a [dict get $offsets $low]
+        set b [dict get $offsets $high]
+        if {$a == 0} {
+            set chosen $low
+            break
+        }
+        if {($a < 0) != ($b < 0) || $b == 0} {
+            set chosen [expr {$low + ($high - $low) * $a / ($a - $b)}]
+            break
+        }
+    }
+    if {$chosen eq {}} {
+        # out of reach: the end code with the smaller offset
+        set chosen [expr {abs([lindex $values 0]) < abs([lindex $values end]) ? [lindex $codes 0] : [lindex $codes end]}]
+    }
+    return [expr {max(0, min(31, int(round($chosen))))}]
+}
+
+proc mdll::offsets_at {vlock} {
+    set window [bench::window_run]
+    set centre [expr {[dict get $window zero] - [dict get $window added]}]
+    set result [bench::offset_run [format %.4f $vlock] {16 0 31} $centre]
+    set offsets {}
+    dict for {code zero} [dict get $result zeros] {
+        dict set offsets $code [expr {$zero + [dict get $result mux]}]
+    }
+    return $offsets
+}
+
+# ONE RATIO
+# Band search, preset, trim and the closed loop for one N, printed as
+# name = value lines for the parent.
+
+proc mdll::one {n} {
+    variable tref
+    variable loop_steps
+    set folder [setting DIR]
+    set band [band_search $folder $n]
+    lassign [preset $folder $n $band] vstart vlock periods
+    set offsets [offsets_at $vlock]
+    set trim [trim_code $offsets]
+
+    set params [dict merge [ratio_params $n] [band_params $band] [trim_params $trim] \
+        [list vdd [setting VDD] vstart [format %.5f $vstart] tstep [expr {$tref / $n / $loop_steps}]]]
+    set figures [loop::run [file join $folder loop] {} $params [setup]]
+
+    puts "band = $band"
+    puts [format "vstart = %.4f" $vstart]
+    puts [format "vlock = %.4f" $vlock]
+    puts "trim = $trim"
+    dict for {code offset} $offsets {
+        puts [format "offset_c%d_ps = %.2f" $code [expr {$offset * 1e12}]]
+    }
+    loop::print $figures
+}
+
+# MAIN
+# Each ratio runs in a process of its own, each in a folder of its own, so
+# the two loops run side by side.
+
+proc mdll::main {} {
+    variable ratios
+    set folder [setting DIR]
+    set channels {}
+    foreach n $ratios {
+        set dir [file join $folder n$n]
+        file mkdir $dir
+        set ::env(SIGNOFF_DIR) $dir
+        dict set channels $n [open |[list [info nameofexecutable] [info script] -n $n 2>@1] r]
+    }
+    set ::env(SIGNOFF_DIR) $folder
+
+    set figures {}
+    set failed {}
+    dict for {n channel} $channels {
+        set text [read $channel]
+        if {[catch {close $channel} message]} {
+            lappend failed "N = $n: [string trim $text]"
+            continue
+        }
+        foreach line [split $text \n] {
+            if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+                dict set figures $n $name $value
+                puts "${name}_n$n = $value"
+            }
+        }
+    }
+    if {[llength $failed]} {
+        error [join $failed \n]
+    }
+
+    foreach n $ratios {
+        foreach name {lock_error_ps start_error_ps dj_pp_ps power_mw} {
+            if {![dict exists $figures $n $name] || ![string is double -strict [dict get $figures $n $name]]} {
+                error "loop bench: no $name for N = $n"
+            }
+        }
+    }
+    set lock [tcl::mathfunc::max {*}[lmap n $ratios {dict get $figures $n lock_error_ps}]]
+    set start [tcl::mathfunc::min {*}[lmap n $ratios {dict get $figures $n start_error_ps}]]
+    set spread [tcl::mathfunc::max {*}[lmap n $ratios {dict get $figures $n dj_pp_ps}]]
+    puts [format "lock_error_ps = %.3f" $lock]
+    puts [format "start_error_ps = %.3f" $start]
+    puts [format "dj_pp_ps = %.3f" $spread]
+    puts [format "power_mw = %.4f" [dict get $figures 8 power_mw]]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[lindex $argv 0] eq "-n"} {
+        set status [catch {mdll::one [lindex $argv 1]} message]
+    } else {
+        set status [catch mdll::main message]
+    }
+    if {$status} {
+        puts stderr $message
+        exit 1
+    }
+}

@@ -1,0 +1,145 @@
+source [file join $::repository model loop.tcl]
+
+namespace eval test_loop {}
+
+# One reference cycle a 10 ns, gate 0.3 ns ahead of the earlier of the two
+# compared edges, and eight fb rises 1.25 ns apart starting at the reference
+# edge plus its error. The mux output follows fb and the reference by the
+# same 50 ps, so the error at the mux equals the error at the PFD, and the
+# output clock follows fb by 100 ps.
+proc test_loop::waveform {errors} {
+    set gates {}
+    set refs {}
+    set fbs {}
+    set muxes {}
+    set index 0
+    foreach error $errors {
+        set ref [expr {5e-9 + $index * 10e-9}]
+        lappend gates [expr {$ref + min($error, 0) - 0.3e-9}]
+        lappend refs $ref
+        lappend muxes [expr {$ref + 50e-12}]
+        for {set j 0} {$j < 8} {incr j} {
+            set fb [expr {$ref + $error + $j * 1.25e-9}]
+            lappend fbs $fb
+            if {$j > 0} {
+                lappend muxes [expr {$fb + 50e-12}]
+            }
+        }
+        incr index
+    }
+    set clks [lmap fb $fbs {expr {$fb + 100e-12}}]
+    return [dict create gate $gates ref $refs fb $fbs mux [lsort -real $muxes] clk $clks]
+}
+
+# The first cycle is the aligning compare, the pump is on from the second.
+proc test_loop::figures {errors} {
+    set t_end [expr {5e-9 + [llength $errors] * 10e-9}]
+    return [loop::summarise [waveform $errors] 0.1e-9 8e-9 $t_end 10e-9]
+}
+
+test loop_errors_in_order_with_sign {
+    set errors {-1.5e-9 -300e-12 -200e-12 -120e-12 -60e-12 -30e-12 -15e-12
+        -8e-12 -4e-12 -2e-12 -1e-12 0 1e-12 2e-12}
+    set figures [test_loop::figures $errors]
+    set got [dict get $figures errors_ps]
+    expect_equal [llength $got] 13
+    expect_close [lindex $got 0] -300 1e-6
+    expect_close [lindex $got end] 2 1e-6
+    expect_close [dict get $figures start_error_ps] 300 1e-6
+    expect_equal [dict get $figures start_sign] -1
+    expect_close [dict get $figures align_error_ps] -1500 1e-6
+}
+
+test loop_start_error_of_slow_ring_is_positive {
+    set errors {-1e-9 250e-12 120e-12 60e-12 30e-12 15e-12 8e-12 4e-12 2e-12 1e-12 0 0}
+    set figures [test_loop::figures $errors]
+    expect_close [dict get $figures start_error_ps] 250 1e-6
+    expect_equal [dict get $figures start_sign] 1
+}
+
+test loop_lock_error_worst_first_and_last {
+    set head {-1e-9 -300e-12 -100e-12}
+    set figures [test_loop::figures [concat $head {-17e-12 2e-12 -3e-12 4e-12 1e-12 0 -2e-12 3e-12 1e-12 -5e-12}]]
+    expect_close [dict get $figures lock_error_ps] 17 1e-6
+    set figures [test_loop::figures [concat $head {-5e-12 2e-12 -3e-12 4e-12 1e-12 0 -2e-12 3e-12 1e-12 17e-12}]]
+    expect_close [dict get $figures lock_error_ps] 17 1e-6
+    expect_equal [dict get $figures locked] 1
+}
+
+test loop_offset_and_wander_of_last_ten {
+    set figures [test_loop::figures {-1e-9 -300e-12 -100e-12 -40e-12 -36e-12 -44e-12 -40e-12 -40e-12 -38e-12 -42e-12 -40e-12 -40e-12 -40e-12}]
+    expect_close [dict get $figures offset_ps] -40 1e-6
+    expect_close [dict get $figures wander_ps] 8 1e-6
+    expect_close [dict get $figures lock_error_ps] 44 1e-6
+}
+
+test loop_lock_error_ignores_cycles_before_last_ten {
+    set errors {-1e-9 -300e-12 -100e-12 -50e-12 1e-12 2e-12 -1e-12 0 3e-12 -2e-12 1e-12 0 2e-12 -1e-12}
+    set figures [test_loop::figures $errors]
+    expect_close [dict get $figures lock_error_ps] 3 1e-6
+}
+
+test loop_not_locked_above_limit {
+    set errors {-1e-9 -300e-12 -100e-12 -50e-12 -40e-12 -30e-12 -25e-12 -22e-12 -21e-12 -21e-12 -21e-12 -21e-12 -21e-12}
+    expect_equal [dict get [test_loop::figures $errors] locked] 0
+}
+
+# A step of the error between cycles k and k+1 lengthens the period that
+# joins them by that step, so the spread is the largest step up minus the
+# largest step down.
+test loop_period_spread_of_last_ten_cycles {
+    set errors {-1e-9 -300e-12 -300e-12 -300e-12 0 10e-12 0 10e-12 0 10e-12 0 10e-12 0 10e-12 0}
+    set figures [test_loop::figures $errors]
+    expect_close [dict get $figures dj_pp_ps] 20 1e-3
+    set errors {-1e-9 -300e-12 0 0 0 0 0 0 0 0 0 0 30e-12 30e-12}
+    expect_close [dict get [test_loop::figures $errors] dj_pp_ps] 30 1e-3
+}
+
+test loop_too_few_cycles_fails {
+    expect_error {test_loop::figures {-1e-9 -300e-12 -100e-12 0 0 0 0 0 0 0}} {*needs at least 10*}
+}
+
+test loop_no_gate_after_pump_fails {
+    set edges [test_loop::waveform {-1e-9 -300e-12}]
+    expect_error {loop::summarise $edges 0.1e-9 100e-9 120e-9 10e-9} {*no gate opens after*}
+}
+
+test loop_no_aligning_compare_fails {
+    set edges [test_loop::waveform {0 0 0 0 0 0 0 0 0 0 0 0}]
+    expect_error {loop::summarise $edges 3e-9 4e-9 125e-9 10e-9} {*between start*}
+}
+
+test loop_garbled_edges_fail {
+    set edges [test_loop::waveform {-1e-9 -300e-12 0 0 0 0 0 0 0 0 0 0}]
+    dict set edges ref [lreplace [dict get $edges ref] 3 3 x]
+    expect_error {loop::summarise $edges 0.1e-9 8e-9 125e-9 10e-9}
+}
+
+test loop_missing_edges_fail {
+    set edges [dict remove [test_loop::waveform {-1e-9 -300e-12 0 0 0 0 0 0 0 0 0 0}] mux]
+    expect_error {loop::summarise $edges 0.1e-9 8e-9 125e-9 10e-9} {*no mux edges*}
+}
+
+test loop_ring_settle {
+    set rises {0}
+    foreach period {1.4e-9 1.3e-9 1.26e-9 1.2505e-9 1.25e-9 1.25e-9 1.25e-9} {
+        lappend rises [expr {[lindex $rises end] + $period}]
+    }
+    expect_close [loop::ring_settle $rises 20e-9 1e-12] [expr {1.4e-9 + 1.3e-9 + 1.26e-9}] 1e-15
+    expect_error {loop::ring_settle {0 1e-9 2e-9 3e-9} 20e-9 1e-12} {*needs at least 4*}
+}
+
+# T = 1.5 ns - 0.8 ns/V (v - 0.6), so 8 T = 9.7 ns at 0.959375 V.
+test loop_preset_voltage {
+    set voltages {0.6 0.8 1.0 1.2}
+    set periods [lmap v $voltages {expr {1.5e-9 - 0.8e-9 * ($v - 0.6)}}]
+    expect_close [loop::preset_voltage $voltages $periods 8 10e-9 300e-12] 0.959375 1e-6
+    expect_close [loop::preset_voltage $voltages $periods 8 10e-9 -300e-12] 0.865625 1e-6
+    expect_error {loop::preset_voltage $voltages $periods 8 10e-9 2e-9}
+}
+
+test loop_deck_rejects_unknown_cell_and_parameter {
+    set folder [file join $::repository build work test_loop]
+    expect_error {loop::write_deck $folder {nokit} {}} {*unknown cell*}
+    expect_error {loop::write_deck $folder {} {no_such_parameter 1}} {*no parameter*}
+}

@@ -1,0 +1,97 @@
+counter bench: E-TSPC counter on the injection mux and the first stage of an open ring, N = 5 to 8, frequency sweep
+
+.csparam supply={vdd}
+
+* SUPPLIES
+* The counter has its own supply so that its power can be read apart.
+vring vdd 0 {vdd}
+vcount vcount 0 {vdd}
+
+* CLOCK
+* A pulse with edges of a fifth of the period, through 500 ohm, stands in for
+* the third stage of the ring. ref and fb of the mux are the same node, so the
+* mux output follows fb whichever input sel picks.
+vclock clock_src 0 pulse(0 {vdd} 0.25n 0.2n 0.2n 0.3n 1n)
+rclock clock_src fb 500
+
+* RING, NOT CLOSED
+xmux fb fb sel selb mux vdd 0 injmux
+xstage1 mux d1 vbn vbp 0 0 0 vdd 0 dstage
+xstage2 d1 d2 vbn vbp 0 0 0 vdd 0 dstage
+xbias vctrl idl vbn vbp vdd 0 dlbias
+
+* Band 0 at the top of the control window gives the ring's fastest edges.
+vvctrl vctrl_src 0 1.2
+rvctrl vctrl_src vctrl 1k
+xridl vring_idl idl 0 sky130_fd_pr__res_xhigh_po_0p35 L=7.2 mult=1 m=1
+vidl vring_idl 0 {vdd}
+
+* DEVICE UNDER TEST
+xdut fb mux d1 nsel1 nsel0 start sel selb gate tc vcount 0 etspc_counter
+
+* CONTROLS
+vnsel1 nsel1_src 0 0
+vnsel0 nsel0_src 0 0
+rnsel1 nsel1_src nsel1 1k
+rnsel0 nsel0_src nsel0 1k
+vstart start_src 0 pwl(0 0 20n 0 20.1n {vdd})
+rstart start_src start 1k
+
+* LOADS
+* Wire estimates of the ring nets as in the delay line, the third stage's
+* input, the PFD's fb input and the buffer on fb, the PFD's gate input (5.5 um
+* of gate in its first cut) and the logic's tc input.
+cwire_fb fb 0 4f
+cwire_mux mux 0 3f
+cwire_d1 d1 0 3f
+cwire_d2 d2 0 2f
+cload_d2 d2 0 15f
+cload_fb fb 0 8f
+cload_gate gate 0 9f
+cload_tc tc 0 5f
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* SWEEP
+* Each run lets the counter run free for 4 N + 1 cycles, then raises start
+* and runs 3 N + 3 cycles more. Steps are tenths of a GHz. The sources are
+* altered in place, because a reset would read the models again every run.
+foreach nsel 0 1 2 3
+  let count = 5 + $nsel
+  let bit1 = floor($nsel/2)
+  let bit0 = $nsel - 2*bit1
+  let level1 = bit1*supply
+  let level0 = bit0*supply
+  alter vnsel1 dc = $&level1
+  alter vnsel0 dc = $&level0
+  foreach step 6 7 8 9 10 11 12 13 14 15 16 18 20
+    let period = 1/($step*1e8)
+    let delay = 0.25*period
+    let edge = 0.2*period
+    let width = 0.3*period
+    alter @vclock[pulse] = [ 0 $&supply $&delay $&edge $&edge $&width $&period ]
+    let launch = (4*count + 1.35)*period
+    let ramp = launch + 100e-12
+    alter @vstart[pwl] = [ 0 0 $&launch 0 $&ramp $&supply ]
+    let tstep = period/40
+    let tstop = (7*count + 4)*period
+    tran $&tstep $&tstop 0 $&tstep
+    let fb = v(fb)
+    let mux = v(mux)
+    let d1 = v(d1)
+    let sel = v(sel)
+    let selb = v(selb)
+    let gate = v(gate)
+    let tc = v(tc)
+    let start = v(start)
+    let supply_current = -i(vcount)
+    wrdata counter_n{$nsel}_f{$step}.txt fb mux d1 sel selb gate tc start supply_current
+    destroy
+  end
+end
+.endc
+
+
+.end

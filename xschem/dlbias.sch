@@ -5,71 +5,88 @@ V {}
 S {}
 E {}
 T {FIXED SHARES} -20 -120 0 0 0.2 0.2 {}
-T {CONTROL SHARE} 780 -120 0 0 0.2 0.2 {}
-T {MIRRORS} 180 -470 0 0 0.2 0.2 {}
-T {wire estimate} 1100 220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MDI L=1 W=2 nf=1 mult=1 spiceprefix=X model=nfet_01v8}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=idl}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=idl}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
 T {diode for idl from the bias cell} 50 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MFX L=1 W=1 nf=1 mult=1 spiceprefix=X model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MFX L=1 W=0.5 nf=1 mult=1 spiceprefix=X model=nfet_01v8}
 C {lab_pin.sym} 220 -30 0 0 {name=l5 lab=vbp}
 C {lab_pin.sym} 180 0 0 0 {name=l6 lab=idl}
 C {lab_pin.sym} 220 30 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 220 0 0 0 {name=l8 lab=vss}
-T {half of idl, about 10 uA} 250 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 -150 0 0 {name=RV L=80 model=res_high_po_0p35 mult=1 spiceprefix=X}
-C {lab_pin.sym} 400 -180 0 0 {name=l9 lab=vdd}
-C {lab_pin.sym} 400 -120 0 0 {name=l10 lab=nrv}
-C {lab_pin.sym} 380 -150 0 0 {name=l11 lab=vss}
-T {about 12 uA from the supply} 450 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MRV L=1 W=2 nf=1 mult=1 spiceprefix=X model=nfet_01v8}
-C {lab_pin.sym} 420 -30 0 0 {name=l12 lab=nrv}
-C {lab_pin.sym} 380 0 0 0 {name=l13 lab=nrv}
-C {lab_pin.sym} 420 30 0 0 {name=l14 lab=vss}
-C {lab_pin.sym} 420 0 0 0 {name=l15 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MRM L=1 W=2 nf=1 mult=1 spiceprefix=X model=nfet_01v8}
-C {lab_pin.sym} 620 -30 0 0 {name=l16 lab=vbp}
-C {lab_pin.sym} 580 0 0 0 {name=l17 lab=nrv}
-C {lab_pin.sym} 620 30 0 0 {name=l18 lab=vss}
-C {lab_pin.sym} 620 0 0 0 {name=l19 lab=vss}
+T {a quarter of idl, whose rise with temperature offsets the slower stages when hot} 250 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 200 200 0 0 {name=MFN L=0.8 W=4 nf=1 mult=1 spiceprefix=X model=nfet_03v3_nvt}
+C {lab_pin.sym} 220 170 0 0 {name=l9 lab=vbp}
+C {lab_pin.sym} 180 200 0 0 {name=l10 lab=idl}
+C {lab_pin.sym} 220 230 0 0 {name=l11 lab=nf}
+C {lab_pin.sym} 220 200 0 0 {name=l12 lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 220 330 0 0 {name=RF L=5 model=res_xhigh_po_0p69 mult=1 spiceprefix=X}
+C {lab_pin.sym} 220 300 0 0 {name=l13 lab=nf}
+C {lab_pin.sym} 220 360 0 0 {name=l14 lab=vss}
+C {lab_pin.sym} 200 330 0 0 {name=l15 lab=vss}
+T {native follower of the idl diode voltage into RF (about 15 kohm), about 35 uA} 250 140 0 0 0.2 0.2 {}
+T {Its low threshold leaves RF most of the idl diode voltage, so this share moves little with supply or temperature.} 250 160 0 0 0.2 0.2 {}
+T {res_xhigh_po has almost no temperature coefficient.} 250 180 0 0 0.2 0.2 {}
+T {CONTROL SHARE} 780 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=MVI L=0.5 W=8 nf=1 mult=1 spiceprefix=X model=nfet_01v8_lvt}
-C {lab_pin.sym} 820 -30 0 0 {name=l20 lab=vbp}
-C {lab_pin.sym} 780 0 0 0 {name=l21 lab=vctrl}
-C {lab_pin.sym} 820 30 0 0 {name=l22 lab=ns}
-C {lab_pin.sym} 820 0 0 0 {name=l23 lab=vss}
+C {lab_pin.sym} 820 -30 0 0 {name=l16 lab=vbp}
+C {lab_pin.sym} 780 0 0 0 {name=l17 lab=vctrl}
+C {lab_pin.sym} 820 30 0 0 {name=l18 lab=ns}
+C {lab_pin.sym} 820 0 0 0 {name=l19 lab=vss}
 T {lvt so that it still conducts at vctrl 0.6 V} 850 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 820 150 0 0 {name=RT L=10 model=res_high_po_0p35 mult=1 spiceprefix=X}
-C {lab_pin.sym} 820 120 0 0 {name=l24 lab=ns}
-C {lab_pin.sym} 820 180 0 0 {name=l25 lab=vss}
-C {lab_pin.sym} 800 150 0 0 {name=l26 lab=vss}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 820 130 0 0 {name=RT L=3.5 model=res_xhigh_po_0p69 mult=1 spiceprefix=X}
+C {lab_pin.sym} 820 100 0 0 {name=l20 lab=ns}
+C {lab_pin.sym} 820 160 0 0 {name=l21 lab=vss}
+C {lab_pin.sym} 800 130 0 0 {name=l22 lab=vss}
 T {about 11 kohm, sets the tuning range and K_T} 870 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -350 0 0 {name=MPD L=0.35 W=2 nf=1 mult=1 spiceprefix=X model=pfet_01v8_lvt}
-C {lab_pin.sym} 220 -380 0 0 {name=l27 lab=vdd}
-C {lab_pin.sym} 180 -350 0 0 {name=l28 lab=vbp}
-C {lab_pin.sym} 220 -320 0 0 {name=l29 lab=vbp}
-C {lab_pin.sym} 220 -350 0 0 {name=l30 lab=vdd}
-T {diode for the stage headers} 250 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -350 0 0 {name=MPM L=0.35 W=2 nf=1 mult=1 spiceprefix=X model=pfet_01v8_lvt}
-C {lab_pin.sym} 520 -380 0 0 {name=l31 lab=vdd}
-C {lab_pin.sym} 480 -350 0 0 {name=l32 lab=vbp}
-C {lab_pin.sym} 520 -320 0 0 {name=l33 lab=vbn}
-C {lab_pin.sym} 520 -350 0 0 {name=l34 lab=vdd}
-T {copies the sum into the footer diode} 550 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -200 0 0 {name=MND L=0.3 W=1 nf=1 mult=1 spiceprefix=X model=nfet_01v8}
-C {lab_pin.sym} 520 -230 0 0 {name=l35 lab=vbn}
-C {lab_pin.sym} 480 -200 0 0 {name=l36 lab=vbn}
-C {lab_pin.sym} 520 -170 0 0 {name=l37 lab=vss}
-C {lab_pin.sym} 520 -200 0 0 {name=l38 lab=vss}
-T {diode for the stage footers} 550 -260 0 0 0.2 0.2 {}
-C {capa.sym} 1100 300 0 0 {name=CW_nrv value=1f m=1}
-C {lab_pin.sym} 1100 270 0 0 {name=l39 lab=nrv}
-C {lab_pin.sym} 1100 330 0 0 {name=l40 lab=vss}
-C {capa.sym} 1200 300 0 0 {name=CW_ns value=1f m=1}
-C {lab_pin.sym} 1200 270 0 0 {name=l41 lab=ns}
-C {lab_pin.sym} 1200 330 0 0 {name=l42 lab=vss}
+T {SUPPLY COMPENSATION} 1180 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1220 130 0 0 {name=RV L=110 model=res_high_po_0p35 mult=1 spiceprefix=X}
+C {lab_pin.sym} 1220 100 0 0 {name=l23 lab=npr}
+C {lab_pin.sym} 1220 160 0 0 {name=l24 lab=vss}
+C {lab_pin.sym} 1200 130 0 0 {name=l25 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -300 0 0 {name=MPR L=1 W=2 nf=1 mult=1 spiceprefix=X model=pfet_01v8_lvt}
+C {lab_pin.sym} 1220 -330 0 0 {name=l26 lab=vdd}
+C {lab_pin.sym} 1180 -300 0 0 {name=l27 lab=npr}
+C {lab_pin.sym} 1220 -270 0 0 {name=l28 lab=npr}
+C {lab_pin.sym} 1220 -300 0 0 {name=l29 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -300 0 0 {name=MPT L=1 W=5 nf=1 mult=1 spiceprefix=X model=pfet_01v8_lvt}
+C {lab_pin.sym} 1420 -330 0 0 {name=l30 lab=vdd}
+C {lab_pin.sym} 1380 -300 0 0 {name=l31 lab=npr}
+C {lab_pin.sym} 1420 -270 0 0 {name=l32 lab=vbp}
+C {lab_pin.sym} 1420 -300 0 0 {name=l33 lab=vdd}
+T {RV sets about 9 uA that rises with vdd, and MPT sources 2.5 times that into vbp.} 1250 180 0 0 0.2 0.2 {}
+T {This takes current from the header diode as vdd rises, because the stages and MPM run faster at a higher supply.} 1250 200 0 0 0.2 0.2 {}
+T {MIRRORS} 180 -470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -350 0 0 {name=MPD L=0.35 W=4 nf=1 mult=1 spiceprefix=X model=pfet_01v8_lvt}
+C {lab_pin.sym} 220 -380 0 0 {name=l34 lab=vdd}
+C {lab_pin.sym} 180 -350 0 0 {name=l35 lab=vbp}
+C {lab_pin.sym} 220 -320 0 0 {name=l36 lab=vbp}
+C {lab_pin.sym} 220 -350 0 0 {name=l37 lab=vdd}
+T {diode for the stage headers, W 4 um keeps vbp above 0.8 V at 1.71 V for the shares below} 250 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -350 0 0 {name=MPM L=0.35 W=4 nf=1 mult=1 spiceprefix=X model=pfet_01v8_lvt}
+C {lab_pin.sym} 520 -380 0 0 {name=l38 lab=vdd}
+C {lab_pin.sym} 480 -350 0 0 {name=l39 lab=vbp}
+C {lab_pin.sym} 520 -320 0 0 {name=l40 lab=vbn}
+C {lab_pin.sym} 520 -350 0 0 {name=l41 lab=vdd}
+T {copies the sum into the footer diode, W 4 um equal to the header diode} 550 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -200 0 0 {name=MND L=0.3 W=1 nf=1 mult=1 spiceprefix=X model=nfet_01v8_lvt}
+C {lab_pin.sym} 520 -230 0 0 {name=l42 lab=vbn}
+C {lab_pin.sym} 480 -200 0 0 {name=l43 lab=vbn}
+C {lab_pin.sym} 520 -170 0 0 {name=l44 lab=vss}
+C {lab_pin.sym} 520 -200 0 0 {name=l45 lab=vss}
+T {lvt diode for the lvt stage footers} 550 -260 0 0 0.2 0.2 {}
+T {wire estimate} 1100 620 0 0 0.2 0.2 {}
+C {capa.sym} 1100 700 0 0 {name=CW_nf value=1f m=1}
+C {lab_pin.sym} 1100 670 0 0 {name=l46 lab=nf}
+C {lab_pin.sym} 1100 730 0 0 {name=l47 lab=vss}
+C {capa.sym} 1200 700 0 0 {name=CW_ns value=1f m=1}
+C {lab_pin.sym} 1200 670 0 0 {name=l48 lab=ns}
+C {lab_pin.sym} 1200 730 0 0 {name=l49 lab=vss}
+C {capa.sym} 1300 700 0 0 {name=CW_npr value=1f m=1}
+C {lab_pin.sym} 1300 670 0 0 {name=l50 lab=npr}
+C {lab_pin.sym} 1300 730 0 0 {name=l51 lab=vss}
 C {ipin.sym} -400 -600 0 0 {name=p1 lab=vctrl}
 C {ipin.sym} -400 -570 0 0 {name=p2 lab=idl}
 C {opin.sym} -400 -540 0 0 {name=p3 lab=vbn}

@@ -16,7 +16,7 @@ namespace eval bench {
     for {set skew 10} {$skew <= 400} {incr skew 10} {
         lappend window_skews [expr {$skew * 1e-12}] [expr {-$skew * 1e-12}]
     }
-    variable steps {0 30 -30 60 -60 90 -90 120 -120 150 -150}    ;# programmed skews (ps), alternating to hold vctrl
+    variable steps {0 30 -30 60 -60 90 -90 120 -120 150 -150 180 -180 210 -210 240 -240 270 -270}    ;# programmed skews (ps), alternating to hold vctrl; wide enough for the zero of codes 0 and 31
     variable codes {16 0 31}
     variable levels {0.6 0.9 1.2}
 }

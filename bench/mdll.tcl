@@ -64,38 +64,58 @@ proc mdll::periods {folder n band voltages {preset 0}} {
 
 # The logic's band search: a binary search for the slowest band that runs
 # fast enough at vpre, where fast enough is 66 terminal counts in 64
-# reference cycles.
+# reference cycles. Returns the band, and the ring period and vctrl of its
+# run at vpre.
 proc mdll::band_search {folder n} {
     variable tref
     variable search_margin
     set band 0
-    set passed {}
+    set found {}
     foreach bit {4 2 1} {
         set trial [expr {$band | $bit}]
-        set period [lindex [periods [file join $folder search$trial] $n $trial {1.2} 1] 0]
+        set run [file join $folder search$trial]
+        set period [lindex [periods $run $n $trial {1.2} 1] 0]
         if {$n * $period * $search_margin <= $tref} {
             set band $trial
-            lappend passed $trial
+            set found [list $period [preset_level $run]]
         }
     }
-    if {[llength $passed] == 0} {
-        set period [lindex [periods [file join $folder search0] $n 0 {1.2} 1] 0]
+    if {$found eq {}} {
+        set run [file join $folder search0]
+        set period [lindex [periods $run $n 0 {1.2} 1] 0]
         if {$n * $period * $search_margin > $tref} {
             error "loop bench: no band runs fast enough at vpre for N = $n (band 0: N*T = [format %.4g [expr {$n * $period}]] s)"
         }
+        set found [list $period [preset_level $run]]
     }
-    return $band
+    return [list $band {*}$found]
+}
+
+# vctrl at the end of a ring run held at vpre, which is vpre itself.
+proc mdll::preset_level {folder} {
+    set table [measure::read_table [file join $folder ring00 loop.txt]]
+    return [lindex [measure::column $table v(vctrl)] end]
 }
 
 # vctrl at the preset point (fast) and at lock, from the periods across the
-# window of the chosen band.
-proc mdll::preset {folder n band} {
+# window of the chosen band and its period at vpre. vpre is the fast end of
+# the window; at a high supply it lies a little above 1.2 V.
+proc mdll::preset {folder n band vpre_period vpre} {
     variable voltages
     variable tref
     variable fast
     set periods [periods [file join $folder window] $n $band $voltages]
-    return [list [loop::preset_voltage $voltages $periods $n $tref $fast] \
-        [loop::preset_voltage $voltages $periods $n $tref 0] $periods]
+    set points {}
+    foreach voltage $voltages period $periods {
+        lappend points [list $voltage $period]
+    }
+    if {$vpre > [lindex $voltages end]} {
+        lappend points [list $vpre $vpre_period]
+    }
+    set levels [lmap point $points {lindex $point 0}]
+    set spans [lmap point $points {lindex $point 1}]
+    return [list [loop::preset_voltage $levels $spans $n $tref $fast] \
+        [loop::preset_voltage $levels $spans $n $tref 0] $periods]
 }
 
 # TRIM
@@ -147,8 +167,8 @@ proc mdll::one {n} {
     variable tref
     variable loop_steps
     set folder [setting DIR]
-    set band [band_search $folder $n]
-    lassign [preset $folder $n $band] vstart vlock periods
+    lassign [band_search $folder $n] band vpre_period vpre
+    lassign [preset $folder $n $band $vpre_period $vpre] vstart vlock periods
     set offsets [offsets_at $vlock]
     set trim [trim_code $offsets]
 
@@ -157,6 +177,7 @@ proc mdll::one {n} {
     set figures [loop::run [file join $folder loop] {} $params [setup]]
 
     puts "band = $band"
+    puts [format "vpre = %.4f" $vpre]
     puts [format "vstart = %.4f" $vstart]
     puts [format "vlock = %.4f" $vlock]
     puts "trim = $trim"

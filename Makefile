@@ -5,7 +5,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 export TMPDIR := /tmp
 
-.PHONY: all netlists unit test signoff clean
+.PHONY: all netlists unit test signoff model swap clean
 
 # MAIN JOB
 all: netlists
@@ -22,6 +22,15 @@ build/xschem/%.spice: xschem/%.sch | build/xschem
 
 build/xschem:
 	mkdir -p build/xschem/raw
+
+# MODEL
+# The behavioural loop at N = 8, and the swap of each cell for its transistors
+# one at a time (about 90 minutes, so not part of the tests).
+model:
+	tclsh model/loop.tcl
+
+swap: netlists
+	tclsh model/swap.tcl -out build/swap
 
 # TESTS
 unit:

@@ -64,3 +64,13 @@ The last column names the run that covers each case. Where that run is not built
      - low
      - Sequence recomputed: lock within 264 cycles (2.6 us), trim done by 424.
      - Model row lock_time. Not built yet.
+   * - S1
+     - Cold start at N = 8 and 1.71 V. The search passes at 66 counts in 64 cycles, so the ring may have only 1.6 to 3% of speed in hand. A starved stage's delay goes roughly as C VDD / I, so when the supply rises to 1.89 V the ring can slow by up to 10%, vctrl leaves the window and lock is lost in service. Towards a slower band the margin is about 5% and acquire has no step back, so it can end in ``cal_fail``. Every row passed because each run holds supply and temperature fixed.
+     - high
+     - The ring's drift at a fixed band is measured over the supply range at both temperature ends, and held small by the stage and bias design (headers set the edges; dlbias takes current from the header diode as the supply rises). The band overlap must exceed twice that drift plus one count of the search. The search threshold follows from the drift D: the logic passes a band at 64 (1 + D) counts or more in 64 cycles, rounded up, and acquire may step one band slower.
+     - ``delay_line`` bench: drift_pct at its point nearest 800 MHz (1.71 V, the corner's supply, 1.89 V), and the project's row band_hold at -40 and 125 C, every corner. The search threshold is a rule for the logic, which is not built yet, and the run that locks at one end of the supply and temperature range and moves to the other needs it; both stand in the pending list.
+   * - S2
+     - Leaving standby at N = 8 (ring period 1.25 ns), a counter that starts on a ring edge 1.1 ns after a reference edge selects, N periods later, an edge 1.1 ns after the next reference edge. ``sel`` opens while ref is already high, the mux output rises at once leaving a runt low pulse, and d1 can clear ``sel`` while fb is still low, adding a false edge. Starting one count ahead is used up by the delay of ``start`` from the logic (about 1 ns at ss).
+     - high
+     - ``start`` is retimed to fb inside the counter, and the count it loads is chosen so that, with every start delay included, the first selected edge comes before its reference edge; the ring then waits at the mux.
+     - ``inject`` bench, align case: start launched at eight phases 0.2 to 1.0 ns after a reference edge, ring 0 and 5% fast, N = 5 and 8, every corner. The project's rows align_start (lead of the first selected edge) and align_count (the next selected edge is N fb rises later).

@@ -1,0 +1,73 @@
+# Design failures
+
+Each note gives what failed, why, and what fixed it. Figures are from the schematic netlists at the corner named.
+
+## Delay line
+
+- **Header threshold.** pfet_01v8 at L = 0.3 um needed about 1.2 V of Vsg at 50 uA, because its threshold rises with length. vbp fell to about 0.4 V, the V-to-I device went into triode, and the frequency barely tuned. The bias diode and the stage headers are now pfet_01v8_lvt. pfet_01v8 is used only at L = 0.15 um.
+- **Band step too large.** One 14 fF unit on a node of about 17 fF halved the frequency. The node capacitance now comes mostly from larger stage devices, and the units are 2.7 um squares (about 16 fF).
+- **Corner spread.** A fixed MIM load with a resistor-set current gave a 1.8x spread between ss and ff, because the kit's resistor and capacitor corners move together. Removing the fixed MIM brought the spread to about 1.55x.
+- **Duty over temperature.** Slow starved edges into regular-threshold pull-ups moved the switching point with temperature (pfet_01v8's threshold falls about 2 mV/K against 0.6 mV/K for nfet_01v8), so the duty ran from 48% to 53%. The pull-ups in the stages and the mux's input NANDs are now lvt, and the duty error is at most 1.3%.
+- **Mux rise and fall.** A weak mux output (pfet W = 4 um) gave 30 to 40 ps of rise and fall asymmetry and 52.7% duty in band 0. The output NAND was resized.
+- **Sweep state in ngspice.** Vectors made with `let` inside `.control` vanish when `tran` makes a new plot, so the bench lost its loop state. The loop state is now held in `set` variables.
+- **Settling check.** A period-spread check failed at ss -40 C because crossing interpolation adds about 1% peak-to-peak on 4 ns periods. The bench now compares the mean frequency of the two halves of each run (limit 0.5%).
+
+## Phase detector
+
+- **Slow reset release.** gate released the flip-flops through three inverters, so with fb 300 ps late the reference edge was lost and DN stayed on until gate fell. The clear is now NOR(gate, gate delayed by four stages), so gate rising releases through one gate while gate falling still clocks the flags first.
+- **Reset delay too long.** Delay inverters at L = 0.5 um gave about 220 ps a stage and 1.3 ns pulses. Six minimum inverters now give 270 to 460 ps over corners.
+- **Unequal complement paths.** UP was timed by an inverter pair and DN by a pass gate and an inverter, so DN was about 30 ps longer. The pump now takes its timing from upb and dnb alone, both from identical inverter pairs (matched within 1 ps).
+
+## Charge pump
+
+- **Floating cascode source.** With the switches between the current source and the cascode, the cascode's source fell 0.2 to 0.36 V between compares. A 280 ps UP pulse then delivered 7.3 fC instead of 5.6 fC with a tail of several ns, an error of about 35 ps. The current is now steered by switching the gates of two equal cascodes (to vctrl and to a dump rail), so the sources never float.
+- **Slow DN cascode gate at ss.** An nfet pass device worked as a source follower and settled too slowly, and the DN charge fell to 0.84 of its value at ss. It is now a transmission gate with an lvt nfet.
+- **Bias lines pumped by the switching.** Switching the cascode gates moved the bias lines by +75 and -40 mV over about 15 compares, which pushed the UP source towards triode (+35 ps of offset at tt). Larger bias resistors and no cascode on the nfet copy fixed it. The pump still needs about 15 compares to settle, so the offset bench drops the first 15 of every run.
+- **Trim compressed.** With the source devices at 0.19 V of Vds the trim reached only 0.78x and 1.22x. Raising Vds to about 0.26 V restored 0.75x and 1.23x.
+- **Narrow-width effect.** A DN base device with 0.75 um fingers moved from 0.757x at tt to 0.695x at ff. Every trim finger is now 0.5 um wide.
+- **A net named gnd.** ngspice takes a net named gnd as ground. It was renamed.
+- **Bias lost with en low.** en low pulled the pump's reference nodes to the rails, so the first 65 to 350 ns after en carried little or no charge, which cost the closed loop its capture. The references and bias lines now stay biased while en is low; en switches only the paths that turn the two main cascodes on, so a pulse with en low moves the current between the dump and nowhere. The cascode gates return their charge through copies of the reference filters (poff, noff), which keeps the bias lines still from one compare to the next. A scratch run at tt (schematic, 1 ns pulses into 100 pF) gave 0.992 (DN) and 0.999 (UP) of the settled charge on the first compare after en, and 6.7 to 8.1 pA into vctrl with en low at 125 C.
+
+- **PFD input paths.** The fb edge from the ring is slow (about 300 ps), the reference edge from the receiver fast, and the PFD's plain inverters at its inputs delayed them differently from the mux. Each PFD input stage is now a one-fifth copy of the mux's input and output NANDs, so a slow fb edge is delayed in the PFD as it is in the mux.
+
+## Offset bench
+
+- **Single-point PWL.** A PWL source with one point made ngspice stop with "timestep too small". Every PWL now ends with a point at 1 s.
+- **Charge scatter.** The charge per compare scatters by about 0.2 fC, so the zero taken from the two nearest skews was noisy. It is now a least-squares fit over all compares.
+- **fb edge too fast.** An fb edge of 120/70 ps gave offsets of +18 to +47 ps, while a ring-like edge of 340/210 ps gives -46 to +27 ps and moves the mux's path skew to 22 to 69 ps. The bench keeps the ring-like edge.
+
+## Behavioural loop and swaps
+
+- **Gate closing in the behavioural counter.** gate closed on the fb edge after the compared one, so the PFD took that edge as a second compare and added a DN pulse every cycle. The loop held at +95 ps. gate now closes on the falling mux output half a ring period after the injection, which the transistor counter must also respect.
+- **XSPICE flip-flop delays.** d_dff's rise and fall delays default to 1 ns and add to the clock delay, so tc lagged by 1.04 ns. Every delay is now given.
+- **ngspice .func with a node argument.** ngspice does not substitute a node name passed to a .func, which gave a singular matrix. The expressions are written out.
+- **Mux swapped alone.** Under the transistor mux's input load the behavioural stages slowed too much, and band 0 could not reach the preset point (N T = 10.5 ns at 1.2 V). The mux, the stages and dlbias are swapped as one group.
+- **Preset by linear interpolation.** On the transistor ring a straight line between two control voltages gave a start error of 446 ps instead of 300 ps. The preset now comes from five points across the window.
+- **Pump slow after enable.** With every cell on transistors the loop lost capture (error 7.5 ns). With en low the pump pulled its reference nodes to the rails, so its 1.8 pF bias filter had to recharge from 20 uA once en rose: no charge for 65 ns, DN at 90% after 180 ns, UP only after 225 ns. The start sequence gives the pump one reference cycle. Fixed in the pump (see Charge pump).
+- **Offset taken at the PFD pins.** With the transistor PFD and mux the loop settled 40 to 60 ps away from zero at the PFD pins with only 2 ps of deterministic jitter, because the pins see the PFD's and the mux's path skews. The phase error is now taken at the mux output (the ring's own edge through the mux's fb path against the injected edge), and the trim is preset to cancel the offset in that coordinate.
+
+## Ring supply drift
+
+- **Slower at a higher supply, then faster.** A starved stage's delay goes roughly as C VDD / I, so in the first ring the frequency at band 1 and 0.9 V rose 10.2% (-40 C) and 8.4% (125 C) from 1.71 to 1.89 V at tt, more than the band overlap could hold once the search had picked a band (design review S1). Doubling the header (51 um) and making the pull-downs and footers lvt lets the headers set the edges at every supply; dlbias then takes current from the header diode as the supply rises (RV and MPT) and adds a share from a native follower whose current moves little with supply or temperature (MFN into RF). The delay_line bench now runs its point nearest 800 MHz at 1.71, the corner's supply and 1.89 V, and row band_hold keeps the overlap above twice that drift plus one count of the search.
+- **Ideal bench loads.** The first delay_line bench fed idl from a resistor and loaded fb with fixed capacitors, so it missed the bias cell's supply and temperature dependence and the counter's clock load. The bench now uses the bias cell, the free-running counter, the PFD and the clock buffer as loads.
+
+## Counter
+
+- **Start at any ring phase (design review S2).** A counter started on any ring edge could select an edge up to 1.1 ns after its reference edge, opening sel while ref was already high. start is now sampled twice on fb and loads a fixed starting count one cycle after it is seen, so that the first selected edge comes before its reference edge for a start launched 0.2 to 1.0 ns after a reference edge, at N = 5 and 8, with the ring 0 to 5% fast. The ring then waits at the mux for up to about 4.4 ns; the inject bench checks at every corner that the next selected edge is N fb rises later (row align_count), which it would not be if the dynamic nodes lost their state in that wait.
+
+## Bias
+
+- **Mirror headroom.** Standard pfet_01v8 mirrors needed 1.41 to 1.48 V of Vsg at 20 uA, which left about 0.2 V of headroom at 1.71 V. We moved the mirrors to pfet_01v8_lvt (0.76 V at tt).
+- **Start-up latch.** A start-up pull-up of L = 2 um kept the kick device on, and the core settled at 2.4 uA instead of 20 uA. A 10 um pull-up and a W 5 / L 0.5 sense nfet release the kick once the core runs.
+- **Slow start.** With a weak kick and W 8 / L 2 mirror pfets (about 550 fF on the gate line) the bias took 170 to 197 ns to settle, against 100 ns. A stronger kick (W 1 / L 0.5) and L = 1 um mirrors bring it to 28 to 51 ns over corners.
+- **Temperature spread.** A strong-inversion core moved from 18 to 35 uA between -40 and 125 C. The weak-inversion core moves from 17 to 24 uA at tt. A resistor across the diode, tried for its temperature coefficient, widened the spread and was removed.
+
+## Loop filter
+
+- **nfet-only preset switch.** An nfet alone could not pass vpre (about 1.2 V) and reached only 0.90 to 1.15 V after 200 ns. The switch is now a transmission gate, with its control inverter supplied from vpre.
+- **pfet leakage at 125 C.** A minimum-length pfet_01v8 leaked 1.4 to 26 nA with its gate at vpre, and lvt pfets up to 42 nA. The pfet is now pfet_01v8 at L = 0.35 um.
+- **Junction leakage.** The kit's drain junctions leak about 24 pA/um2 at 125 C. The switch devices are fingered to shrink the drains on vctrl, and the n and p junctions are sized so that their currents cancel to under 5 pA for vctrl up to vpre - 50 mV.
+
+## Clock buffer
+
+- **Duty from the first stage.** With the NAND's pfet at W = 1 um the output duty was 54% from a 50% input, because the ring's fb edges are slow (270 to 680 ps). The pfet is now 1.8 um, which adds +0.2% at tt.

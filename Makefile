@@ -3,6 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG := signoff/phemul.toml
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+JOBS ?= $(shell nproc)
 export TMPDIR := /tmp
 
 .PHONY: all netlists unit test signoff model swap clean
@@ -39,7 +40,7 @@ unit:
 # Every configuration in signoff/ is run whole; each prints its own verdict last.
 signoff: netlists
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-	    signoff run $$config || status=1; \
+	    signoff run -j $(JOBS) $$config || status=1; \
 	done; exit $$status
 
 test: unit signoff

@@ -15,7 +15,7 @@ ref_in -- refrx --+--------------> injmux --> dstage --> dstage --> dstage --+--
 
 ## Results
 
-Figures from the schematic netlists of the ten leaf cells (no layout is drawn yet), as printed by `signoff run signoff/phemul.toml`. Each row gives the worst corner; the bench named runs at tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C), and the delay_line, buffer and counter benches at -40 and 125 C at each of them.
+Figures from the schematic netlists of the ten leaf cells (no layout is drawn yet), as printed by `signoff run signoff/phemul.toml` in a run of `.ci/run` on a fresh clone (21 minutes on 8 cores, verdict SIGNOFF OPEN: every row below met, the rest pending). Each row gives the worst corner; the bench named runs at tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C), and the delay_line and counter benches at -40 and 125 C at each of them.
 
 | Row | Limit | Worst figure | Bench, corner |
 |---|---|---|---|
@@ -24,14 +24,14 @@ Figures from the schematic netlists of the ten leaf cells (no layout is drawn ye
 | band_overlap: least overlap of adjacent bands | at least 10% | 22.9% | delay_line, ss 125 C |
 | band_hold (own): overlap left after supply drift | at least 0% | 18.0% (drift 1.6%); largest drift 4.6% at ff -40 C | delay_line, ss 125 C |
 | duty: output duty error | at most 5% | 2.3% | buffer, ff |
-| duty_mismatch: 20 mismatch samples a corner | at most 5% | 3.3% | buffer, ff |
-| counter_1ghz: counter fmax | at least 1.0 GHz | COUNTER | counter |
-| injection_window: least sel window margin | at least 20 ps | INJECT | inject |
-| align_start (own): lead of the first selected edge after start | at least 20 ps | ALIGN | inject |
+| duty_mismatch: 20 mismatch samples | at most 5% | 2.5% | buffer, tt |
+| counter_1ghz: counter fmax | at least 1.0 GHz | 1.2 GHz | counter, ss -40 C |
+| injection_window: least sel window margin | at least 20 ps | 35.7 ps | inject, ff |
+| align_start (own): lead of the first selected edge after start | at least 20 ps | 537.5 ps | inject, ff |
 | align_count (own): starts followed by a wrong count | 0 | 0 | inject, every corner |
-| lock_window: lock window over worst untrimmed offset | at least 2 | 2.91 | offset, tt |
-| trim_reach: trim reach over worst untrimmed offset | at least 1.2 | 1.79 | offset, tt |
-| lock_tt: phase error, last ten cycles, whole transistor loop | at most 20 ps | 14.1 ps (N = 8) | loop, tt |
+| lock_window: lock window over worst untrimmed offset | at least 2 | 3.17 | offset, tt |
+| trim_reach: trim reach over worst untrimmed offset | at least 1.2 | 2.20 | offset, tt |
+| lock_tt: phase error, last ten cycles, whole transistor loop | at most 20 ps | 4.96 ps (N = 8) | loop, tt |
 | lock_corners: the same at every corner | at most 20 ps | 14.9 ps (N = 5) | loop, ss |
 | lock_start: phase error of the first compare | at least 100 ps | 389 ps | loop, ff |
 | dj_injected: output period spread, last ten cycles | at most 30 ps | 23.5 ps | loop, ss |

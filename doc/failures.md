@@ -33,6 +33,7 @@ Each note gives what failed, why, and what fixed it. Figures are from the schema
 ## Offset bench
 
 - **Single-point PWL.** A PWL source with one point made ngspice stop with "timestep too small". Every PWL now ends with a point at 1 s.
+- **Trim ends outside the sweep.** With the second pump and PFD, the zero of code 0 at ss and 0.6 V lay about 245 ps before the reference, beyond the sweep of +-150 ps around the untrimmed zero, and the bench stopped. The sweep now spans +-270 ps.
 - **Charge scatter.** The charge per compare scatters by about 0.2 fC, so the zero taken from the two nearest skews was noisy. It is now a least-squares fit over all compares.
 - **fb edge too fast.** An fb edge of 120/70 ps gave offsets of +18 to +47 ps, while a ring-like edge of 340/210 ps gives -46 to +27 ps and moves the mux's path skew to 22 to 69 ps. The bench keeps the ring-like edge.
 
@@ -44,6 +45,7 @@ Each note gives what failed, why, and what fixed it. Figures are from the schema
 - **Mux swapped alone.** Under the transistor mux's input load the behavioural stages slowed too much, and band 0 could not reach the preset point (N T = 10.5 ns at 1.2 V). The mux, the stages and dlbias are swapped as one group.
 - **Preset by linear interpolation.** On the transistor ring a straight line between two control voltages gave a start error of 446 ps instead of 300 ps. The preset now comes from five points across the window.
 - **Pump slow after enable.** With every cell on transistors the loop lost capture (error 7.5 ns). With en low the pump pulled its reference nodes to the rails, so its 1.8 pF bias filter had to recharge from 20 uA once en rose: no charge for 65 ns, DN at 90% after 180 ns, UP only after 225 ns. The start sequence gives the pump one reference cycle. Fixed in the pump (see Charge pump).
+- **Preset point above the window at ff.** vpre is two thirds of the supply, 1.246 V at ff, so the band search (run at vpre) chose band 5 at N = 8, whose ring at 1.2 V was still 1% slow. The preset curve, sampled from 0.6 to 1.2 V only, had no point 300 ps fast and the loop bench stopped. vpre is the fast end of the window at each corner, so the bench now adds the search's own run at vpre to the curve; the loop at ff then starts at 1.219 V and locks at 1.166 V.
 - **Offset taken at the PFD pins.** With the transistor PFD and mux the loop settled 40 to 60 ps away from zero at the PFD pins with only 2 ps of deterministic jitter, because the pins see the PFD's and the mux's path skews. The phase error is now taken at the mux output (the ring's own edge through the mux's fb path against the injected edge), and the trim is preset to cancel the offset in that coordinate.
 
 ## Ring supply drift

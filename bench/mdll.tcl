@@ -123,6 +123,15 @@ proc mdll::preset {folder n band vpre_period vpre} {
 # voltage, lies nearest zero: linear between the measured codes, rounded.
 
 proc mdll::trim_code {offsets} {
+    if {[catch {dict size $offsets}]} {
+        error "mdll::trim_code: offsets are not a list of codes and offsets: \"$offsets\""
+    }
+    dict for {code offset} $offsets {
+        if {![string is integer -strict $code] || $code < 0 || $code > 31} {
+            error "mdll::trim_code: code \"$code\" is not a trim code from 0 to 31"
+        }
+        dict set offsets $code [measure::to_double mdll::trim_code "offset at code $code" $offset]
+    }
     set codes [lsort -integer [dict keys $offsets]]
     set values [lmap code $codes {dict get $offsets $code}]
     if {[llength $codes] < 2} {

@@ -26,7 +26,7 @@ Each note gives what failed, why, and what fixed it. Figures are from the schema
 - **Trim compressed.** With the source devices at 0.19 V of Vds the trim reached only 0.78x and 1.22x. Raising Vds to about 0.26 V restored 0.75x and 1.23x.
 - **Narrow-width effect.** A DN base device with 0.75 um fingers moved from 0.757x at tt to 0.695x at ff. Every trim finger is now 0.5 um wide.
 - **A net named gnd.** ngspice takes a net named gnd as ground. It was renamed.
-- **Bias lost with en low.** en low pulled the pump's reference nodes to the rails, so the first 65 to 350 ns after en carried little or no charge, which cost the closed loop its capture. The references and bias lines now stay biased while en is low; en switches only the paths that turn the two main cascodes on, so a pulse with en low moves the current between the dump and nowhere. The cascode gates return their charge through copies of the reference filters (poff, noff), which keeps the bias lines still from one compare to the next. A scratch run at tt (schematic, 1 ns pulses into 100 pF) gave 0.992 (DN) and 0.999 (UP) of the settled charge on the first compare after en, and 6.7 to 8.1 pA into vctrl with en low at 125 C.
+- **Bias lost with en low.** en low pulled the pump's reference nodes to the rails, so the first 65 to 350 ns after en carried little or no charge, which cost the closed loop its capture. The references and bias lines now stay biased while en is low; en switches only the paths that turn the two main cascodes on, so a pulse with en low moves the current between the dump and nowhere. The cascode gates return their charge through copies of the reference filters (poff, noff), which keeps the bias lines still from one compare to the next. A one-off run at tt outside the project's benches (schematic netlist, 1 ns pulses into 100 pF, not kept) gave 0.992 (DN) and 0.999 (UP) of the settled charge on the first compare after en, and 6.7 to 8.1 pA into vctrl with en low at 125 C.
 
 - **PFD input paths.** The fb edge from the ring is slow (about 300 ps), the reference edge from the receiver fast, and the PFD's plain inverters at its inputs delayed them differently from the mux. Each PFD input stage is now a one-fifth copy of the mux's input and output NANDs, so a slow fb edge is delayed in the PFD as it is in the mux.
 

@@ -330,20 +330,31 @@ proc measure::first_between {values low high} {
     return $value
 }
 
-# A gate window runs from its rise to the next gate rise. The last window has
-# no end, and it counts only when both edges are in the data.
+# A gate window runs from its rise to the next gate rise; the last one has no
+# end. One entry a window: the next gate rise, and the first ref and fb rises
+# in the window, each empty where there is none.
+proc measure::gate_windows {gate_rises ref_rises fb_rises} {
+    set result {}
+    set index 0
+    foreach gate $gate_rises {
+        incr index
+        set next_gate [lindex $gate_rises $index]
+        lappend result [list $next_gate [first_between $ref_rises $gate $next_gate] \
+            [first_between $fb_rises $gate $next_gate]]
+    }
+    return $result
+}
+
+# The error of each gate window that holds both a ref and an fb rise, so the
+# last window counts only when both edges are in the data.
 proc measure::compared_errors {gate_rises ref_rises fb_rises} {
     set gate_rises [edges compared_errors gate_rises $gate_rises 1]
     set ref_rises [edges compared_errors ref_rises $ref_rises 1]
     set fb_rises [edges compared_errors fb_rises $fb_rises 1]
 
     set result {}
-    set index 0
-    foreach gate $gate_rises {
-        incr index
-        set next_gate [lindex $gate_rises $index]
-        set ref [first_between $ref_rises $gate $next_gate]
-        set fb [first_between $fb_rises $gate $next_gate]
+    foreach window [gate_windows $gate_rises $ref_rises $fb_rises] {
+        lassign $window next_gate ref fb
         if {$ref ne {} && $fb ne {}} {
             lappend result [expr {$fb - $ref}]
         }
@@ -367,12 +378,8 @@ proc measure::injection_errors {gate_rises ref_rises fb_rises mux_rises} {
 
     set compared {}
     set windows {}
-    set index 0
-    foreach gate $gate_rises {
-        incr index
-        set next_gate [lindex $gate_rises $index]
-        set ref [first_between $ref_rises $gate $next_gate]
-        set fb [first_between $fb_rises $gate $next_gate]
+    foreach window [gate_windows $gate_rises $ref_rises $fb_rises] {
+        lassign $window next_gate ref fb
         if {$ref ne {} && $fb ne {}} {
             set mux [first_between $mux_rises $ref $next_gate]
             if {$mux ne {}} {

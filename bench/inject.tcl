@@ -77,7 +77,7 @@ proc inject_bench::delta_run {path vdd} {
 
     set injected {}
     foreach sel_rise $sel_rises {
-        lappend injected [inject::last_before $ref_rises [inject::first_after $sel_falls $sel_rise]]
+        lappend injected [inject::last_before $ref_rises [measure::first_between $sel_falls $sel_rise {}]]
     }
     set error [inject::period_error [edges_of $table mux $half rise] $injected]
     return [list [inject::least_margin $windows] $error]

@@ -25,15 +25,6 @@ proc inject::last_before {times limit} {
     return $found
 }
 
-proc inject::first_after {times limit} {
-    foreach time $times {
-        if {$time > $limit} {
-            return $time
-        }
-    }
-    return {}
-}
-
 proc inject::count_between {times low high} {
     set count 0
     foreach time $times {
@@ -54,7 +45,7 @@ proc inject::selected_edge {caller fb_rises fb_falls sel_rise} {
     if {$fall eq {}} {
         fail $caller "no fb fall before the sel rise at $sel_rise"
     }
-    set edge [first_after $fb_rises $fall]
+    set edge [measure::first_between $fb_rises $fall {}]
     if {$edge eq {}} {
         fail $caller "no fb rise after the fb fall at $fall"
     }
@@ -77,7 +68,7 @@ proc inject::window_margins {sel_rises sel_falls selb_rises selb_falls ref_rises
 
     set windows {}
     foreach sel_rise $sel_rises {
-        set sel_fall [first_after $sel_falls $sel_rise]
+        set sel_fall [measure::first_between $sel_falls $sel_rise {}]
         if {$sel_fall eq {}} {
             fail window_margins "no sel fall after the sel rise at $sel_rise"
         }
@@ -86,7 +77,7 @@ proc inject::window_margins {sel_rises sel_falls selb_rises selb_falls ref_rises
             fail window_margins "no ref rise before the sel fall at $sel_fall"
         }
         set edge [selected_edge window_margins $fb_rises $fb_falls $sel_rise]
-        set returned [first_after $fb_falls $edge]
+        set returned [measure::first_between $fb_falls $edge {}]
         if {$returned eq {}} {
             fail window_margins "no fb fall after the selected edge at $edge"
         }
@@ -94,7 +85,7 @@ proc inject::window_margins {sel_rises sel_falls selb_rises selb_falls ref_rises
         if {$selb_fall eq {}} {
             fail window_margins "no selb fall before the sel fall at $sel_fall"
         }
-        set selb_rise [first_after $selb_rises $selb_fall]
+        set selb_rise [measure::first_between $selb_rises $selb_fall {}]
         if {$selb_rise eq {}} {
             fail window_margins "no selb rise after the selb fall at $selb_fall"
         }
@@ -141,9 +132,9 @@ proc inject::period_error {mux_rises ref_rises} {
 
     set injected {}
     foreach ref $ref_rises {
-        set start [first_after $mux_rises $ref]
+        set start [measure::first_between $mux_rises $ref {}]
         if {$start eq {}} continue
-        set end [first_after $mux_rises $start]
+        set end [measure::first_between $mux_rises $start {}]
         if {$end eq {}} continue
         lappend injected [list $start $end]
     }
@@ -195,11 +186,11 @@ proc inject::align_lead {start sel_rises sel_falls ref_rises fb_rises fb_falls} 
     set fb_rises [edges align_lead fb_rises $fb_rises 1]
     set fb_falls [edges align_lead fb_falls $fb_falls 1]
 
-    set sel_rise [first_after $sel_rises $start]
+    set sel_rise [measure::first_between $sel_rises $start {}]
     if {$sel_rise eq {}} {
         fail align_lead "no sel rise after start at $start"
     }
-    set sel_fall [first_after $sel_falls $sel_rise]
+    set sel_fall [measure::first_between $sel_falls $sel_rise {}]
     if {$sel_fall eq {}} {
         fail align_lead "no sel fall after the sel rise at $sel_rise"
     }
@@ -249,13 +240,13 @@ proc inject::select_cycles {fb_rises fb_falls tc_rises sel_rises sel_falls gate_
     }
     foreach sel_rise $sel_rises gate_rise $gate_rises {
         set edge [selected_edge select_cycles $fb_rises $fb_falls $sel_rise]
-        set next [first_after $fb_rises $edge]
+        set next [measure::first_between $fb_rises $edge {}]
         set fall [last_before $fb_falls $sel_rise]
         if {$next eq {}} {
             fail select_cycles "no fb rise after the selected edge at $edge"
         }
-        set sel_fall [first_after $sel_falls $sel_rise]
-        set gate_fall [first_after $gate_falls $gate_rise]
+        set sel_fall [measure::first_between $sel_falls $sel_rise {}]
+        set gate_fall [measure::first_between $gate_falls $gate_rise {}]
         if {$sel_fall eq {} || $gate_fall eq {}} {
             return 0
         }

@@ -104,18 +104,14 @@ proc mdll::preset {folder n band vpre_period vpre} {
     variable voltages
     variable tref
     variable fast
+    set levels $voltages
     set periods [periods [file join $folder window] $n $band $voltages]
-    set points {}
-    foreach voltage $voltages period $periods {
-        lappend points [list $voltage $period]
-    }
     if {$vpre > [lindex $voltages end]} {
-        lappend points [list $vpre $vpre_period]
+        lappend levels $vpre
+        lappend periods $vpre_period
     }
-    set levels [lmap point $points {lindex $point 0}]
-    set spans [lmap point $points {lindex $point 1}]
-    return [list [loop::preset_voltage $levels $spans $n $tref $fast] \
-        [loop::preset_voltage $levels $spans $n $tref 0] $periods]
+    return [list [loop::preset_voltage $levels $periods $n $tref $fast] \
+        [loop::preset_voltage $levels $periods $n $tref 0]]
 }
 
 # TRIM
@@ -177,7 +173,7 @@ proc mdll::one {n} {
     variable loop_steps
     set folder [setting DIR]
     lassign [band_search $folder $n] band vpre_period vpre
-    lassign [preset $folder $n $band $vpre_period $vpre] vstart vlock periods
+    lassign [preset $folder $n $band $vpre_period $vpre] vstart vlock
     set offsets [offsets_at $vlock]
     set trim [trim_code $offsets]
 

@@ -1,0 +1,91 @@
+// Pump imbalance trim, one code a step from the majority of eight early samples.
+module phemul_trim (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       restart,
+    input  logic       active,         // a compare to use this cycle
+    input  logic       hold,
+    input  logic       override,
+    input  logic [4:0] override_code,
+    input  logic       early,
+    output logic [4:0] code,
+    output logic       done,
+    output logic       at_end
+);
+
+    localparam logic [4:0] CENTRE        = 5'd16;
+    localparam logic [2:0] LAST_SAMPLE   = 3'd7;
+    localparam logic [3:0] MAJORITY      = 4'd5;
+    localparam logic [4:0] MAX_STEPS     = 5'd20;
+    localparam logic [2:0] MAX_REVERSALS = 3'd4;
+
+    logic [2:0] sample;
+    logic [3:0] early_count;
+    logic [4:0] steps;
+    logic [2:0] reversals;
+    logic       stepped;
+    logic       last_up;
+
+    // STEP
+    logic [3:0] early_total;
+    logic       up;
+    logic       reversal;
+    logic [4:0] code_next;
+    logic [4:0] steps_next;
+    logic [2:0] reversals_next;
+    logic       running;
+
+    assign early_total    = early_count + {3'd0, early};
+    assign up             = early_total >= MAJORITY;
+    assign reversal       = stepped && up != last_up;
+    assign code_next      = up ? code + 5'd1 : code - 5'd1;
+    assign steps_next     = steps + 5'd1;
+    assign reversals_next = reversals + {2'd0, reversal};
+    assign running        = active && !done && !at_end && !override && !hold;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            code        <= CENTRE;
+            sample      <= '0;
+            early_count <= '0;
+            steps       <= '0;
+            reversals   <= '0;
+            stepped     <= 1'b0;
+            last_up     <= 1'b0;
+            done        <= 1'b0;
+            at_end      <= 1'b0;
+        end else if (restart) begin
+            code        <= CENTRE;
+            sample      <= '0;
+            early_count <= '0;
+            steps       <= '0;
+            reversals   <= '0;
+            stepped     <= 1'b0;
+            last_up     <= 1'b0;
+            done        <= 1'b0;
+            at_end      <= 1'b0;
+        end else begin
+            if (override && !hold)
+                code <= override_code;
+
+            // A period cut short by a loss of lock or standby is dropped.
+            if (!running) begin
+                sample      <= '0;
+                early_count <= '0;
+            end else if (sample == LAST_SAMPLE) begin
+                sample      <= '0;
+                early_count <= '0;
+                code        <= code_next;
+                steps       <= steps_next;
+                reversals   <= reversals_next;
+                stepped     <= 1'b1;
+                last_up     <= up;
+                at_end      <= code_next == 5'd0 || code_next == 5'd31;
+                done        <= steps_next == MAX_STEPS || reversals_next == MAX_REVERSALS;
+            end else begin
+                sample      <= sample + 3'd1;
+                early_count <= early_total;
+            end
+        end
+
+endmodule

@@ -1,0 +1,103 @@
+source [file join $::repository model model.tcl]
+source [file join $::repository tcl spice.tcl]
+
+namespace eval test_model_ring {
+    variable folder [file join $::repository build tests model_ring]
+    variable points {a 1 0.6 b 1 1.0 c 1 1.2 d 1 0.9 e 6 0.6 f 6 1.0 g 6 1.2 h 6 0.9}
+    variable settle_rises 3
+}
+
+# The model's delay lines run once, eight at a time, and each line's
+# frequency is read from its fb rises after settling.
+proc test_model_ring::frequencies {} {
+    variable folder
+    variable points
+    variable settle_rises
+    if {[catch {exec sh -c "cd '$::repository' && make build/osdi/phemul.osdi" 2>@1} message]} {
+        error "make build/osdi/phemul.osdi failed: $message"
+    }
+    file mkdir $folder
+    set deck [file join $folder model_ring.spice]
+    spice::write_file $deck [string map [list {$ROOT} $::repository] \
+        [spice::read_file [file join $::cases model_ring.spice]]]
+    spice::run $deck
+    set table [measure::read_table [file join $folder model_ring.txt]]
+    set time [measure::column $table time]
+    set result {}
+    foreach {line band vctrl} $points {
+        set rises [measure::crossings $time [measure::column $table v(fb_$line)] 0.9 rise]
+        dict set result $line [measure::frequency [lrange $rises $settle_rises end]]
+    }
+    return $result
+}
+
+# KNOWN ANSWERS
+
+test model_ring_follows_its_curve_within_one_percent {
+    set parameters [model::parameters [file join $::repository model phemul.spice]]
+    set measured [test_model_ring::frequencies]
+    set got {}
+    set expected {}
+    foreach {line band vctrl} $test_model_ring::points {
+        lappend got [dict get $measured $line]
+        lappend expected [model::ring_frequency $parameters $band $vctrl]
+    }
+    expect_close [model::worst_error $got $expected] 0 0.01
+}
+
+test model_ring_curve_passes_through_its_points {
+    set parameters [model::parameters [file join $::cases model_parameters.spice]]
+    expect_close [model::ring_frequency $parameters 0 0.6] 700e6 1
+    expect_close [model::ring_frequency $parameters 0 0.8] 895e6 1
+    expect_close [model::ring_frequency $parameters 0 1.0] 1100e6 1
+    expect_close [model::ring_frequency $parameters 0 1.2] 1345e6 1
+    expect_close [model::ring_frequency $parameters 7 1.2] 500e6 1
+    # x = 1.5: 700 + 300 - 22.5 + 16.875 MHz
+    expect_close [model::ring_frequency $parameters 0 0.9] 994.375e6 1
+    expect_error {model::ring_frequency $parameters 8 0.9} {model::ring_frequency: *0 to 7*}
+    expect_error {model::ring_frequency $parameters 0 1.3} {model::ring_frequency: *outside the window*}
+    expect_error {model::ring_frequency $parameters 3 0.9} {model::parameter: no parameter phemul_f3_0}
+}
+
+# WORST ERROR
+
+test model_ring_worst_error_in_both_orders {
+    expect_close [model::worst_error {1.0 2.02 2.99} {1.0 2.0 3.0}] 0.01 1e-12
+    expect_close [model::worst_error {2.99 2.02 1.0} {3.0 2.0 1.0}] 0.01 1e-12
+    expect_close [model::worst_error {0.97 1.02} {1.0 1.0}] -0.03 1e-12
+    expect_close [model::worst_error {1.02 0.97} {1.0 1.0}] -0.03 1e-12
+}
+
+test model_ring_worst_error_bad_input {
+    expect_error {model::worst_error {} {}} {*at least 1*}
+    expect_error {model::worst_error {1.0 2.0} {1.0}} {*worst_error*}
+    expect_error {model::worst_error {1.0 abc} {1.0 2.0}} {*not a number*}
+    expect_error {model::worst_error {1.0} {0}} {model::worst_error: an expected value is zero}
+}
+
+# PARAMETERS
+
+test model_parameters_later_line_wins {
+    set parameters [model::parameters [file join $::cases model_parameters.spice]]
+    expect_close [model::parameter $parameters phemul_pump_up] 19e-6 1e-12
+    expect_close [model::parameter $parameters phemul_loop_capacitor] 0.45e-12 1e-18
+    expect_close [model::parameter $parameters phemul_f7_3] 500e6 1
+}
+
+test model_parameters_bad_input {
+    expect_error {model::parameters [file join $::cases no_such_file.spice]} {model::parameters: no such file*}
+    expect_error {model::parameters [file join $::cases model_parameters_garbled.spice]} {*line 2: "phemul_pump_up" is not name=value}
+    expect_error {model::parameter {phemul_pump_up 20x} phemul_pump_up} {model::number: unknown suffix*}
+}
+
+test model_numbers_with_suffixes {
+    expect_close [model::number 20u] 20e-6 1e-18
+    expect_close [model::number 0.5p] 0.5e-12 1e-24
+    expect_close [model::number 2meg] 2e6 1e-6
+    expect_close [model::number 3m] 3e-3 1e-15
+    expect_close [model::number 687.7e6] 687.7e6 1e-3
+    expect_close [model::number -47p] -47e-12 1e-24
+    expect_error {model::number {}} {model::number: not a number*}
+    expect_error {model::number 1..2} {model::number: not a number*}
+    expect_error {model::number 5e} {model::number: unknown suffix*}
+}

@@ -1,124 +1,169 @@
-# Behavioural loop model
+# Behavioural model
 
-The model is the MDLL closed in ngspice with a behavioural subcircuit in place of every leaf cell. Each file in `model/cells/` holds one `.subckt` with exactly the port list of its schematic, so a deck can take any mix of behavioural and transistor cells. The core level `spice/mdll_core.spice` and the ring level `spice/delay_line.spice` are the same for both.
+The model is the MDLL closed in ngspice, one behavioural block for each block of the IP, with the control logic itself running inside the simulation. Every block has the pins of its transistor cell, so a bench can put a model block where the cell stands. Each parameter is meant to be a figure that a bench measures on the transistor blocks at one corner.
 
-## Cells
+The continuous blocks are Verilog-A modules compiled by OpenVAF into one OSDI library (`make osdi` gives `build/osdi/phemul.osdi`). OpenVAF is continuous-time only, so the modules hold no events, delays or crossings. The counter and the PFD are XSPICE digital models with every delay given. `phemul_ctrl` runs through d_cosim as a Verilator library (`make build/cosim/phemul_ctrl_cosim.so`).
 
-Continuous cells are B sources with smooth (tanh) switching, driving an RC output, and read every logic input against half of their own supply. The counter and the PFD are XSPICE digital models. Every gate, flip-flop and bridge in them has its delay given, because XSPICE defaults to 1 ns.
+## Files
 
-| Cell | Model | Main parameters |
+| File | Contents |
+|---|---|
+| `model/phemul.spice` | the parameters, one subcircuit a block, the core and the top |
+| `model/va/phemul.va` | the OSDI library: ring, buffer, pump, filter, bias source, output driver |
+| `model/demo.spice`, `model/demo.tcl` | cold start at N = 8 (`make model-demo`) |
+| `model/model.tcl` | parameter reading, the ring curve and the demonstration's figures |
+
+A deck uses the model with these lines:
+
+```
+.include model/phemul.spice
+.param phemul_loop_capacitor=0.45p
+.control
+pre_osdi build/osdi/phemul.osdi
+.endc
+```
+
+A `.param` line after the include overrides the default of the same name, as the one above does.
+
+The logic is loaded from `phemul_logic_library`, a path taken from the folder ngspice runs in (by default `build/cosim/phemul_ctrl_cosim.so`). A deck that uses `phemul_core` alone does not load it.
+
+## Subcircuits
+
+| Subcircuit | Pins | Model |
 |---|---|---|
-| refrx | two smooth inverters | 4 fF input |
-| injmux | smooth sum of products sel·ref + selb·fb, so sel and selb low together glitch the output | 1 kΩ into 25 fF |
-| dstage | current into a node capacitor, pulled up or down by the input, with compliance near the rails | i0 = 136 µA × (1 + 0.6/V × (vbn − 0.9 V)), cnode = 20 fF, band unit 3.5 fF |
-| dlbias | passes vctrl to vbn and the bias state to vbp, with a 35 kΩ diode load on idl | ring stops when idl carries under 10 µA |
-| etspc_counter | 3-bit count on fb from a lookup table, loaded with 3 on the second fb edge after start, sel set on the falling mux output at the last count and cleared on the falling d1 | clock to q 40 ps, gates 20 ps, selb rises 20 ps before sel falls |
-| pfd | tri-state PFD reset by gate low, early sampled on the dn edge, win from the age of the first edge when the second arrives | reset overlap 150 ps, window 100 ps |
-| cpump | UP copies the current into ipump, DN is trimmed to 0.75 + 0.5 × code/31 of it | 35 kΩ diode load on ipump |
-| lpf | one capacitor and a 1 kΩ preset switch | 0.50 pF |
-| bias | 20 µA out of ipump and idl, vpre = 1.2 V through 2 kΩ | 10 ns settling after en |
-| clkbuf | gated buffer | 300 Ω output |
+| `phemul` | as the IP: ref_in enable standby wr_en wr_addr[2:0] wr_data[7:0] rd_addr[2:0] rd_data[7:0] clk_out lock lol vdd vss | core and logic |
+| `phemul_core` | as `spice/mdll_core.spice` | the blocks below, codes on pins |
+| `phemul_delay_line` | as `spice/delay_line.spice` | Verilog-A ring |
+| `phemul_etspc_counter` | as the etspc_counter cell | XSPICE |
+| `phemul_pfd` | as the pfd cell | XSPICE |
+| `phemul_cpump` | as the cpump cell | Verilog-A |
+| `phemul_lpf` | as the lpf cell | Verilog-A |
+| `phemul_bias` | as the bias cell | Verilog-A |
+| `phemul_refrx`, `phemul_clkbuf` | as their cells | Verilog-A buffer |
 
-The behavioural dstage reads vctrl on vbn and the bias state on vbp, as the behavioural dlbias passes them through. The two are therefore swapped together, and with the injmux, because a transistor mux or a transistor gate load slows the behavioural stages far more than it slows real ones. Swapped alone, the transistor injmux pushed the ring out of reach of band 0 (N·T = 10.5 ns at 1.2 V).
+Every digital pin is a voltage read against half of the block's own supply, and every digital output swings from vss to vdd. The filter has no supply pin, so it reads preset against half of `phemul_supply_nominal`. The blocks put no capacitance on their inputs, so that the ring runs at its parameters whatever reads its nodes.
 
-In the model's counter, gate follows the set flop, so it closes on the falling mux output half a ring period after the injected edge. An earlier version closed gate on the fb edge after the compared one. The PFD then took that edge as a second compare and added a DN pulse every cycle, which held the loop locked at +95 ps. A transistor counter must close gate before the next fb rising edge reaches the PFD.
+`phemul` brings the received reference out of the core to the logic's clock through an adc_bridge. Its input vector lists ref first and win last and its output vector nsel1 first and rd_data0 last, the order of the table in `model/phemul_ctrl_cosim.v`. The logic's outputs reach the core through dac_bridges and drivers that scale them to the supply. cal_fail and state stay on internal nodes as levels from 0 to 1 V (`x1.cal_fail`, `x1.state2` and so on).
 
-The free-running ring in the core (band 0, tt, behavioural cells) gives:
+## Delay line
 
-| vctrl (V) | 0.60 | 0.75 | 0.90 | 1.05 | 1.20 |
-|---|---|---|---|---|---|
-| T_ring (ns) | 1.469 | 1.328 | 1.213 | 1.116 | 1.034 |
-| f (MHz) | 681 | 753 | 825 | 896 | 967 |
+The mux and the three stages are each a current into a node capacitance, switched by a tanh of the input against half the supply and limited within a few tens of millivolts of each rail. The mux keeps both NAND arms, so sel and selb low together pull its output low as the transistor mux does.
 
-K_T is about 0.77 ns/V near 800 MHz, so G = N·K_T·I_cp/C is about 0.25 at N = 8. These values are first estimates. They will be fitted to the delay_line, offset and loopgain benches.
+The ring follows a curve given as four frequencies a band, at vctrl = 0.6, 0.8, 1.0 and 1.2 V (the window's ends and two points evenly between them). Inside the window the frequency is the cubic through the four points, and outside it the cubic's end slopes continue as straight lines, with a soft floor at a tenth of the lowest point. A band between codes blends the eight curves, so a band step is smooth. From the frequency f, each stage gets the delay t = (1/(2f) - mux_delay)/3 and the current
 
-## Loop run
+I = shape · C · vdd / (2 t), with shape = 1.0954.
 
-`model/loop.spice` is the loop deck at N = 8 (band 0, trim code 16) and `tclsh model/loop.tcl` runs it in `build/loop` and prints its figures. Parameters of the deck can be overridden on the command line, for example `tclsh model/loop.tcl vstart 0.95 use_preset 1`. Times are given in seconds (tbegin 31.5e-9).
+An ideal switch would give a delay of C vdd / 2I. A tanh-switched stage driven by a stage like itself is later by the factor shape, which was found by simulating the module at bands 0, 3 and 7 and 0.6, 0.9 and 1.2 V. Its spread over those eight points was 0.1%, and it holds for 2 ps and 10 ps time steps. The stages run at full speed when idl carries well over `phemul_idl_on` and stop below it, so the ring stops with the bias.
 
-The reference is a 100 MHz pulse with 250 ps ramps (200 ps from 10% to 90%) through 50 Ω. Codes and sequence inputs come from sources through 1 kΩ. clk_out is loaded with 100 fF. The run uses trap with a time step of 6.25 ps, which is 200 steps of an 800 MHz cycle, and stops after a fixed 40 reference cycles from start.
+We chose a cubic because the curves are not parabolas near the bottom of the window. A sweep of the schematic delay line at tt -40 C (7 points each in bands 0 and 7, run once outside the project's benches) put the parabola through 0.6, 0.9 and 1.2 V up to 0.95% away from band 7 at 0.7 V. The cubic through 0.6, 0.8, 1.0 and 1.2 V stays within 0.3% in both bands.
 
-The sequence is:
+The test `tests/test_model_ring.tcl` runs the model's delay line in bands 1 and 6 at 0.6, 0.9, 1.0 and 1.2 V with the default parameters and compares each frequency with the curve. The largest error was 0.11% (band 1, 0.6 V), at a 10 ps time step.
 
-1. The operating point is found with bias_en and clk_en high, start, pump_en and preset low, vctrl at vstart and the mux output held low, so the ring starts from a defined state.
-2. The ring free-runs. start rises at 21.5 ns, 0.35 ns after a reference edge at the PFD.
-3. pump_en rises one reference cycle later (parameter tpump).
-4. With use_preset = 1, preset is held high until 5 ns before start and vctrl starts from vpre in place of vstart.
+Note that a ring that runs at the operating point sits at its metastable point, and with the counter reading it the operating point may not converge. A bench that starts with the bias on sets the mux output low with `.ic` (`.ic v(xcore.xloop.mux)=0` for a `phemul_core` named xcore). `phemul` starts with the bias off and needs nothing.
 
-vstart puts the ring about 300 ps fast (N·T_ring = 9.7 ns). The figures are taken from the waveforms at the PFD inputs by `tcl/measure.tcl`:
+The mux's ref path is about 15 ps faster than its fb path, because the receiver's edge is sharper than the ring's and a tanh switch answers a sharp edge sooner. The demonstration shows it as the difference between the phase error at the PFD pins and at the mux output.
+
+## Counter
+
+The counter is the three-flop count of the cell, clocked by fb rising through an adc_bridge. start is retimed twice on fb and loads a count of 3 on the second fb edge after start rises. At the last count (4 + nsel), sel is set on the falling mux output and cleared on the falling d1 that follows the injected edge. selb rises `phemul_counter_gate` after the clearing flop, and sel falls `phemul_counter_sel_fall` after it, so the mux never sees both low. gate follows the set flop and closes on the falling mux output half a ring period after the injected edge, before the next fb edge can reach the PFD. tc is the last count.
+
+## PFD and pump
+
+The PFD is a tri-state detector of two flops held reset while gate is low. Its ref and fb paths differ by the static offset, so that a balanced pump settles with fb `phemul_offset` after ref at the pins. The reset path makes UP and DN overlap by `phemul_pfd_overlap`. early is upb sampled when DN rises, so it is high when fb led. win is high when the second edge reached the flops within `phemul_pfd_window` of the first, so the window is centred on the offset. early and win hold until the next compare.
+
+The pump gives `phemul_pump_up` when UP is on and `phemul_pump_dn16 · (1 + phemul_pump_trim_step · (code - 16))` when DN is on, both scaled by the current drawn from ipump over `phemul_bias_current`. Each switch pair conducts by the mean of its true and complement inputs. Both currents fade within `phemul_pump_headroom` of their rail. With en low the pump carries only `phemul_pump_leakage` into vctrl, which fades within 0.1 V of the rail it flows towards.
+
+At balance the error at the PFD pins is the offset plus the pump's share of the overlap:
+
+t_fb - t_ref = phemul_offset + phemul_pfd_overlap · (I_dn - I_up) / I_dn
+
+A one-off check of the blocks at the default parameters (PFD and pump into 100 pF, 2 ps steps) gave an overlap of 331 ps, a delay of 0.45 ns from ref to UP and 0.50 ns from fb to DN, win for skews of -100, 0 and +100 ps and not for -200 and +200 ps, and 0.89 fC a compare at zero skew (378 ps of UP against 331 ps of DN).
+
+## Filter and bias
+
+The filter is one capacitor with a switch of `phemul_preset_resistance` to vpre, closed while preset is high. vctrl starts at `phemul_vctrl_start` through an `.ic` inside the cell. The bias source sends `phemul_bias_current` out of ipump and idl and holds vpre at `phemul_vpre` through `phemul_vpre_resistance`. All three follow en with the time constant `phemul_bias_settling`.
+
+## Parameters
+
+The defaults in `model/phemul.spice` are a first estimate from the schematic figures of the delay_line, offset and loop benches at tt and of the cell benches, until the fitting bench measures them. The ring curve is the delay_line sweep at tt -40 C, since 27 C was not swept, with its 0.8 and 1.0 V points taken on the parabola through its 0.6, 0.9 and 1.2 V figures. Parameters marked as placeholders have no figure behind them yet.
+
+| Parameter | Unit | Meaning | Default |
+|---|---|---|---|
+| `phemul_f<b>_<k>` | Hz | ring frequency in band b (0 to 7) at point k (0 to 3) of the window | band 0: 687.7, 857.7, 1013.0, 1153.5 MHz; band 7: 282.6, 370.6, 455.4, 537.1 MHz |
+| `phemul_vctrl_low`, `phemul_vctrl_high` | V | ends of the window, where points 0 and 3 lie | 0.6, 1.2 |
+| `phemul_supply_gain` | 1/V | relative change of ring frequency per volt of supply | 0 |
+| `phemul_supply_nominal` | V | supply at which the curve holds; twice the filter's preset threshold | 1.8 |
+| `phemul_idl_on` | A | idl current at which the ring runs at half speed | 10u |
+| `phemul_mux_delay` | s | mux delay, fb to mux output (placeholder) | 60p |
+| `phemul_receiver_delay` | s | receiver delay (placeholder) | 50p |
+| `phemul_buffer_delay` | s | clock buffer delay to its internal node (placeholder) | 100p |
+| `phemul_buffer_resistance` | Ω | clock buffer output resistance (placeholder) | 300 |
+| `phemul_counter_clock_to_q` | s | clock to q of every counter and retiming flop | 40p |
+| `phemul_counter_gate` | s | delay of each counter gate, selb rise and gate | 20p |
+| `phemul_counter_sel_fall` | s | fall delay of sel after the clearing flop | 40p |
+| `phemul_counter_tc` | s | tc after the last count is decoded | 20p |
+| `phemul_counter_edge` | s | rise and fall time of sel, selb, gate and tc | 30p |
+| `phemul_pfd_input_delay` | s | mean delay of the PFD's input paths (placeholder) | 100p |
+| `phemul_offset` | s | t_fb - t_ref at the PFD pins with a balanced pump | -47p |
+| `phemul_pfd_clock_to_q` | s | clock to q and reset to q of the PFD flops | 20p |
+| `phemul_pfd_gate` | s | delay of each PFD gate | 5p |
+| `phemul_pfd_overlap` | s | time UP and DN are both high | 330p |
+| `phemul_pfd_window` | s | lock window half-width | 150p |
+| `phemul_pfd_output_delay` | s | flops to outputs | 330p |
+| `phemul_pfd_edge` | s | rise and fall time of the PFD outputs | 50p |
+| `phemul_pump_up` | A | UP current | 20u |
+| `phemul_pump_dn16` | A | DN current at trim code 16 | 20.16u |
+| `phemul_pump_trim_step` | 1 | DN change per trim code, share of `phemul_pump_dn16` | 0.016 |
+| `phemul_pump_leakage` | A | into vctrl with en low (figure at 125 C) | 8p |
+| `phemul_pump_headroom` | V | compliance of both currents near their rail | 0.15 |
+| `phemul_loop_capacitor` | F | loop capacitor | 0.50p |
+| `phemul_preset_resistance` | Ω | preset switch | 1k |
+| `phemul_filter_leakage` | A | into vctrl, always | 0 |
+| `phemul_vctrl_start` | V | vctrl at the operating point | 0 |
+| `phemul_bias_current` | A | out of ipump and idl | 20u |
+| `phemul_vpre` | V | preset level, the window's top | 1.2 |
+| `phemul_vpre_resistance` | Ω | vpre source resistance | 2k |
+| `phemul_bias_settling` | s | time constant of the bias after en | 10n |
+| `phemul_logic_library` | | path of the Verilator library | `build/cosim/phemul_ctrl_cosim.so` |
+| `phemul_logic_delay` | s | logic clock to outputs, d_cosim's delay (placeholder) | 300p |
+| `phemul_logic_edge` | s | rise and fall time of the logic's outputs (placeholder) | 100p |
+| `phemul_bridge_delay` | s | delay of the adc_bridge into the logic (placeholder) | 10p |
+| `phemul_output_resistance` | Ω | resistance of the lock, lol and rd_data pins (placeholder) | 100 |
+
+The PFD's output delay is set so that UP and DN rise about 0.5 ns after their inputs, as the schematic PFD does. The overlap lies within the 270 to 460 ps of the corners. The offset is the worst untrimmed offset at tt (a 150 ps window over the lock-window ratio of 3.17), with the sign that every corner's figure has.
+
+## Time step
+
+Every adc_bridge in the model turns a crossing into an event at the next accepted time point, so each PFD and counter input carries up to one time step of jitter. The demonstration runs trap with a maximum step of 10 ps, which also keeps the ring within 0.1% of its curve (0.35% at 20 ps).
+
+## Demonstration
+
+`make model-demo` builds the OSDI library and the logic and runs `model/demo.tcl`, which runs `model/demo.spice` from the repository root. The deck drives `phemul` with a 100 MHz reference through 50 Ω with 250 ps ramps (200 ps from 10% to 90%), raises enable at 100 ns and holds rd_addr at 4, so rd_data shows the codes in use. N is 8, the logic's reset value. The run stops when lock is asserted, or at 6 µs, and goes on for eleven reference cycles after lock because clk_out starts with lock. The figures are taken from the last 200 ns.
 
 | Figure | Meaning |
 |---|---|
-| errors_ps | t_fb − t_ref of every compared cycle whose gate opens after pump_en |
-| start_error_ps | magnitude of the first of them (start_sign gives its sign, −1 for a fast ring) |
-| align_error_ps | the aligning compare between start and pump_en, where the ring waits at the mux |
-| lock_error_ps | largest magnitude over the last ten compared cycles |
-| offset_ps, wander_ps | mean and spread of the last ten |
-| dj_pp_ps | peak-to-peak spread of the fb period over the last ten reference cycles |
-| ring_settle_ns | time from t = 0 after which every fb period before start is within 5 ps of the last |
-| locked | 1 when lock_error_ps is at most 20 |
+| lock_time_us | from enable rising to lock rising |
+| band, trim | read back through rd_data |
+| frequency_mhz | clk_out over the last 10 reference cycles |
+| phase_errors_ps | error of each of the last 10 compares at the mux output (negative: ring fast) |
+| phase_error_mean_ps, phase_error_worst_ps | their mean and the one of largest magnitude |
+| pfd_error_mean_ps | the same compares at the PFD pins |
+| cpu_seconds | CPU time of ngspice |
 
-The tests of these figures are in `model/test_loop.tcl` and run with `tclsh tests/run.tcl model/test_loop.tcl`.
+The run at the default parameters (model, tt parameters, 1.8 V) gave:
 
-## Results of the behavioural loop
-
-Both runs are `tclsh model/loop.tcl` at tt, 1.8 V, with every cell behavioural.
-
-| Case | vstart (V) | start error (ps) | align error (ps) | lock error (ps) | offset (ps) | DJ pp (ps) |
-|---|---|---|---|---|---|---|
-| vctrl preset 300 ps fast | 0.900 | 299 (fast) | −2053 | 2.0 | 1.4 | 4.7 |
-| vctrl preset to vpre (use_preset 1) | 1.2 | 1729 (fast) | −3010 | 2.9 | 1.6 | 6.2 |
-
-From 300 ps fast, the error falls by a factor of about 0.77 a cycle and stays within 20 ps from the twelfth compared cycle (120 ns after pump_en). From vpre it takes 20 cycles. The residual offset of about 2 ps comes from the DN ratio of code 16 (1.008) over the 150 ps reset overlap. The wander of 1 to 3 ps most likely comes from the XSPICE input bridges, which switch on the time grid.
-
-These runs set the loop settings for the transistor run:
-
-- The ring starts from the operating point and its period is steady from its first cycle (5.4 ns when vctrl is pulled to vpre, 3.6 to 4.8 ns with the transistor delay line). Nothing in the loop needs more than a few ns before start, apart from the transistor pump (see below). bias_en is high at the operating point, so the bias cell's own settling is not part of these runs.
-- start comes 0.35 ns after a reference edge. With the counter loaded with 3, the aligning compare then waits 2.05 ns at the mux. From vpre the wait grows to 3.0 ns, beyond the 2.5 ns the counter is designed to hold, so the transistor run must use the 300 ps preset and not vpre.
-- pump_en one reference cycle after start keeps the aligning compare off the capacitor. With the pump on, that compare would put 2.05 ns of DN current (41 fC, 82 mV) on it, which by the model's K_T turns the ring from 300 ps fast to about 200 ps slow, outside the one-sided capture range. This is an estimate and was not simulated.
-- The first compared cycle after pump_en carries the preset error, about 300 ps fast. Note that the transistor delay line adds the mux's path mismatch to it (360 to 400 ps).
-
-## Swap flow
-
-`tclsh model/swap.tcl` closes the loop once with every cell behavioural, then once for each group below with its schematic netlist in place. It builds each netlist with `make build/xschem/CELL.spice` and adds the PDK's tt models at 27 °C. For every step it measures the free-running ring at five values of vctrl (start low) in each band from the fastest, takes the band whose preset point lies nearest 0.9 V, and refines vstart with one more run. Groups without a schematic are skipped and listed. The default mode is cumulative, and `-mode single` swaps one group into an otherwise behavioural loop. Results go to `build/swap/results.md` (or the folder given with `-out`) with the MD5 of every netlist used, and the script exits with 1 when a step did not lock. A cumulative run takes about 90 minutes.
-
-The order is cpump, lpf, pfd, the delay line (injmux, dstage, dlbias), etspc_counter, refrx, bias and clkbuf. The mux is swapped with the stages because the behavioural stages are fitted to the behavioural mux, and their delay grows with any added load far more than a transistor stage's does. Swapped alone, the transistor injmux pushed the ring out of reach of band 0 (N·T = 10.5 ns at 1.2 V).
-
-## Swap results
-
-These are schematic runs at tt, 27 °C, taken while the cells were still being designed, and where the capacitor is behavioural it was still 0.45 pF (the lpf schematic holds 0.50 pF). Netlists are named by the first digits of their MD5. The rows for lpf, refrx, bias and clkbuf alone come from an earlier run that did not record them.
-
-One group at a time, the rest behavioural:
-
-| Transistors | Locked | Band | Start error (ps) | Lock error (ps) | Offset (ps) | DJ pp (ps) | Netlists |
+| lock_time_us | band | trim | frequency_mhz | phase_error_mean_ps | phase_error_worst_ps | pfd_error_mean_ps | cpu_seconds |
 |---|---|---|---|---|---|---|---|
-| none | yes | 0 | 301 | 2.5 | 2.0 | 5.4 | |
-| cpump | no | 0 | 300 | 143 | 104 | 177 | cpump 21cc9865 |
-| lpf | yes | 0 | 301 | 2.8 | 2.0 | 5.8 | |
-| pfd | no | 0 | 272 | 63.7 | −62.3 | 61.4 | pfd 2e53aebe |
-| delay line | yes | 0 | 398 | 2.1 | 1.3 | 57.7 | injmux fe1c1298, dstage 21ad30c7, dlbias 383e72c1 |
-| etspc_counter | yes | 0 | 301 | 4.7 | 2.5 | 5.2 | etspc_counter b9dfb7f7 |
-| refrx | yes | 0 | 304 | 3.6 | 1.9 | 7.3 | |
-| bias | yes | 0 | 304 | 3.0 | 2.4 | 6.2 | |
-| clkbuf | yes | 0 | 305 | 3.5 | 2.2 | 7.2 | |
+| 2.986 | 2 | 15 | 800.18 | -29.2 | -31.7 | -44.6 | 63.9 |
 
-Cumulative, with the pump last so that the rest of the loop could be seen first:
+The band search picked band 2, whose ring runs 869.7 MHz at vpre. The error at the PFD pins is the offset (-47 ps) plus the pump's share at code 16 (+2.6 ps), and the error at the mux output is 15 ps smaller because of the mux's path skew. The trim had taken its first step by the end of the run. The CPU time was taken on a machine shared with other runs.
 
-| Added | Locked | Band | Start error (ps) | Lock error (ps) | Offset (ps) | DJ pp (ps) |
-|---|---|---|---|---|---|---|
-| lpf | yes | 0 | 305 | 2.9 | 1.6 | 5.5 |
-| pfd | no | 0 | 274 | 63.7 | −62.1 | 61.6 |
-| delay line | no | 1 | 361 | 42.1 | −41.7 | 3.6 |
-| etspc_counter | no | 1 | 362 | 40.1 | −39.9 | 4.5 |
-| refrx | no | 1 | 357 | 51.5 | −51.3 | 2.2 |
-| bias | no | 1 | 357 | 51.5 | −51.3 | 2.2 |
-| clkbuf | no | 1 | 357 | 51.8 | −51.7 | 2.1 |
-| cpump | no | 1 | 397 | 7479 | | |
+The tests of the figures are in `tests/test_model_demo.tcl`, on waveforms made in Tcl with known errors, codes and frequency.
 
-The last row is the whole loop on transistors (lpf 3a1663fe, pfd 46fde7c1, injmux fe1c1298, dstage 21ad30c7, dlbias 383e72c1, etspc_counter 9a546c23, refrx e0c096f8, bias 27953711, clkbuf 65fe8aa6, cpump a4e8bf76). It did not lock.
+## Older behavioural cells
 
-What broke the loop:
+`model/cells/` holds the first behavioural model: one subcircuit a leaf cell, with the cell's own name and port list, built of B sources and XSPICE gates. `model/loop.spice` closes it at N = 8 with codes from sources (`make model`), and `model/swap.tcl` replaces one group of cells at a time by its schematic netlist (`make swap`, about 90 minutes). The swap flow still uses these cells, so they are kept as they are.
 
-- The pump delivers no charge for about 65 ns after en. DN reaches 90% of its charge about 180 ns after en, and UP starts only after 225 ns and reaches 95% after 350 ns (netlist a4e8bf76, 300 ps pulses on a 0.45 pF capacitor, behavioural bias). When en is low, the pump pulls its reference nodes to the rails, and the filter capacitors of about 1.8 pF on ipump and on the PMOS reference gate (ap) must then be recharged by 20 µA. The loop gets one reference cycle, so it runs on DN alone, overshoots to 240 ps slow and falls out of the one-sided capture range. The pump must be ready within a few ns of en, for example by keeping its reference branches biased while en is low and gating only the steering switches.
-- The PFD locks the loop about 60 ps early (netlist 2e53aebe). Its outputs rise about 0.5 ns after its inputs, and its fb path is about 65 ps slower than its ref path.
-- In the loop, the transistor mux's ref path is about 56 ps faster than its fb path, so the injected cycle is 56 ps shorter than the free cycles and DJ is 58 ps. The sharp edge from the receiver against the slow edge of the last stage is the likely cause, but it was not separated from a mismatch inside the mux. With the transistor PFD in place the two mismatches nearly cancel (DJ 2 ps), but the phase error at the PFD pins is then −40 to −52 ps. The trim balances the error that the PFD sees, so the ref and fb paths of the mux must be matched with their real input edges.
+- The dstage cell reads vctrl on vbn as the dlbias cell passes it, so the mux, the stages and dlbias are swapped as one group.
+- Swapped one at a time, the transistor pump failed to lock (no charge for 65 ns after en, since fixed in the pump), the transistor PFD locked 60 ps early, and the transistor mux's ref path was 56 ps faster than its fb path.
+- With every cell behavioural the loop locked to within 2 to 3 ps at the mux output, from 300 ps fast in 12 compares and from vpre in 20.

@@ -6,6 +6,8 @@ namespace eval loop {
     variable cells {refrx injmux dstage dlbias etspc_counter pfd cpump lpf bias clkbuf}
     variable kit_lib {sky130A/libs.tech/combined/sky130.lib.spice}
     variable lock_limit_ps 20.0
+    variable ring_run 16e-9         ;# length of a free-running ring run
+    variable ring_skip 6e-9         ;# rises before this are dropped
 }
 
 # FIGURES
@@ -63,6 +65,7 @@ proc loop::summarise {edges t_start pump_on t_end tref} {
         }
     }
     set spread [measure::period_spread $late]
+    set clock_frequency [measure::frequency $late]
 
     return [dict create \
         errors_ps [lmap value $errors {expr {$value * 1e12}}] \
@@ -74,6 +77,7 @@ proc loop::summarise {edges t_start pump_on t_end tref} {
         start_sign [expr {[lindex $errors 0] < 0 ? -1 : 1}] \
         align_error_ps [expr {$align * 1e12}] \
         dj_pp_ps [expr {$spread * 1e12}] \
+        clk_mhz [expr {$clock_frequency / 1e6}] \
         locked [expr {$lock * 1e12 <= $lock_limit_ps}]]
 }
 
@@ -241,11 +245,13 @@ proc loop::run {folder transistors params {setup {}}} {
 
 # Free-running ring period at each vctrl, start held low.
 proc loop::ring_periods {folder transistors params voltages {setup {}}} {
+    variable ring_run
+    variable ring_skip
     set result {}
     set index 0
     foreach voltage $voltages {
         set run [file join $folder [format "ring%02d" $index]]
-        set settings [dict merge $params [list vstart $voltage tbegin 30e-9 tcycles 0]]
+        set settings [dict merge $params [list vstart $voltage tbegin $ring_run tcycles 0]]
         write_deck $run $transistors $settings $setup
         set table [simulate $run]
         set times [measure::column $table time]
@@ -253,7 +259,7 @@ proc loop::ring_periods {folder transistors params voltages {setup {}}} {
             [expr {[dict get [dict merge {vdd 1.8} $params] vdd] / 2.0}] rise]
         set late {}
         foreach time $rises {
-            if {$time > 15e-9} {
+            if {$time > $ring_skip} {
                 lappend late $time
             }
         }
@@ -274,7 +280,7 @@ proc loop::preset_voltage {voltages periods n tref fast} {
 
 proc loop::print {figures} {
     puts [format "errors_ps = %s" [join [lmap value [dict get $figures errors_ps] {format %.1f $value}] " "]]
-    foreach name {lock_error_ps offset_ps pfd_offset_ps wander_ps start_error_ps start_sign align_error_ps dj_pp_ps power_mw ring_settle_ns vctrl_end locked} {
+    foreach name {lock_error_ps offset_ps pfd_offset_ps wander_ps start_error_ps start_sign align_error_ps dj_pp_ps clk_mhz power_mw ring_settle_ns vctrl_end locked} {
         puts [format "%s = %.4g" $name [dict get $figures $name]]
     }
 }

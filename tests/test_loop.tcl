@@ -95,6 +95,12 @@ test loop_period_spread_of_last_ten_cycles {
     expect_close [dict get [test_loop::figures $errors] dj_pp_ps] 30 1e-3
 }
 
+test loop_clock_frequency_of_last_ten_cycles {
+    # fb runs at 800 MHz whatever the error, as long as it is steady
+    set errors {-1e-9 -300e-12 0 0 0 0 0 0 0 0 0 0 0 0}
+    expect_close [dict get [test_loop::figures $errors] clk_mhz] 800 0.5
+}
+
 test loop_too_few_cycles_fails {
     expect_error {test_loop::figures {-1e-9 -300e-12 -100e-12 0 0 0 0 0 0 0}} {*needs at least 10*}
 }

@@ -9,8 +9,10 @@ export TMPDIR := /tmp
 .PHONY: all netlists unit test signoff model swap clean
 
 # MAIN JOB
+# The whole transistor loop at the typical corner, N = 8, from the presets
+# that the loop bench measures; exit status 0 when it locks.
 all: netlists
-	signoff sim $(CONFIG) loop --corner tt --out build/signoff/main
+	tclsh tcl/main.tcl
 
 netlists: $(NETLISTS)
 
@@ -47,3 +49,52 @@ test: unit signoff
 
 clean:
 	rm -rf build
+
+# LOGIC
+# The .so is built in its own folder because vlnggen stops when an inputs.h
+# from an earlier build sits in the current folder.
+RTL_FILES := $(shell cat rtl/phemul_ctrl.f)
+
+.PHONY: rtl-lint logic-reset logic-unit
+
+rtl-lint:
+	verilator --lint-only -Wall --top-module phemul_ctrl -f rtl/phemul_ctrl.f
+
+build/logic:
+	mkdir -p build/logic
+
+logic-reset: | build/logic
+	iverilog -g2012 -o build/logic/reset_test.vvp -f rtl/phemul_ctrl.f tests/logic/reset_test.sv
+	vvp -n build/logic/reset_test.vvp > build/logic/reset_test.log; status=$$?; \
+	cat build/logic/reset_test.log; test $$status -eq 0 \
+	    && grep -qx 'reset_unknown = 0' build/logic/reset_test.log \
+	    && grep -qx 'release_unknown = 0' build/logic/reset_test.log
+
+logic-unit: | build/logic
+	iverilog -g2012 -o build/logic/unit_test.vvp -f rtl/phemul_ctrl.f tests/logic/mdll_env.sv tests/logic/unit_test.sv
+	vvp -n build/logic/unit_test.vvp > build/logic/unit_test.log; status=$$?; \
+	cat build/logic/unit_test.log; test $$status -eq 0 \
+	    && grep -qx 'failures = 0' build/logic/unit_test.log
+
+build/cosim/phemul_ctrl_cosim.so: model/phemul_ctrl_cosim.v $(RTL_FILES)
+	rm -rf build/cosim
+	mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen -- -j 1 --top-module phemul_ctrl_cosim \
+	    $(CURDIR)/model/phemul_ctrl_cosim.v $(addprefix $(CURDIR)/,$(RTL_FILES))
+	test -f $@
+
+# MODEL BUILD
+# The Verilog-A blocks of the behavioural model in one OSDI library for
+# ngspice, and the model's cold-start demonstration.
+.PHONY: osdi model-demo
+
+osdi: build/osdi/phemul.osdi
+
+build/osdi/phemul.osdi: $(wildcard model/va/*.va) | build/osdi
+	openvaf model/va/phemul.va -o $@
+
+build/osdi:
+	mkdir -p build/osdi
+
+model-demo: build/osdi/phemul.osdi build/cosim/phemul_ctrl_cosim.so
+	tclsh model/demo.tcl

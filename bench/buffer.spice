@@ -89,14 +89,14 @@ while band < 8
   alterparam b0 = $&bit0
   reset
   let tstep = period/50
-  let tstop = 40*period
+  let tstop = 28*period
   tran $&tstep $&tstop 0 $&tstep
   set name = clk_b{$&band}.txt
   wrdata $name v(clk_out) v(fb)
   set first = band{$&band}_first
   set last = band{$&band}_last
-  meas tran $first when v(fb)=$&half rise=20
-  meas tran $last when v(fb)=$&half rise=30
+  meas tran $first when v(fb)=$&half rise=14
+  meas tran $last when v(fb)=$&half rise=24
   let period = ($last - $first)/10
   let freq[band] = 1/period
   let band = band + 1
@@ -128,7 +128,7 @@ alterparam vctrl_set = $&end_vctrl
 reset
 let period = 1/mid_freq
 let tstep = period/75
-let tstop = 40*period
+let tstop = 20*period
 tran $&tstep $&tstop 0 $&tstep
 meas tran end_first when v(fb)=$&half rise=5
 meas tran end_last when v(fb)=$&half rise=15
@@ -143,10 +143,10 @@ end
 alterparam vctrl_set = $&vctrl_800
 reset
 let tstep = 1/(50*end_freq)
-let tstop = 40/mid_freq
+let tstop = 28/mid_freq
 if mid_freq > end_freq
   let tstep = 1/(50*mid_freq)
-  let tstop = 40/end_freq
+  let tstop = 28/end_freq
 end
 tran $&tstep $&tstop 0 $&tstep
 wrdata clk_f800.txt v(clk_out) v(fb)

@@ -1,6 +1,8 @@
-counter bench: E-TSPC counter on the injection mux and the first stage of an open ring, N = 5 to 8, frequency sweep
+counter bench: E-TSPC counter on the injection mux and the first stage of an open ring, one ratio at one input frequency
 
-.csparam supply={vdd}
+.param nsel1=1 nsel0=1 count=8 period=1n
+.param launch={(4*count+1.35)*period}
+.param tstep={period/40}
 
 * SUPPLIES
 * The counter has its own supply so that its power can be read apart.
@@ -11,7 +13,7 @@ vcount vcount 0 {vdd}
 * A pulse with edges of a fifth of the period, through 500 ohm, stands in for
 * the third stage of the ring. ref and fb of the mux are the same node, so the
 * mux output follows fb whichever input sel picks.
-vclock clock_src 0 pulse(0 {vdd} 0.25n 0.2n 0.2n 0.3n 1n)
+vclock clock_src 0 pulse(0 {vdd} {0.25*period} {0.2*period} {0.2*period} {0.3*period} {period})
 rclock clock_src fb 500
 
 * RING, NOT CLOSED
@@ -30,11 +32,13 @@ vidl vring_idl 0 {vdd}
 xdut fb mux d1 nsel1 nsel0 start sel selb gate tc vcount 0 etspc_counter
 
 * CONTROLS
-vnsel1 nsel1_src 0 0
-vnsel0 nsel0_src 0 0
+* The counter runs free for 4 N + 1 cycles, then start rises and it runs
+* 3 N + 3 cycles more.
+vnsel1 nsel1_src 0 {nsel1*vdd}
+vnsel0 nsel0_src 0 {nsel0*vdd}
 rnsel1 nsel1_src nsel1 1k
 rnsel0 nsel0_src nsel0 1k
-vstart start_src 0 pwl(0 0 20n 0 20.1n {vdd})
+vstart start_src 0 pwl(0 0 {launch} 0 {launch+100p} {vdd})
 rstart start_src start 1k
 
 * LOADS
@@ -50,48 +54,22 @@ cload_fb fb 0 8f
 cload_gate gate 0 9f
 cload_tc tc 0 5f
 
+.tran {tstep} {(7*count+4)*period} 0 {tstep}
+
 .control
 set wr_singlescale
 set wr_vecnames
-
-* SWEEP
-* Each run lets the counter run free for 4 N + 1 cycles, then raises start
-* and runs 3 N + 3 cycles more. Steps are tenths of a GHz. The sources are
-* altered in place, because a reset would read the models again every run.
-foreach nsel 0 1 2 3
-  let count = 5 + $nsel
-  let bit1 = floor($nsel/2)
-  let bit0 = $nsel - 2*bit1
-  let level1 = bit1*supply
-  let level0 = bit0*supply
-  alter vnsel1 dc = $&level1
-  alter vnsel0 dc = $&level0
-  foreach step 6 7 8 9 10 11 12 13 14 15 16 18 20
-    let period = 1/($step*1e8)
-    let delay = 0.25*period
-    let edge = 0.2*period
-    let width = 0.3*period
-    alter @vclock[pulse] = [ 0 $&supply $&delay $&edge $&edge $&width $&period ]
-    let launch = (4*count + 1.35)*period
-    let ramp = launch + 100e-12
-    alter @vstart[pwl] = [ 0 0 $&launch 0 $&ramp $&supply ]
-    let tstep = period/40
-    let tstop = (7*count + 4)*period
-    tran $&tstep $&tstop 0 $&tstep
-    let fb = v(fb)
-    let mux = v(mux)
-    let d1 = v(d1)
-    let sel = v(sel)
-    let selb = v(selb)
-    let gate = v(gate)
-    let tc = v(tc)
-    let start = v(start)
-    let supply_current = -i(vcount)
-    wrdata counter_n{$nsel}_f{$step}.txt fb mux d1 sel selb gate tc start supply_current
-    destroy
-  end
-end
+run
+let fb = v(fb)
+let mux = v(mux)
+let d1 = v(d1)
+let sel = v(sel)
+let selb = v(selb)
+let gate = v(gate)
+let tc = v(tc)
+let start = v(start)
+let supply_current = -i(vcount)
+wrdata counter.txt fb mux d1 sel selb gate tc start supply_current
 .endc
-
 
 .end

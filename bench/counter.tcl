@@ -1,9 +1,15 @@
 source [file join [file dirname [file normalize [info script]]] .. tcl inject.tcl]
 
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tcl spice.tcl]
+
 namespace eval counter {
+    variable root $::root
     variable selections {0 1 2 3}        ;# nsel, N = 5 + nsel
-    variable steps {6 7 8 9 10 11 12 13 14 15 16 18 20}   ;# tenths of a GHz, as in the deck
-    variable power_step 8                ;# 0.8 GHz, N = 8
+    variable first_step 10               ;# tenths of a GHz: the specification's 1.0 GHz is tried first
+    variable lowest_step 5
+    variable highest_step 25             ;# taken as failing without a run
+    variable ring_cells {injmux dstage dlbias}
 }
 
 # ONE RUN
@@ -113,40 +119,199 @@ proc counter::power {path vdd} {
     return [expr {1e3 * $vdd * $area / $span}]
 }
 
-# SWEEP
-
-proc counter::main {folder vdd} {
-    variable selections
-    variable steps
-    variable power_step
-
-    set freqs {}
-    set passes {}
-    foreach step $steps {
-        set pass 1
-        foreach nsel $selections {
-            set path [file join $folder counter_n${nsel}_f${step}.txt]
-            if {![run_passes $path [expr {5 + $nsel}] $vdd]} {
-                set pass 0
-                puts "counter: N = [expr {5 + $nsel}] fails at [expr {$step / 10.0}] GHz"
-            }
-        }
-        lappend freqs [expr {$step / 10.0}]
-        lappend passes $pass
+# SEARCH
+# fmax is found by bisection on a grid of tenths of a GHz. The first run is at
+# first_step; from a pass the search halves the interval up to highest_step,
+# which is taken as failing, and from a fail it steps down until a run passes.
+# passes is a command that takes a step and returns 1 or 0. Returns the steps
+# run and their results.
+proc counter::search {passes} {
+    variable first_step
+    variable highest_step
+    set pass [{*}$passes $first_step]
+    if {!$pass} {
+        return [confirm $passes $first_step [dict create $first_step 0]]
     }
-    puts [format "fmax_ghz = %.2f" [measure::fmax $freqs $passes]]
-    set path [file join $folder counter_n[lindex $selections end]_f${power_step}.txt]
-    puts [format "power_mw = %.4f" [power $path $vdd]]
+    set tried [dict create $first_step 1]
+    set low $first_step
+    set high $highest_step
+    while {$high - $low > 1} {
+        set step [expr {($low + $high) / 2}]
+        set pass [{*}$passes $step]
+        dict set tried $step $pass
+        if {$pass} {
+            set low $step
+        } else {
+            set high $step
+        }
+    }
+    return $tried
 }
 
-if {[info exists ::argv0] && [file tail $::argv0] eq [file tail [info script]]} {
-    foreach name {SIGNOFF_DIR SIGNOFF_VDD} {
-        if {![info exists ::env($name)]} {
-            puts stderr "counter: $name is not set"
-            exit 1
+# The other ratios need only show that they count wherever the searched one
+# does: each runs at that step and steps down from a fail until a run passes,
+# so the least fmax over the ratios is found either way.
+proc counter::confirm {passes step {tried {}}} {
+    variable lowest_step
+    if {![dict exists $tried $step]} {
+        dict set tried $step [{*}$passes $step]
+    }
+    while {![dict get $tried $step]} {
+        incr step -1
+        if {$step < $lowest_step} {
+            error "counter: no run passes down to [expr {$lowest_step / 10.0}] GHz"
+        }
+        dict set tried $step [{*}$passes $step]
+    }
+    return $tried
+}
+
+# Highest step of a search or confirmation that passes with every lower step
+# tried passing, in GHz.
+proc counter::fmax_of {tried} {
+    set steps [lsort -integer [dict keys $tried]]
+    return [measure::fmax [lmap step $steps {expr {$step / 10.0}}] [lmap step $steps {dict get $tried $step}]]
+}
+
+# DECKS
+
+proc counter::setting {name} {
+    global env
+    if {![info exists env(SIGNOFF_$name)] || $env(SIGNOFF_$name) eq {}} {
+        error "counter: SIGNOFF_$name is not set"
+    }
+    return $env(SIGNOFF_$name)
+}
+
+# The cells of the open ring that the netlist does not hold come from their
+# schematic netlists, so that a configuration that lists the counter alone
+# still runs it on the same ring.
+proc counter::includes {netlist} {
+    variable root
+    variable ring_cells
+    set text [spice::read_file $netlist]
+    set lines [list ".include \"[setting HEADER]\"" ".include \"$netlist\""]
+    foreach cell $ring_cells {
+        if {![regexp -nocase -line "^\\s*\\.subckt\\s+$cell\\s" $text]} {
+            set path [file join $root build xschem $cell.spice]
+            if {![file isfile $path]} {
+                error "counter: no netlist of $cell in the sign-off netlist or at $path"
+            }
+            lappend lines ".include \"$path\""
         }
     }
-    if {[catch {counter::main $::env(SIGNOFF_DIR) $::env(SIGNOFF_VDD)} message]} {
+    return $lines
+}
+
+# One run of bench/counter.spice at one ratio and step, in its own folder.
+proc counter::run {folder nsel step} {
+    variable root
+    set template [split [spice::read_file [file join $root bench counter.spice]] \n]
+    set n [expr {5 + $nsel}]
+    set period [format %.6e [expr {1e-9 / ($step / 10.0)}]]
+    set lines [list [lindex $template 0] {*}[includes [setting NETLIST]]]
+    foreach line [lrange $template 1 end] {
+        if {[regexp {^\.param nsel1=} $line]} {
+            set line ".param nsel1=[expr {$nsel >> 1}] nsel0=[expr {$nsel & 1}] count=$n period=$period"
+        }
+        lappend lines $line
+    }
+    set run [file join $folder n${nsel}_f$step]
+    file mkdir $run
+    spice::write_file [file join $run counter.sp] [join $lines \n]\n
+    spice::run [file join $run counter.sp]
+    return [file join $run counter.txt]
+}
+
+proc counter::run_step {folder nsel vdd step} {
+    set path [run $folder $nsel $step]
+    set pass [run_passes $path [expr {5 + $nsel}] $vdd]
+    puts "counter: N = [expr {5 + $nsel}] [expr {$pass ? {counts} : {fails}}] at [expr {$step / 10.0}] GHz"
+    return $pass
+}
+
+# One ratio: its search, or its confirmation at a step, printed as name =
+# value lines for the parent.
+proc counter::one {nsel {step {}}} {
+    set folder [setting DIR]
+    set vdd [setting VDD]
+    set passes [list counter::run_step $folder $nsel $vdd]
+    set tried [expr {$step eq {} ? [search $passes] : [confirm $passes $step]}]
+    set fmax [fmax_of $tried]
+    puts "fmax = $fmax"
+    puts "runs = [dict size $tried]"
+    set top [expr {int(round($fmax * 10))}]
+    puts "power_step = $top"
+    puts [format "power_mw = %.4f" [power [file join $folder n${nsel}_f$top counter.txt] $vdd]]
+}
+
+# Figures of child processes, one a ratio, read side by side.
+proc counter::children {arguments} {
+    set channels {}
+    foreach {nsel step} $arguments {
+        dict set channels $nsel [open |[list [info nameofexecutable] [info script] -n $nsel {*}$step 2>@1] r]
+    }
+    set figures {}
+    set failed {}
+    dict for {nsel channel} $channels {
+        set text [read $channel]
+        foreach line [split [string trimright $text \n] \n] {
+            if {![regexp {^\w+ = } $line]} {
+                puts $line
+            }
+        }
+        if {[catch {close $channel} message]} {
+            lappend failed "N = [expr {5 + $nsel}]: [string trim $text]"
+            continue
+        }
+        foreach line [split $text \n] {
+            if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+                dict set figures $nsel $name $value
+            }
+        }
+        foreach name {fmax runs power_mw power_step} {
+            if {![dict exists $figures $nsel $name] || ![string is double -strict [dict get $figures $nsel $name]]} {
+                lappend failed "N = [expr {5 + $nsel}]: no $name"
+            }
+        }
+    }
+    if {[llength $failed]} {
+        error [join $failed \n]
+    }
+    return $figures
+}
+
+# MAIN
+# N = 5 is searched first, then the other ratios confirm its fmax side by side.
+proc counter::main {} {
+    variable selections
+    set searched [lindex $selections 0]
+    set figures [children [list $searched {}]]
+    set step [expr {int(round([dict get $figures $searched fmax] * 10))}]
+    set others {}
+    foreach nsel [lrange $selections 1 end] {
+        lappend others $nsel $step
+    }
+    set figures [dict merge $figures [children $others]]
+
+    set runs 0
+    foreach nsel $selections {
+        incr runs [dict get $figures $nsel runs]
+    }
+    set last [lindex $selections end]
+    puts [format "fmax_ghz = %.2f" [tcl::mathfunc::min {*}[lmap nsel $selections {dict get $figures $nsel fmax}]]]
+    puts "runs = $runs"
+    puts [format "power_n8_mw = %.4f" [dict get $figures $last power_mw]]
+    puts [format "power_n8_ghz = %.1f" [expr {[dict get $figures $last power_step] / 10.0}]]
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[lindex $::argv 0] eq "-n"} {
+        set status [catch {counter::one {*}[lrange $::argv 1 end]} message]
+    } else {
+        set status [catch counter::main message]
+    }
+    if {$status} {
         puts stderr "counter: $message"
         exit 1
     }

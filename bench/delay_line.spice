@@ -1,4 +1,4 @@
-delay_line bench: free-running ring over every band and the control window, with its supply drift near 800 MHz
+delay_line bench: free-running ring on its loads, one band, control voltage, supply and temperature a run
 
 .include $ROOT/spice/delay_line.spice
 
@@ -62,100 +62,7 @@ cwire_clk clk_out 0 2f
 
 .ic v(fb)=0 v(d1)=0 v(d2)={vdd}
 
-.control
-set wr_singlescale
-set wr_vecnames
-
-* PERIOD ESTIMATE
-* Band 0 at the top of the window is the fastest point, and its period sets the first step.
-alterparam vctrl_set=1.2
-reset
-tran 20p 20n
-let half = v(vdd)[0]/2
-meas tran first_rise when v(fb)=$&half rise=5
-meas tran last_rise when v(fb)=$&half rise=10
-let estimate = (last_rise - first_rise)/5
-set band_period = "$&estimate"
-set best_distance = 1
-destroy all
-
-* SWEEP
-* Each band runs from the top of the window down, so the period only grows and
-* the step taken from the previous run gives at least 50 steps a cycle. A run
-* lasts 25 of the previous periods, which still leaves 21 rises where the
-* period grows by 17 % from one band to the next.
-foreach band 0 1 2 3 4 5 6 7
-  let bit2 = floor($band/4)
-  let bit1 = floor($band/2) - 2*bit2
-  let bit0 = $band - 2*floor($band/2)
-  alterparam b2 = $&bit2
-  alterparam b1 = $&bit1
-  alterparam b0 = $&bit0
-  set period = $band_period
-  foreach step 12 11 10 9 8 7 6
-    let vc = $step/10
-    alterparam vctrl_set = $&vc
-    reset
-    let tstep = $period/50
-    let tstop = 25*$period
-    tran $&tstep $&tstop 0 $&tstep
-    let fb = v(fb)
-    let supply = -i(vring)
-    wrdata fb_b{$band}_v{$step}.txt fb supply
-    let half = v(vdd)[0]/2
-    meas tran first_rise when v(fb)=$&half rise=5
-    meas tran last_rise when v(fb)=$&half rise=20
-    let estimate = (last_rise - first_rise)/15
-    set period = "$&estimate"
-    if $step = 12
-      set band_period = $period
-    end
-
-    * nearest 800 MHz so far
-    let distance = abs(1/estimate - 800e6)/800e6
-    let best = $best_distance
-    if distance < best
-      set best_distance = "$&distance"
-      set best_band = $band
-      set best_step = $step
-      set best_period = $period
-    end
-    destroy all
-  end
-end
-
-* SUPPLY DRIFT
-* The point nearest 800 MHz is run again at the corner's supply, then at both
-* ends of the supply range, with the same time step. 36 periods leave room for
-* a ring 10 % slower at the low end.
-let bit2 = floor($best_band/4)
-let bit1 = floor($best_band/2) - 2*bit2
-let bit0 = $best_band - 2*floor($best_band/2)
-alterparam b2 = $&bit2
-alterparam b1 = $&bit1
-alterparam b0 = $&bit0
-let vc = $best_step/10
-alterparam vctrl_set = $&vc
-reset
-let tstep = $best_period/50
-let tstop = 36*$best_period
-tran $&tstep $&tstop 0 $&tstep
-let fb = v(fb)
-let supply = -i(vring)
-wrdata drift_b{$best_band}_v{$best_step}_nominal.txt fb supply
-destroy all
-foreach level 171 189
-  let volts = $level/100
-  alterparam supply = $&volts
-  reset
-  let tstep = $best_period/50
-  let tstop = 36*$best_period
-  tran $&tstep $&tstop 0 $&tstep
-  let fb = v(fb)
-  let supply = -i(vring)
-  wrdata drift_b{$best_band}_v{$best_step}_s{$level}.txt fb supply
-  destroy all
-end
-.endc
+* RUNS
+* The control block is written by bench/delay_line.tcl, one transient a run.
 
 .end

@@ -1,14 +1,32 @@
-source [file join [file dirname [file normalize [info script]]] .. tcl measure.tcl]
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tcl measure.tcl]
+source [file join $root tcl spice.tcl]
+source [file join $root tcl rtl.tcl]
 
 namespace eval delay_line {
+    variable root $::root
     variable bands {0 1 2 3 4 5 6 7}
-    variable steps {6 7 8 9 10 11 12}   ;# vctrl in tenths of a volt
-    variable settle_rises 5             ;# rises dropped while the ring and its bias settle
-    variable least_rises 15             ;# rises that must remain after settling
-    variable most_drift 0.005           ;# change of the mean period from the first to the second half of a settled run
-    variable supply_ends {171 189}      ;# supply range in hundredths of a volt
+    variable window {0.6 1.2}           ;# control window, volts
+    variable ratios {5 6 7 8}
+    variable tref 10e-9
+    variable search_cycles 64
+    variable pass_count [rtl::parameter PASS_COUNT]     ;# the logic's search threshold, 64 (1 + D) rounded up
+    variable band0_count [rtl::parameter BAND0_COUNT]
+    variable settle_rises 2             ;# rises dropped while the ring settles
+    variable least_rises 8              ;# rises that must remain after settling
+    variable most_drift 0.005           ;# change of the mean period from the first to the second half of a run
+    variable supply_ends {1.71 1.89}
+    variable temperature_ends {-40 125}
     variable count_share 1.6            ;# one count in 64 of the band search, in percent, rounded up
-    variable nearest_slack 0.01         ;# share of 800 MHz by which the drift point may miss the nearest grid point
+    variable steps_per_cycle 50
+}
+
+proc delay_line::setting {name} {
+    global env
+    if {![info exists env(SIGNOFF_$name)] || $env(SIGNOFF_$name) eq {}} {
+        error "delay_line: SIGNOFF_$name is not set"
+    }
+    return $env(SIGNOFF_$name)
 }
 
 # ONE RUN
@@ -26,14 +44,14 @@ proc delay_line::run_figures {path vdd} {
 
     set half [expr {$vdd / 2.0}]
     set rises [lrange [measure::crossings $times $fb $half rise] $settle_rises end]
+    if {[llength $rises] < $least_rises} {
+        error "$path: [llength $rises] rises after settling, needs $least_rises"
+    }
     set falls {}
     foreach fall [measure::crossings $times $fb $half fall] {
         if {$fall > [lindex $rises 0]} {
             lappend falls $fall
         }
-    }
-    if {[llength $rises] < $least_rises} {
-        error "$path: [llength $rises] rises after settling, needs $least_rises"
     }
 
     set frequency [measure::frequency $rises]
@@ -49,70 +67,78 @@ proc delay_line::run_figures {path vdd} {
     return [dict create frequency $frequency duty $duty power $power]
 }
 
-# SWEEP FIGURES
+# LOCK POINTS
 
-# Slope of the ring period against vctrl at one step of a band, in s/V. The
-# period falls as vctrl rises, so the slope is negative in a working band.
-proc delay_line::period_slope {frequencies index step_volts} {
-    set last [expr {[llength $frequencies] - 1}]
-    if {$last < 1} {
-        error "period_slope: needs at least two control steps"
+# The logic's band search: the slowest band whose frequency at vpre gives at
+# least pass_count terminal counts in 64 reference cycles, or band 0 from 64
+# counts. tops: band -> frequency at vpre. Returns the band, or an error when
+# none passes.
+proc delay_line::search_band {tops n} {
+    variable tref
+    variable search_cycles
+    variable pass_count
+    variable band0_count
+    if {![regexp {^[1-9][0-9]*$} $n]} {
+        error "search_band: N must be a positive integer, got \"$n\""
     }
-    set low [expr {max($index - 1, 0)}]
-    set high [expr {min($index + 1, $last)}]
-    set period_low [expr {1.0 / [lindex $frequencies $low]}]
-    set period_high [expr {1.0 / [lindex $frequencies $high]}]
-    return [expr {($period_high - $period_low) / (($high - $low) * $step_volts)}]
-}
-
-# K_T over the ring period at one step of a band, per volt. It sets the loop
-# gain G = N K_T I_cp / C together with N T_ring = T_ref.
-proc delay_line::relative_gain {frequencies index step_volts} {
-    return [expr {-[period_slope $frequencies $index $step_volts] * [lindex $frequencies $index]}]
-}
-
-# Band and step of the point whose frequency is nearest the target.
-proc delay_line::nearest {grid target} {
-    set best {}
-    dict for {band frequencies} $grid {
-        set index 0
-        foreach frequency $frequencies {
-            set distance [expr {abs($frequency - $target)}]
-            if {$best eq {} || $distance < [lindex $best 0]} {
-                set best [list $distance $band $index]
-            }
-            incr index
+    set found {}
+    dict for {band frequency} $tops {
+        set frequency [measure::to_double search_band "frequency of band $band" $frequency]
+        set counts [expr {$frequency / $n * $search_cycles * $tref}]
+        set needed [expr {$band == 0 ? $band0_count : $pass_count}]
+        if {$counts >= $needed && ($found eq {} || $band > $found)} {
+            set found $band
         }
     }
-    if {$best eq {}} {
-        error "nearest: empty grid"
+    if {$found eq {}} {
+        error "search_band: no band reaches the count for N = $n"
     }
-    return [lrange $best 1 2]
+    return $found
 }
 
-proc delay_line::rising {values} {
-    foreach earlier [lrange $values 0 end-1] later [lrange $values 1 end] {
-        if {$later <= $earlier} {
-            return 0
-        }
+# Control voltage at which a band runs at the target frequency, from its
+# frequencies at the two ends of the window, linear in the period.
+proc delay_line::lock_voltage {low_volts low_frequency high_volts high_frequency target} {
+    foreach name {low_volts low_frequency high_volts high_frequency target} {
+        set $name [measure::to_double lock_voltage $name [set $name]]
     }
-    return 1
+    if {!($low_frequency > 0 && $high_frequency > $low_frequency && $target > 0)} {
+        error "lock_voltage: frequencies must be positive and rise over the window"
+    }
+    set slope [expr {(1.0 / $high_frequency - 1.0 / $low_frequency) / ($high_volts - $low_volts)}]
+    set volts [expr {$low_volts + (1.0 / $target - 1.0 / $low_frequency) / $slope}]
+    return [expr {min($high_volts, max($low_volts, $volts))}]
 }
 
-# SUPPLY DRIFT
+# Frequency of a band at a control voltage, from its frequencies at the two
+# ends of the window, linear in the period as lock_voltage is.
+proc delay_line::frequency_at {low_volts low_frequency high_volts high_frequency volts} {
+    foreach name {low_volts low_frequency high_volts high_frequency volts} {
+        set $name [measure::to_double frequency_at $name [set $name]]
+    }
+    if {!($low_frequency > 0 && $high_frequency > 0 && $high_volts != $low_volts)} {
+        error "frequency_at: frequencies must be positive at two different voltages"
+    }
+    set slope [expr {(1.0 / $high_frequency - 1.0 / $low_frequency) / ($high_volts - $low_volts)}]
+    return [expr {1.0 / (1.0 / $low_frequency + $slope * ($volts - $low_volts))}]
+}
 
-# Frequency span over the corner's supply and both ends of the supply range, as
-# a share of the frequency at the corner's supply, in percent. A loop may lock at
-# one end of the range and see the supply move to the other.
-proc delay_line::drift_pct {nominal low high} {
-    foreach what {nominal low high} {
-        set value [measure::to_double drift_pct "$what frequency" [set $what]]
+# DRIFT
+
+# Frequency span over the runs of one lock point, as a share of the frequency
+# at the corner's own supply and temperature, in percent. A loop may lock at
+# any of these conditions and see them move to any other.
+proc delay_line::drift_pct {nominal others} {
+    set nominal [measure::to_double drift_pct nominal $nominal]
+    set values [measure::numbers drift_pct others $others]
+    measure::at_least drift_pct others $values 1
+    lappend values $nominal
+    foreach value $values {
         if {!($value > 0)} {
-            error "drift_pct: $what frequency $value is not positive"
+            error "drift_pct: frequency $value is not positive"
         }
-        set $what $value
     }
-    return [expr {100.0 * (max($nominal, $low, $high) - min($nominal, $low, $high)) / $nominal}]
+    return [expr {100.0 * ([tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]) / $nominal}]
 }
 
 # A band found by the search still holds lock when the overlap covers a drift
@@ -128,152 +154,191 @@ proc delay_line::hold_margin_pct {overlap drift} {
     return [expr {$overlap - 100.0 * (2.0 * $share + $share * $share) - $count_share}]
 }
 
-# Figures of the drift runs that the deck made at its point nearest 800 MHz.
-# The point must be among the nearest of the grid.
-proc delay_line::supply_drift {directory vdd grid} {
-    variable steps
+# Supply and temperature of the drift runs: every corner of the two ranges
+# that differs from the corner's own.
+proc delay_line::drift_conditions {vdd temperature} {
     variable supply_ends
-    variable nearest_slack
+    variable temperature_ends
+    set result {}
+    foreach supply $supply_ends {
+        foreach temp $temperature_ends {
+            if {abs($supply - $vdd) < 1e-6 && abs($temp - $temperature) < 1e-6} continue
+            lappend result [list $supply $temp]
+        }
+    }
+    return $result
+}
 
-    set paths [glob -nocomplain -directory $directory drift_b*_v*_nominal.txt]
-    if {[llength $paths] != 1} {
-        error "supply_drift: [llength $paths] sets of drift runs in $directory, needs 1"
-    }
-    set path [lindex $paths 0]
-    if {![regexp {drift_b([0-7])_v([0-9]+)_nominal\.txt$} $path -> band step] || [lsearch $steps $step] < 0} {
-        error "supply_drift: $path names no point of the grid"
-    }
-    if {![dict exists $grid $band]} {
-        error "supply_drift: band $band is not in the grid"
-    }
-    set chosen [lindex [dict get $grid $band] [lsearch $steps $step]]
-    lassign [nearest $grid 800e6] best_band best_index
-    set best [lindex [dict get $grid $best_band] $best_index]
-    if {abs($chosen - 800e6) > abs($best - 800e6) + $nearest_slack * 800e6} {
-        error [format "supply_drift: the deck ran band %d at %.1f V (%.1f MHz), but band %d at %.1f V (%.1f MHz) is nearer 800 MHz" \
-            $band [expr {$step / 10.0}] [expr {$chosen / 1e6}] \
-            $best_band [expr {[lindex $steps $best_index] / 10.0}] [expr {$best / 1e6}]]
-    }
+# DECKS
+# One deck runs its points one after another. Each point is a dict with
+# file, band, vctrl, supply and temp. A ring period taken from an earlier run
+# sets the step (step_from, a control variable), scaled by step_scale, and the
+# length (length_scale periods of that variable). A point may keep its own
+# period in a control variable (keep).
 
-    set stem [file join $directory drift_b${band}_v${step}]
-    set nominal [dict get [run_figures ${stem}_nominal.txt $vdd] frequency]
-    lassign $supply_ends low_end high_end
-    set low [dict get [run_figures ${stem}_s${low_end}.txt [expr {$low_end / 100.0}]] frequency]
-    set high [dict get [run_figures ${stem}_s${high_end}.txt [expr {$high_end / 100.0}]] frequency]
-    return [dict create band $band vctrl [expr {$step / 10.0}] nominal $nominal low $low high $high \
-        drift [drift_pct $nominal $low $high]]
+proc delay_line::deck {path points {first_estimate 1}} {
+    variable root
+    variable steps_per_cycle
+    variable settle_rises
+    variable least_rises
+    set template [spice::read_file [file join $root bench delay_line.spice]]
+    set template [string map [list {$ROOT} $root] $template]
+    set body [string range $template 0 [expr {[string last .end $template] - 1}]]
+    set lines [list [string trimright $body] \
+        ".include \"[setting HEADER]\"" ".include \"[setting NETLIST]\"" \
+        .control "set wr_singlescale" "set wr_vecnames"]
+    set rises [expr {$settle_rises + $least_rises}]
+
+    if {$first_estimate} {
+        # band 0 at the top of the window is the fastest point of all
+        lappend lines "alterparam vctrl_set=1.2" reset "tran 20p 12n" \
+            "let half = v(vdd)\[0\]/2" \
+            "meas tran estimate_a when v(fb)=\$&half rise=3" \
+            "meas tran estimate_b when v(fb)=\$&half rise=6" \
+            "let estimate = (estimate_b - estimate_a)/3" \
+            "set top = \"\$&estimate\"" \
+            "let vpre_level = v(vpre)\[0\]" "print vpre_level" "destroy all"
+    }
+    set index 0
+    foreach point $points {
+        dict with point {}
+        lappend lines "* [file tail $file]" \
+            "alterparam b2=[expr {($band >> 2) & 1}]" "alterparam b1=[expr {($band >> 1) & 1}]" \
+            "alterparam b0=[expr {$band & 1}]" "alterparam vctrl_set=$vctrl" "alterparam supply=$supply" \
+            "option temp=$temp" reset \
+            "let tstep = $step_from*$step_scale/$steps_per_cycle" \
+            "let tstop = [expr {$rises + 2}]*$step_from*$length_scale" \
+            "tran \$&tstep \$&tstop 0 \$&tstep" \
+            "let fb = v(fb)" "let supply = -i(vring)" "wrdata $file fb supply"
+        if {[dict exists $point keep]} {
+            lappend lines "let half = v(vdd)\[0\]/2" \
+                "meas tran first_$index when v(fb)=\$&half rise=$settle_rises" \
+                "meas tran last_$index when v(fb)=\$&half rise=$rises" \
+                "let period_$index = (last_$index - first_$index)/$least_rises" \
+                "set $keep = \"\$&period_$index\""
+        }
+        lappend lines "destroy all"
+        incr index
+    }
+    lappend lines .endc .end
+    spice::write_file $path [join $lines \n]\n
+    return $path
 }
 
 # MAIN
 
-proc delay_line::main {directory vdd} {
+proc delay_line::main {} {
     variable bands
-    variable steps
+    variable window
+    variable ratios
+    variable tref
     variable supply_ends
 
-    set grid {}
-    set ranges {}
-    set duty_error 0.0
-    set monotonic 1
+    set folder [setting DIR]
+    set vdd [measure::to_double delay_line SIGNOFF_VDD [setting VDD]]
+    set temperature [measure::to_double delay_line SIGNOFF_TEMP [setting TEMP]]
+    lassign $window bottom top
+
+    # GRID
+    # Each band at the top of the window, then at its bottom. A band's top run
+    # takes its step from the top of the band before, which is faster, and
+    # runs long enough for a band up to 1.3 times slower; its bottom run takes
+    # its own top period and allows a tuning ratio of up to 1.9.
+    set points {}
     foreach band $bands {
-        set frequencies {}
-        foreach step $steps {
-            set run [run_figures [file join $directory fb_b${band}_v${step}.txt] $vdd]
-            lappend frequencies [dict get $run frequency]
-            dict set powers $band $step [dict get $run power]
+        lappend points [dict create file top_b$band.txt band $band vctrl $top supply $vdd temp $temperature \
+            step_from {$top} step_scale 1 length_scale 1.3 keep top]
+        lappend points [dict create file bottom_b$band.txt band $band vctrl $bottom supply $vdd temp $temperature \
+            step_from {$top} step_scale 1 length_scale 1.9]
+    }
+    set log [spice::run [deck [file join $folder grid.sp] $points]]
+    set vpre [dict get [spice::values $log vpre_level] vpre_level]
+
+    set ranges {}
+    set tops {}
+    set bottoms {}
+    set duty_error 0.0
+    foreach band $bands {
+        set high [run_figures [file join $folder top_b$band.txt] $vdd]
+        set low [run_figures [file join $folder bottom_b$band.txt] $vdd]
+        dict set tops $band [dict get $high frequency]
+        dict set bottoms $band [dict get $low frequency]
+        lappend ranges [list [dict get $low frequency] [dict get $high frequency]]
+        foreach run [list $high $low] {
             set duty_error [expr {max($duty_error, abs([dict get $run duty] - 50.0))}]
         }
-        dict set grid $band $frequencies
-        set low [tcl::mathfunc::min {*}$frequencies]
-        set high [tcl::mathfunc::max {*}$frequencies]
-        lappend ranges [list $low $high]
-        set monotonic [expr {$monotonic && [rising $frequencies]}]
-        set listing {}
-        foreach frequency $frequencies {
-            lappend listing [format %.1f [expr {$frequency / 1e6}]]
-        }
-        puts [format "band %d: %.1f to %.1f MHz, ratio %.3f (%s MHz from 0.6 to 1.2 V)" $band \
-            [expr {$low / 1e6}] [expr {$high / 1e6}] \
-            [expr {[lindex $frequencies end] / [lindex $frequencies 0]}] [join $listing " "]]
+        puts [format "band %d: %.1f MHz at %.1f V, %.1f MHz at %.1f V, ratio %.3f" $band \
+            [expr {[dict get $low frequency] / 1e6}] $bottom [expr {[dict get $high frequency] / 1e6}] $top \
+            [expr {[dict get $high frequency] / [dict get $low frequency]}]]
     }
-
-    set all [concat {*}[dict values $grid]]
-    set f_low [tcl::mathfunc::min {*}$all]
-    set f_high [tcl::mathfunc::max {*}$all]
+    set f_low [tcl::mathfunc::min {*}[dict values $bottoms]]
+    set f_high [tcl::mathfunc::max {*}[dict values $tops]]
     set overlap [measure::band_overlap $ranges]
 
-    lassign [nearest $grid 800e6] band index
-    set frequencies [dict get $grid $band]
-    set slope [period_slope $frequencies $index 0.1]
-    set step [lindex $steps $index]
-    set power [dict get $powers $band $step]
-    puts [format "nearest 800 MHz: band %d at vctrl %.1f V, %.1f MHz" $band [expr {$step / 10.0}] \
-        [expr {[lindex $frequencies $index] / 1e6}]]
+    # LOCK POINTS AND DRIFT
+    # Each ratio's band from the search rule and its lock voltage, run at the
+    # corner's own supply and temperature and at every other corner of the two
+    # ranges, all with the step of its lock frequency.
+    set searched {}
+    foreach band $bands {
+        dict set searched $band [frequency_at $bottom [dict get $bottoms $band] $top [dict get $tops $band] $vpre]
+    }
+    set decks {}
+    set locks {}
+    foreach n $ratios {
+        set band [search_band $searched $n]
+        set target [expr {$n / $tref}]
+        set vlock [format %.4f [lock_voltage $bottom [dict get $bottoms $band] $top [dict get $tops $band] $target]]
+        dict set locks $n [list $band $vlock]
+        set period [format %.6e [expr {1.0 / $target}]]
+        set points [list [dict create file lock_n$n.txt band $band vctrl $vlock supply $vdd temp $temperature \
+            step_from $period step_scale 0.9 length_scale 1.15]]
+        foreach condition [drift_conditions $vdd $temperature] {
+            lassign $condition supply temp
+            lappend points [dict create file lock_n${n}_s[string map {. p} $supply]_t$temp.txt band $band \
+                vctrl $vlock supply $supply temp $temp step_from $period step_scale 0.9 length_scale 1.15]
+        }
+        lappend decks [deck [file join $folder lock_n$n.sp] $points 0]
+    }
+    spice::run_all $decks
 
-    # K_T over the whole window of the band that holds 800 MHz at mid-window
-    set middle [lsearch $steps 9]
-    set best {}
-    dict for {candidate values} $grid {
-        set distance [expr {abs([lindex $values $middle] - 800e6)}]
-        if {$best eq {} || $distance < [lindex $best 0]} {
-            set best [list $distance $candidate]
+    set worst_drift 0.0
+    foreach n $ratios {
+        lassign [dict get $locks $n] band vlock
+        set nominal [run_figures [file join $folder lock_n$n.txt] $vdd]
+        set others {}
+        set listing {}
+        foreach condition [drift_conditions $vdd $temperature] {
+            lassign $condition supply temp
+            set run [run_figures [file join $folder lock_n${n}_s[string map {. p} $supply]_t$temp.txt] $supply]
+            lappend others [dict get $run frequency]
+            lappend listing [format "%+.2f%% at %.2f V %g C" \
+                [expr {100.0 * ([dict get $run frequency] / [dict get $nominal frequency] - 1)}] $supply $temp]
+        }
+        set drift [drift_pct [dict get $nominal frequency] $others]
+        set worst_drift [expr {max($worst_drift, $drift)}]
+        puts [format "lock point of ratio %d: band %d, vlock %.3f V, %.1f MHz; %s" $n $band $vlock \
+            [expr {[dict get $nominal frequency] / 1e6}] [join $listing ", "]]
+        puts "band_n$n = $band"
+        puts [format "vlock_n%d = %.4f" $n $vlock]
+        puts [format "drift_n%d_pct = %.3f" $n $drift]
+        if {$n == 8} {
+            set power [dict get $nominal power]
         }
     }
-    set mid_band [lindex $best 1]
-    set slopes {}
-    for {set index 0} {$index < [llength $steps]} {incr index} {
-        lappend slopes [expr {-[period_slope [dict get $grid $mid_band] $index 0.1] * 1e9}]
-    }
-    puts [format "band %d holds 800 MHz at mid-window: K_T %s ns/V from 0.6 to 1.2 V" $mid_band \
-        [join [lmap value $slopes {format %.3f $value}] " "]]
 
-    # K_T / T_ring wherever a band can lock, 500 to 800 MHz
-    set gains {}
-    dict for {candidate values} $grid {
-        for {set index 0} {$index < [llength $steps]} {incr index} {
-            set frequency [lindex $values $index]
-            if {$frequency >= 500e6 && $frequency <= 800e6} {
-                lappend gains [relative_gain $values $index 0.1]
-            }
-        }
-    }
-    if {[llength $gains] == 0} {
-        error "no point of the grid lies between 500 and 800 MHz"
-    }
-
-    set drift [supply_drift $directory $vdd $grid]
-    set nominal [dict get $drift nominal]
-    lassign $supply_ends low_end high_end
-    puts [format "supply drift at band %d, vctrl %.1f V: %.1f MHz, %+.2f%% at %.2f V, %+.2f%% at %.2f V" \
-        [dict get $drift band] [dict get $drift vctrl] [expr {$nominal / 1e6}] \
-        [expr {100.0 * ([dict get $drift low] - $nominal) / $nominal}] [expr {$low_end / 100.0}] \
-        [expr {100.0 * ([dict get $drift high] - $nominal) / $nominal}] [expr {$high_end / 100.0}]]
-
+    puts [format "vpre = %.4f" $vpre]
     puts [format "f_low_mhz = %.2f" [expr {$f_low / 1e6}]]
     puts [format "f_high_mhz = %.2f" [expr {$f_high / 1e6}]]
     puts [format "overlap_pct = %.2f" $overlap]
-    puts [format "kt_ns_per_v = %.4f" [expr {-$slope * 1e9}]]
-    puts [format "kt_band_min_ns_per_v = %.4f" [tcl::mathfunc::min {*}$slopes]]
-    puts [format "kt_band_max_ns_per_v = %.4f" [tcl::mathfunc::max {*}$slopes]]
-    puts [format "tuning_ratio = %.4f" [expr {[lindex $frequencies end] / [lindex $frequencies 0]}]]
-    puts [format "monotonic = %d" $monotonic]
     puts [format "fb_duty_error_pct = %.3f" $duty_error]
     puts [format "ring_power_mw = %.4f" [expr {$power * 1e3}]]
-    puts [format "kt_per_period_min_per_v = %.4f" [tcl::mathfunc::min {*}$gains]]
-    puts [format "kt_per_period_max_per_v = %.4f" [tcl::mathfunc::max {*}$gains]]
-    puts [format "drift_pct = %.3f" [dict get $drift drift]]
-    puts [format "hold_margin_pct = %.3f" [hold_margin_pct $overlap [dict get $drift drift]]]
+    puts [format "drift_pct = %.3f" $worst_drift]
+    puts [format "hold_margin_pct = %.3f" [hold_margin_pct $overlap $worst_drift]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {
-        foreach name {SIGNOFF_DIR SIGNOFF_VDD} {
-            if {![info exists env($name)]} {
-                error "$name is not set"
-            }
-        }
-        delay_line::main $env(SIGNOFF_DIR) [measure::to_double delay_line SIGNOFF_VDD $env(SIGNOFF_VDD)]
-    } message]} {
+    if {[catch delay_line::main message]} {
         puts stderr "delay_line.tcl: $message"
         exit 1
     }

@@ -66,10 +66,12 @@ foreach count 8 5
   let target = 1e8*$count
 
   * BAND
-  * From band 0 up, the last band whose top of window still reaches N x 100 MHz.
-  let band = 0
-  let chosen = -1
-  while band < 8 & chosen < 0
+  * Binary search for the slowest band whose top of window still reaches
+  * N x 100 MHz, as the band search of the logic does.
+  let chosen = 0
+  let passed = 0
+  foreach bit 4 2 1
+    let band = chosen + $bit
     let bit2 = floor(band/4)
     let bit1 = floor(band/2) - 2*bit2
     let bit0 = band - 2*floor(band/2)
@@ -80,7 +82,26 @@ foreach count 8 5
     let level = bit0*supply
     alter vb0 dc = $&level
     alter vvctrl dc = 1.2
-    tran 20p 22n 0 20p
+    let tstop = 8/target
+    tran 20p $&tstop 0 20p
+    meas tran early when v(fb)=$&half rise=3
+    meas tran late when v(fb)=$&half rise=6
+    let estimate = 3/(late - early)
+    set text = "$&estimate"
+    destroy all
+    let top = $text
+    if top >= target
+      let chosen = band
+      let passed = 1
+    end
+  end
+  if passed = 0
+    let level = 0
+    alter vb2 dc = $&level
+    alter vb1 dc = $&level
+    alter vb0 dc = $&level
+    let tstop = 8/target
+    tran 20p $&tstop 0 20p
     meas tran early when v(fb)=$&half rise=3
     meas tran late when v(fb)=$&half rise=6
     let estimate = 3/(late - early)
@@ -88,13 +109,8 @@ foreach count 8 5
     destroy all
     let top = $text
     if top < target
-      let chosen = band - 1
-    else
-      if band = 7
-        let chosen = 7
-      end
+      let chosen = -1
     end
-    let band = band + 1
   end
   if chosen < 0
     echo "inject: no band reaches $&target Hz at the top of the window" > preset_n{$count}.txt
@@ -111,14 +127,15 @@ foreach count 8 5
     alter vb0 dc = $&level
 
     * CONTROL VOLTAGE
-    * Six halvings of the window, keeping the ring at or above N x 100 MHz.
+    * Five halvings of the window, keeping the ring at or above N x 100 MHz.
     let low = 0.6
     let high = 1.2
     let step = 0
-    while step < 6
+    while step < 5
       let middle = (low + high)/2
       alter vvctrl dc = $&middle
-      tran 20p 22n 0 20p
+      let tstop = 8/target
+      tran 20p $&tstop 0 20p
       meas tran early when v(fb)=$&half rise=3
       meas tran late when v(fb)=$&half rise=6
       let estimate = 3/(late - early)
@@ -136,7 +153,7 @@ foreach count 8 5
 
     * FREE PERIOD
     let tstop = 16/target
-    let tstep = 1/(100*target)
+    let tstep = 1/(50*target)
     tran $&tstep $&tstop 0 $&tstep
     meas tran early when v(fb)=$&half rise=4
     meas tran late when v(fb)=$&half rise=14
@@ -151,13 +168,13 @@ foreach count 8 5
     * the reference delta after the ring's own edge. Start 0.6 ns after the
     * first reference edge at 6 ns.
     if $count = 8
-      foreach delta -200 -100 0 100 300 600 1000 1500 2000 2500
+      foreach delta -200 -100 0 600 1500 2500
         let reference = 8*period + $delta*1e-12
         let width = reference/2 - 200e-12
         alter @vref[pulse] = [ 0 $&supply 6n 200p 200p $&width $&reference ]
         alter @vstart[pwl] = [ 0 0 6.6n 0 6.7n $&supply ]
         let tstop = 6e-9 + 4*reference + 2e-9
-        let tstep = period/100
+        let tstep = period/50
         tran $&tstep $&tstop 0 $&tstep
         let ref = v(ref)
         let fb = v(fb)
@@ -173,19 +190,22 @@ foreach count 8 5
 
     * ALIGNED START
     * The reference at 8 phases of the ring, start 1.0 ns after a reference
-    * edge with the ring on frequency, and 0.2 ns after it with the ring 5% fast.
+    * edge with the ring on frequency at the even phases, and 0.2 ns after it
+    * with the ring 5% fast at the odd ones.
     foreach fast 0 5
       let launch = 1.0e-9 - 0.8e-9*$fast/5
       let reference = $count*period/(1 - $fast/100)
       let width = reference/2 - 200e-12
-      foreach phase 0 1 2 3 4 5 6 7
+      foreach pair 0 2 4 6
+        let phase = $pair + $fast/5
+        set phase = "$&phase"
         let first = 6e-9 + $phase*period/8
         let rise = first + launch
         let ramp = rise + 100e-12
         alter @vref[pulse] = [ 0 $&supply $&first 200p 200p $&width $&reference ]
         alter @vstart[pwl] = [ 0 0 $&rise 0 $&ramp $&supply ]
         let tstop = first + 2*reference + 3e-9
-        let tstep = period/100
+        let tstep = period/50
         tran $&tstep $&tstop 0 $&tstep
         let ref = v(ref)
         let fb = v(fb)

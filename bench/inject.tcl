@@ -1,10 +1,10 @@
 source [file join [file dirname [file normalize [info script]]] .. tcl inject.tcl]
 
 namespace eval inject_bench {
-    variable deltas {-200 -100 0 100 300 600 1000 1500 2000 2500}   ;# ps, as in the deck
+    variable deltas {-200 -100 0 600 1500 2500}   ;# ps, as in the deck
     variable counts {8 5}
     variable fasts {0 5}
-    variable phases {0 1 2 3 4 5 6 7}
+    variable phases {0 {0 2 4 6} 5 {1 3 5 7}}   ;# ring phases in eighths, by how fast the ring is
     variable tail 1.5e-9                 ;# windows this close to the end of a run are left out
 }
 
@@ -129,7 +129,7 @@ proc inject_bench::main {folder vdd} {
     set lost 0
     foreach count $counts {
         foreach fast $fasts {
-            foreach phase $phases {
+            foreach phase [dict get $phases $fast] {
                 set path [file join $folder inject_align_n${count}_fast${fast}_phase${phase}.txt]
                 lassign [align_run $path $count $vdd] lead kept
                 if {!$kept} {

@@ -1,13 +1,20 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root model loop.tcl]
 source [file join $root bench offset.tcl]
+source [file join $root tcl rtl.tcl]
 
 namespace eval mdll {
     variable root $::root
     variable tref 10e-9
-    variable fast 300e-12                ;# preset: N ring periods this much short of the reference
-    variable search_margin [expr {66.0 / 64.0}]
-    variable voltages {0.6 0.75 0.9 1.05 1.2}
+    variable fast 220e-12                ;# preset: N ring periods this much short of the reference
+    variable search_cycles 64
+    variable pass_count [rtl::parameter PASS_COUNT]
+    variable band0_count [rtl::parameter BAND0_COUNT]
+    variable voltages {0.6 0.9}          ;# window runs below vpre; the search's own run gives vpre
+    variable trim_codes {0 31}
+    variable trim_centre -60e-12         ;# programmed skew at the middle of the trim's zeros
+    variable trim_steps {0 90 -90 180 -180 270 -270 -360}    ;# ps around the centre; code 0 lies far early at ss
+    variable cycles 26                   ;# reference cycles of the closed loop after start
     variable ring_steps 50               ;# time steps a ring cycle while measuring frequency
     variable loop_steps 200              ;# and in the closed loop
     variable ratios {8 5}
@@ -63,19 +70,21 @@ proc mdll::periods {folder n band voltages {preset 0}} {
 }
 
 # The logic's band search: a binary search for the slowest band that runs
-# fast enough at vpre, where fast enough is 66 terminal counts in 64
-# reference cycles. Returns the band, and the ring period and vctrl of its
-# run at vpre.
+# fast enough at vpre, where fast enough is the logic's pass count of
+# terminal counts in 64 reference cycles, and band 0 is accepted from its own
+# count. Returns the band, and the ring period and vctrl of its run at vpre.
 proc mdll::band_search {folder n} {
     variable tref
-    variable search_margin
+    variable search_cycles
+    variable pass_count
+    variable band0_count
     set band 0
     set found {}
     foreach bit {4 2 1} {
         set trial [expr {$band | $bit}]
         set run [file join $folder search$trial]
         set period [lindex [periods $run $n $trial {1.2} 1] 0]
-        if {$n * $period * $search_margin <= $tref} {
+        if {$search_cycles * $tref / ($n * $period) >= $pass_count} {
             set band $trial
             set found [list $period [preset_level $run]]
         }
@@ -83,7 +92,7 @@ proc mdll::band_search {folder n} {
     if {$found eq {}} {
         set run [file join $folder search0]
         set period [lindex [periods $run $n 0 {1.2} 1] 0]
-        if {$n * $period * $search_margin > $tref} {
+        if {$search_cycles * $tref / ($n * $period) < $band0_count} {
             error "loop bench: no band runs fast enough at vpre for N = $n (band 0: N*T = [format %.4g [expr {$n * $period}]] s)"
         }
         set found [list $period [preset_level $run]]
@@ -98,18 +107,17 @@ proc mdll::preset_level {folder} {
 }
 
 # vctrl at the preset point (fast) and at lock, from the periods across the
-# window of the chosen band and its period at vpre. vpre is the fast end of
-# the window; at a high supply it lies a little above 1.2 V.
+# window of the chosen band and its period at vpre, the window's top, which
+# the band search has already run.
 proc mdll::preset {folder n band vpre_period vpre} {
     variable voltages
     variable tref
     variable fast
-    set levels $voltages
-    set periods [periods [file join $folder window] $n $band $voltages]
-    if {$vpre > [lindex $voltages end]} {
-        lappend levels $vpre
-        lappend periods $vpre_period
+    if {!($vpre > [lindex $voltages end])} {
+        error "loop bench: vpre [format %.4f $vpre] V is not above the window runs ($voltages V)"
     }
+    set levels [list {*}$voltages $vpre]
+    set periods [list {*}[periods [file join $folder window] $n $band $voltages] $vpre_period]
     return [list [loop::preset_voltage $levels $periods $n $tref $fast] \
         [loop::preset_voltage $levels $periods $n $tref 0]]
 }
@@ -153,10 +161,14 @@ proc mdll::trim_code {offsets} {
     return [expr {max(0, min(31, int(round($chosen))))}]
 }
 
+# Offsets of the end codes alone at the lock voltage, around a fixed centre:
+# the trim is linear in the code, and a window sweep to find the centre would
+# cost more than the closed loop.
 proc mdll::offsets_at {vlock} {
-    set window [bench::window_run]
-    set centre [expr {[dict get $window zero] - [dict get $window added]}]
-    set result [bench::offset_run [format %.4f $vlock] {16 0 31} $centre]
+    variable trim_codes
+    variable trim_centre
+    variable trim_steps
+    set result [bench::offset_run [format %.4f $vlock] $trim_codes $trim_centre $trim_steps]
     set offsets {}
     dict for {code zero} [dict get $result zeros] {
         dict set offsets $code [expr {$zero + [dict get $result mux]}]
@@ -168,18 +180,33 @@ proc mdll::offsets_at {vlock} {
 # Band search, preset, trim and the closed loop for one N, printed as
 # name = value lines for the parent.
 
+# Progress on stderr, a line as each stage starts, with the time since the
+# first, so that a long run shows where it is.
+proc mdll::stage {n name} {
+    variable started
+    if {![info exists started]} {
+        set started [clock milliseconds]
+    }
+    puts stderr [format "loop N = %d: %s (at %.0f s)" $n $name [expr {([clock milliseconds] - $started) / 1000.0}]]
+}
+
 proc mdll::one {n} {
     variable tref
     variable loop_steps
     set folder [setting DIR]
+    stage $n "band search"
     lassign [band_search $folder $n] band vpre_period vpre
+    stage $n "preset of band $band"
     lassign [preset $folder $n $band $vpre_period $vpre] vstart vlock
+    stage $n [format "trim at vlock %.3f V" $vlock]
     set offsets [offsets_at $vlock]
     set trim [trim_code $offsets]
 
+    stage $n [format "closed loop, trim %d, vctrl from %.3f V" $trim $vstart]
     set params [dict merge [ratio_params $n] [band_params $band] [trim_params $trim] \
-        [list vdd [setting VDD] vstart [format %.5f $vstart] tstep [expr {$tref / $n / $loop_steps}]]]
+        [list vdd [setting VDD] vstart [format %.5f $vstart] tstep [expr {$tref / $n / $loop_steps}] tcycles $::mdll::cycles]]
     set figures [loop::run [file join $folder loop] {} $params [setup]]
+    stage $n "done"
 
     puts "band = $band"
     puts [format "vpre = %.4f" $vpre]

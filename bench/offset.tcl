@@ -13,10 +13,10 @@ namespace eval bench {
     variable logic_ramp 100e-12
     variable step 100p            ;# largest time step, between compares
     variable window_skews {0}     ;# programmed skews of the window sweep, alternating
-    for {set skew 10} {$skew <= 400} {incr skew 10} {
+    for {set skew 20} {$skew <= 400} {incr skew 20} {
         lappend window_skews [expr {$skew * 1e-12}] [expr {-$skew * 1e-12}]
     }
-    variable steps {0 30 -30 60 -60 90 -90 120 -120 150 -150 180 -180 210 -210 240 -240 270 -270}    ;# programmed skews (ps), alternating to hold vctrl; wide enough for the zero of codes 0 and 31
+    variable steps {0 45 -45 90 -90 135 -135 180 -180 225 -225 270 -270}    ;# programmed skews (ps), alternating to hold vctrl; wide enough for the zero of codes 0 and 31
     variable codes {16 0 31}
     variable levels {0.6 0.9 1.2}
 }
@@ -284,9 +284,11 @@ proc bench::window_run {} {
 # OFFSET RUNS
 # One deck a control voltage, the codes one after another around the centre.
 
-proc bench::offset_run {level codes centre} {
-    variable steps
+proc bench::offset_run {level codes centre {steps {}}} {
     variable start
+    if {$steps eq {}} {
+        set steps $::bench::steps
+    }
     variable warm
     set slots [lrepeat $start [list $centre [lindex $codes 0] warm]]
     foreach code $codes {

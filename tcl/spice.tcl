@@ -23,6 +23,40 @@ proc spice::run {deck} {
     return $text
 }
 
+# RUN DECKS SIDE BY SIDE
+# Each deck runs in its own folder as in spice::run, all at once. Returns the
+# logs in the order of the decks; the first failure raises its error after
+# every run has ended.
+proc spice::run_all {decks} {
+    variable fatal
+    set channels {}
+    foreach deck $decks {
+        set folder [file dirname [file normalize $deck]]
+        set log [file rootname $deck].log
+        lappend channels [open |[list sh -c "cd '$folder' && exec stdbuf -oL ngspice -b '[file tail $deck]' > '[file tail $log]' 2>&1"] r]
+    }
+    set texts {}
+    set errors {}
+    foreach deck $decks channel $channels {
+        read $channel
+        set log [file rootname $deck].log
+        if {[catch {close $channel} message]} {
+            lappend errors "ngspice failed on $deck ($message); see $log"
+            lappend texts {}
+            continue
+        }
+        set text [read_file $log]
+        if {[regexp $fatal $text line]} {
+            lappend errors "ngspice reported \"[string trim $line]\" on $deck; see $log"
+        }
+        lappend texts $text
+    }
+    if {[llength $errors]} {
+        return -code error [lindex $errors 0]
+    }
+    return $texts
+}
+
 proc spice::read_file {path} {
     if {![file isfile $path]} {
         return -code error "no file $path"

@@ -34,7 +34,7 @@ test delay_line_run_known_clock {
 }
 
 test delay_line_run_too_short {
-    set path [test_delay_line::clock_file 1.25e-9 0.625e-9 18]
+    set path [test_delay_line::clock_file 1.25e-9 0.625e-9 9]
     set failed [catch {delay_line::run_figures $path 1.8} message]
     file delete $path
     expect_equal $failed 1
@@ -45,59 +45,71 @@ test delay_line_run_missing_file {
     expect_error {delay_line::run_figures [file join $::cases no_such_file.txt] 1.8} {measure::read_table: no such file*}
 }
 
-# SWEEP FIGURES
+# LOCK POINTS
+# The search tests take the thresholds of a drift of 6.25%.
+set delay_line::pass_count 68
+set delay_line::band0_count 64
 
-test delay_line_period_slope_sign_and_size {
-    # periods 2, 1.6 and 1.25 ns at 0.6, 0.7 and 0.8 V
-    set frequencies {500e6 625e6 800e6}
-    expect_close [delay_line::period_slope $frequencies 1 0.1] -3.75e-9 1e-15
-    expect_close [delay_line::period_slope $frequencies 0 0.1] -4.0e-9 1e-15
-    expect_close [delay_line::period_slope $frequencies 2 0.1] -3.5e-9 1e-15
-    expect_close [delay_line::period_slope [lreverse $frequencies] 1 0.1] 3.75e-9 1e-15
+test delay_line_search_band_slowest_passing {
+    # N = 8: 800 MHz gives 64 counts; band 2 gives 68.8, band 3 gives 67.2
+    set tops {0 {1100e6} 1 {950e6} 2 {860e6} 3 {840e6} 4 {700e6}}
+    expect_equal [delay_line::search_band $tops 8] 2
+    expect_equal [delay_line::search_band [dict create 4 700e6 3 840e6 2 860e6 1 950e6 0 1100e6] 8] 2
+    # N = 5 needs 531.25 MHz for 68 counts
+    expect_equal [delay_line::search_band {0 900e6 1 800e6 2 540e6 3 520e6} 5] 2
 }
 
-test delay_line_nearest_both_orders {
-    expect_equal [delay_line::nearest {0 {700e6 820e6} 1 {790e6 900e6}} 800e6] {1 0}
-    expect_equal [delay_line::nearest {0 {790e6 900e6} 1 {700e6 820e6}} 800e6] {0 0}
+test delay_line_search_band_zero_from_64_counts {
+    expect_equal [delay_line::search_band {0 805e6 1 700e6} 8] 0
+    expect_error {delay_line::search_band {0 795e6 1 700e6} 8} {*no band reaches the count for N = 8*}
+    # band 1 at 65 counts is not enough, band 0 is
+    expect_equal [delay_line::search_band {0 900e6 1 812.5e6} 8] 0
 }
 
-test delay_line_rising {
-    expect_equal [delay_line::rising {1 2 3}] 1
-    expect_equal [delay_line::rising {1 3 2}] 0
-    expect_equal [delay_line::rising {3 2 1}] 0
+test delay_line_search_band_bad_input {
+    expect_error {delay_line::search_band {0 abc} 8} {*not a number*}
+    expect_error {delay_line::search_band {0 900e6} 0} {*positive integer*}
 }
 
-# SUPPLY DRIFT
-
-# Writes the three drift runs of one grid point into a new folder, with the
-# periods given for the corner's supply and for the two ends of the range.
-proc test_delay_line::drift_folder {band step periods} {
-    set folder [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
-        delay_line_drift_[pid]_[incr ::test_delay_line::count]]
-    file mkdir $folder
-    foreach suffix {nominal s171 s189} period $periods {
-        if {$period eq {}} continue
-        file rename [clock_file $period [expr {$period / 2.0}] 40] \
-            [file join $folder drift_b${band}_v${step}_${suffix}.txt]
-    }
-    return $folder
+test delay_line_lock_voltage_linear_in_period {
+    # periods 2 ns at 0.6 V and 1 ns at 1.2 V: 1.25 ns at 1.05 V
+    expect_close [delay_line::lock_voltage 0.6 500e6 1.2 1000e6 800e6] 1.05 1e-9
+    expect_close [delay_line::lock_voltage 0.6 500e6 1.2 1000e6 500e6] 0.6 1e-9
+    # outside the band the window's end is taken
+    expect_close [delay_line::lock_voltage 0.6 500e6 1.2 1000e6 1200e6] 1.2 1e-9
+    expect_close [delay_line::lock_voltage 0.6 500e6 1.2 1000e6 400e6] 0.6 1e-9
 }
+
+test delay_line_lock_voltage_bad_input {
+    expect_error {delay_line::lock_voltage 0.6 1000e6 1.2 500e6 800e6} {*rise over the window*}
+    expect_error {delay_line::lock_voltage 0.6 x 1.2 500e6 800e6} {*not a number*}
+}
+
+test delay_line_frequency_at_known_answers {
+    expect_close [delay_line::frequency_at 0.6 500e6 1.2 1000e6 1.05] 800e6 1e-3
+    expect_close [delay_line::frequency_at 0.6 500e6 1.2 1000e6 0.6] 500e6 1e-3
+    # above the window, extrapolated: 0.8 ns at 1.32 V
+    expect_close [delay_line::frequency_at 0.6 500e6 1.2 1000e6 1.32] 1.25e9 1e-3
+    expect_error {delay_line::frequency_at 0.6 500e6 0.6 1000e6 1.0} {*two different voltages*}
+}
+
+# DRIFT
 
 test delay_line_drift_pct_known_answers {
-    # span over the three supplies: 60, 60, 50 and 16 MHz of 800 MHz
-    expect_close [delay_line::drift_pct 800e6 760e6 820e6] 7.5 1e-9
-    expect_close [delay_line::drift_pct 800e6 780e6 840e6] 7.5 1e-9
-    expect_close [delay_line::drift_pct 800e6 840e6 790e6] 6.25 1e-9
-    expect_close [delay_line::drift_pct 800e6 800e6 816e6] 2.0 1e-9
-    # the corner's own supply outside the two ends
-    expect_close [delay_line::drift_pct 800e6 790e6 780e6] 2.5 1e-9
+    # span over the runs: 60, 60, 50 and 16 MHz of 800 MHz
+    expect_close [delay_line::drift_pct 800e6 {760e6 820e6}] 7.5 1e-9
+    expect_close [delay_line::drift_pct 800e6 {820e6 760e6}] 7.5 1e-9
+    expect_close [delay_line::drift_pct 800e6 {840e6 790e6 800e6}] 6.25 1e-9
+    expect_close [delay_line::drift_pct 800e6 {800e6 816e6}] 2.0 1e-9
+    # the corner's own run outside the others
+    expect_close [delay_line::drift_pct 800e6 {790e6 780e6}] 2.5 1e-9
 }
 
 test delay_line_drift_pct_bad_input {
-    expect_error {delay_line::drift_pct 800e6 abc 820e6} {*not a number*}
-    expect_error {delay_line::drift_pct 0 760e6 820e6} {*not positive*}
-    expect_error {delay_line::drift_pct 800e6 760e6 -820e6} {*not positive*}
-    expect_error {delay_line::drift_pct 800e6 {} 820e6} {*not a number*}
+    expect_error {delay_line::drift_pct 800e6 {abc 820e6}} {*not a number*}
+    expect_error {delay_line::drift_pct 0 {760e6 820e6}} {*not positive*}
+    expect_error {delay_line::drift_pct 800e6 {760e6 -820e6}} {*not positive*}
+    expect_error {delay_line::drift_pct 800e6 {}} {*}
 }
 
 test delay_line_hold_margin_known_answers {
@@ -114,48 +126,8 @@ test delay_line_hold_margin_bad_input {
     expect_error {delay_line::hold_margin_pct 20.0 nan} {*not a number*}
 }
 
-test delay_line_supply_drift_runs {
-    # 800 MHz at the corner's supply, 4% slower at 1.71 V, 2% faster at 1.89 V
-    set folder [test_delay_line::drift_folder 1 9 {1.25e-9 1.3020833e-9 1.2254902e-9}]
-    set grid {0 {700e6 720e6 740e6 760e6 780e6 790e6 795e6} 1 {650e6 700e6 750e6 801e6 850e6 900e6 950e6}}
-    set drift [delay_line::supply_drift $folder 1.8 $grid]
-    file delete -force $folder
-    expect_equal [dict get $drift band] 1
-    expect_close [dict get $drift vctrl] 0.9 1e-12
-    expect_close [dict get $drift nominal] 800e6 1e3
-    expect_close [dict get $drift low] 768e6 1e3
-    expect_close [dict get $drift high] 816e6 1e3
-    expect_close [dict get $drift drift] 6.0 1e-3
-}
-
-test delay_line_supply_drift_far_point {
-    # band 0 at 1.2 V is nearer 800 MHz than the point the runs name
-    set folder [test_delay_line::drift_folder 1 6 {1.25e-9 1.3e-9 1.2e-9}]
-    set grid {0 {700e6 720e6 740e6 760e6 780e6 790e6 799e6} 1 {650e6 700e6 750e6 801e6 850e6 900e6 950e6}}
-    set failed [catch {delay_line::supply_drift $folder 1.8 $grid} message]
-    file delete -force $folder
-    expect_equal $failed 1
-    expect_equal [string match {*nearer 800 MHz*} $message] 1
-}
-
-test delay_line_supply_drift_missing_runs {
-    set folder [test_delay_line::drift_folder 1 9 {1.25e-9 1.3e-9 {}}]
-    set grid {1 {650e6 700e6 750e6 801e6 850e6 900e6 950e6}}
-    set failed [catch {delay_line::supply_drift $folder 1.8 $grid} message]
-    set empty [file join $folder empty]
-    file mkdir $empty
-    set none [catch {delay_line::supply_drift $empty 1.8 $grid} none_message]
-    file delete -force $folder
-    expect_equal $failed 1
-    expect_equal [string match {*no such file*} $message] 1
-    expect_equal $none 1
-    expect_equal [string match {*0 sets of drift runs*} $none_message] 1
-}
-
-test delay_line_relative_gain_known_answer {
-    # periods 2, 1.6 and 1.25 ns at 0.6, 0.7 and 0.8 V: 3.75 ns/V at 1.6 ns
-    set frequencies {500e6 625e6 800e6}
-    expect_close [delay_line::relative_gain $frequencies 1 0.1] 2.34375 1e-9
-    expect_close [delay_line::relative_gain $frequencies 0 0.1] 2.0 1e-9
-    expect_close [delay_line::relative_gain [lreverse $frequencies] 1 0.1] -2.34375 1e-9
+test delay_line_drift_conditions {
+    expect_equal [delay_line::drift_conditions 1.8 27] {{1.71 -40} {1.71 125} {1.89 -40} {1.89 125}}
+    expect_equal [delay_line::drift_conditions 1.71 125] {{1.71 -40} {1.89 -40} {1.89 125}}
+    expect_equal [delay_line::drift_conditions 1.89 -40] {{1.71 -40} {1.71 125} {1.89 125}}
 }

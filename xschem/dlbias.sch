@@ -11,24 +11,19 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=idl}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
 T {diode for idl from the bias cell} 50 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MFX L=1 W=0.5 nf=1 mult=1 spiceprefix=X model=nfet_01v8}
-C {lab_pin.sym} 220 -30 0 0 {name=l5 lab=vbp}
-C {lab_pin.sym} 180 0 0 0 {name=l6 lab=idl}
-C {lab_pin.sym} 220 30 0 0 {name=l7 lab=vss}
-C {lab_pin.sym} 220 0 0 0 {name=l8 lab=vss}
-T {a quarter of idl, whose rise with temperature offsets the slower stages when hot} 250 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 200 200 0 0 {name=MFN L=0.8 W=4 nf=1 mult=1 spiceprefix=X model=nfet_03v3_nvt}
 C {lab_pin.sym} 220 170 0 0 {name=l9 lab=vbp}
 C {lab_pin.sym} 180 200 0 0 {name=l10 lab=idl}
 C {lab_pin.sym} 220 230 0 0 {name=l11 lab=nf}
 C {lab_pin.sym} 220 200 0 0 {name=l12 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 220 330 0 0 {name=RF L=5 model=res_xhigh_po_0p69 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 220 330 0 0 {name=RF L=10.9 model=res_high_po_0p35 mult=1 spiceprefix=X}
 C {lab_pin.sym} 220 300 0 0 {name=l13 lab=nf}
 C {lab_pin.sym} 220 360 0 0 {name=l14 lab=vss}
 C {lab_pin.sym} 200 330 0 0 {name=l15 lab=vss}
-T {native follower of the idl diode voltage into RF (about 15 kohm), about 35 uA} 250 140 0 0 0.2 0.2 {}
-T {Its low threshold leaves RF most of the idl diode voltage, so this share moves little with supply or temperature.} 250 160 0 0 0.2 0.2 {}
-T {res_xhigh_po has almost no temperature coefficient.} 250 180 0 0 0.2 0.2 {}
+T {native follower of the idl diode voltage into RF (about 12 kohm), 38 to 55 uA over corners} 250 140 0 0 0.2 0.2 {}
+T {Its low threshold leaves RF most of the idl diode voltage, so this share moves little with supply.} 250 160 0 0 0.2 0.2 {}
+T {RF is res_high_po, whose rise of about 9% from -40 to 125 C cancels most of the follower's rise when hot.} 250 180 0 0 0.2 0.2 {}
+T {Together the shares gain 3 to 6 uA from -40 to 125 C at every vctrl, which offsets the slower falling edges of the stages.} 250 200 0 0 0.2 0.2 {}
 T {CONTROL SHARE} 780 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=MVI L=0.5 W=8 nf=1 mult=1 spiceprefix=X model=nfet_01v8_lvt}
 C {lab_pin.sym} 820 -30 0 0 {name=l16 lab=vbp}
@@ -36,11 +31,12 @@ C {lab_pin.sym} 780 0 0 0 {name=l17 lab=vctrl}
 C {lab_pin.sym} 820 30 0 0 {name=l18 lab=ns}
 C {lab_pin.sym} 820 0 0 0 {name=l19 lab=vss}
 T {lvt so that it still conducts at vctrl 0.6 V} 850 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 820 130 0 0 {name=RT L=3.5 model=res_xhigh_po_0p69 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 820 130 0 0 {name=RT L=6.2 model=res_xhigh_po_0p69 mult=1 spiceprefix=X}
 C {lab_pin.sym} 820 100 0 0 {name=l20 lab=ns}
 C {lab_pin.sym} 820 160 0 0 {name=l21 lab=vss}
 C {lab_pin.sym} 800 130 0 0 {name=l22 lab=vss}
-T {about 11 kohm, sets the tuning range and K_T} 870 90 0 0 0.2 0.2 {}
+T {about 19.5 kohm, sets the tuning ratio (1.3 to 1.55 over corners) and K_T} 870 90 0 0 0.2 0.2 {}
+T {res_xhigh_po has almost no temperature coefficient, so this share gains only the fall of MVI's Vgs when hot.} 870 110 0 0 0.2 0.2 {}
 T {SUPPLY COMPENSATION} 1180 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1220 130 0 0 {name=RV L=110 model=res_high_po_0p35 mult=1 spiceprefix=X}
 C {lab_pin.sym} 1220 100 0 0 {name=l23 lab=npr}
@@ -71,12 +67,12 @@ C {lab_pin.sym} 480 -350 0 0 {name=l39 lab=vbp}
 C {lab_pin.sym} 520 -320 0 0 {name=l40 lab=vbn}
 C {lab_pin.sym} 520 -350 0 0 {name=l41 lab=vdd}
 T {copies the sum into the footer diode, W 4 um equal to the header diode} 550 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -200 0 0 {name=MND L=0.3 W=1 nf=1 mult=1 spiceprefix=X model=nfet_01v8_lvt}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -200 0 0 {name=MND L=0.3 W=4 nf=1 mult=1 spiceprefix=X model=nfet_01v8_lvt}
 C {lab_pin.sym} 520 -230 0 0 {name=l42 lab=vbn}
 C {lab_pin.sym} 480 -200 0 0 {name=l43 lab=vbn}
 C {lab_pin.sym} 520 -170 0 0 {name=l44 lab=vss}
 C {lab_pin.sym} 520 -200 0 0 {name=l45 lab=vss}
-T {lvt diode for the lvt stage footers} 550 -260 0 0 0.2 0.2 {}
+T {lvt diode for the lvt stage footers, W 4 um for a low saturation voltage at the footers} 550 -260 0 0 0.2 0.2 {}
 T {wire estimate} 1100 620 0 0 0.2 0.2 {}
 C {capa.sym} 1100 700 0 0 {name=CW_nf value=1f m=1}
 C {lab_pin.sym} 1100 670 0 0 {name=l46 lab=nf}

@@ -26,21 +26,22 @@ C {lab_pin.sym} -20 0 0 0 {name=l10 lab=in}
 C {lab_pin.sym} 20 30 0 0 {name=l11 lab=nn}
 C {lab_pin.sym} 20 0 0 0 {name=l12 lab=vss}
 T {lvt pull-down, strong against the footer so the footer sets the edge at every supply} 50 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 150 0 0 {name=MF L=0.3 W=8.5 nf=1 mult=1 spiceprefix=X model=nfet_01v8_lvt}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 150 0 0 {name=MF L=0.3 W=28 nf=1 mult=1 spiceprefix=X model=nfet_01v8_lvt}
 C {lab_pin.sym} 20 120 0 0 {name=l13 lab=nn}
 C {lab_pin.sym} -20 150 0 0 {name=l14 lab=vbn}
 C {lab_pin.sym} 20 180 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 20 150 0 0 {name=l16 lab=vss}
-T {footer, 8.5 x the lvt dlbias diode, its ratio to MH sets equal rise and fall} 50 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -150 0 0 {name=C0 model=cap_mim_m3_1 W=2.7 L=2.7 MF=1 spiceprefix=X}
+T {footer, 7 x the lvt dlbias diode (W 4 um), its ratio to MH sets equal rise and fall} 50 90 0 0 0.2 0.2 {}
+T {The wide diode keeps the footer's saturation voltage low, which halves the slowing of the falling edges when hot.} 50 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -150 0 0 {name=C0 model=cap_mim_m3_1 W=2.5 L=2.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 500 -180 0 0 {name=l17 lab=out}
 C {lab_pin.sym} 500 -120 0 0 {name=l18 lab=s0}
-T {1x unit, about 16 fF} 550 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -150 0 0 {name=C1 model=cap_mim_m3_1 W=2.7 L=2.7 MF=2 spiceprefix=X}
+T {1x unit, about 14 fF, small enough that adjacent bands still overlap at 125 C, where the tuning ratio is lowest} 550 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -150 0 0 {name=C1 model=cap_mim_m3_1 W=2.5 L=2.5 MF=2 spiceprefix=X}
 C {lab_pin.sym} 700 -180 0 0 {name=l19 lab=out}
 C {lab_pin.sym} 700 -120 0 0 {name=l20 lab=s1}
 T {2x} 750 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -150 0 0 {name=C2 model=cap_mim_m3_1 W=2.7 L=2.7 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -150 0 0 {name=C2 model=cap_mim_m3_1 W=2.5 L=2.5 MF=4 spiceprefix=X}
 C {lab_pin.sym} 900 -180 0 0 {name=l21 lab=out}
 C {lab_pin.sym} 900 -120 0 0 {name=l22 lab=s2}
 T {4x} 950 -210 0 0 0.2 0.2 {}

@@ -170,7 +170,8 @@ proc delay_line::drift_conditions {vdd temperature} {
 }
 
 # DECKS
-# One deck runs its points one after another. Each point is a dict with
+# One deck runs its points one after another. The temperature is set after
+# reset, because reset brings back the header's .temp. Each point is a dict with
 # file, band, vctrl, supply and temp. A ring period taken from an earlier run
 # sets the step (step_from, a control variable), scaled by step_scale, and the
 # length (length_scale periods of that variable). A point may keep its own
@@ -205,7 +206,7 @@ proc delay_line::deck {path points {first_estimate 1}} {
         lappend lines "* [file tail $file]" \
             "alterparam b2=[expr {($band >> 2) & 1}]" "alterparam b1=[expr {($band >> 1) & 1}]" \
             "alterparam b0=[expr {$band & 1}]" "alterparam vctrl_set=$vctrl" "alterparam supply=$supply" \
-            "option temp=$temp" reset \
+            reset "option temp=$temp" \
             "let tstep = $step_from*$step_scale/$steps_per_cycle" \
             "let tstop = [expr {$rises + 2}]*$step_from*$length_scale" \
             "tran \$&tstep \$&tstop 0 \$&tstep" \

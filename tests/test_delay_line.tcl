@@ -131,3 +131,25 @@ test delay_line_drift_conditions {
     expect_equal [delay_line::drift_conditions 1.71 125] {{1.71 -40} {1.89 -40} {1.89 125}}
     expect_equal [delay_line::drift_conditions 1.89 -40] {{1.71 -40} {1.71 125} {1.89 125}}
 }
+
+# DECK
+
+test delay_line_deck_sets_temperature_after_reset {
+    set folder [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] delay_line_deck_[pid]]
+    file mkdir $folder
+    set ::env(SIGNOFF_HEADER) [file join $folder header.spice]
+    set ::env(SIGNOFF_NETLIST) [file join $folder cells.spice]
+    set points [list [dict create file a.txt band 5 vctrl 0.9 supply 1.71 temp -40 step_from 1e-9 step_scale 1 length_scale 1] \
+        [dict create file b.txt band 2 vctrl 1.2 supply 1.89 temp 125 step_from 1e-9 step_scale 1 length_scale 1]]
+    set path [delay_line::deck [file join $folder deck.sp] $points 0]
+    set lines [split [spice::read_file $path] \n]
+    file delete -force $folder
+    unset ::env(SIGNOFF_HEADER) ::env(SIGNOFF_NETLIST)
+    set resets [lsearch -all -exact $lines reset]
+    expect_equal [llength $resets] 2
+    expect_equal [lindex $lines [expr {[lindex $resets 0] + 1}]] "option temp=-40"
+    expect_equal [lindex $lines [expr {[lindex $resets 1] + 1}]] "option temp=125"
+    # band 5 is 101 and band 2 is 010
+    expect_equal [lsearch -exact $lines "alterparam b2=1"] [expr {[lindex $resets 0] - 5}]
+    expect_equal [lsearch -exact $lines "alterparam b1=1"] [expr {[lindex $resets 1] - 4}]
+}

@@ -65,12 +65,15 @@ module phemul_sequencer #(
     localparam logic [7:0] REFRESH_PUMP  = 8'd252;
     localparam logic [3:0] LOCK_COMPARES = 4'd8;
     localparam logic [2:0] LOL_COMPARES  = 3'd4;
-    localparam logic [5:0] FASTER_AFTER  = 6'd8;
+    localparam logic [5:0] FASTER_AFTER  = 6'd3;   // before the loop has moved vctrl far from vpre
+    localparam logic [5:0] TC_AFTER      = 6'd8;
     localparam logic [5:0] SLOWER_AFTER  = 6'd30;
     localparam logic [5:0] BAND_CYCLES   = 6'd48;
     localparam logic [1:0] MAX_STEPS     = 2'd2;
     localparam logic [8:0] PASS          = 9'(PASS_COUNT);
     localparam logic [8:0] BAND0_PASS    = 9'(BAND0_COUNT);
+    localparam logic [8:0] CONFIRM_PASS  = 9'(PASS_COUNT - 1);  // one count of window phase
+    localparam logic [8:0] TC_LEAST      = 9'(LOCK_COMPARES - 2);  // a half-rate ring advances 4
 
     // REGISTERS
     state_t     state_q, state_n;
@@ -83,11 +86,13 @@ module phemul_sequencer #(
     logic [7:0] count_n;
     logic [1:0] steps_q, steps_n;          // band steps in this acquire
     logic [5:0] since_preset_q, since_preset_n;
-    logic       all_late_q, all_late_n;    // every compare since the preset late
+    logic       all_late_q, all_late_n;    // no compare since the preset early
     logic       all_early_q, all_early_n;  // every compare since the preset early, no win
     logic [3:0] win_run_q, win_run_n;
     logic [2:0] miss_run_q, miss_run_n;
     logic [5:0] band_cycles_q, band_cycles_n;
+    logic [8:0] tc_mark_q, tc_mark_n;      // tc count before the current run of wins
+    logic [8:0] tc_entry_q, tc_entry_n;    // tc count when acquire began
     logic       lol_set;
     logic       lol_n;
 
@@ -99,15 +104,28 @@ module phemul_sequencer #(
 
     assign window_count     = tc_count - window_start_q;
     assign window_saturated = window_count[8] ? 8'd255 : window_count[7:0];
-    assign window_pass      = window_count >= PASS || (window_q == 2'd3 && band == 3'd0 && window_count >= BAND0_PASS);
+    // The fourth window confirms a band that passed its own trial window, so
+    // it allows the one count that the window's phase can take away. Band 0
+    // is accepted from BAND0_COUNT.
+    assign window_pass      = window_q != 2'd3 ? window_count >= PASS
+                            : band == 3'd0 ? window_count >= BAND0_PASS
+                            : window_count >= CONFIRM_PASS;
 
     // NEXT STATE
     logic late;
     logic early_no_win;
     logic to_faster;
     logic to_slower;
+    logic tc_slow;
+    logic lock_slow;
 
-    assign late         = !early && !win;
+    // A ring slow at vctrl = vpre gives no early compare, whether or not its
+    // compares fall inside the window. The first compare after a preset is
+    // the one on which the pump turns on, so it is not counted. A ring so slow that its last count
+    // comes after the reference edge can give early compares and lock at a
+    // fraction of the reference rate, so the terminal count must advance
+    // once a reference cycle as well.
+    assign late         = !early;
     assign early_no_win = early && !win;
 
     always_comb begin
@@ -126,6 +144,10 @@ module phemul_sequencer #(
         win_run_n      = win_run_q;
         miss_run_n     = miss_run_q;
         band_cycles_n  = band_cycles_q;
+        tc_mark_n      = tc_mark_q;
+        tc_entry_n     = tc_entry_q;
+        tc_slow        = 1'b0;
+        lock_slow      = 1'b0;
         lol_set        = 1'b0;
         trim_restart   = 1'b0;
         trial_next     = 3'd0;
@@ -180,29 +202,28 @@ module phemul_sequencer #(
                     state_n       = ACQUIRE;
                     win_run_n     = '0;
                     band_cycles_n = '0;
+                    tc_mark_n     = tc_count;
+                    tc_entry_n    = tc_count;
                 end
 
             ACQUIRE: begin
                 since_preset_n = since_preset_q == 6'd63 ? since_preset_q : since_preset_q + 6'd1;
-                all_late_n     = all_late_q && late;
+                all_late_n     = all_late_q && (late || since_preset_n == 6'd1);
                 all_early_n    = all_early_q && early_no_win;
                 win_run_n      = win ? win_run_q + 4'd1 : 4'd0;
                 band_cycles_n  = band_cycles_q + 6'd1;
-                to_faster      = since_preset_n == FASTER_AFTER && all_late_n;
+                tc_slow        = tc_count - tc_entry_q < TC_LEAST;
+                lock_slow      = win_run_n == LOCK_COMPARES && tc_count - tc_mark_q < TC_LEAST;
+                to_faster      = (since_preset_n == FASTER_AFTER && all_late_n)
+                                 || (since_preset_n == TC_AFTER && tc_slow) || lock_slow;
                 to_slower      = since_preset_n == SLOWER_AFTER && all_early_n;
+                if (win_run_n == 4'd0)
+                    tc_mark_n = tc_count;
 
-                // Standby pending at lock goes straight back to standby, so
-                // that lock and clk_en do not pulse for a cycle.
-                if (win_run_n == LOCK_COMPARES) begin
-                    miss_run_n = '0;
-                    if (standby) begin
-                        state_n = STANDBY;
-                        timer_n = '0;
-                    end else if (trim_override || trim_done)
-                        state_n = LOCKED;
-                    else
-                        state_n = TRIM;
-                end else if (to_faster || to_slower) begin
+                // A band step goes before lock. Standby pending at lock goes
+                // straight back to standby, so that lock and clk_en do not
+                // pulse for a cycle.
+                if (to_faster || to_slower) begin
                     if (band_override || steps_q == MAX_STEPS
                             || (to_faster && band == 3'd0) || (to_slower && band == 3'd7))
                         state_n = FAIL;
@@ -212,6 +233,15 @@ module phemul_sequencer #(
                         steps_n = steps_q + 2'd1;
                         band_n  = to_faster ? band - 3'd1 : band + 3'd1;
                     end
+                end else if (win_run_n == LOCK_COMPARES) begin
+                    miss_run_n = '0;
+                    if (standby) begin
+                        state_n = STANDBY;
+                        timer_n = '0;
+                    end else if (trim_override || trim_done)
+                        state_n = LOCKED;
+                    else
+                        state_n = TRIM;
                 end else if (band_cycles_n == BAND_CYCLES)
                     state_n = FAIL;
             end
@@ -290,6 +320,8 @@ module phemul_sequencer #(
             win_run_q      <= '0;
             miss_run_q     <= '0;
             band_cycles_q  <= '0;
+            tc_mark_q      <= '0;
+            tc_entry_q     <= '0;
             lol            <= 1'b0;
             bias_en        <= 1'b0;
             preset         <= 1'b0;
@@ -311,6 +343,8 @@ module phemul_sequencer #(
             win_run_q      <= win_run_n;
             miss_run_q     <= miss_run_n;
             band_cycles_q  <= band_cycles_n;
+            tc_mark_q      <= tc_mark_n;
+            tc_entry_q     <= tc_entry_n;
             lol            <= lol_n;
 
             // Compares are counted from the last preset.

@@ -40,7 +40,7 @@ unit:
 	tclsh tests/run.tcl
 
 # Every configuration in signoff/ is run whole; each prints its own verdict last.
-signoff: netlists
+signoff: netlists osdi build/cosim/phemul_ctrl_cosim.so
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	    signoff run -j $(JOBS) $$config || status=1; \
 	done; exit $$status
@@ -98,3 +98,10 @@ build/osdi:
 
 model-demo: build/osdi/phemul.osdi build/cosim/phemul_ctrl_cosim.so
 	tclsh model/demo.tcl
+
+# LOGIC BENCH
+# The logic's bench around the model, run outside signoff in its own folder.
+.PHONY: logic-bench
+
+logic-bench:
+	SIGNOFF_DIR=build/logic/bench tclsh bench/logic.tcl

@@ -82,11 +82,11 @@ foreach count 8 5
     let level = bit0*supply
     alter vb0 dc = $&level
     alter vvctrl dc = 1.2
-    let tstop = 8/target
+    let tstop = 14/target
     tran 20p $&tstop 0 20p
     meas tran early when v(fb)=$&half rise=3
-    meas tran late when v(fb)=$&half rise=6
-    let estimate = 3/(late - early)
+    meas tran late when v(fb)=$&half rise=5
+    let estimate = 2/(late - early)
     set text = "$&estimate"
     destroy all
     let top = $text
@@ -100,11 +100,11 @@ foreach count 8 5
     alter vb2 dc = $&level
     alter vb1 dc = $&level
     alter vb0 dc = $&level
-    let tstop = 8/target
+    let tstop = 14/target
     tran 20p $&tstop 0 20p
     meas tran early when v(fb)=$&half rise=3
-    meas tran late when v(fb)=$&half rise=6
-    let estimate = 3/(late - early)
+    meas tran late when v(fb)=$&half rise=5
+    let estimate = 2/(late - early)
     set text = "$&estimate"
     destroy all
     let top = $text
@@ -134,11 +134,11 @@ foreach count 8 5
     while step < 5
       let middle = (low + high)/2
       alter vvctrl dc = $&middle
-      let tstop = 8/target
+      let tstop = 14/target
       tran 20p $&tstop 0 20p
       meas tran early when v(fb)=$&half rise=3
-      meas tran late when v(fb)=$&half rise=6
-      let estimate = 3/(late - early)
+      meas tran late when v(fb)=$&half rise=5
+      let estimate = 2/(late - early)
       set text = "$&estimate"
       destroy all
       let frequency = $text

@@ -48,6 +48,9 @@ cwire_fb fb 0 3f
 cwire_clk clk_out 0 2f
 
 .ic v(fb)=0
+* vpre is the bandgap's 1.2 V. Without this guess the first Newton step of the
+* operating point overflows the high-resistance poly's body expression at tt.
+.nodeset v(vpre)=1.2
 
 .control
 set wr_singlescale

@@ -1,7 +1,9 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root model loop.tcl]
 source [file join $root bench offset.tcl]
+source [file join $root bench loopgain.tcl]
 source [file join $root tcl rtl.tcl]
+source [file join $root tcl fit.tcl]
 
 namespace eval mdll {
     variable root $::root
@@ -14,10 +16,13 @@ namespace eval mdll {
     variable trim_codes {0 31}
     variable trim_centre -60e-12         ;# programmed skew at the middle of the trim's zeros
     variable trim_steps {0 90 -90 180 -180 270 -270 -360}    ;# ps around the centre; code 0 lies far early at ss
-    variable cycles 26                   ;# reference cycles of the closed loop after start
+    variable cycles 40                   ;# reference cycles of the closed loop after start (G is about 0.13 at ss)
     variable ring_steps 50               ;# time steps a ring cycle while measuring frequency
     variable loop_steps 200              ;# and in the closed loop
     variable ratios {8 5}
+    variable tbegin 21.5e-9              ;# start, as the loop deck launches it
+    variable model_step 5e-12            ;# largest time step of the model's run
+    variable model_levels {0.6 0.8 1.0 1.2}    ;# the model's curve points
 }
 
 proc mdll::setting {name} {
@@ -108,7 +113,7 @@ proc mdll::preset_level {folder} {
 
 # vctrl at the preset point (fast) and at lock, from the periods across the
 # window of the chosen band and its period at vpre, the window's top, which
-# the band search has already run.
+# the band search has already run. The control voltages and periods follow.
 proc mdll::preset {folder n band vpre_period vpre} {
     variable voltages
     variable tref
@@ -119,7 +124,7 @@ proc mdll::preset {folder n band vpre_period vpre} {
     set levels [list {*}$voltages $vpre]
     set periods [list {*}[periods [file join $folder window] $n $band $voltages] $vpre_period]
     return [list [loop::preset_voltage $levels $periods $n $tref $fast] \
-        [loop::preset_voltage $levels $periods $n $tref 0]]
+        [loop::preset_voltage $levels $periods $n $tref 0] $levels $periods]
 }
 
 # TRIM
@@ -163,22 +168,255 @@ proc mdll::trim_code {offsets} {
 
 # Offsets of the end codes alone at the lock voltage, around a fixed centre:
 # the trim is linear in the code, and a window sweep to find the centre would
-# cost more than the closed loop.
+# cost more than the closed loop. The compares are the offset bench's, and
+# each code's charge slopes (its UP and DN currents) and zero at the PFD pins
+# are kept for the model. Returns {offsets zeros slopes pulse}, offsets being
+# at the mux output.
 proc mdll::offsets_at {vlock} {
     variable trim_codes
     variable trim_centre
     variable trim_steps
-    set result [bench::offset_run [format %.4f $vlock] $trim_codes $trim_centre $trim_steps]
-    set offsets {}
-    dict for {code zero} [dict get $result zeros] {
-        dict set offsets $code [expr {$zero + [dict get $result mux]}]
+    set level [format %.4f $vlock]
+    set slots [lrepeat $bench::start [list $trim_centre [lindex $trim_codes 0] warm]]
+    foreach code $trim_codes {
+        lappend slots {*}[lrepeat $bench::warm [list $trim_centre $code warm]]
+        lappend slots {*}[lmap step $trim_steps {list [expr {$trim_centre + $step * 1e-12}] $code}]
     }
-    return $offsets
+    set compares [bench::used [bench::run offset_[string map {. p} $level] "vctrl $level V, codes $trim_codes" $level $slots]]
+    set added [bench::added $compares]
+    set mux [bench::mux_skew $compares]
+    set result [dict create pulse [bench::pulse $compares]]
+    foreach code $trim_codes {
+        set skews {}
+        set charges {}
+        foreach compare $compares {
+            if {[dict get $compare code] == $code} {
+                lappend skews [expr {[dict get $compare programmed] + $added}]
+                lappend charges [dict get $compare charge]
+            }
+        }
+        set zero [offset::zero_skew $skews $charges]
+        dict set result zeros $code $zero
+        dict set result offsets $code [expr {$zero + $mux}]
+        dict set result slopes $code [fit::charge_slopes $skews $charges]
+    }
+    return $result
+}
+
+# MODEL OF THE SAME RUN
+# The model core with the transistor run's codes, vctrl start and sequence,
+# its parameters fitted from this bench's own runs: the chosen band's curve
+# shaped by the window and search runs and scaled through the loop run's own
+# ring before start and once settled, the pump's currents and the offset
+# from the offset runs at the two trim codes, and the loop capacitance from
+# a short AC run.
+
+# The model's parameters. levels and periods: the ring at the window runs and
+# at vpre, which give the curve's shape. anchors: {level period} pairs where
+# the loop run's own ring was measured, through which the curve is scaled.
+# offsets: the result of offsets_at, at two codes. skew: the model's own mux
+# skew (fb path less ref path), in seconds.
+proc mdll::model_parameters {band trim levels periods anchors offsets capacitance vpre vstart skew} {
+    variable model_levels
+    set parameters {}
+    foreach k {0 1 2 3} value [anchored_curve $levels $periods $anchors $model_levels] {
+        dict set parameters phemul_f${band}_$k [format %.6e $value]
+    }
+
+    set codes [lsort -integer [dict keys [dict get $offsets slopes]]]
+    if {[llength $codes] != 2} {
+        error "loop bench: the model's pump needs offsets at two codes, got $codes"
+    }
+    lassign $codes low high
+    set up [expr {([dict get $offsets slopes $low up] + [dict get $offsets slopes $high up]) / 2.0}]
+    set dn_low [dict get $offsets slopes $low down]
+    set dn_high [dict get $offsets slopes $high down]
+    set slope [expr {($dn_high - $dn_low) / double($high - $low)}]
+    set dn16 [expr {$dn_low + $slope * (16 - $low)}]
+    set overlap [dict get $offsets pulse]
+
+    # static offset
+    # The model's mux skew differs from the transistors' by some 30 ps, so its
+    # PFD zero is placed for the measured offset at the mux output, where the
+    # errors are compared, taken linear in the code as the trim takes it.
+    set trim [measure::to_double mdll::model_parameters trim $trim]
+    set skew [measure::to_double mdll::model_parameters skew $skew]
+    set weight [expr {($trim - $low) / double($high - $low)}]
+    lassign [lmap code $codes {measure::to_double mdll::model_parameters "offset at code $code" [dict get $offsets offsets $code]}] \
+        offset_low offset_high
+    set at_mux [expr {(1 - $weight) * $offset_low + $weight * $offset_high}]
+    set zero [expr {$at_mux - $skew}]
+    set offset [fit::offset $zero $overlap $up [expr {$dn_low + $slope * ($trim - $low)}]]
+
+    dict set parameters phemul_pump_up [format %.5e $up]
+    dict set parameters phemul_pump_dn16 [format %.5e $dn16]
+    dict set parameters phemul_pump_trim_step [format %.5e [expr {$slope / $dn16}]]
+    dict set parameters phemul_pfd_overlap [format %.5e $overlap]
+    dict set parameters phemul_offset [format %.5e $offset]
+    dict set parameters phemul_loop_capacitor [format %.5e $capacitance]
+    dict set parameters phemul_vpre [format %.5f $vpre]
+    dict set parameters phemul_vctrl_start [format %.5f $vstart]
+    dict set parameters phemul_supply_nominal [setting VDD]
+    return $parameters
+}
+
+# Ring frequencies at targets: the polynomial through the window runs' points
+# for the shape, scaled by a ratio that is a line through the anchors, or the
+# mean ratio when the anchors lie within 10 mV. The window runs take four
+# times the loop run's time step, which makes their ring a few tenths of a
+# percent slow.
+proc mdll::anchored_curve {levels periods anchors targets} {
+    set levels [measure::numbers mdll::anchored_curve levels $levels]
+    set periods [measure::numbers mdll::anchored_curve periods $periods]
+    measure::same_length mdll::anchored_curve levels $levels periods $periods
+    foreach period $periods {
+        if {!($period > 0)} {
+            error "mdll::anchored_curve: period $period is not positive"
+        }
+    }
+    if {[catch {llength $anchors} count] || $count < 1 || $count > 2} {
+        error "mdll::anchored_curve: needs one or two anchors, got \"$anchors\""
+    }
+    set points [lsort -real -index 0 [lmap level $levels period $periods {list $level [expr {1.0 / $period}]}]]
+    set xs [lmap point $points {lindex $point 0}]
+    set ys [lmap point $points {lindex $point 1}]
+
+    set places {}
+    set ratios {}
+    foreach anchor $anchors {
+        if {[llength $anchor] != 2} {
+            error "mdll::anchored_curve: anchor \"$anchor\" is not a level and a period"
+        }
+        lassign [measure::numbers mdll::anchored_curve anchor $anchor] level period
+        if {!($period > 0)} {
+            error "mdll::anchored_curve: anchor period $period is not positive"
+        }
+        lappend places $level
+        lappend ratios [expr {1.0 / $period / [fit::through $xs $ys [list $level]]}]
+    }
+    if {[llength $places] == 1 || abs([lindex $places 1] - [lindex $places 0]) < 0.01} {
+        set scales [lrepeat [llength $targets] [expr {[tcl::mathop::+ {*}$ratios] / [llength $ratios]}]]
+    } else {
+        set scales [fit::through $places $ratios $targets]
+    }
+    return [lmap value [fit::through $xs $ys $targets] scale $scales {expr {$value * $scale}}]
+}
+
+# Ring period of the loop run before start, after the ring has settled: the
+# ring at vstart on the loop's own loads and time step.
+proc mdll::free_period {path settle_ns} {
+    variable tbegin
+    set table [measure::read_table $path]
+    set times [measure::column $table time]
+    set rises {}
+    foreach rise [measure::crossings $times [measure::column $table v(xcore.fb)] [expr {[setting VDD] / 2.0}] rise] {
+        if {$rise >= $settle_ns * 1e-9 && $rise < $tbegin} {
+            lappend rises $rise
+        }
+    }
+    if {[llength $rises] < 4} {
+        error "loop bench: [llength $rises] settled ring rises before start, needs 4"
+    }
+    return [expr {1.0 / [measure::frequency $rises]}]
+}
+
+# Ring over the last ten reference cycles of the loop run: the mean vctrl
+# and the median fb period, which leaves out the one period a cycle that
+# holds the injected edge.
+proc mdll::settled_ring {path} {
+    variable tref
+    set table [measure::read_table $path]
+    set times [measure::column $table time]
+    set stop [lindex $times end]
+    set start [expr {$stop - 10 * $tref}]
+    if {$start < [lindex $times 0]} {
+        error "loop bench: the loop run is shorter than ten reference cycles"
+    }
+    set rises {}
+    foreach rise [measure::crossings $times [measure::column $table v(xcore.fb)] [expr {[setting VDD] / 2.0}] rise] {
+        if {$rise >= $start} {
+            lappend rises $rise
+        }
+    }
+    if {[llength $rises] < 21} {
+        error "loop bench: [llength $rises] ring rises in the last ten reference cycles, needs 21"
+    }
+    set lengths [lsort -real [measure::periods $rises]]
+    set middle [lindex $lengths [expr {[llength $lengths] / 2}]]
+    return [list [measure::mean_between $times [measure::column $table v(vctrl)] $start $stop] $middle]
+}
+
+proc mdll::loop_capacitance {folder vlock} {
+    set vdd [setting VDD]
+    set log [spice::run [loopgain_bench::capacitance_deck [file join $folder capacitance.sp] [list $vlock] $vdd]]
+    return [lindex [loopgain_bench::capacitances $log [list $vlock]] 0]
+}
+
+# Runs the model core and returns loop::summarise's figures of it.
+proc mdll::model_run {folder n band trim parameters} {
+    variable root
+    variable tref
+    variable cycles
+    variable model_step
+    variable tbegin
+    set vdd [setting VDD]
+    file mkdir $folder
+    set lines [list [string trimright [spice::read_file [file join $root bench model core.spice]]] "* MODEL" \
+        ".include \"[file join $root model phemul.spice]\""]
+    dict for {name value} $parameters {
+        lappend lines ".param $name=$value"
+    }
+    set codes [dict merge [ratio_params $n] [band_params $band] [trim_params $trim]]
+    lappend lines ".param vdd=$vdd [join [lmap {name value} $codes {string cat $name = $value}] { }]"
+    set stop [expr {$tbegin + $cycles * $tref}]
+    lappend lines .control "pre_osdi [file join $root build osdi phemul.osdi]" "set num_threads=1" \
+        "set wr_singlescale" "set wr_vecnames" \
+        [format "tran %.4g %.6e 0 %.4g" $model_step $stop $model_step] \
+        "let ref = v(xcore.ref)" "let fb = v(xcore.xloop.fb)" "let gate = v(xcore.xloop.gate)" \
+        "let mux = v(xcore.xloop.mux)" "let pump = v(pump_en)" "let clk = v(clk_out)" \
+        "wrdata model.txt ref fb gate mux pump clk" .endc .end
+    set deck [file join $folder model.spice]
+    spice::write_file $deck [join $lines \n]\n
+    spice::run $deck
+
+    set table [measure::read_table [file join $folder model.txt]]
+    set times [measure::column $table time]
+    set edges {}
+    foreach name {ref fb gate mux pump clk} {
+        dict set edges $name [measure::crossings $times [measure::column $table $name] [expr {$vdd / 2.0}] rise]
+    }
+    set pump [dict get $edges pump]
+    if {[llength $pump] != 1} {
+        error "loop bench: the model's pump_en rises [llength $pump] times, expected once"
+    }
+    return [loop::summarise $edges $tbegin [lindex $pump 0] [lindex $times end] $tref]
+}
+
+# The model of a loop run and its agreement with it. Returns the model's
+# parameters, its figures, the agreement in percent and the fit's own
+# figures: the ring's anchors and the model's mux skew.
+proc mdll::compare {folder n band trim vstart vlock vpre levels periods measured figures} {
+    set table [file join $folder loop loop.txt]
+    set free [free_period $table [dict get $figures ring_settle_ns]]
+    set settled [settled_ring $table]
+    set anchors [list [list $vstart $free] $settled]
+    set capacitance [loop_capacitance $folder [format %.4f $vlock]]
+
+    # The first run gives the model's own mux skew for the offset of the second.
+    set skew 0.0
+    foreach pass {1 2} {
+        set parameters [model_parameters $band $trim $levels $periods $anchors $measured $capacitance $vpre $vstart $skew]
+        set model [model_run [file join $folder model] $n $band $trim $parameters]
+        set skew [expr {([dict get $model offset_ps] - [dict get $model pfd_offset_ps]) * 1e-12}]
+    }
+    set notes [dict create ring_free_ps [expr {$free * 1e12}] vctrl_settled [lindex $settled 0] \
+        ring_settled_ps [expr {[lindex $settled 1] * 1e12}] model_mux_skew_ps [expr {$skew * 1e12}]]
+    return [list $parameters $model [fit::agreement [dict get $model errors_ps] [dict get $figures errors_ps]] $notes]
 }
 
 # ONE RATIO
-# Band search, preset, trim and the closed loop for one N, printed as
-# name = value lines for the parent.
+# Band search, preset, trim, the closed loop and its model for one N, printed
+# as name = value lines for the parent.
 
 # Progress on stderr, a line as each stage starts, with the time since the
 # first, so that a long run shows where it is.
@@ -190,22 +428,29 @@ proc mdll::stage {n name} {
     puts stderr [format "loop N = %d: %s (at %.0f s)" $n $name [expr {([clock milliseconds] - $started) / 1000.0}]]
 }
 
-proc mdll::one {n} {
+proc mdll::one {n {compare 0}} {
     variable tref
     variable loop_steps
     set folder [setting DIR]
     stage $n "band search"
     lassign [band_search $folder $n] band vpre_period vpre
     stage $n "preset of band $band"
-    lassign [preset $folder $n $band $vpre_period $vpre] vstart vlock
+    lassign [preset $folder $n $band $vpre_period $vpre] vstart vlock levels periods
     stage $n [format "trim at vlock %.3f V" $vlock]
-    set offsets [offsets_at $vlock]
+    set measured [offsets_at $vlock]
+    set offsets [dict get $measured offsets]
     set trim [trim_code $offsets]
 
     stage $n [format "closed loop, trim %d, vctrl from %.3f V" $trim $vstart]
     set params [dict merge [ratio_params $n] [band_params $band] [trim_params $trim] \
         [list vdd [setting VDD] vstart [format %.5f $vstart] tstep [expr {$tref / $n / $loop_steps}] tcycles $::mdll::cycles]]
     set figures [loop::run [file join $folder loop] {} $params [setup]]
+
+    if {$compare} {
+        stage $n "model of the same run"
+        lassign [compare $folder $n $band $trim $vstart $vlock $vpre $levels $periods $measured $figures] \
+            parameters model agreement notes
+    }
     stage $n "done"
 
     puts "band = $band"
@@ -217,21 +462,37 @@ proc mdll::one {n} {
         puts [format "offset_c%d_ps = %.2f" $code [expr {$offset * 1e12}]]
     }
     loop::print $figures
+    if {$compare} {
+        dict for {name value} $notes {
+            puts [format "%s = %.6g" $name $value]
+        }
+        dict for {name value} $parameters {
+            puts "$name = $value"
+        }
+        puts [format "model_errors_ps = %s" [join [lmap value [dict get $model errors_ps] {format %.1f $value}] " "]]
+        puts [format "model_lock_error_ps = %.4g" [dict get $model lock_error_ps]]
+        puts [format "agreement_pct = %.3f" $agreement]
+    }
 }
 
 # MAIN
 # Each ratio runs in a process of its own, each in a folder of its own, so
-# the two loops run side by side.
+# the two loops run side by side. Each also runs the model of its loop, which
+# needs the model's OSDI library.
 
 proc mdll::main {} {
     variable ratios
+    variable root
+    if {![file isfile [file join $root build osdi phemul.osdi]]} {
+        error "loop bench: no build/osdi/phemul.osdi for the model (make osdi builds it)"
+    }
     set folder [setting DIR]
     set channels {}
     foreach n $ratios {
         set dir [file join $folder n$n]
         file mkdir $dir
         set ::env(SIGNOFF_DIR) $dir
-        dict set channels $n [open |[list [info nameofexecutable] [info script] -n $n 2>@1] r]
+        dict set channels $n [open |[list [info nameofexecutable] [info script] -n $n -compare 2>@1] r]
     }
     set ::env(SIGNOFF_DIR) $folder
 
@@ -247,6 +508,8 @@ proc mdll::main {} {
             if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
                 dict set figures $n $name $value
                 puts "${name}_n$n = $value"
+            } elseif {[regexp {^(\w+) = (\S+( \S+)+)$} $line -> name values]} {
+                puts "N = $n, $name: $values"
             }
         }
     }
@@ -255,7 +518,7 @@ proc mdll::main {} {
     }
 
     foreach n $ratios {
-        foreach name {lock_error_ps start_error_ps dj_pp_ps power_mw} {
+        foreach name {lock_error_ps start_error_ps dj_pp_ps power_mw agreement_pct} {
             if {![dict exists $figures $n $name] || ![string is double -strict [dict get $figures $n $name]]} {
                 error "loop bench: no $name for N = $n"
             }
@@ -268,11 +531,15 @@ proc mdll::main {} {
     puts [format "start_error_ps = %.3f" $start]
     puts [format "dj_pp_ps = %.3f" $spread]
     puts [format "power_mw = %.4f" [dict get $figures 8 power_mw]]
+    foreach n $ratios {
+        puts [format "agreement_n%d_pct = %.3f" $n [dict get $figures $n agreement_pct]]
+    }
+    puts [format "agreement_pct = %.3f" [tcl::mathfunc::max {*}[lmap n $ratios {dict get $figures $n agreement_pct}]]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[lindex $argv 0] eq "-n"} {
-        set status [catch {mdll::one [lindex $argv 1]} message]
+        set status [catch {mdll::one [lindex $argv 1] [expr {[lindex $argv 2] eq "-compare"}]} message]
     } else {
         set status [catch mdll::main message]
     }

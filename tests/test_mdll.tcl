@@ -30,3 +30,205 @@ test trim_code_missing_or_garbled {
     expect_error {mdll::trim_code {16 -1e-12 40 1e-12}} {*not a trim code*}
     expect_error {mdll::trim_code {16 -1e-12 0}} {*not a list*}
 }
+
+# MODEL OF THE LOOP RUN
+
+namespace eval test_mdll {
+    variable offsets {slopes {0 {intercept 0 up 20e-6 down 16e-6} 31 {intercept 0 up 21e-6 down 24e-6}}
+        zeros {0 -40e-12 31 10e-12} pulse 330e-12 offsets {0 -20e-12 31 30e-12}}
+    variable levels {0.6 0.9 1.2}
+    variable periods [list 2e-9 [expr {1 / 650e6}] [expr {1 / 780e6}]]
+}
+
+# Runs script in the caller with SIGNOFF_VDD at 1.8 V, and puts the setting back.
+proc test_mdll::with_supply {script} {
+    set saved [expr {[info exists ::env(SIGNOFF_VDD)] ? $::env(SIGNOFF_VDD) : {}}]
+    set ::env(SIGNOFF_VDD) 1.8
+    set status [catch {uplevel 1 $script} result options]
+    if {$saved eq {}} {unset ::env(SIGNOFF_VDD)} else {set ::env(SIGNOFF_VDD) $saved}
+    return -options $options $result
+}
+
+# Anchors on the window runs' own curve, so the curve is theirs unscaled.
+proc test_mdll::parameters {offsets trim skew} {
+    variable levels
+    variable periods
+    set anchors [list [list 0.9 [lindex $periods 1]] [list 1.2 [lindex $periods 2]]]
+    return [with_supply {mdll::model_parameters 2 $trim $levels $periods $anchors $offsets 0.5e-12 1.2 0.95 $skew}]
+}
+
+# 500 MHz at 0.6 V rising by 500 MHz/V less 100 MHz/V^2
+proc test_mdll::shape {level} {
+    set x [expr {$level - 0.6}]
+    return [expr {500e6 + 500e6 * $x - 100e6 * $x * $x}]
+}
+
+test loop_model_parameters_from_the_bench_runs {
+    set parameters [test_mdll::parameters $test_mdll::offsets 31 15e-12]
+    # the parabola through 500, 650 and 780 MHz at 0.6, 0.9 and 1.2 V
+    foreach k {0 1 2 3} expected {500e6 602.2222e6 695.5556e6 780e6} {
+        expect_close [dict get $parameters phemul_f2_$k] $expected 1e3
+    }
+    # UP the mean of both codes, DN on the line through codes 0 and 31
+    expect_close [dict get $parameters phemul_pump_up] 20.5e-6 1e-11
+    expect_close [dict get $parameters phemul_pump_dn16] 20.129032e-6 1e-10
+    expect_close [dict get $parameters phemul_pump_trim_step] 0.0128205 1e-6
+    expect_close [dict get $parameters phemul_pfd_overlap] 330e-12 1e-16
+    expect_close [dict get $parameters phemul_loop_capacitor] 0.5e-12 1e-17
+    expect_close [dict get $parameters phemul_vctrl_start] 0.95 1e-9
+    expect_equal [dict exists $parameters phemul_f1_0] 0
+}
+
+test loop_model_offset_at_the_mux_output {
+    # code 31: 30 ps at the mux less a 15 ps model skew, less the pump's
+    # share 330 ps (24 - 20.5) / 20.5
+    expect_close [dict get [test_mdll::parameters $test_mdll::offsets 31 15e-12] phemul_offset] -41.3415e-12 1e-16
+    # code 0: -20 ps less 15 ps, less the share 330 ps (16 - 20.5) / 16
+    expect_close [dict get [test_mdll::parameters $test_mdll::offsets 0 15e-12] phemul_offset] 57.8125e-12 1e-16
+    # the skew's sign counts
+    expect_close [dict get [test_mdll::parameters $test_mdll::offsets 0 -15e-12] phemul_offset] 87.8125e-12 1e-16
+    # code 16: 16/31 of the way from -20 to 30 ps, DN 20.129 uA
+    expect_close [dict get [test_mdll::parameters $test_mdll::offsets 16 0] phemul_offset] 11.8882e-12 1e-16
+}
+
+test loop_model_parameters_refuse_bad_offsets {
+    set offsets $test_mdll::offsets
+    dict unset offsets slopes 31
+    expect_error {test_mdll::parameters $offsets 16 0} {*two codes*}
+    set offsets $test_mdll::offsets
+    dict set offsets offsets 0 abc
+    expect_error {test_mdll::parameters $offsets 16 0} {*not a number*}
+    expect_error {test_mdll::parameters $test_mdll::offsets 16 abc} {*skew is not a number*}
+    expect_error {test_mdll::parameters $test_mdll::offsets {} 0} {*trim is not a number*}
+}
+
+test loop_model_curve_scaled_through_two_anchors {
+    # the ring at 0.99 + 0.05 (v - 1) times the shape, anchored at 1.0 and 1.1 V
+    set levels {0.6 0.9 1.2}
+    set periods [lmap level $levels {expr {1.0 / [test_mdll::shape $level]}}]
+    set anchors {}
+    foreach level {1.0 1.1} {
+        lappend anchors [list $level [expr {1.0 / ([test_mdll::shape $level] * (0.99 + 0.05 * ($level - 1.0)))}]]
+    }
+    set targets {0.6 0.8 1.0 1.2}
+    foreach order [list $anchors [lreverse $anchors]] {
+        foreach value [mdll::anchored_curve $levels $periods $order $targets] target $targets {
+            expect_close $value [expr {[test_mdll::shape $target] * (0.99 + 0.05 * ($target - 1.0))}] 1e3
+        }
+    }
+}
+
+test loop_model_curve_scaled_by_one_ratio {
+    set levels {0.6 0.9 1.2}
+    set periods [lmap level $levels {expr {1.0 / [test_mdll::shape $level]}}]
+    set targets {0.6 0.8 1.0 1.2}
+    # one anchor 1% slow
+    set anchors [list [list 1.0 [expr {1.0 / (0.99 * [test_mdll::shape 1.0])}]]]
+    foreach value [mdll::anchored_curve $levels $periods $anchors $targets] target $targets {
+        expect_close $value [expr {0.99 * [test_mdll::shape $target]}] 1e3
+    }
+    # two anchors 5 mV apart, 2% and 0% slow, give their mean
+    set anchors [list [list 1.0 [expr {1.0 / (0.98 * [test_mdll::shape 1.0])}]] \
+        [list 1.005 [expr {1.0 / [test_mdll::shape 1.005]}]]]
+    foreach value [mdll::anchored_curve $levels $periods $anchors $targets] target $targets {
+        expect_close $value [expr {0.99 * [test_mdll::shape $target]}] 1e3
+    }
+}
+
+test loop_model_curve_takes_the_window_points_in_any_order {
+    # 2 x^3 + 1 (GHz) through four points given out of order, anchored on itself
+    set levels {0.6 0.9 1.2 1.05}
+    set periods [lmap x $levels {expr {1e-9 / (2 * $x ** 3 + 1)}}]
+    set anchors [list [list 1.1 [expr {1e-9 / (2 * 1.1 ** 3 + 1)}]] [list 0.7 [expr {1e-9 / (2 * 0.7 ** 3 + 1)}]]]
+    foreach value [mdll::anchored_curve $levels $periods $anchors {0.6 0.8 1.0 1.2}] x {0.6 0.8 1.0 1.2} {
+        expect_close $value [expr {1e9 * (2 * $x ** 3 + 1)}] 1e3
+    }
+}
+
+test loop_model_curve_refuses_bad_anchors {
+    set levels {0.6 0.9 1.2}
+    set periods {2e-9 1.5e-9 1.2e-9}
+    expect_error {mdll::anchored_curve $levels $periods {} {0.6 1.2}} {*one or two anchors*}
+    expect_error {mdll::anchored_curve $levels $periods {{1.0 1e-9} {1.1 1e-9} {1.15 1e-9}} {0.6 1.2}} {*one or two anchors*}
+    expect_error {mdll::anchored_curve $levels $periods "\{1.0" {0.6 1.2}} {*one or two anchors*}
+    expect_error {mdll::anchored_curve $levels $periods {{1.0}} {0.6 1.2}} {*a level and a period*}
+    expect_error {mdll::anchored_curve $levels $periods {{1.0 abc}} {0.6 1.2}} {*not a number*}
+    expect_error {mdll::anchored_curve $levels $periods {{1.0 -1e-9}} {0.6 1.2}} {*not positive*}
+    expect_error {mdll::anchored_curve $levels {2e-9 0 1.2e-9} {{1.0 1e-9}} {0.6 1.2}} {*not positive*}
+    expect_error {mdll::anchored_curve $levels {2e-9 1.5e-9} {{1.0 1e-9}} {0.6 1.2}} {*values*}
+}
+
+test loop_free_period_before_start {
+    # fb rises every 1.2 ns from 0.3 ns; the ring settles at 2 ns and start is at 21.5 ns
+    set folder [file join $::repository build tests mdll]
+    file mkdir $folder
+    set path [file join $folder free.txt]
+    set lines [list "time v(xcore.fb)"]
+    for {set k 0} {$k < 25} {incr k} {
+        set rise [expr {0.3e-9 + $k * 1.2e-9}]
+        lappend lines "[expr {$rise - 50e-12}] 0" "[expr {$rise + 50e-12}] 1.8" \
+            "[expr {$rise + 550e-12}] 1.8" "[expr {$rise + 650e-12}] 0"
+    }
+    spice::write_file $path [join $lines \n]\n
+    set saved [expr {[info exists ::env(SIGNOFF_VDD)] ? $::env(SIGNOFF_VDD) : {}}]
+    set ::env(SIGNOFF_VDD) 1.8
+    set status [catch {list [mdll::free_period $path 2.0] [catch {mdll::free_period $path 20.0} message] $message} result]
+    if {$saved eq {}} {unset ::env(SIGNOFF_VDD)} else {set ::env(SIGNOFF_VDD) $saved}
+    expect_equal $status 0
+    expect_close [lindex $result 0] 1.2e-9 1e-15
+    expect_equal [lindex $result 1] 1
+    expect_equal [string match "*rises before start*" [lindex $result 2]] 1
+}
+
+# A loop table of span ns: fb rising every 1.25 ns but every eighth period,
+# which lasts injected ns, and vctrl rising from 1.0 V by 0.1 V over 200 ns.
+proc test_mdll::settled_table {path span injected} {
+    set lines [list "time v(xcore.fb) v(vctrl)"]
+    set rise 0.3e-9
+    set count 0
+    while {$rise < $span * 1e-9} {
+        foreach shift {-50e-12 50e-12 550e-12 650e-12} level {0 1.8 1.8 0} {
+            set time [expr {$rise + $shift}]
+            lappend lines "$time $level [expr {1.0 + 0.1 * $time / 200e-9}]"
+        }
+        incr count
+        set rise [expr {$rise + ($count % 8 ? 1.25e-9 : $injected * 1e-9)}]
+    }
+    spice::write_file $path [join $lines \n]\n
+}
+
+test loop_settled_ring_over_the_last_ten_cycles {
+    set folder [file join $::repository build tests mdll]
+    file mkdir $folder
+    set path [file join $folder settled.txt]
+    # the injected period shorter, then longer, than the others
+    foreach injected {1.2 1.31} {
+        test_mdll::settled_table $path 200 $injected
+        lassign [test_mdll::with_supply {mdll::settled_ring $path}] level period
+        expect_close $period 1.25e-9 1e-15
+        # the table ends at its last fall, and the mean is at the middle of the last 100 ns
+        set stop [lindex [split [string trim [spice::read_file $path]] \n] end 0]
+        expect_close $level [expr {1.0 + 0.1 * ($stop - 50e-9) / 200e-9}] 1e-6
+    }
+}
+
+test loop_settled_ring_refuses_short_or_garbled_runs {
+    set folder [file join $::repository build tests mdll]
+    file mkdir $folder
+    set path [file join $folder settled.txt]
+    test_mdll::settled_table $path 60 1.2
+    expect_error {test_mdll::with_supply {mdll::settled_ring $path}} {*shorter than ten reference cycles*}
+
+    # fb stops 95 ns before the end
+    test_mdll::settled_table $path 200 1.2
+    set lines [split [string trim [spice::read_file $path]] \n]
+    lappend lines "[expr {[lindex $lines end 0] + 95e-9}] 0 1.1"
+    spice::write_file $path [join $lines \n]\n
+    expect_error {test_mdll::with_supply {mdll::settled_ring $path}} {*ring rises in the last ten reference cycles*}
+
+    test_mdll::settled_table $path 200 1.2
+    set lines [lmap line [split [string trim [spice::read_file $path]] \n] {lrange $line 0 1}]
+    spice::write_file $path [join $lines \n]\n
+    expect_error {test_mdll::with_supply {mdll::settled_ring $path}} {*vctrl*}
+    expect_error {test_mdll::with_supply {mdll::settled_ring [file join $folder missing.txt]}} {*no such file*}
+}

@@ -1,0 +1,63 @@
+loop bench: the behavioural core with the transistor run's codes and sequence
+
+* The bench script adds the model, the parameters fitted from the loop
+* bench's own runs, the codes and the control block after these lines.
+.param vdd=1.8 nsel1=1 nsel0=1 band2=0 band1=0 band0=0
+.param trim4=1 trim3=0 trim2=0 trim1=0 trim0=0
+.param tbegin=21.5n tref=10n tpump={tbegin+tref} tedge=250p
+
+* SUPPLY AND REFERENCE
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vref ref_source 0 pulse(0 {vdd} 1n {tedge} {tedge} {tref/2-tedge} {tref})
+Rref ref_source ref_in 50
+
+* CODES
+Vnsel1 nsel1_source 0 {nsel1*vdd}
+Vnsel0 nsel0_source 0 {nsel0*vdd}
+Vband2 band2_source 0 {band2*vdd}
+Vband1 band1_source 0 {band1*vdd}
+Vband0 band0_source 0 {band0*vdd}
+Vtrim4 trim4_source 0 {trim4*vdd}
+Vtrim3 trim3_source 0 {trim3*vdd}
+Vtrim2 trim2_source 0 {trim2*vdd}
+Vtrim1 trim1_source 0 {trim1*vdd}
+Vtrim0 trim0_source 0 {trim0*vdd}
+Rnsel1 nsel1_source nsel1 1k
+Rnsel0 nsel0_source nsel0 1k
+Rband2 band2_source band2 1k
+Rband1 band1_source band1 1k
+Rband0 band0_source band0 1k
+Rtrim4 trim4_source trim4 1k
+Rtrim3 trim3_source trim3 1k
+Rtrim2 trim2_source trim2 1k
+Rtrim1 trim1_source trim1 1k
+Rtrim0 trim0_source trim0 1k
+
+* SEQUENCE
+* As in the transistor run: start 0.35 ns after the reference edge at the
+* PFD, the pump one reference cycle later, vctrl from its initial condition
+* and preset off.
+Vbias_en bias_en_source 0 {vdd}
+Vclk_en clk_en_source 0 {vdd}
+Vpreset preset_source 0 0
+Vstart start_source 0 pwl(0 0 {tbegin} 0 {tbegin+100p} {vdd})
+Vpump_en pump_en_source 0 pwl(0 0 {tpump} 0 {tpump+100p} {vdd})
+Rbias_en bias_en_source bias_en 1k
+Rclk_en clk_en_source clk_en 1k
+Rpreset preset_source preset 1k
+Rstart start_source start 1k
+Rpump_en pump_en_source pump_en 1k
+
+* CORE
+xcore ref_in clk_out tc early win vctrl nsel1 nsel0 band2 band1 band0
++ trim4 trim3 trim2 trim1 trim0 bias_en pump_en start preset clk_en vdd vss phemul_core
+Cserializer clk_out vss 100f
+Ctc tc vss 5f
+Cearly early vss 5f
+Cwin win vss 5f
+
+* The mux output is held low for the operating point, so the ring starts
+* from a defined state in place of its metastable point.
+.ic v(xcore.xloop.mux)=0
+.options method=trap

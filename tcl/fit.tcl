@@ -1,0 +1,208 @@
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
+namespace eval fit {}
+
+proc fit::fail {caller message} {
+    return -code error -level 2 "fit::$caller: $message"
+}
+
+# RING CURVE
+
+# Polynomial through the points (xs, ys), in Lagrange's form, at each x of
+# targets. Three points give the parabola and four the cubic.
+proc fit::through {xs ys targets} {
+    set xs [measure::numbers through xs $xs]
+    set ys [measure::numbers through ys $ys]
+    set targets [measure::numbers through targets $targets]
+    measure::same_length through xs $xs ys $ys
+    measure::at_least through xs $xs 2
+    measure::increasing through xs [lsort -real $xs]
+    set result {}
+    foreach x $targets {
+        set value 0.0
+        foreach node $xs y $ys {
+            set weight 1.0
+            foreach other $xs {
+                if {$other != $node} {
+                    set weight [expr {$weight * ($x - $other) / ($node - $other)}]
+                }
+            }
+            set value [expr {$value + $weight * $y}]
+        }
+        lappend result $value
+    }
+    return $result
+}
+
+# The four points of a band measured at the window's ends alone: its own ends,
+# and inner points at the same share of the end-to-end rise as in the
+# measured band nearest in code. shape: the four frequencies of that band.
+proc fit::fill_band {bottom top shape} {
+    set bottom [measure::to_double fill_band bottom $bottom]
+    set top [measure::to_double fill_band top $top]
+    set shape [measure::numbers fill_band shape $shape]
+    if {[llength $shape] != 4} {
+        fail fill_band "the shape has [llength $shape] frequencies, needs 4"
+    }
+    if {!($bottom > 0 && $top > $bottom)} {
+        fail fill_band "the band must rise over the window ($bottom to $top Hz)"
+    }
+    set low [lindex $shape 0]
+    set span [expr {[lindex $shape 3] - $low}]
+    if {!($span > 0)} {
+        fail fill_band "the shape does not rise over the window"
+    }
+    set result {}
+    foreach value $shape {
+        lappend result [expr {$bottom + ($top - $bottom) * ($value - $low) / $span}]
+    }
+    return $result
+}
+
+# The measured band nearest in code, the lower of two at equal distance.
+proc fit::nearest_band {band measured} {
+    if {![string is integer -strict $band]} {
+        fail nearest_band "band \"$band\" is not an integer"
+    }
+    if {[llength $measured] == 0} {
+        fail nearest_band "no measured band"
+    }
+    set found {}
+    foreach code [lsort -integer $measured] {
+        if {$found eq {} || abs($code - $band) < abs($found - $band)} {
+            set found $code
+        }
+    }
+    return $found
+}
+
+# PUMP
+
+# DN current against the trim code by least squares: the current at code 16
+# and the change a code as a share of it. down: the DN current of codes 0, 1,
+# 2 and on.
+proc fit::trim_line {down} {
+    set down [measure::numbers trim_line down $down]
+    measure::at_least trim_line down $down 2
+    set count [llength $down]
+    set mean_code [expr {($count - 1) / 2.0}]
+    set mean_current [expr {[tcl::mathop::+ {*}$down] / double($count)}]
+    set covariance 0.0
+    set variance 0.0
+    set code 0
+    foreach current $down {
+        set covariance [expr {$covariance + ($code - $mean_code) * ($current - $mean_current)}]
+        set variance [expr {$variance + ($code - $mean_code) ** 2}]
+        incr code
+    }
+    set slope [expr {$covariance / $variance}]
+    set middle [expr {$mean_current + $slope * (16 - $mean_code)}]
+    if {!($middle > 0)} {
+        fail trim_line "DN current at code 16 is $middle A, not positive"
+    }
+    return [dict create dn16 $middle step [expr {$slope / $middle}]]
+}
+
+# Charge of each compare against its skew (fb after ref, seconds) as a line
+# with a bend at zero skew, fitted by least squares: charge = intercept +
+# up max(skew, 0) + down min(skew, 0). The slopes are the UP and DN currents.
+proc fit::charge_slopes {skews charges} {
+    set skews [measure::numbers charge_slopes skews $skews]
+    set charges [measure::numbers charge_slopes charges $charges]
+    measure::same_length charge_slopes skews $skews charges $charges
+    set above 0
+    set below 0
+    foreach skew $skews {
+        if {$skew > 0} {incr above} elseif {$skew < 0} {incr below}
+    }
+    if {$above < 2 || $below < 2} {
+        fail charge_slopes "needs two skews or more on each side of zero, got $below below and $above above"
+    }
+    foreach name {n s2 s3 s22 s33 r1 r2 r3} {set $name 0.0}
+    foreach skew $skews charge $charges {
+        set x2 [expr {max($skew, 0.0)}]
+        set x3 [expr {min($skew, 0.0)}]
+        set n [expr {$n + 1}]
+        set s2 [expr {$s2 + $x2}]
+        set s3 [expr {$s3 + $x3}]
+        set s22 [expr {$s22 + $x2 * $x2}]
+        set s33 [expr {$s33 + $x3 * $x3}]
+        set r1 [expr {$r1 + $charge}]
+        set r2 [expr {$r2 + $x2 * $charge}]
+        set r3 [expr {$r3 + $x3 * $charge}]
+    }
+    # x2 x3 is zero for every compare, so the normal equations have no cross term between the slopes
+    set det [expr {$n * $s22 * $s33 - $s2 * $s2 * $s33 - $s3 * $s3 * $s22}]
+    if {$det == 0} {
+        fail charge_slopes "the fit is singular"
+    }
+    set a [expr {($r1 * $s22 * $s33 - $s2 * $r2 * $s33 - $s3 * $s22 * $r3) / $det}]
+    set b [expr {($n * $r2 * $s33 - $r1 * $s2 * $s33 - $s3 * $s3 * $r2 + $s3 * $s2 * $r3) / $det}]
+    set c [expr {($n * $s22 * $r3 - $s2 * $s2 * $r3 - $r1 * $s3 * $s22 + $s2 * $s3 * $r2) / $det}]
+    if {!($b > 0 && $c > 0)} {
+        fail charge_slopes "charge does not rise with the skew on both sides (slopes $c and $b A)"
+    }
+    return [dict create intercept $a up $b down $c]
+}
+
+# PFD
+
+# The skew at the PFD pins at which the model's tri-state PFD and pump give
+# no net charge, less its static offset: the pump's share of the overlap.
+# The later edge's pulse is the overlap, so the side of zero follows the
+# larger current.
+proc fit::pump_share {overlap up down} {
+    set overlap [measure::to_double pump_share overlap $overlap]
+    set up [measure::to_double pump_share up $up]
+    set down [measure::to_double pump_share down $down]
+    if {!($up > 0 && $down > 0)} {
+        fail pump_share "currents must be positive (UP $up, DN $down)"
+    }
+    if {!($overlap > 0)} {
+        fail pump_share "overlap $overlap is not positive"
+    }
+    if {$down >= $up} {
+        return [expr {$overlap * ($down - $up) / $up}]
+    }
+    return [expr {$overlap * ($down - $up) / $down}]
+}
+
+# The model's static offset from the zero-charge skew measured at the PFD
+# pins with the pump's own currents.
+proc fit::offset {zero overlap up down} {
+    set zero [measure::to_double offset zero $zero]
+    return [expr {$zero - [pump_share $overlap $up $down]}]
+}
+
+# The model's window is centred on its offset, so it takes the half-width
+# of the measured one.
+proc fit::window_half {edges} {
+    if {[catch {llength $edges} count] || $count != 2} {
+        fail window_half "edges must be a {low high} pair: \"$edges\""
+    }
+    lassign [measure::numbers window_half edges $edges] low high
+    if {!($high > $low)} {
+        fail window_half "the window $low to $high is empty"
+    }
+    return [expr {($high - $low) / 2.0}]
+}
+
+# AGREEMENT
+
+# Largest gap between the model's and the transistors' phase error over the
+# compared cycles, in percent of the transistors' first error (the step).
+proc fit::agreement {model transistor} {
+    set model [measure::numbers agreement model $model]
+    set transistor [measure::numbers agreement transistor $transistor]
+    measure::at_least agreement transistor $transistor 1
+    measure::same_length agreement model $model transistor $transistor
+    set step [expr {abs([lindex $transistor 0])}]
+    if {!($step > 0)} {
+        fail agreement "the first transistor error is zero, so there is no step"
+    }
+    set gap 0.0
+    foreach a $model b $transistor {
+        set gap [expr {max($gap, abs($a - $b))}]
+    }
+    return [expr {100.0 * $gap / $step}]
+}

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read before any design work by reviewers who had no part in it and who had only the requirements and the plan. Each worked concrete cases through it by hand: headroom, range, stability and start-up at the worst corner, the logic's sequences, and the CPU time of the longest run. Every finding below came with a failing case, and the plan was changed before the first schematic. A second reading of the plan and the specification added the cases S1 and S2.
+The plan was read before any design work by reviewers who had no part in it and who had only the requirements and the plan. Each worked concrete cases through it by hand: headroom, range, stability and start-up at the worst corner, the logic's sequences, and the CPU time of the longest run. Every finding below came with a failing case, and the plan was changed before the first schematic. A second reading of the plan and the specification added the cases S1 and S2. The first closed loop's figures, five crossing runs and a reading of the revised plan added T1 to T3 and F1 to F5, and the logic bench around the model found L1 to L3.
 
 The last column names the run that covers each case. Where that run is not built yet, the column says so, and the case stands in the project's pending list until it is.
 
@@ -23,27 +23,27 @@ The last column names the run that covers each case. Where that run is not built
      - Bandwidth taken as G f_ref / 2 pi. The sampled loop G/(z - 1 + G) has 15.7 MHz at G = 0.6 and 10 MHz at G = 0.456, so the allowed range of G broke the 10 MHz limit while a bench would have printed a pass.
      - high
      - Exact -3 dB formula. G is held to 0.12 to 0.42 and designed at 0.22 at tt, with C chosen from the measured K_T.
-     - C is chosen from K_T measured by the ``delay_line`` bench at tt. The ``loopgain`` bench with its known-answer tests (G = 0.3 gives 5.74 MHz, G = 0.6 gives 15.73 MHz) and row bandwidth are not built yet.
+     - ``loopgain`` bench at every corner: K_T over the window of each ratio's search band, the pump's currents, the measured loop capacitance and the exact bandwidth, row bandwidth. Its formula has known-answer tests (G = 0.3 gives 5.74 MHz, G = 0.6 gives 15.73 MHz).
    * - R3
      - A band search passing at 32 counts in 32 cycles accepts a ring 3.1% slow. The loop then starts slow, outside its one-sided capture. A band overlap of 10% of span is only 1.4 to 3.5% of frequency, below the count resolution.
      - high
      - 64-cycle count passing at 66 or more, so the ring starts fast (resolution 4.7%). Band overlap is taken as a share of frequency.
-     - ``delay_line`` bench, row band_overlap as a share of frequency at -40 and 125 C. The logic bench case of a ring 1% slow and the model's worst-case lock time are not built yet.
+     - ``delay_line`` bench, row band_overlap as a share of frequency at -40 and 125 C. Logic bench cases of a ring 1% and 3% slow (see L2 and L3). Model row lock_time.
    * - R4
      - In standby vctrl floats on 0.4 pF. At 125 C, 50 pA moves it 125 mV/ms, so after 0.2 to 0.5 ms the first error exceeds what 20 cycles can settle. The stopped E-TSPC counter also loses its state.
      - high
      - Standby refresh: the aligned loop runs 4 injected cycles every 256 reference cycles. The counter restarts aligned on exit.
-     - Model relock after 1,024 standby cycles with the pump's measured leakage, row relock. Not built yet.
+     - ``model`` bench at every corner: standby of 1,024 reference cycles with the leakage measured at the corner, then exit, row relock (14 cycles at tt, ss and ff).
    * - R5
      - Lock is counted on ``win`` before the trim, but the untrimmed offset can exceed a 30 to 70 ps window, so lock never asserts and the trim never starts.
      - high
      - Lock window at least twice the worst untrimmed offset. Trim after lock. An acquire timeout sets ``cal_fail``.
-     - ``offset`` bench, rows lock_window and trim_reach. The model case with 25% pump mismatch is not built yet.
+     - ``offset`` bench, rows lock_window and trim_reach. ``model`` bench case with DN 25% weak: lock comes after 40 to 48 cycles, but the trim then runs to code 31, which cannot cancel 25%, and the logic sets ``cal_fail`` (row model_cases, in the pending list).
    * - R6
      - Injection turned on at an arbitrary counter phase. ``sel`` can open while the reference is high, or hold the ring for 4.5 ns. A missing reference edge keeps DN on for 10 ns, and loss of lock has no action.
      - high
      - Align step, ``gate`` closing one ring period after its ``fb`` edge, and loss of lock presetting vctrl and acquiring again.
-     - Model cases (injection at 8 reference phases, a missing and a 1 ns late reference edge) are not built yet. The start itself is covered on transistors by the ``inject`` bench's align case (see S2).
+     - ``model`` bench cases, row model_cases: injection turned on at 8 reference phases (lock again within 14 cycles at every phase), a missing and a 1 ns late reference edge (loss of lock, preset and lock again within 23 to 28 cycles). The start itself is covered on transistors by the ``inject`` bench's align case (see S2).
    * - R7
      - The NAND-NAND mux glitches low when ``sel`` falls while ref and fb are high and ``selb`` has not yet risen, stretching the injected cycle by 20 to 40 ps that the PFD cannot see.
      - medium
@@ -53,7 +53,7 @@ The last column names the run that covers each case. Where that run is not built
      - ``early`` and ``win`` launched and captured by the same reference edge leave 50 to 100 ps to resolve. An unresolved ``early`` can move a 5-bit trim by 15 codes.
      - medium
      - ``early`` and ``win`` are held until the next gate and sampled on the falling reference edge. One code per trim step.
-     - The PFD holds both until the next gate. The logic bench case with random ``early`` and the flow's constraints are not built yet.
+     - The PFD holds both until the next gate; the logic samples them on the falling reference edge. Logic bench case with random ``early`` after lock (the trim moved by one code a step and froze). The flow's constraints are not built yet.
    * - R9
      - The 40-cycle transistor run cannot converge the trim, and its start error is left to chance.
      - medium
@@ -63,14 +63,69 @@ The last column names the run that covers each case. Where that run is not built
      - The lock-time arithmetic of the first plan summed to 306 cycles, not 230, and the trim needs up to 20 steps.
      - low
      - Sequence recomputed: lock within 264 cycles (2.6 us), trim done by 424.
-     - Model row lock_time. Not built yet.
+     - ``model`` bench, row lock_time: cold starts at N = 5 to 8 and changes of N from 8 to 5 and 5 to 8, each with its band search, lock within 3.08 us at worst (ss).
    * - S1
      - Cold start at N = 8 and 1.71 V. The search passes at 66 counts in 64 cycles, so the ring may have only 1.6 to 3% of speed in hand. A starved stage's delay goes roughly as C VDD / I, so when the supply rises to 1.89 V the ring can slow by up to 10%, vctrl leaves the window and lock is lost in service. Towards a slower band the margin is about 5% and acquire has no step back, so it can end in ``cal_fail``. Every row passed because each run holds supply and temperature fixed.
      - high
      - The ring's drift at a fixed band is measured over the supply range at both temperature ends, and held small by the stage and bias design (headers set the edges; dlbias takes current from the header diode as the supply rises). The band overlap must exceed twice that drift plus one count of the search. The search threshold follows from the drift D: the logic passes a band at 64 (1 + D) counts or more in 64 cycles, rounded up, and acquire may step one band slower.
-     - ``delay_line`` bench: drift_pct at its point nearest 800 MHz (1.71 V, the corner's supply, 1.89 V), and the project's row band_hold at -40 and 125 C, every corner. The search threshold is a rule for the logic, which is not built yet, and the run that locks at one end of the supply and temperature range and moves to the other needs it; both stand in the pending list.
+     - ``delay_line`` bench: D over supply and temperature at the lock points (see T1), row band_hold at -40 and 125 C, every corner. The logic passes a band at PASS_COUNT, which the benches read from the logic. Logic bench case moving the ring by D while locked.
    * - S2
      - Leaving standby at N = 8 (ring period 1.25 ns), a counter that starts on a ring edge 1.1 ns after a reference edge selects, N periods later, an edge 1.1 ns after the next reference edge. ``sel`` opens while ref is already high, the mux output rises at once leaving a runt low pulse, and d1 can clear ``sel`` while fb is still low, adding a false edge. Starting one count ahead is used up by the delay of ``start`` from the logic (about 1 ns at ss).
      - high
      - ``start`` is retimed to fb inside the counter, and the count it loads is chosen so that, with every start delay included, the first selected edge comes before its reference edge; the ring then waits at the mux.
      - ``inject`` bench, align case: start launched at eight phases 0.2 to 1.0 ns after a reference edge, ring 0 and 5% fast, N = 5 and 8, every corner. The project's rows align_start (lead of the first selected edge) and align_count (the next selected edge is N fb rises later).
+   * - T1
+     - D counted supply drift alone, but the band stays fixed while the die heats: at ss and 1.89 V band 0 lost 5.2 to 6.8% between -40 and 125 C near the window's top, and the lock points sat 75 to 90 mV under it.
+     - high
+     - D is the drift over supply and temperature together at the lock points that the search rule gives, and band_hold uses it. The stage's footer and its bias were redesigned for temperature (see the design failures). The drift at the lock points is still 5 to 8.5%, so band_hold is not met at every corner; the row stands in the pending list with its figure.
+     - ``delay_line`` bench: every ratio's lock point run at the four corners of the supply and temperature ranges, row band_hold. Logic bench case moving supply and temperature together while locked.
+   * - T2
+     - At ss, 1.89 V and -40 C band 7's K_T at the window's bottom was about 7.2 ns/V, so G reached 2.3, while the bandwidth row is judged over the whole window.
+     - high
+     - The V-to-I shares were rebalanced for a tuning ratio of 1.3 to 1.55 at every corner. G now lies between about 0.12 (ss, window top) and 0.49 (ff, window bottom), and the bandwidth at ff is 11.0 MHz against 10 MHz, so the row stands in the pending list with its figure.
+     - ``loopgain`` bench at every corner, row bandwidth. Crossing runs in the corner notes.
+   * - T3
+     - vpre was two thirds of the supply: 1.246 V at ff and 1.127 V at 1.71 V, so the search counted at voltages the range rows never measured.
+     - medium
+     - vpre comes from a bandgap, buffered to 1.2 V within 11.4 mV at every corner, supply and temperature.
+     - ``delay_line`` and ``loop`` benches print vpre and search at it.
+   * - F1
+     - With D taken at the window's top (about 11.7%) the threshold is 72 counts, and band 0 at ss, 1.71 V, 125 C gives about 71.8 counts at N = 8, so a cold start would end in ``cal_fail``.
+     - high
+     - D is measured at the lock points, and band 0 is accepted from 64 counts (BAND0_COUNT).
+     - Logic bench cold starts at N = 5 to 8. Model row lock_time at ss.
+   * - F2
+     - An ordinary pull-in from vpre gives 8 to 13 early compares, so a slower step on early compares fires during pull-in and the steps run away to ``cal_fail``.
+     - high
+     - vctrl is preset to vpre on every band step; a slower step only when no ``win`` comes within 30 compares of a preset and every compare was early; 48 cycles a band, at most two steps.
+     - Logic bench cases of a ring too fast in its band (one slower step) and a calibration that cannot succeed (``cal_fail``, codes held).
+   * - F4
+     - Three one-bit search windows give 8 outcomes for 9 answers, so band 0 was handed over uncounted.
+     - medium
+     - A fourth window counts the band found.
+     - Logic bench cold starts and the case where no band reaches the count.
+   * - F5
+     - The transistor loop was preset by a search at 66 counts, so its figures described states the loop no longer enters.
+     - medium
+     - The loop and loopgain benches pick the band by the logic's own rule, with PASS_COUNT read from the logic.
+     - ``loop`` and ``loopgain`` benches.
+   * - L1
+     - A band counted 68 in its trial window and 67 in the fourth (band 5 at N = 6 runs at 67.7 counts), so the sequencer ended in ``cal_fail`` although band 4 would have locked.
+     - high
+     - The fourth window accepts the band found from one count under PASS_COUNT, the phase error of a 64-cycle count.
+     - Logic bench cold start at N = 6.
+   * - L2
+     - A ring 1% slow at vpre gives compares inside the lock window, so none is late by the first rule, and the loop locked with vctrl 23 mV above the window.
+     - medium
+     - A faster step when neither of the two compares after the first following a preset is early.
+     - Logic bench case of a ring 1% slow.
+   * - L3
+     - A ring 3% slow selects an edge after the reference edge, the PFD sees fb alone and reports early, and the loop locked at half the reference rate with lock asserted.
+     - high
+     - Lock also needs the terminal count to advance at least 6 times in its 8 compares, and fewer than 6 advances in the first 8 compares after a preset take a faster step.
+     - Logic bench case of a ring 3% slow.
+   * - P1
+     - The logic's trim steps on ``early`` from the PFD, whose zero lies away from the zero at the mux output by the mux's path skew. In the settled transistor loop the error at the mux output less the error at the PFD pins is 45 and 65 ps at tt, 49 and 80 ps at ss and 30 and 38 ps at ff (N = 8 and 5, loop bench, schematic), because the ring's slow fb edges cross the mux later than the reference's sharp edges. A trim run by the logic would leave the output 30 to 80 ps off, beyond the 20 ps of lock_tt, while the transistor loop is preset to the mux's zero.
+     - high
+     - None yet. The PFD's inputs must copy the mux's paths closely enough that both zeros agree within a few ps, or the trim must take its sign at the mux.
+     - Open: the project's pending list (trim_reference).

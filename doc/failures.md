@@ -48,10 +48,26 @@ Each note gives what failed, why, and what fixed it. Figures are from the schema
 - **Preset point above the window at ff.** vpre is two thirds of the supply, 1.246 V at ff, so the band search (run at vpre) chose band 5 at N = 8, whose ring at 1.2 V was still 1% slow. The preset curve, sampled from 0.6 to 1.2 V only, had no point 300 ps fast and the loop bench stopped. vpre is the fast end of the window at each corner, so the bench now adds the search's own run at vpre to the curve; the loop at ff then starts at 1.219 V and locks at 1.166 V.
 - **Offset taken at the PFD pins.** With the transistor PFD and mux the loop settled 40 to 60 ps away from zero at the PFD pins with only 2 ps of deterministic jitter, because the pins see the PFD's and the mux's path skews. The phase error is now taken at the mux output (the ring's own edge through the mux's fb path against the injected edge), and the trim is preset to cancel the offset in that coordinate.
 
+- **Slow pull-in at ss after the ring redesign.** The flatter tuning curve left G about 0.13 at the top of the window at ss, and at N = 8 the error decays by about 0.87 a cycle, so after 26 cycles the last ten still held 34 ps (lock_corners) and 40 ps of period spread (dj_injected). The loop runs 40 reference cycles again, as the plan gives, and ss settles to 5.2 ps.
+- **Trim preset misses the closed loop at ff.** The trim code comes from the offset deck's charge zeros plus its mux path skew, with a ring-like driven fb. In the closed loop the mux path skew differs from that deck's by 2 to 20 ps, so at ff and N = 8 the loop settles at +20.9 ps with the preset code (loop bench, schematic). A better estimate needs the ring's own fb edges at the lock point, and the logic's own trim needs the PFD to see the mux's zero (design review P1).
+
 ## Ring supply drift
 
 - **Slower at a higher supply, then faster.** A starved stage's delay goes roughly as C VDD / I, so in the first ring the frequency at band 1 and 0.9 V rose 10.2% (-40 C) and 8.4% (125 C) from 1.71 to 1.89 V at tt, more than the band overlap could hold once the search had picked a band (design review S1). Doubling the header (51 um) and making the pull-downs and footers lvt lets the headers set the edges at every supply; dlbias then takes current from the header diode as the supply rises (RV and MPT) and adds a share from a native follower whose current moves little with supply or temperature (MFN into RF). The delay_line bench now runs its point nearest 800 MHz at 1.71, the corner's supply and 1.89 V, and row band_hold keeps the overlap above twice that drift plus one count of the search.
 - **Ideal bench loads.** The first delay_line bench fed idl from a resistor and loaded fb with fixed capacitors, so it missed the bias cell's supply and temperature dependence and the counter's clock load. The bench now uses the bias cell, the free-running counter, the PFD and the clock buffer as loads.
+
+## Ring temperature drift and tuning
+
+- **Falling edges slow when hot.** At a fixed bias current the ring slowed 11 to 21% from -40 to 125 C at ff, mostly on the stages' falling edges (28 to 39% slower), because the footer diode (MND, 1 um) ran at a large overdrive and the footer's saturation voltage rose with temperature. MND is now 4 um and the footers 28 um (ratio 7 for equal rise and fall); the ring drifts -7% (ff), -4% (tt) and 0% (ss) at a fixed current.
+- **Bias current rose hot at the window's bottom.** The quarter-idl share gained 50% hot and the control share a near-constant current, so the bias gave 46% more current at 0.6 V but 16% at 1.2 V. The tuning ratio fell from about 2.0 cold to 1.45 hot, and low lock points drifted 12 to 17%. The quarter-idl share was removed, RF became res_high_po and RT 19.5 kOhm.
+- **Overlap against loop gain.** Every share still gains a near-constant current hot, so the tuning ratio is 1.40 to 1.54 cold and 1.29 to 1.38 hot. G is largest cold at a band's bottom and the overlap smallest hot, so the band unit came down to 2.5 um (14 fF): largest G 0.433, least overlap 11.8% (ss 125 C).
+- **Supply sensitivity by corner.** A wider (70 um) or longer (0.5 um) header left the spread of the stage's supply sensitivity between ss and ff at about 4% and was not kept.
+- **Drift at the lock points still 8.5% (attempt 1 of T1).** With the redesign above, D over supply and temperature together reached 8.5% (ff -40 C lock of N = 5 in band 7 at 0.87 V, moved to 1.71 V and 125 C), so band_hold is -7.5% with the 11.8% overlap (scratch ring deck, schematic). The stage's drift at a fixed current depends on frequency and band (N = 8 lock points about -7%, N = 5 lock points -1 to +3%), which the bias, seeing only vctrl, cannot remove.
+
+## Bias and vpre
+
+- **vpre from a divider.** Two thirds of the supply put vpre at 1.127 V at 1.71 V and 1.246 V at 1.89 V, so the band search counted at voltages the range rows never measured (design review T3). vpre now comes from a current-mode (Banba) bandgap of W0p68 pnps and xhigh_po resistors of one width, amplified and buffered to 1.2 V. Over tt, ss and ff, each with the kit's passives at both ends, at 1.71, 1.8 and 1.89 V and -40, 27 and 125 C, it lies within 11.4 mV of 1.2 V and settles in 62 to 95 ns after en, with ipump and idl within 0.3% of their earlier values (scratch bias deck, schematic). The generator takes 58.7 uA at tt.
+- **Leakage with en low.** vpre is held at vdd with en low, so the lvt output pfet sees no drain voltage and leaks 0.16 uA at ff 125 C where the divider took about 1 uA.
 
 ## Counter
 
@@ -72,4 +88,32 @@ Each note gives what failed, why, and what fixed it. Figures are from the schema
 
 ## Clock buffer
 
+- **Operating point overflow at tt.** After the bandgap replaced the divider, the first Newton step of the buffer bench's operating point at tt overflowed the body expression of the xhigh_po resistor in dlbias (ngspice reports an error, then gmin stepping converges), so the run was rejected and duty had no figure at tt. The bench now gives vpre a nodeset of 1.2 V.
 - **Duty from the first stage.** With the NAND's pfet at W = 1 um the output duty was 54% from a 50% input, because the ring's fb edges are slow (270 to 680 ps). The pfet is now 1.8 um, which adds +0.2% at tt.
+
+## Logic
+
+- **Unit bench hung at time 0.** bias_en is unknown before the first reset edge, so the environment's tc loop took a zero-delay branch forever. The environment now waits for `bias_en !== 1'b1`.
+- **Reset released one cycle early in d_cosim.** The smoke deck raised enable across 0.9 V at 50.05 ns, on a reference edge. It now rises at 52 ns, and Verilator's timing then matches Icarus.
+- **Standby pump count.** The standby case counted 14 pump cycles of refresh in place of 16, because its count stopped before the state left standby. It now counts until the state changes.
+- **Lock-count monitor.** Its run of win samples carried over across a relock and raised a false alarm. It is cleared outside acquire.
+- **Cases that caught nothing.** Single-edit copies of the RTL (refresh pump without start, lock count, reversal limit, bias length, the two-step limit and the 48-cycle timeout) passed the first unit bench. Sequence and lock-count monitors, reversal and step-length checks, and the two-step and 48-cycle cases were added until each copy failed.
+
+## Behavioural model
+
+- **Sharp switching locked the ring to the time grid.** With a 20 mV tanh the trapezoidal steps rode the linear ramps and the period locked to 1.46000 ns, 0.4% off, at 2 and 10 ps steps. The switching width is now 10% of the supply with a 3% rail knee, and the stage current carries a fixed factor of 1.0954 found by simulating the module.
+- **B sources too slow.** About 75 B sources cost 132 s of CPU for a 3 us cold start. The pump, filter, bias and output drivers moved to Verilog-A and the logic inputs to linear E sources against half the supply (65 s).
+- **Supply-scaled widths under uic.** v(vdd) is 0 at the first iteration, so widths tied to it stopped the run with "timestep too small". They use max(supply, 0.5 V).
+- **Stopped ring not stopped.** The run factor left 4.5e-5 of the current flowing, so nodes sat near 0.43 V at the operating point. The factor's width is now a tenth of phemul_idl_on.
+- **Parabola off in band 7.** A parabola through 0.6, 0.9 and 1.2 V was 0.95% off at 0.7 V (schematic delay line, tt -40 C, one-off sweep). The curve is a cubic through 0.6, 0.8, 1.0 and 1.2 V (within 0.3%).
+- **Running ring at the operating point.** With the bias on, the ring and counter failed gmin and source stepping. Model benches hold the mux output low with .ic, and `phemul` starts with the bias off.
+
+- **Agreement with the transistor loop (model_agreement).** The first fit took the ring's curve from the window runs and the offset at the PFD pins, and missed by 23.7 to 48.5% of the step over tt, ss and ff at N = 8 and 5 (loop bench, model against schematic). The curve is now scaled through the loop run's own ring before start and once settled, and the offset is placed for the measured zero at the mux output, which brings the settled errors within a few ps (ff excepted, where the transistors settle at +20.9 ps) and every compare after the first within 4.7 to 8.3%. The first compare still misses by 22.6 to 42.0%, because the transistor ring, after waiting at the mux for the injected edge, runs fast for about five periods (37, 24, 11, 5 and 2.6 ps short at tt, N = 8). The Verilog-A ring has no such memory. The gate of the model's aligning compare also closes about 0.45 ns later than the transistors', which leaves 3 to 7 mV of extra DN charge on vctrl.
+
+## Loop gain
+
+- **G doubles at the bottom of the window.** Within a band K_T at 0.6 V was 2.4 times its value at 1.2 V (tt band 6: 3.03 against 1.27 ns/V), so G reached 0.58 at tt and 1.03 at ff (N = 7, band 7), 0.11 to 1.03 over the corners where the plan allows 0.12 to 0.42 (loopgain bench, schematic, first run). A change of C alone moves both ends together and cannot fix it; the ring's V-to-I must change (see Ring temperature drift and tuning).
+
+## Delay line bench
+
+- **Drift runs at one temperature.** The drift runs set each run's temperature with `option temp` before `reset`, and reset brought back the header's .temp, so every run stayed at the corner's own temperature and D came out at 2% where the ring drifts by about 8.5% (ss 125 C, first ring redesign). The temperature is now set after reset, and a test checks the order in the deck.

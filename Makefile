@@ -11,7 +11,7 @@ export TMPDIR := /tmp
 # MAIN JOB
 # The whole transistor loop at the typical corner, N = 8, from the presets
 # that the loop bench measures; exit status 0 when it locks.
-all: netlists
+all: netlists osdi
 	tclsh tcl/main.tcl
 
 netlists: $(NETLISTS)

@@ -44,13 +44,18 @@ proc main::run {} {
         append netlist [spice::read_file [file join $root build xschem $cell.spice]]
     }
     spice::write_file [file join $folder header.spice] [header $pdk]
+
+    # The kit's models need ngspice's HSPICE compatibility, and every run
+    # takes one thread.
+    spice::write_file [file join $folder .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+    set ::env(SPICE_USERINIT_DIR) $folder
     spice::write_file [file join $folder cells.spice] $netlist
     array set ::env [list SIGNOFF_DIR $folder SIGNOFF_VDD 1.8 SIGNOFF_TEMP 27 SIGNOFF_CORNER tt \
         SIGNOFF_HEADER [file join $folder header.spice] SIGNOFF_NETLIST [file join $folder cells.spice]]
 
     puts "main: whole transistor loop at tt, 1.8 V, 27 C, N = $ratio, schematic netlists, in $folder"
     set started [clock seconds]
-    set channel [open |[list [info nameofexecutable] [file join $root bench mdll.tcl] -n $ratio 2>@stderr] r]
+    set channel [open |[list [info nameofexecutable] [file join $root bench mdll.tcl] -n $ratio -compare 2>@stderr] r]
     set text [read $channel]
     if {[catch {close $channel} message]} {
         puts stderr $text
@@ -67,10 +72,13 @@ proc main::run {} {
             error "main: the loop bench printed no $name"
         }
     }
+    if {![dict exists $figures agreement_pct] || ![string is double -strict [dict get $figures agreement_pct]]} {
+        error "main: the loop bench printed no agreement_pct for its model"
+    }
     set locked [expr {[dict get $figures lock_error_ps] <= $lock_limit_ps}]
-    puts [format "main: N = %d, band %d, trim %d, lock error %.2f ps (limit %.0f), output %.2f MHz, DJ %.1f ps pp, power %.3f mW, %s in %d s" \
+    puts [format "main: N = %d, band %d, trim %d, lock error %.2f ps (limit %.0f), output %.2f MHz, DJ %.1f ps pp, power %.3f mW, model agreement %.1f%%, %s in %d s" \
         $ratio [dict get $figures band] [dict get $figures trim] [dict get $figures lock_error_ps] $lock_limit_ps \
-        [dict get $figures clk_mhz] [dict get $figures dj_pp_ps] [dict get $figures power_mw] \
+        [dict get $figures clk_mhz] [dict get $figures dj_pp_ps] [dict get $figures power_mw] [dict get $figures agreement_pct] \
         [expr {$locked ? "locked" : "NOT LOCKED"}] [expr {[clock seconds] - $started}]]
     return $locked
 }

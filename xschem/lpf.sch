@@ -72,4 +72,10 @@ C {lab_pin.sym} 1150 -70 0 0 {name=l38 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 -100 0 0 {name=C11 model=cap_mim_m3_1 W=4.6 L=4.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1250 -130 0 0 {name=l39 lab=vctrl}
 C {lab_pin.sym} 1250 -70 0 0 {name=l40 lab=vss}
-T {11 units of about 45 fF (0.50 pF), for G = 0.22 at tt from K_T = 0.70 ns/V (delay_line bench, tt, schematic)} 200 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1350 -100 0 0 {name=C12 model=cap_mim_m3_1 W=4.6 L=4.6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1350 -130 0 0 {name=l41 lab=vctrl}
+C {lab_pin.sym} 1350 -70 0 0 {name=l42 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1450 -100 0 0 {name=C13 model=cap_mim_m3_1 W=4.6 L=4.6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1450 -130 0 0 {name=l43 lab=vctrl}
+C {lab_pin.sym} 1450 -70 0 0 {name=l44 lab=vss}
+T {13 units of about 45 fF (0.59 pF), so that G stays under 0.42 at ff at the bottom of the fastest band's window (loopgain bench, ff, schematic)} 200 -20 0 0 0.2 0.2 {}

@@ -114,6 +114,8 @@ Each note gives what failed, why, and what fixed it. Figures are from the schema
 
 - **G doubles at the bottom of the window.** Within a band K_T at 0.6 V was 2.4 times its value at 1.2 V (tt band 6: 3.03 against 1.27 ns/V), so G reached 0.58 at tt and 1.03 at ff (N = 7, band 7), 0.11 to 1.03 over the corners where the plan allows 0.12 to 0.42 (loopgain bench, schematic, first run). A change of C alone moves both ends together and cannot fix it; the ring's V-to-I must change (see Ring temperature drift and tuning).
 
+- **Bandwidth at ff (attempt 2 of T2).** After the ring's V-to-I rebalance G reached 0.49 at ff, at 0.6 V in band 6 at N = 6, on 11 capacitor units (0.436 pF at ff), and the bandwidth was 11.02 MHz. The filter now has 13 units (0.513 pF at ff): largest G 0.413, bandwidth 8.69 MHz (loopgain bench, ff, schematic). The least G at ss falls in proportion, so the loop's pull-in at ss was rerun (see the loop's notes).
+
 ## Delay line bench
 
 - **Drift runs at one temperature.** The drift runs set each run's temperature with `option temp` before `reset`, and reset brought back the header's .temp, so every run stayed at the corner's own temperature and D came out at 2% where the ring drifts by about 8.5% (ss 125 C, first ring redesign). The temperature is now set after reset, and a test checks the order in the deck.

@@ -1212,9 +1212,11 @@ proc logic::runs {parameters} {
         cases [list [list random_early {one_code_a_step moved frozen lock_held} judge_random_early]]]
 
     # OVERRIDES AND READ-BACK
-    set written {CTRL 14 BAND 3 TRIM 12 TRIM_AGAIN 20}
+    # CTRL 14 is N = 7 with both overrides. Band 2 holds 700 MHz inside its
+    # window at the typical parameters, where band 3 ends at 690 MHz.
+    set written {CTRL 14 BAND 2 TRIM 12 TRIM_AGAIN 20}
     lappend runs [dict create name override template ip parameters {} read {0 1 2 3 4 5} \
-        steps [list {at 115e-9} {write CTRL 14} {write BAND 3} {write TRIM 12} [list until $locked 1e-6] \
+        steps [list {at 115e-9} {write CTRL 14} {write BAND 2} {write TRIM 12} [list until $locked 1e-6] \
             {cycles 12} {write TRIM 20} {cycles 12}] \
         cases [list [list override {registers codes status no_search} [list judge_override $written]]]]
     return $runs

@@ -1,21 +1,20 @@
 * PARAMETERS
-* First estimate from the schematic figures of the delay_line, offset and loop
-* benches at tt and of the cell benches, until the fitting bench replaces them.
-* The ring curve comes from the delay_line sweep at tt -40 C, since 27 C was
-* not swept. A later .param line of the same name overrides any of these.
+* Typical parameters: the figures that the model bench fitted at tt (1.8 V,
+* 27 C) on the schematic netlists. The placeholders have no bench figure yet.
+* A later .param line of the same name overrides any of these.
 
 * Ring frequency (Hz) in band b at four points evenly spread over the window
-* (0.6, 0.8, 1.0 and 1.2 V). The 0.8 and 1.0 V points lie on the parabola
-* through the figures at 0.6, 0.9 and 1.2 V.
-.param phemul_f0_0=687.7e6 phemul_f0_1=857.7e6 phemul_f0_2=1013.0e6 phemul_f0_3=1153.5e6
-.param phemul_f1_0=571.4e6 phemul_f1_1=724.0e6 phemul_f1_2=865.7e6 phemul_f1_3=996.7e6
-.param phemul_f2_0=486.9e6 phemul_f2_1=622.4e6 phemul_f2_2=750.0e6 phemul_f2_3=869.7e6
-.param phemul_f3_0=425.5e6 phemul_f3_1=549.3e6 phemul_f3_2=665.8e6 phemul_f3_3=775.0e6
-.param phemul_f4_0=376.4e6 phemul_f4_1=488.8e6 phemul_f4_2=595.3e6 phemul_f4_3=695.9e6
-.param phemul_f5_0=339.0e6 phemul_f5_1=442.0e6 phemul_f5_2=540.5e6 phemul_f5_3=634.6e6
-.param phemul_f6_0=307.8e6 phemul_f6_1=403.0e6 phemul_f6_2=494.0e6 phemul_f6_3=580.8e6
-.param phemul_f7_0=282.6e6 phemul_f7_1=370.6e6 phemul_f7_2=455.4e6 phemul_f7_3=537.1e6
+* (0.6, 0.8, 1.0 and 1.2 V).
+.param phemul_f0_0=724.7e6 phemul_f0_1=814.6e6 phemul_f0_2=904.3e6 phemul_f0_3=989.4e6
+.param phemul_f1_0=623.3e6 phemul_f1_1=706.0e6 phemul_f1_2=788.6e6 phemul_f1_3=866.8e6
+.param phemul_f2_0=543.6e6 phemul_f2_1=618.6e6 phemul_f2_2=694.8e6 phemul_f2_3=766.2e6
+.param phemul_f3_0=484.2e6 phemul_f3_1=553.7e6 phemul_f3_2=623.0e6 phemul_f3_3=689.7e6
+.param phemul_f4_0=435.1e6 phemul_f4_1=498.9e6 phemul_f4_2=562.7e6 phemul_f4_3=624.0e6
+.param phemul_f5_0=396.2e6 phemul_f5_1=455.2e6 phemul_f5_2=515.2e6 phemul_f5_3=572.1e6
+.param phemul_f6_0=362.8e6 phemul_f6_1=417.7e6 phemul_f6_2=473.6e6 phemul_f6_3=526.5e6
+.param phemul_f7_0=335.5e6 phemul_f7_1=387.1e6 phemul_f7_2=439.5e6 phemul_f7_3=489.2e6
 .param phemul_vctrl_low=0.6 phemul_vctrl_high=1.2
+* Placeholders
 .param phemul_supply_gain=0 phemul_supply_nominal=1.8 phemul_idl_on=10u
 
 * Placeholders with no figure behind them yet
@@ -25,26 +24,27 @@
 .param phemul_output_resistance=100
 
 * Counter
+* Placeholders
 .param phemul_counter_clock_to_q=40p phemul_counter_gate=20p phemul_counter_sel_fall=40p
 .param phemul_counter_tc=20p phemul_counter_edge=30p
 
 * PFD
-* The overlap is taken inside the 270 to 460 ps that the corners give, and the
-* offset is the worst untrimmed offset at tt (the 150 ps window over its lock
-* window ratio of 3.17), with the sign of every corner's figure.
-.param phemul_pfd_clock_to_q=20p phemul_pfd_gate=5p phemul_pfd_overlap=330p
-.param phemul_pfd_window=150p phemul_pfd_output_delay=330p phemul_pfd_edge=50p
-.param phemul_offset=-47p
+* The overlap, window and offset are fitted, the delays and the edge are
+* placeholders.
+.param phemul_pfd_clock_to_q=20p phemul_pfd_gate=5p phemul_pfd_overlap=351p
+.param phemul_pfd_window=160p phemul_pfd_output_delay=330p phemul_pfd_edge=50p
+.param phemul_offset=-29.0p
 
 * Pump and filter
-* The leakage is the figure at 125 C, since none was taken at 27 C.
-.param phemul_pump_up=20u phemul_pump_dn16=20.16u phemul_pump_trim_step=0.016
-.param phemul_pump_leakage=8p phemul_pump_headroom=0.15
-.param phemul_loop_capacitor=0.50p phemul_preset_resistance=1k phemul_filter_leakage=0
+* The headroom, preset resistance, filter leakage and start are placeholders.
+.param phemul_pump_up=19.56u phemul_pump_dn16=19.61u phemul_pump_trim_step=0.0156
+.param phemul_pump_leakage=-1.14p phemul_pump_headroom=0.15
+.param phemul_loop_capacitor=0.599p phemul_preset_resistance=1k phemul_filter_leakage=0
 .param phemul_vctrl_start=0
 
 * Bias
-.param phemul_bias_current=20u phemul_vpre=1.2 phemul_vpre_resistance=2k phemul_bias_settling=10n
+* vpre is fitted, the rest are placeholders.
+.param phemul_bias_current=20u phemul_vpre=1.200 phemul_vpre_resistance=2k phemul_bias_settling=10n
 
 * Logic
 * The library path is taken from the folder ngspice runs in.

@@ -99,6 +99,8 @@ Each note gives what failed, why, and what fixed it. Figures are from the schema
 - **Lock-count monitor.** Its run of win samples carried over across a relock and raised a false alarm. It is cleared outside acquire.
 - **Cases that caught nothing.** Single-edit copies of the RTL (refresh pump without start, lock count, reversal limit, bias length, the two-step limit and the 48-cycle timeout) passed the first unit bench. Sequence and lock-count monitors, reversal and step-length checks, and the two-step and 48-cycle cases were added until each copy failed.
 
+- **Override case out of its band.** With the model's typical parameters taken from the model bench at tt, band 3 ends at 690 MHz, so the override case (N = 7, band 3 written) never locked and stopped after three of its four writes. The case now writes band 2, which holds 700 MHz inside its window.
+
 ## Behavioural model
 
 - **Sharp switching locked the ring to the time grid.** With a 20 mV tanh the trapezoidal steps rode the linear ramps and the period locked to 1.46000 ns, 0.4% off, at 2 and 10 ps steps. The switching width is now 10% of the supply with a 3% rail knee, and the stage current carries a fixed factor of 1.0954 found by simulating the module.

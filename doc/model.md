@@ -85,52 +85,52 @@ The filter is one capacitor with a switch of `phemul_preset_resistance` to vpre,
 
 ## Parameters
 
-The defaults in `model/phemul.spice` are a first estimate from the schematic figures of the delay_line, offset and loop benches at tt and of the cell benches, until the fitting bench measures them. The ring curve is the delay_line sweep at tt -40 C, since 27 C was not swept, with its 0.8 and 1.0 V points taken on the parabola through its 0.6, 0.9 and 1.2 V figures. Parameters marked as placeholders have no figure behind them yet.
+The defaults in `model/phemul.spice` are the figures that the model bench fitted at tt (1.8 V, 27 C) on the schematic netlists: the ring curve from its runs of the delay line at 0.6, 0.8, 1.0 and 1.2 V in every band, the pump's currents, trim step and leakage, the PFD's overlap, window and offset, the loop capacitance and vpre. At ss and ff the bench fits its own. Parameters marked as placeholders have no figure behind them yet, and the bench lists them as not measured.
 
 | Parameter | Unit | Meaning | Default |
 |---|---|---|---|
-| `phemul_f<b>_<k>` | Hz | ring frequency in band b (0 to 7) at point k (0 to 3) of the window | band 0: 687.7, 857.7, 1013.0, 1153.5 MHz; band 7: 282.6, 370.6, 455.4, 537.1 MHz |
+| `phemul_f<b>_<k>` | Hz | ring frequency in band b (0 to 7) at point k (0 to 3) of the window | band 0: 724.7, 814.6, 904.3, 989.4 MHz; band 7: 335.5, 387.1, 439.5, 489.2 MHz |
 | `phemul_vctrl_low`, `phemul_vctrl_high` | V | ends of the window, where points 0 and 3 lie | 0.6, 1.2 |
-| `phemul_supply_gain` | 1/V | relative change of ring frequency per volt of supply | 0 |
+| `phemul_supply_gain` | 1/V | relative change of ring frequency per volt of supply (placeholder) | 0 |
 | `phemul_supply_nominal` | V | supply at which the curve holds; twice the filter's preset threshold | 1.8 |
-| `phemul_idl_on` | A | idl current at which the ring runs at half speed | 10u |
+| `phemul_idl_on` | A | idl current at which the ring runs at half speed (placeholder) | 10u |
 | `phemul_mux_delay` | s | mux delay, fb to mux output (placeholder) | 60p |
 | `phemul_receiver_delay` | s | receiver delay (placeholder) | 50p |
 | `phemul_buffer_delay` | s | clock buffer delay to its internal node (placeholder) | 100p |
 | `phemul_buffer_resistance` | Ω | clock buffer output resistance (placeholder) | 300 |
-| `phemul_counter_clock_to_q` | s | clock to q of every counter and retiming flop | 40p |
-| `phemul_counter_gate` | s | delay of each counter gate, selb rise and gate | 20p |
-| `phemul_counter_sel_fall` | s | fall delay of sel after the clearing flop | 40p |
-| `phemul_counter_tc` | s | tc after the last count is decoded | 20p |
-| `phemul_counter_edge` | s | rise and fall time of sel, selb, gate and tc | 30p |
+| `phemul_counter_clock_to_q` | s | clock to q of every counter and retiming flop (placeholder) | 40p |
+| `phemul_counter_gate` | s | delay of each counter gate, selb rise and gate (placeholder) | 20p |
+| `phemul_counter_sel_fall` | s | fall delay of sel after the clearing flop (placeholder) | 40p |
+| `phemul_counter_tc` | s | tc after the last count is decoded (placeholder) | 20p |
+| `phemul_counter_edge` | s | rise and fall time of sel, selb, gate and tc (placeholder) | 30p |
 | `phemul_pfd_input_delay` | s | mean delay of the PFD's input paths (placeholder) | 100p |
-| `phemul_offset` | s | t_fb - t_ref at the PFD pins with a balanced pump | -47p |
-| `phemul_pfd_clock_to_q` | s | clock to q and reset to q of the PFD flops | 20p |
-| `phemul_pfd_gate` | s | delay of each PFD gate | 5p |
-| `phemul_pfd_overlap` | s | time UP and DN are both high | 330p |
-| `phemul_pfd_window` | s | lock window half-width | 150p |
-| `phemul_pfd_output_delay` | s | flops to outputs | 330p |
-| `phemul_pfd_edge` | s | rise and fall time of the PFD outputs | 50p |
-| `phemul_pump_up` | A | UP current | 20u |
-| `phemul_pump_dn16` | A | DN current at trim code 16 | 20.16u |
-| `phemul_pump_trim_step` | 1 | DN change per trim code, share of `phemul_pump_dn16` | 0.016 |
-| `phemul_pump_leakage` | A | into vctrl with en low (figure at 125 C) | 8p |
-| `phemul_pump_headroom` | V | compliance of both currents near their rail | 0.15 |
-| `phemul_loop_capacitor` | F | loop capacitor | 0.50p |
+| `phemul_offset` | s | t_fb - t_ref at the PFD pins with a balanced pump | -29.0p |
+| `phemul_pfd_clock_to_q` | s | clock to q and reset to q of the PFD flops (placeholder) | 20p |
+| `phemul_pfd_gate` | s | delay of each PFD gate (placeholder) | 5p |
+| `phemul_pfd_overlap` | s | time UP and DN are both high | 351p |
+| `phemul_pfd_window` | s | lock window half-width | 160p |
+| `phemul_pfd_output_delay` | s | flops to outputs (placeholder) | 330p |
+| `phemul_pfd_edge` | s | rise and fall time of the PFD outputs (placeholder) | 50p |
+| `phemul_pump_up` | A | UP current | 19.56u |
+| `phemul_pump_dn16` | A | DN current at trim code 16 | 19.61u |
+| `phemul_pump_trim_step` | 1 | DN change per trim code, share of `phemul_pump_dn16` | 0.0156 |
+| `phemul_pump_leakage` | A | into vctrl with en low | -1.14p |
+| `phemul_pump_headroom` | V | compliance of both currents near their rail (placeholder) | 0.15 |
+| `phemul_loop_capacitor` | F | loop capacitor | 0.599p |
 | `phemul_preset_resistance` | Ω | preset switch | 1k |
 | `phemul_filter_leakage` | A | into vctrl, always | 0 |
 | `phemul_vctrl_start` | V | vctrl at the operating point | 0 |
-| `phemul_bias_current` | A | out of ipump and idl | 20u |
+| `phemul_bias_current` | A | out of ipump and idl (placeholder) | 20u |
 | `phemul_vpre` | V | preset level, the window's top | 1.2 |
-| `phemul_vpre_resistance` | Ω | vpre source resistance | 2k |
-| `phemul_bias_settling` | s | time constant of the bias after en | 10n |
+| `phemul_vpre_resistance` | Ω | vpre source resistance (placeholder) | 2k |
+| `phemul_bias_settling` | s | time constant of the bias after en (placeholder) | 10n |
 | `phemul_logic_library` | | path of the Verilator library | `build/cosim/phemul_ctrl_cosim.so` |
 | `phemul_logic_delay` | s | logic clock to outputs, d_cosim's delay (placeholder) | 300p |
 | `phemul_logic_edge` | s | rise and fall time of the logic's outputs (placeholder) | 100p |
 | `phemul_bridge_delay` | s | delay of the adc_bridge into the logic (placeholder) | 10p |
 | `phemul_output_resistance` | Ω | resistance of the lock, lol and rd_data pins (placeholder) | 100 |
 
-The PFD's output delay is set so that UP and DN rise about 0.5 ns after their inputs, as the schematic PFD does. The overlap lies within the 270 to 460 ps of the corners. The offset is the worst untrimmed offset at tt (a 150 ps window over the lock-window ratio of 3.17), with the sign that every corner's figure has.
+The PFD's output delay is set so that UP and DN rise about 0.5 ns after their inputs, as the schematic PFD does.
 
 ## Time step
 
@@ -154,9 +154,9 @@ The run at the default parameters (model, tt parameters, 1.8 V) gave:
 
 | lock_time_us | band | trim | frequency_mhz | phase_error_mean_ps | phase_error_worst_ps | pfd_error_mean_ps | cpu_seconds |
 |---|---|---|---|---|---|---|---|
-| 2.986 | 2 | 15 | 800.18 | -29.2 | -31.7 | -44.6 | 63.9 |
+| 3.036 | 1 | 17 | 800.08 | -25.5 | -40.4 | -40.8 | 27.9 |
 
-The band search picked band 2, whose ring runs 869.7 MHz at vpre. The error at the PFD pins is the offset (-47 ps) plus the pump's share at code 16 (+2.6 ps), and the error at the mux output is 15 ps smaller because of the mux's path skew. The trim had taken its first step by the end of the run. The CPU time was taken on a machine shared with other runs.
+The band search picked band 1, whose ring runs 866.8 MHz at vpre. The errors were still settling at the end of the run (-40.4 ps to -15.6 ps over the last ten compares), and the trim had taken its first step. The error at the mux output is smaller than at the PFD pins by the model's mux path skew.
 
 The tests of the figures are in `tests/test_model_demo.tcl`, on waveforms made in Tcl with known errors, codes and frequency.
 

@@ -82,7 +82,7 @@ The last column names the run that covers each case. Where that run is not built
    * - T2
      - At ss, 1.89 V and -40 C band 7's K_T at the window's bottom was about 7.2 ns/V, so G reached 2.3, while the bandwidth row is judged over the whole window.
      - high
-     - The V-to-I shares were rebalanced for a tuning ratio of 1.3 to 1.55 at every corner. G now lies between about 0.12 (ss, window top) and 0.49 (ff, window bottom), and the bandwidth at ff is 11.0 MHz against 10 MHz, so the row stands in the pending list with its figure.
+     - The V-to-I shares were rebalanced for a tuning ratio of 1.3 to 1.55 at every corner, which left G at 0.49 and the bandwidth at 11.0 MHz at ff (window bottom). The loop capacitor then went from 11 to 13 units (0.59 pF), for a largest G of 0.41 and 8.7 MHz at ff.
      - ``loopgain`` bench at every corner, row bandwidth. Crossing runs in the corner notes.
    * - T3
      - vpre was two thirds of the supply: 1.246 V at ff and 1.127 V at 1.71 V, so the search counted at voltages the range rows never measured.

@@ -163,25 +163,21 @@ proc loopgain_bench::capacitances {log volts} {
     return $result
 }
 
-# MAIN
-
-proc loopgain_bench::main {} {
-    variable levels
-    variable decks_at_once
-    variable shown_codes
-
-    set folder [setting DIR]
-    file mkdir $folder
-    set vdd [measure::to_double loopgain SIGNOFF_VDD [setting VDD]]
-    set temperature [measure::to_double loopgain SIGNOFF_TEMP [setting TEMP]]
+# RING OVER THE WINDOW
+# Every band at the window's ends beside the capacitance deck, the logic's
+# search at vpre as the delay-line bench does it, then each searched band at
+# the inner levels, stepped from its own top period. The length allows 1.1
+# times the period on the chord between the window's ends, which the ring's
+# convex period curve stays under. Returns {vpre tops bottoms frequencies
+# bands capacitances}: frequencies holds each searched band at every level,
+# bands the band of each ratio.
+proc loopgain_bench::ring {folder levels ratios vdd temperature decks_at_once} {
     lassign $delay_line::window bottom top
     if {$bottom != [lindex $levels 0] || $top != [lindex $levels end]} {
         error "loopgain bench: window $bottom to $top differs from the levels $levels"
     }
     set inner [lrange $levels 1 end-1]
 
-    # RING AT THE WINDOW'S ENDS
-    # The delay-line bench's grid. The capacitance deck runs beside it.
     set points {}
     foreach band $delay_line::bands {
         lappend points [dict create file top_b$band.txt band $band vctrl $top supply $vdd temp $temperature \
@@ -197,28 +193,19 @@ proc loopgain_bench::main {} {
 
     set tops {}
     set bottoms {}
+    set searched {}
     foreach band $delay_line::bands {
         dict set tops $band [dict get [delay_line::run_figures [file join $folder top_b$band.txt] $vdd] frequency]
         dict set bottoms $band [dict get [delay_line::run_figures [file join $folder bottom_b$band.txt] $vdd] frequency]
-    }
-
-    # BANDS
-    # The logic's search at vpre, as the delay-line bench does it.
-    set searched {}
-    foreach band $delay_line::bands {
         dict set searched $band [delay_line::frequency_at $bottom [dict get $bottoms $band] \
             $top [dict get $tops $band] $vpre]
     }
     set bands {}
-    foreach n $delay_line::ratios {
+    foreach n $ratios {
         dict set bands $n [delay_line::search_band $searched $n]
     }
     set used [lsort -integer -unique [dict values $bands]]
 
-    # RING INSIDE THE WINDOW
-    # Each used band at the inner voltages, stepped from its own top period.
-    # The length allows 1.1 times the period on the chord between the window's
-    # ends, which the ring's convex period curve stays under.
     set decks [lrepeat $decks_at_once {}]
     set index 0
     foreach band $used {
@@ -242,7 +229,6 @@ proc loopgain_bench::main {} {
     }
     spice::run_all $paths
 
-    set ring {}
     set frequencies {}
     foreach band $used {
         set values [list [dict get $bottoms $band]]
@@ -251,7 +237,30 @@ proc loopgain_bench::main {} {
         }
         lappend values [dict get $tops $band]
         dict set frequencies $band $values
-        dict set ring $band [lmap value $values {expr {1.0 / $value}}]
+    }
+    return [dict create vpre $vpre tops $tops bottoms $bottoms frequencies $frequencies bands $bands \
+        capacitances $capacitances]
+}
+
+# MAIN
+
+proc loopgain_bench::main {} {
+    variable levels
+    variable decks_at_once
+    variable shown_codes
+
+    set folder [setting DIR]
+    file mkdir $folder
+    set vdd [measure::to_double loopgain SIGNOFF_VDD [setting VDD]]
+    set temperature [measure::to_double loopgain SIGNOFF_TEMP [setting TEMP]]
+    set measured [ring $folder $levels $delay_line::ratios $vdd $temperature $decks_at_once]
+    foreach name {vpre capacitances bands frequencies} {
+        set $name [dict get $measured $name]
+    }
+    set used [lsort -integer -unique [dict values $bands]]
+    set ring {}
+    foreach band $used {
+        dict set ring $band [lmap value [dict get $frequencies $band] {expr {1.0 / $value}}]
     }
 
     # LOCK POINTS

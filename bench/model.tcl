@@ -316,10 +316,6 @@ namespace eval model_bench {
     }
 }
 
-proc model_bench::tag {volts} {
-    return [string map {. p} [format %.4g $volts]]
-}
-
 proc model_bench::leakage_deck {path volts vdd} {
     variable root
     set text [spice::read_file [file join $root bench model leakage.spice]]
@@ -342,73 +338,7 @@ proc model_bench::ring {folder vdd temperature} {
     variable levels
     variable ratios
     variable decks_at_once
-    lassign $delay_line::window bottom top
-    if {$bottom != [lindex $levels 0] || $top != [lindex $levels end]} {
-        error "model bench: window $bottom to $top differs from the levels $levels"
-    }
-    set inner [lrange $levels 1 end-1]
-
-    set points {}
-    foreach band $delay_line::bands {
-        lappend points [dict create file top_b$band.txt band $band vctrl $top supply $vdd temp $temperature \
-            step_from {$top} step_scale 1 length_scale 1.3 keep top]
-        lappend points [dict create file bottom_b$band.txt band $band vctrl $bottom supply $vdd temp $temperature \
-            step_from {$top} step_scale 1 length_scale 1.9]
-    }
-    set grid [delay_line::deck [file join $folder grid.sp] $points]
-    set held [loopgain_bench::capacitance_deck [file join $folder capacitance.sp] $levels $vdd]
-    lassign [spice::run_all [list $grid $held]] grid_log capacitance_log
-    set vpre [dict get [spice::values $grid_log vpre_level] vpre_level]
-    set capacitances [loopgain_bench::capacitances $capacitance_log $levels]
-
-    set tops {}
-    set bottoms {}
-    set searched {}
-    foreach band $delay_line::bands {
-        dict set tops $band [dict get [delay_line::run_figures [file join $folder top_b$band.txt] $vdd] frequency]
-        dict set bottoms $band [dict get [delay_line::run_figures [file join $folder bottom_b$band.txt] $vdd] frequency]
-        dict set searched $band [delay_line::frequency_at $bottom [dict get $bottoms $band] \
-            $top [dict get $tops $band] $vpre]
-    }
-    set bands {}
-    foreach n $ratios {
-        dict set bands $n [delay_line::search_band $searched $n]
-    }
-
-    # inner points of the searched bands, stepped from their own top period
-    set decks [lrepeat $decks_at_once {}]
-    set index 0
-    foreach band [lsort -integer -unique [dict values $bands]] {
-        set period [format %.6e [expr {1.0 / [dict get $tops $band]}]]
-        foreach level $inner {
-            set chord [delay_line::frequency_at $bottom [dict get $bottoms $band] $top [dict get $tops $band] $level]
-            set length [format %.3f [expr {1.1 * [dict get $tops $band] / $chord}]]
-            lset decks [expr {$index % $decks_at_once}] end+1 [dict create file inner_b${band}_v[tag $level].txt \
-                band $band vctrl $level supply $vdd temp $temperature step_from $period step_scale 1 length_scale $length]
-            incr index
-        }
-    }
-    set paths {}
-    set slot 0
-    foreach deck_points $decks {
-        if {[llength $deck_points]} {
-            lappend paths [delay_line::deck [file join $folder inner_$slot.sp] $deck_points 0]
-        }
-        incr slot
-    }
-    spice::run_all $paths
-
-    set frequencies {}
-    foreach band [lsort -integer -unique [dict values $bands]] {
-        set values [list [dict get $bottoms $band]]
-        foreach level $inner {
-            lappend values [dict get [delay_line::run_figures [file join $folder inner_b${band}_v[tag $level].txt] $vdd] frequency]
-        }
-        lappend values [dict get $tops $band]
-        dict set frequencies $band $values
-    }
-    return [dict create vpre $vpre tops $tops bottoms $bottoms frequencies $frequencies bands $bands \
-        capacitances $capacitances]
+    return [loopgain_bench::ring $folder $levels $ratios $vdd $temperature $decks_at_once]
 }
 
 # The four points of every band: measured where the search uses the band,

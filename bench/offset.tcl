@@ -299,6 +299,7 @@ proc bench::offset_run {level codes centre {steps {}}} {
     set compares [used [run $name "vctrl $level V, codes $codes" $level $slots]]
     set added [added $compares]
     set zeros {}
+    set points {}
     foreach code $codes {
         set skews {}
         set charges {}
@@ -309,8 +310,9 @@ proc bench::offset_run {level codes centre {steps {}}} {
             }
         }
         dict set zeros $code [offset::zero_skew $skews $charges]
+        dict set points $code [list $skews $charges]
     }
-    return [dict create zeros $zeros mux [mux_skew $compares] pulse [pulse $compares]]
+    return [dict create zeros $zeros points $points mux [mux_skew $compares] pulse [pulse $compares]]
 }
 
 # Skews at the PFD are the programmed ones plus the mean delay that the source

@@ -208,8 +208,8 @@ proc mdll::offsets_at {vlock} {
 # its parameters fitted from this bench's own runs: the chosen band's curve
 # shaped by the window and search runs and scaled through the loop run's own
 # ring before start and once settled, the pump's currents and the offset
-# from the offset runs at the two trim codes, and the loop capacitance from
-# a short AC run.
+# from the offset runs at the two trim codes, the loop capacitance from a
+# short AC run, and the ring's wake-up from the loop run's align step.
 
 # The model's parameters. levels and periods: the ring at the window runs and
 # at vpre, which give the curve's shape. anchors: {level period} pairs where
@@ -346,13 +346,189 @@ proc mdll::settled_ring {path} {
     return [list [measure::mean_between $times [measure::column $table v(vctrl)] $start $stop] $middle]
 }
 
+# WAKE-UP AFTER THE ALIGN WAIT
+# The ring waits at the mux for the injected edge of the align step, before
+# the pump is enabled, and runs fast for some periods once released. This is
+# a block measurement of the ring, taken before any compared cycle.
+
+# Rises through half the supply of a loop or model table, from a dict of
+# names and columns.
+proc mdll::table_rises {path columns} {
+    set table [measure::read_table $path]
+    set times [measure::column $table time]
+    set level [expr {[setting VDD] / 2.0}]
+    set result {}
+    dict for {name column} $columns {
+        dict set result $name [measure::crossings $times [measure::column $table $column] $level rise]
+    }
+    return $result
+}
+
+# The align wait and the shortfall of each segment after it up to the first
+# compare after pump_en, from the rises of fb, mux, ref, gate and pump_en.
+# The first segment runs from the released mux edge to fb and is measured
+# against the free ring's mux to fb delay, the others are whole fb periods
+# against the free period, both from the ring before start. The wait runs
+# from the last fb rise before the injected ref rise to that rise, and every
+# segment is given as {start end shortfall} from the injected ref rise.
+proc mdll::wake_shortfalls {edges settle} {
+    variable tbegin
+    foreach name {fb mux ref gate pump} {
+        if {![dict exists $edges $name]} {
+            error "mdll::wake_shortfalls: no $name rises"
+        }
+        set $name [measure::numbers mdll::wake_shortfalls "$name rises" [dict get $edges $name]]
+    }
+    set settle [measure::to_double mdll::wake_shortfalls settle $settle]
+    if {[llength $pump] != 1} {
+        error "mdll::wake_shortfalls: pump_en rises [llength $pump] times, expected once"
+    }
+    set on [lindex $pump 0]
+
+    # free ring
+    set free {}
+    set delays {}
+    foreach rise $fb {
+        if {$rise < $settle || $rise >= $tbegin} continue
+        lappend free $rise
+        set index [lsearch -sorted -real -bisect $mux $rise]
+        if {$index >= 0 && [lindex $mux $index] >= $settle} {
+            lappend delays [expr {$rise - [lindex $mux $index]}]
+        }
+    }
+    if {[llength $free] < 4 || [llength $delays] < 3} {
+        error "mdll::wake_shortfalls: [llength $free] settled ring rises before start, needs 4"
+    }
+    set period [expr {1.0 / [measure::frequency $free]}]
+    set delay [expr {[tcl::mathop::+ {*}$delays] / [llength $delays]}]
+
+    # align wait
+    set aligning {}
+    foreach rise $gate {
+        if {$rise > $tbegin && $rise < $on} {
+            lappend aligning $rise
+        }
+    }
+    if {[llength $aligning] == 0} {
+        error "mdll::wake_shortfalls: no gate opens between start and pump_en"
+    }
+    set release [measure::first_between $ref [lindex $aligning end] $on]
+    set compare [measure::first_between $gate $on {}]
+    if {$release eq {} || $compare eq {}} {
+        error "mdll::wake_shortfalls: no injected ref rise before pump_en, or no compare after it"
+    }
+    set index [lsearch -sorted -real -bisect $fb $release]
+    if {$index < 0} {
+        error "mdll::wake_shortfalls: no fb rise before the injected ref rise"
+    }
+    set wait [expr {$release - [lindex $fb $index]}]
+
+    # segments
+    set start [measure::first_between $mux $release $compare]
+    set rises {}
+    foreach rise $fb {
+        if {$rise > $release && $rise < $compare} {
+            lappend rises $rise
+        }
+    }
+    if {$start eq {} || [llength $rises] < 3 || $start > [lindex $rises 0]} {
+        error "mdll::wake_shortfalls: [llength $rises] fb rises between the align wait and the first compare, needs 3"
+    }
+    set segments [list [list [expr {$start - $release}] [expr {[lindex $rises 0] - $release}] \
+        [expr {$delay - ([lindex $rises 0] - $start)}]]]
+    foreach earlier [lrange $rises 0 end-1] later [lrange $rises 1 end] {
+        lappend segments [list [expr {$earlier - $release}] [expr {$later - $release}] \
+            [expr {$period - ($later - $earlier)}]]
+    }
+    return [dict create wait $wait segments $segments]
+}
+
+# The ring's wake-up parameters from the shortfalls after the align wait.
+# Once released, r decays as r0 exp(-t / run_time), and a segment from a to
+# b is short by gain r0 run_time (exp(-a / run_time) - exp(-b / run_time)).
+# The run time is a least-squares search, with the amplitude fitted linearly
+# at each trial. One wait cannot tell the gain from the rest time, which only
+# sets r0, so we take the rest time equal to the wait (r0 = 1 - 1/e).
+proc mdll::wake_fit {wait segments} {
+    set wait [measure::to_double mdll::wake_fit wait $wait]
+    if {!($wait > 0)} {
+        error "mdll::wake_fit: wait $wait is not positive"
+    }
+    if {[catch {llength $segments} count] || $count < 3} {
+        error "mdll::wake_fit: needs three segments or more"
+    }
+    set starts {}
+    set ends {}
+    set shortfalls {}
+    foreach segment $segments {
+        if {[catch {llength $segment} size] || $size != 3} {
+            error "mdll::wake_fit: segment \"$segment\" is not a start, an end and a shortfall"
+        }
+        lassign [measure::numbers mdll::wake_fit segment $segment] start end shortfall
+        if {!($end > $start) || $start < 0} {
+            error "mdll::wake_fit: segment from $start to $end is empty or before the release"
+        }
+        lappend starts $start
+        lappend ends $end
+        lappend shortfalls $shortfall
+    }
+
+    # coarse grid, then golden section around its best point
+    set span [tcl::mathfunc::max {*}$ends]
+    set low [expr {0.01 * $span}]
+    set ratio 1.1
+    set best {}
+    for {set k 0} {$k < 100} {incr k} {
+        set time [expr {$low * $ratio ** $k}]
+        set residual [lindex [wake_residual $time $starts $ends $shortfalls] 1]
+        if {$best eq {} || $residual < [lindex $best 1]} {
+            set best [list $time $residual]
+        }
+    }
+    set a [expr {[lindex $best 0] / $ratio}]
+    set b [expr {[lindex $best 0] * $ratio}]
+    set golden [expr {(sqrt(5.0) - 1) / 2}]
+    for {set k 0} {$k < 60} {incr k} {
+        set c [expr {$b - $golden * ($b - $a)}]
+        set d [expr {$a + $golden * ($b - $a)}]
+        if {[lindex [wake_residual $c $starts $ends $shortfalls] 1] < [lindex [wake_residual $d $starts $ends $shortfalls] 1]} {
+            set b $d
+        } else {
+            set a $c
+        }
+    }
+    set time [expr {($a + $b) / 2}]
+    set amplitude [lindex [wake_residual $time $starts $ends $shortfalls] 0]
+    set level [expr {1 - exp(-1)}]
+    return [dict create phemul_wake_gain [format %.5f [expr {$amplitude / ($time * $level)}]] \
+        phemul_wake_run_time [format %.5e $time] phemul_wake_rest_time [format %.5e $wait]]
+}
+
+# The least-squares amplitude at one run time, and its residual.
+proc mdll::wake_residual {time starts ends shortfalls} {
+    set shapes [lmap start $starts end $ends {expr {exp(-$start / $time) - exp(-$end / $time)}}]
+    set product 0.0
+    set square 0.0
+    foreach shape $shapes shortfall $shortfalls {
+        set product [expr {$product + $shape * $shortfall}]
+        set square [expr {$square + $shape * $shape}]
+    }
+    set amplitude [expr {$square > 0 ? $product / $square : 0.0}]
+    set residual 0.0
+    foreach shape $shapes shortfall $shortfalls {
+        set residual [expr {$residual + ($shortfall - $amplitude * $shape) ** 2}]
+    }
+    return [list $amplitude $residual]
+}
+
 proc mdll::loop_capacitance {folder vlock} {
     set vdd [setting VDD]
     set log [spice::run [loopgain_bench::capacitance_deck [file join $folder capacitance.sp] [list $vlock] $vdd]]
     return [lindex [loopgain_bench::capacitances $log [list $vlock]] 0]
 }
 
-# Runs the model core and returns loop::summarise's figures of it.
+# Runs the model core and returns loop::summarise's figures of it, with the
+# rises of ref, fb, gate, mux, pump_en and clk_out as edges.
 proc mdll::model_run {folder n band trim parameters} {
     variable root
     variable tref
@@ -389,29 +565,42 @@ proc mdll::model_run {folder n band trim parameters} {
     if {[llength $pump] != 1} {
         error "loop bench: the model's pump_en rises [llength $pump] times, expected once"
     }
-    return [loop::summarise $edges $tbegin [lindex $pump 0] [lindex $times end] $tref]
+    return [dict merge [loop::summarise $edges $tbegin [lindex $pump 0] [lindex $times end] $tref] \
+        [dict create edges $edges]]
 }
 
 # The model of a loop run and its agreement with it. Returns the model's
-# parameters, its figures, the agreement in percent and the fit's own
-# figures: the ring's anchors and the model's mux skew.
+# parameters, its figures, the agreement in percent, the fit's own figures
+# (the ring's anchors, the align wait and the model's mux skew) and the
+# shortfalls after the align wait in the loop run and in the model's.
 proc mdll::compare {folder n band trim vstart vlock vpre levels periods measured figures} {
     set table [file join $folder loop loop.txt]
     set free [free_period $table [dict get $figures ring_settle_ns]]
     set settled [settled_ring $table]
     set anchors [list [list $vstart $free] $settled]
     set capacitance [loop_capacitance $folder [format %.4f $vlock]]
+    set settle [expr {[dict get $figures ring_settle_ns] * 1e-9}]
+    set wake [wake_shortfalls [table_rises $table {fb v(xcore.fb) mux v(xcore.mux) ref v(xcore.ref) \
+        gate v(xcore.gate) pump v(pump_en)}] $settle]
+    set ring [wake_fit [dict get $wake wait] [dict get $wake segments]]
 
     # The first run gives the model's own mux skew for the offset of the second.
     set skew 0.0
     foreach pass {1 2} {
-        set parameters [model_parameters $band $trim $levels $periods $anchors $measured $capacitance $vpre $vstart $skew]
+        set parameters [dict merge [model_parameters $band $trim $levels $periods $anchors $measured \
+            $capacitance $vpre $vstart $skew] $ring]
         set model [model_run [file join $folder model] $n $band $trim $parameters]
         set skew [expr {([dict get $model offset_ps] - [dict get $model pfd_offset_ps]) * 1e-12}]
     }
+    set model_wake [wake_shortfalls [dict get $model edges] $settle]
+
     set notes [dict create ring_free_ps [expr {$free * 1e12}] vctrl_settled [lindex $settled 0] \
-        ring_settled_ps [expr {[lindex $settled 1] * 1e12}] model_mux_skew_ps [expr {$skew * 1e12}]]
-    return [list $parameters $model [fit::agreement [dict get $model errors_ps] [dict get $figures errors_ps]] $notes]
+        ring_settled_ps [expr {[lindex $settled 1] * 1e12}] align_wait_ns [expr {[dict get $wake wait] * 1e9}] \
+        model_align_wait_ns [expr {[dict get $model_wake wait] * 1e9}] model_mux_skew_ps [expr {$skew * 1e12}]]
+    set shortfalls [dict create wake_shortfalls_ps [lmap segment [dict get $wake segments] {lindex $segment 2}] \
+        model_wake_shortfalls_ps [lmap segment [dict get $model_wake segments] {lindex $segment 2}]]
+    return [list $parameters $model [fit::agreement [dict get $model errors_ps] [dict get $figures errors_ps]] \
+        $notes $shortfalls]
 }
 
 # ONE RATIO
@@ -449,7 +638,7 @@ proc mdll::one {n {compare 0}} {
     if {$compare} {
         stage $n "model of the same run"
         lassign [compare $folder $n $band $trim $vstart $vlock $vpre $levels $periods $measured $figures] \
-            parameters model agreement notes
+            parameters model agreement notes shortfalls
     }
     stage $n "done"
 
@@ -468,6 +657,9 @@ proc mdll::one {n {compare 0}} {
         }
         dict for {name value} $parameters {
             puts "$name = $value"
+        }
+        dict for {name values} $shortfalls {
+            puts [format "%s = %s" $name [join [lmap value $values {format %.1f [expr {$value * 1e12}]}] " "]]
         }
         puts [format "model_errors_ps = %s" [join [lmap value [dict get $model errors_ps] {format %.1f $value}] " "]]
         puts [format "model_lock_error_ps = %.4g" [dict get $model lock_error_ps]]

@@ -16,6 +16,9 @@
 .param phemul_vctrl_low=0.6 phemul_vctrl_high=1.2
 * Placeholders
 .param phemul_supply_gain=0 phemul_supply_nominal=1.8 phemul_idl_on=10u
+* Wake-up after a hold at the mux (placeholders, off). The loop bench fits them
+* from each run's own align step.
+.param phemul_wake_gain=0 phemul_wake_run_time=1n phemul_wake_rest_time=1n
 
 * Placeholders with no figure behind them yet
 .param phemul_mux_delay=60p phemul_receiver_delay=50p phemul_buffer_delay=100p
@@ -65,6 +68,7 @@ Nring ref sel selb vctrl idl band2 band1 band0 mux d1 d2 fb vdd vss ring
 + vctrl_low={phemul_vctrl_low} vctrl_high={phemul_vctrl_high}
 + supply_gain={phemul_supply_gain} supply_nominal={phemul_supply_nominal}
 + mux_delay={phemul_mux_delay} idl_on={phemul_idl_on}
++ wake_gain={phemul_wake_gain} wake_run_time={phemul_wake_run_time} wake_rest_time={phemul_wake_rest_time}
 .ends
 
 * RECEIVER AND CLOCK BUFFER

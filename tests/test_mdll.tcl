@@ -232,3 +232,123 @@ test loop_settled_ring_refuses_short_or_garbled_runs {
     expect_error {test_mdll::with_supply {mdll::settled_ring $path}} {*vctrl*}
     expect_error {test_mdll::with_supply {mdll::settled_ring [file join $folder missing.txt]}} {*no such file*}
 }
+
+# WAKE-UP AFTER THE ALIGN WAIT
+
+namespace eval test_mdll {
+    variable release 31.24e-9
+    variable wake_shortfalls {30e-12 15e-12 7e-12 3e-12 1e-12 0 0}
+}
+
+# Rises of a loop whose ring runs every 1.2 ns with mux 1.0 ns before fb, waits
+# from its fb rise at 29.3 ns to the injected ref rise, and comes back short
+# by the given shortfalls: the first from its mux rise 0.1 ns after ref.
+proc test_mdll::wake_edges {shortfalls} {
+    variable release
+    set fb {}
+    set mux {}
+    for {set rise 0.5e-9} {$rise < 29.4e-9} {set rise [expr {$rise + 1.2e-9}]} {
+        lappend fb $rise
+        lappend mux [expr {$rise + 0.2e-9}]
+    }
+    set mux [lrange $mux 0 end-1]
+    set rise [expr {$release + 0.1e-9}]
+    lappend mux $rise
+    set length 1.0e-9
+    foreach shortfall $shortfalls {
+        set rise [expr {$rise + $length - $shortfall}]
+        lappend fb $rise
+        lappend mux [expr {$rise + 0.2e-9}]
+        set length 1.2e-9
+    }
+    return [dict create fb $fb mux $mux ref {21.24e-9 31.24e-9 41.24e-9} \
+        gate {18.6e-9 28.6e-9 40.5e-9} pump 31.56e-9]
+}
+
+test wake_shortfalls_after_the_align_wait {
+    set result [mdll::wake_shortfalls [test_mdll::wake_edges $test_mdll::wake_shortfalls] 2e-9]
+    expect_close [dict get $result wait] 1.94e-9 1e-15
+    set segments [dict get $result segments]
+    expect_equal [llength $segments] 7
+    # the first from the mux rise, the next whole periods, each from ref
+    lassign [lindex $segments 0] start end shortfall
+    expect_close $start 0.1e-9 1e-15
+    expect_close $end 1.07e-9 1e-15
+    expect_close $shortfall 30e-12 1e-15
+    lassign [lindex $segments 1] start end shortfall
+    expect_close $start 1.07e-9 1e-15
+    expect_close $end 2.255e-9 1e-15
+    expect_close $shortfall 15e-12 1e-15
+    foreach segment $segments expected $test_mdll::wake_shortfalls {
+        expect_close [lindex $segment 2] $expected 1e-15
+    }
+}
+
+test wake_shortfalls_of_a_slow_ring_are_negative {
+    set result [mdll::wake_shortfalls [test_mdll::wake_edges {-20e-12 -10e-12 -5e-12}] 2e-9]
+    expect_close [lindex [dict get $result segments] 0 2] -20e-12 1e-15
+    expect_close [lindex [dict get $result segments] 2 2] -5e-12 1e-15
+}
+
+test wake_shortfalls_refuse_missing_or_garbled_edges {
+    set edges [test_mdll::wake_edges $test_mdll::wake_shortfalls]
+    expect_error {mdll::wake_shortfalls [dict remove $edges mux] 2e-9} {*no mux rises*}
+    expect_error {mdll::wake_shortfalls [dict replace $edges pump {31.56e-9 32e-9}] 2e-9} {*pump_en rises 2 times*}
+    expect_error {mdll::wake_shortfalls [dict replace $edges gate {18.6e-9 40.5e-9}] 2e-9} {*no gate opens between start and pump_en*}
+    expect_error {mdll::wake_shortfalls [dict replace $edges gate {18.6e-9 28.6e-9}] 2e-9} {*no compare*}
+    expect_error {mdll::wake_shortfalls [dict replace $edges gate {18.6e-9 28.6e-9 33e-9}] 2e-9} {*needs 3*}
+    expect_error {mdll::wake_shortfalls [dict replace $edges ref {21.24e-9 abc}] 2e-9} {*not a number*}
+    expect_error {mdll::wake_shortfalls $edges 20e-9} {*rises before start*}
+    expect_error {mdll::wake_shortfalls $edges {}} {*not a number*}
+}
+
+# Segments {start end shortfall} of a ring whose memory decays from
+# r0 = 1 - 1/e with the run time, after a wait, for periods of 1.2 ns.
+proc test_mdll::wake_segments {gain time} {
+    set amplitude [expr {$gain * (1 - exp(-1)) * $time}]
+    set segments {}
+    set start 0.1e-9
+    foreach length {1.0e-9 1.2e-9 1.2e-9 1.2e-9 1.2e-9 1.2e-9} {
+        set end [expr {$start + $length}]
+        lappend segments [list $start $end [expr {$amplitude * (exp(-$start / $time) - exp(-$end / $time))}]]
+        set start $end
+    }
+    return $segments
+}
+
+test wake_fit_recovers_gain_and_run_time {
+    foreach {gain time} {0.09 1.6e-9 0.05 0.6e-9 -0.04 2.5e-9} {
+        set segments [test_mdll::wake_segments $gain $time]
+        foreach order [list $segments [lreverse $segments]] {
+            set fit [mdll::wake_fit 2.3e-9 $order]
+            expect_close [dict get $fit phemul_wake_gain] $gain 1e-4
+            expect_close [dict get $fit phemul_wake_run_time] $time 1e-13
+            expect_close [dict get $fit phemul_wake_rest_time] 2.3e-9 1e-14
+        }
+    }
+}
+
+test wake_fit_refuses_missing_or_garbled_segments {
+    set segments [test_mdll::wake_segments 0.09 1.6e-9]
+    expect_error {mdll::wake_fit 2.3e-9 [lrange $segments 0 1]} {*three segments*}
+    expect_error {mdll::wake_fit 2.3e-9 "\{0"} {*three segments*}
+    expect_error {mdll::wake_fit 2.3e-9 [lreplace $segments 1 1 {1e-9 2e-9}]} {*not a start, an end and a shortfall*}
+    expect_error {mdll::wake_fit 2.3e-9 [lreplace $segments 1 1 {1e-9 2e-9 abc}]} {*not a number*}
+    expect_error {mdll::wake_fit 2.3e-9 [lreplace $segments 1 1 {2e-9 1e-9 0}]} {*empty or before the release*}
+    expect_error {mdll::wake_fit 0 $segments} {*not positive*}
+    expect_error {mdll::wake_fit abc $segments} {*not a number*}
+}
+
+test wake_table_rises_by_column {
+    set folder [file join $::repository build tests mdll]
+    file mkdir $folder
+    set path [file join $folder rises.txt]
+    spice::write_file $path "time a b\n0 0 1.8\n1e-9 1.8 0\n2e-9 0 0\n3e-9 0.9 1.8\n4e-9 1.8 1.8\n"
+    set rises [test_mdll::with_supply {mdll::table_rises $path {first a second b}}]
+    expect_equal [dict keys $rises] {first second}
+    expect_close [lindex [dict get $rises first] 0] 0.5e-9 1e-18
+    expect_close [lindex [dict get $rises first] 1] 3e-9 1e-18
+    expect_close [lindex [dict get $rises second] 0] 2.5e-9 1e-18
+    expect_error {test_mdll::with_supply {mdll::table_rises $path {first c}}} {*no column c*}
+    expect_error {test_mdll::with_supply {mdll::table_rises [file join $folder missing.txt] {first a}}} {*no such file*}
+}

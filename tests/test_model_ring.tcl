@@ -101,3 +101,75 @@ test model_numbers_with_suffixes {
     expect_error {model::number 1..2} {model::number: not a number*}
     expect_error {model::number 5e} {model::number: unknown suffix*}
 }
+
+# WAKE-UP
+
+# A band 1 line at 0.9 V held at the mux from 20 ns (sel high, ref low) and
+# released by ref at 24 ns, with a wake gain of 0.1. Returns its fb rises and
+# the end of the hold.
+proc test_model_ring::wake_rises {} {
+    variable folder
+    if {[catch {exec sh -c "cd '$::repository' && make build/osdi/phemul.osdi" 2>@1} message]} {
+        error "make build/osdi/phemul.osdi failed: $message"
+    }
+    file mkdir $folder
+    set deck [file join $folder model_ring_wake.spice]
+    spice::write_file $deck [string map [list {$ROOT} $::repository] {Model delay line released after a hold at the mux
+.include $ROOT/model/phemul.spice
+.param phemul_wake_gain=0.1 phemul_wake_run_time=1.5n phemul_wake_rest_time=2n
+Vdd vdd 0 1.8
+Vlow low 0 0
+Vhigh high 0 1.8
+Vctrl vctrl 0 0.9
+Iidl vdd idl 20u
+Vsel sel 0 pwl(0 0 20n 0 20.03n 1.8 24.15n 1.8 24.18n 0)
+Vselb selb 0 pwl(0 1.8 20.03n 1.8 20.06n 0 24.15n 0 24.18n 1.8)
+Vref ref 0 pwl(0 0 24n 0 24.03n 1.8)
+x1 ref sel selb vctrl idl low low high mux d1 d2 fb vdd 0 phemul_delay_line
+.ic v(mux)=0
+.options method=trap
+.control
+pre_osdi $ROOT/build/osdi/phemul.osdi
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 5p 50n 0 5p
+wrdata model_ring_wake.txt v(fb)
+.endc
+.end
+}]
+    spice::run $deck
+    set table [measure::read_table [file join $folder model_ring_wake.txt]]
+    return [measure::crossings [measure::column $table time] [measure::column $table v(fb)] 0.9 rise]
+}
+
+test model_ring_runs_fast_after_a_hold {
+    set rises [test_model_ring::wake_rises]
+    set before {}
+    set after {}
+    foreach rise $rises {
+        if {$rise > 5e-9 && $rise < 24e-9} {
+            lappend before $rise
+        } elseif {$rise > 24e-9} {
+            lappend after $rise
+        }
+    }
+    set free [expr {1.0 / [measure::frequency [lrange $after end-6 end]]}]
+    set lengths [measure::periods $after]
+
+    # no memory while running free, and none left 15 ns after the release
+    expect_close [expr {1.0 / [measure::frequency [lrange $before 0 end-1]]}] $free [expr {1e-3 * $free}]
+
+    # The first periods are short by gain r0 run_time (exp(-a/run_time) -
+    # exp(-b/run_time)), r0 = 1 - exp(-wait/rest_time), with a and b from ref
+    # and the wait from the last fb rise before it.
+    set wait [expr {24.015e-9 - [lindex $before end]}]
+    set amplitude [expr {0.1 * (1 - exp(-$wait / 2e-9)) * 1.5e-9}]
+    foreach k {0 1 2} {
+        set a [expr {[lindex $after $k] - 24.015e-9}]
+        set b [expr {[lindex $after $k+1] - 24.015e-9}]
+        set expected [expr {$amplitude * (exp(-$a / 1.5e-9) - exp(-$b / 1.5e-9))}]
+        set shortfall [expr {$free - [lindex $lengths $k]}]
+        expect_close $shortfall $expected [expr {0.1 * $expected}]
+    }
+}

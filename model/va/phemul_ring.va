@@ -1,6 +1,7 @@
 module phemul_ring(ref, sel, selb, vctrl, idl, band2, band1, band0, mux, d1, d2, fb, vdd, vss);
     inout ref, sel, selb, vctrl, idl, band2, band1, band0, mux, d1, d2, fb, vdd, vss;
     electrical ref, sel, selb, vctrl, idl, band2, band1, band0, mux, d1, d2, fb, vdd, vss;
+    electrical wake;                                    // wake-up memory r, 0 to 1 V
 
     // RING CURVE (HZ), fB_K IN BAND B AT POINT K OF FOUR ACROSS THE WINDOW
     parameter real f0_0 = 687.7e6 from (0:inf);
@@ -48,6 +49,11 @@ module phemul_ring(ref, sel, selb, vctrl, idl, band2, band1, band0, mux, d1, d2,
     parameter real idl_resistance = 35e3 from (0:inf);
     parameter real idl_on = 10e-6 from (0:inf);            // idl current at which the ring runs at half speed
 
+    // WAKE-UP
+    parameter real wake_gain = 0.0 from (-1:inf);          // current rise at r = 1, as a share
+    parameter real wake_run_time = 1e-9 from (0:inf);      // decay of r while the ring runs
+    parameter real wake_rest_time = 1e-9 from (0:inf);     // rise of r while it is held
+
     // SWITCHING SHAPE
     // A tanh-switched stage driven by a stage like itself crosses half the
     // supply later than an ideal switch would, by the ratio shape, which was
@@ -56,12 +62,14 @@ module phemul_ring(ref, sel, selb, vctrl, idl, band2, band1, band0, mux, d1, d2,
     localparam real knee_share = 0.03;
     localparam real shape = 1.0954;
     localparam real hold = 1e-9;                        // keeps a stopped ring's nodes defined
+    localparam real wake_cap = 1e-15;                   // scales the currents of r only
 
     real supply, half, width, knee;
     real b2, b1, b0, f0, f1, f2, f3, first, second, third;
     real v, x, slope_low, slope_high, frequency, least;
     real stage_delay, run, stage_current, mux_current;
     real s_ref, s_sel, s_selb, s_fb, s_mux, s_d1, s_d2, either;
+    real held, awake;
 
     analog begin
         supply = V(vdd, vss);
@@ -108,11 +116,12 @@ module phemul_ring(ref, sel, selb, vctrl, idl, band2, band1, band0, mux, d1, d2,
         // STAGE CURRENTS
         // A ring period is two passes through the mux and the three stages,
         // and a stage's output crosses half the supply node_cap supply / 2I
-        // after its input does.
+        // after its input does. The wake-up memory raises every current alike.
         stage_delay = max((0.5 / frequency - mux_delay) / 3, 0.1 * mux_delay);
         run = `LEVEL(V(idl, vss) / idl_resistance, idl_on, 0.1 * idl_on);
-        stage_current = shape * run * node_cap * supply / (2 * stage_delay);
-        mux_current = shape * run * node_cap * supply / (2 * mux_delay);
+        awake = 1 + wake_gain * V(wake, vss);
+        stage_current = shape * run * awake * node_cap * supply / (2 * stage_delay);
+        mux_current = shape * run * awake * node_cap * supply / (2 * mux_delay);
 
         // INPUTS
         s_ref = `LEVEL(V(ref, vss), half, width);
@@ -126,6 +135,15 @@ module phemul_ring(ref, sel, selb, vctrl, idl, band2, band1, band0, mux, d1, d2,
         // Both NAND arms are kept, so sel and selb low together pull the
         // output low as the transistor mux does.
         either = s_sel * s_ref + s_selb * s_fb - s_sel * s_ref * s_selb * s_fb;
+
+        // WAKE-UP MEMORY
+        // A ring held at the mux runs fast for a few periods once released.
+        // It is held once fb has come round while its arm is off and the ref
+        // arm holds the output low. Counting from sel alone would charge r
+        // for most of a period at every compare, even at lock.
+        held = s_fb * (1 - s_selb) * (1 - s_sel * s_ref);
+        I(wake, vss) <+ wake_cap * ddt(V(wake, vss));
+        I(wake, vss) <+ wake_cap * ((1 - held) * V(wake, vss) / wake_run_time - held * (1 - V(wake, vss)) / wake_rest_time);
 
         // MUX AND STAGES
         I(vdd, mux) <+ mux_current * either * tanh(V(vdd, mux) / knee);

@@ -61,6 +61,10 @@ The test `tests/test_model_ring.tcl` runs the model's delay line in bands 1 and 
 
 Note that a ring that runs at the operating point sits at its metastable point, and with the counter reading it the operating point may not converge. A bench that starts with the bias on sets the mux output low with `.ic` (`.ic v(xcore.xloop.mux)=0` for a `phemul_core` named xcore). `phemul` starts with the bias off and needs nothing.
 
+The transistor ring runs fast for a few periods after it has waited at the mux, as it does in the align step for about 2 ns. The model keeps a wake-up memory r for this, a state from 0 to 1 on an internal node, which charges with the time constant `phemul_wake_rest_time` while the ring is held and decays with `phemul_wake_run_time` while it runs. Every current of the mux and the stages is raised by the factor 1 + `phemul_wake_gain` · r. The ring counts as held once fb has come round while its own arm is off and the ref arm keeps the mux output low. Counting from sel alone would charge r for most of a period at every compare, also at lock, where the transistor ring does not wait. The default gain is 0, which leaves r without effect. A test in `tests/test_model_ring.tcl` holds a line at the mux for 4 ns with a gain of 0.1 and checks its first three periods after the release against the decay below within 10%.
+
+The loop bench fits the memory from its own transistor run, on the align step alone, which comes before the pump is enabled. It measures the shortfall of each segment between the injected edge and the first compare: the first from the released mux edge to fb, against the free ring's mux to fb delay, and then each fb period, against the free period before start. After a release r decays as r0 exp(-t/run_time), so a segment from a to b is short by gain · r0 · run_time · (exp(-a/run_time) - exp(-b/run_time)). The bench takes the run time from a least-squares search and the amplitude from a linear fit. One wait cannot tell the gain from the rest time, so the bench takes the rest time equal to the wait and r0 = 1 - 1/e. On the saved runs at tt, ss and ff, N = 8 and 5, the fit gave gains of 0.06 to 0.12 and run times of 1.4 to 2.5 ns, and the shortfalls decayed by a factor of about 2 a period at N = 8. The model's own align step then showed the same shortfalls within 9 ps. Most of that difference is a steady 1 to 6 ps a period by which the model's ring runs slow after the align step even without the memory, since its aligning gate closes later and leaves a few millivolts of extra DN charge. Without it the shortfalls agree within about 4 ps. With the memory fitted, the largest gap between the model's and the transistors' phase errors on those runs fell from 23 to 42% of the step to 4 to 13%. At N = 5 it is still at the first compare, mostly from that steady drift over the five periods before it.
+
 The mux's ref path is about 15 ps faster than its fb path, because the receiver's edge is sharper than the ring's and a tanh switch answers a sharp edge sooner. The demonstration shows it as the difference between the phase error at the PFD pins and at the mux output.
 
 ## Counter
@@ -94,6 +98,9 @@ The defaults in `model/phemul.spice` are the figures that the model bench fitted
 | `phemul_supply_gain` | 1/V | relative change of ring frequency per volt of supply (placeholder) | 0 |
 | `phemul_supply_nominal` | V | supply at which the curve holds; twice the filter's preset threshold | 1.8 |
 | `phemul_idl_on` | A | idl current at which the ring runs at half speed (placeholder) | 10u |
+| `phemul_wake_gain` | 1 | rise of the ring's currents at a full wake-up memory (placeholder, fitted by the loop bench) | 0 |
+| `phemul_wake_run_time` | s | decay time of the wake-up memory while the ring runs (placeholder) | 1n |
+| `phemul_wake_rest_time` | s | charging time of the wake-up memory while the ring is held (placeholder) | 1n |
 | `phemul_mux_delay` | s | mux delay, fb to mux output (placeholder) | 60p |
 | `phemul_receiver_delay` | s | receiver delay (placeholder) | 50p |
 | `phemul_buffer_delay` | s | clock buffer delay to its internal node (placeholder) | 100p |

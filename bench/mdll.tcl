@@ -176,29 +176,13 @@ proc mdll::offsets_at {vlock} {
     variable trim_codes
     variable trim_centre
     variable trim_steps
-    set level [format %.4f $vlock]
-    set slots [lrepeat $bench::start [list $trim_centre [lindex $trim_codes 0] warm]]
+    set run [bench::offset_run [format %.4f $vlock] $trim_codes $trim_centre $trim_steps]
+    set result [dict create pulse [dict get $run pulse]]
     foreach code $trim_codes {
-        lappend slots {*}[lrepeat $bench::warm [list $trim_centre $code warm]]
-        lappend slots {*}[lmap step $trim_steps {list [expr {$trim_centre + $step * 1e-12}] $code}]
-    }
-    set compares [bench::used [bench::run offset_[string map {. p} $level] "vctrl $level V, codes $trim_codes" $level $slots]]
-    set added [bench::added $compares]
-    set mux [bench::mux_skew $compares]
-    set result [dict create pulse [bench::pulse $compares]]
-    foreach code $trim_codes {
-        set skews {}
-        set charges {}
-        foreach compare $compares {
-            if {[dict get $compare code] == $code} {
-                lappend skews [expr {[dict get $compare programmed] + $added}]
-                lappend charges [dict get $compare charge]
-            }
-        }
-        set zero [offset::zero_skew $skews $charges]
+        set zero [dict get $run zeros $code]
         dict set result zeros $code $zero
-        dict set result offsets $code [expr {$zero + $mux}]
-        dict set result slopes $code [fit::charge_slopes $skews $charges]
+        dict set result offsets $code [expr {$zero + [dict get $run mux]}]
+        dict set result slopes $code [fit::charge_slopes {*}[dict get $run points $code]]
     }
     return $result
 }

@@ -110,7 +110,7 @@ Each note gives what failed, why, and what fixed it. Figures are from the schema
 - **Parabola off in band 7.** A parabola through 0.6, 0.9 and 1.2 V was 0.95% off at 0.7 V (schematic delay line, tt -40 C, one-off sweep). The curve is a cubic through 0.6, 0.8, 1.0 and 1.2 V (within 0.3%).
 - **Running ring at the operating point.** With the bias on, the ring and counter failed gmin and source stepping. Model benches hold the mux output low with .ic, and `phemul` starts with the bias off.
 
-- **Agreement with the transistor loop (model_agreement).** The first fit took the ring's curve from the window runs and the offset at the PFD pins, and missed by 23.7 to 48.5% of the step over tt, ss and ff at N = 8 and 5 (loop bench, model against schematic). The curve is now scaled through the loop run's own ring before start and once settled, and the offset is placed for the measured zero at the mux output, which brings the settled errors within a few ps (ff excepted, where the transistors settle at +20.9 ps) and every compare after the first within 4.7 to 8.3%. The first compare still misses by 22.6 to 42.0%, because the transistor ring, after waiting at the mux for the injected edge, runs fast for about five periods (37, 24, 11, 5 and 2.6 ps short at tt, N = 8). The Verilog-A ring has no such memory. The gate of the model's aligning compare also closes about 0.45 ns later than the transistors', which leaves 3 to 7 mV of extra DN charge on vctrl.
+- **Agreement with the transistor loop (model_agreement).** The first fit took the ring's curve from the window runs and the offset at the PFD pins, and missed by 23.7 to 48.5% of the step over tt, ss and ff at N = 8 and 5 (loop bench, model against schematic). The curve is now scaled through the loop run's own ring before start and once settled, and the offset is placed for the measured zero at the mux output, which brings the settled errors within a few ps (ff excepted, where the transistors settle at +20.9 ps) and every compare after the first within 4.7 to 8.3%. The first compare still misses by 22.6 to 42.0%, because the transistor ring, after waiting at the mux for the injected edge, runs fast for about five periods (37, 24, 11, 5 and 2.6 ps short at tt, N = 8). The Verilog-A ring had no such memory. It now has one (a state that charges while the ring is held at the mux and relaxes while it runs, raising the stage currents), whose gain and run time the loop bench fits from the transistor run's own align step, before the pump is enabled. With it the agreement is 5.1% at tt and 11.3% at ff (loop bench with the 13-unit filter, model against schematic). The rest of the gap at N = 5 comes from the model's aligning gate, which closes about 0.45 ns later than the transistors' and leaves 3 to 7 mV of extra DN charge on vctrl.
 
 ## Loop gain
 

@@ -88,7 +88,7 @@ Each note gives what failed, why, and what fixed it. Figures are from the schema
 
 ## Clock buffer
 
-- **Operating point overflow at tt.** After the bandgap replaced the divider, the first Newton step of the buffer bench's operating point at tt overflowed the body expression of the xhigh_po resistor in dlbias (ngspice reports an error, then gmin stepping converges), so the run was rejected and duty had no figure at tt. The bench now gives vpre a nodeset of 1.2 V.
+- **Operating point overflow at tt.** After the bandgap replaced the divider, the first Newton step of the buffer bench's operating point at tt overflowed the body expression of the xhigh_po resistor in dlbias (ngspice reports an error, then gmin stepping converges), so the run was rejected and duty had no figure at tt. A nodeset of vpre alone cured the nominal run, but mismatch sample 10 then overflowed another of the bandgap's resistors (XRZ). The bench now gives the bandgap's main nodes nodesets at their tt values, and every run at tt, ss and ff with its 20 samples gives a figure (buffer bench, schematic).
 - **Duty from the first stage.** With the NAND's pfet at W = 1 um the output duty was 54% from a 50% input, because the ring's fb edges are slow (270 to 680 ps). The pfet is now 1.8 um, which adds +0.2% at tt.
 
 ## Logic

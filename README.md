@@ -9,45 +9,72 @@ ref_in -- refrx --+--------------> injmux --> dstage --> dstage --> dstage --+--
                   +----> pfd <-- gate ----+                                  |
                           | up/dn, early, win                                |
                           v                                                  |
-           cpump (20 uA, trim[4:0]) --> lpf (0.50 pF, preset) --> vctrl --> dlbias --> vbn/vbp
+           cpump (20 uA, trim[4:0]) --> lpf (0.59 pF, preset) --> vctrl --> dlbias --> vbn/vbp
            bias (beta multiplier) --> ipump, idl, vpre
 ```
 
 ## Results
 
-Figures from the schematic netlists of the ten leaf cells (no layout is drawn yet), as printed by `signoff run signoff/phemul.toml` in a run of `.ci/run` on a fresh clone (21 minutes on 8 cores, verdict SIGNOFF OPEN: every row below met, the rest pending). Each row gives the worst corner; the bench named runs at tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C), and the delay_line and counter benches at -40 and 125 C at each of them.
+Figures as printed by `signoff run signoff/phemul.toml` in a run of `.ci/run` on a fresh clone (25 minutes and 159 CPU-minutes on 8 cores, verdict SIGNOFF OPEN: every row below met except those marked, which stand in the pending list). Each row gives its worst figure over tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C); the delay_line and counter benches run -40 and 125 C at each corner. No block is drawn yet, so every transistor figure comes from the schematic netlists of the ten leaf cells. Model figures come from the behavioural model with its parameters measured by the same bench at the same corner.
 
-| Row | Limit | Worst figure | Bench, corner |
-|---|---|---|---|
-| band_low: lowest frequency of all bands in the window | at most 500 MHz | 455.8 MHz | delay_line, ff 125 C |
-| band_high: highest frequency of all bands in the window | at least 800 MHz | 897.5 MHz | delay_line, ss 125 C |
-| band_overlap: least overlap of adjacent bands | at least 10% | 22.9% | delay_line, ss 125 C |
-| band_hold (own): overlap left after supply drift | at least 0% | 18.0% (drift 1.6%); largest drift 4.6% at ff -40 C | delay_line, ss 125 C |
-| duty: output duty error | at most 5% | 2.3% | buffer, ff |
-| duty_mismatch: 20 mismatch samples | at most 5% | 2.5% | buffer, tt |
-| counter_1ghz: counter fmax | at least 1.0 GHz | 1.2 GHz | counter, ss -40 C |
-| injection_window: least sel window margin | at least 20 ps | 35.7 ps | inject, ff |
-| align_start (own): lead of the first selected edge after start | at least 20 ps | 537.5 ps | inject, ff |
-| align_count (own): starts followed by a wrong count | 0 | 0 | inject, every corner |
-| lock_window: lock window over worst untrimmed offset | at least 2 | 3.17 | offset, tt |
-| trim_reach: trim reach over worst untrimmed offset | at least 1.2 | 2.20 | offset, tt |
-| lock_tt: phase error, last ten cycles, whole transistor loop | at most 20 ps | 4.96 ps (N = 8) | loop, tt |
-| lock_corners: the same at every corner | at most 20 ps | 14.9 ps (N = 5) | loop, ss |
-| lock_start: phase error of the first compare | at least 100 ps | 389 ps | loop, ff |
-| dj_injected: output period spread, last ten cycles | at most 30 ps | 23.5 ps | loop, ss |
-| power: analog IP locked at 800 MHz | at most 8 mW | 3.67 mW | loop, tt |
+| Row | Limit | Worst figure | Bench, corner | Source |
+|---|---|---|---|---|
+| band_low: lowest frequency of all bands in the window | at most 500 MHz | 452.2 MHz | delay_line, ff 125 C | schematic |
+| band_high: highest frequency of all bands in the window | at least 800 MHz | 833.3 MHz | delay_line, ss 125 C | schematic |
+| band_overlap: least overlap of adjacent bands | at least 10% | 11.7% | delay_line, ss 125 C | schematic |
+| band_hold (own): overlap left after the drift D over supply and temperature | at least 0% | -4.5%, **not met** | delay_line, ss 125 C | schematic |
+| duty: output duty error | at most 5% | 2.8% | buffer, ff | schematic |
+| duty_mismatch: 20 mismatch samples | at most 5% | 3.1% | buffer, tt | schematic |
+| counter_1ghz: counter fmax | at least 1.0 GHz | 1.0 GHz (1.1 GHz fails) | counter, ss -40 C | schematic |
+| injection_window: least sel window margin | at least 20 ps | 34.2 ps | inject, ff | schematic |
+| align_start (own): lead of the first selected edge after start | at least 20 ps | 748.5 ps | inject, ff | schematic |
+| align_count (own): starts followed by a wrong count | 0 | 0 | inject, every corner | schematic |
+| lock_window: lock window over worst untrimmed offset | at least 2 | 3.86 | offset, tt | schematic |
+| trim_reach: trim reach over worst untrimmed offset | at least 1.2 | 2.85 | offset, tt | schematic |
+| bandwidth: loop bandwidth, worst over N, band and window | at most 10 MHz | 8.69 MHz | loopgain, ff | measured gains of the schematic blocks |
+| lock_tt: phase error, last ten cycles, whole transistor loop | at most 20 ps | 6.65 ps | loop, tt | schematic |
+| lock_corners: the same at every corner | at most 20 ps | 20.85 ps, **not met** | loop, ff (N = 8) | schematic |
+| lock_start: phase error of the first compare | at least 100 ps | 326.3 ps | loop, ss | schematic |
+| dj_injected: output period spread, last ten cycles | at most 30 ps | 24.3 ps | loop, ff | schematic |
+| power: analog IP locked at 800 MHz | at most 8 mW | 3.52 mW | loop, tt | schematic |
+| model_agreement: model against transistors over the compared cycles | at most 20% | 11.3% | loop, ff | model and schematic |
+| lock_time: cold start or change of N to lock | at most 5 us | 3.11 us | model, ss | model |
+| relock: cycles from the end of standby to lock | at most 20 | 14 | model, every corner | model |
+| model_cases (own): model cases that miss their outcome | 0 | 1 (25% pump mismatch), **not met** | model, every corner | model |
+| logic_bench: failed checks of the logic bench | 0 | 0 of 63 | logic | RTL and model |
+| logic_reset: outputs unknown after reset | 0 | 0 | logic | RTL (Icarus) |
 
-The loop runs 40 reference cycles at N = 8 and N = 5 with every analog block as transistors; band, trim and vctrl are preset from that corner's own measurements, as the logic would leave them (the logic itself is not built yet). The rows bandwidth, lock_time, relock, random_jitter, model_agreement and the logic and flow rows have no bench yet; they stand in `signoff/pending`.
+The loop bench runs 40 reference cycles at N = 8 and N = 5 with every analog block as transistors. The band is preset by the logic's search rule, and the trim and vctrl from that corner's own measurements, and the model of the same run follows. The logic itself does not run in the transistor deck. The rows random_jitter, flow_violations, flow_setup and flow_hold have no bench yet. The crossings of process, supply, temperature and passives are in `doc/corners.md`.
+
+Three faults, each a patch applied to a copy, are caught: a narrow pfet in the clock buffer (duty), the trim code left out of reset (logic_reset) and the pump's UP source at twice its width (bandwidth).
 
 Rows not met, and parts of the specification not built yet, are listed in `signoff/pending` with their best figure and reason. CI prints that list after every run.
 
+## Integration
+
+The IP's pins are ref_in, enable, standby, wr_en, wr_addr[2:0], wr_data[7:0], rd_addr[2:0], rd_data[7:0], clk_out, lock, lol, vdd and vss. The control logic `phemul_ctrl` (`rtl/`) runs on the received reference. enable and standby are synchronised to it, and the register port is synchronous to it.
+
+Raising enable starts the bias (16 cycles), the band search (four windows of 64 reference cycles), the align step and acquire. lock rises after 8 consecutive compares inside the lock window, and the trim then runs from `early`, one code a step. A write of CTRL with a new N reruns the search. lol is set after 4 compares outside the window once locked, and the logic then presets vctrl and acquires again. cal_fail is set when no band reaches the search count, when acquire needs more than two band steps, or when the trim reaches an end code. In standby the clock buffer is gated and band and trim are kept, and the loop refreshes vctrl for 4 injected cycles every 256 reference cycles.
+
+| Address | Register | Fields |
+|---|---|---|
+| 0 | CTRL | nsel[1:0] (N - 5), band_override, trim_override |
+| 1 | BAND | band[2:0], used under override |
+| 2 | TRIM | trim[4:0], used under override |
+| 3 | STATUS | lock, lol (sticky, cleared by a write), cal_fail, state[2:0] |
+| 4 | CODES | band[2:0] and trim[4:0] in use |
+| 5 | COUNT | count of the last search window |
+
+`model/phemul.spice` holds the behavioural model as one subcircuit `phemul` with the IP's pins and typical parameters, for an integrator's ngspice deck. The logic runs inside it through d_cosim. `doc/model.md` gives its equations and use.
+
 ## Set-up and use
 
-The project needs the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice, xschem, Tcl 8.6 and `signoff`, the project's sign-off tool. `.ci/run` installs the Debian packages it uses and checks for the others.
+The project needs the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice, xschem, Tcl 8.6, Icarus Verilog, Verilator, OpenVAF and `signoff`, the project's sign-off tool. `.ci/run` installs the Debian packages it uses and checks for the others.
 
 ```
-make            # schematic netlists, then the transistor loop at the typical corner
+make            # netlists and the model library, then the transistor loop at tt, N = 8, and its model; exit 0 when locked
 make test       # unit tests of the measurements, then signoff run on every configuration
+make logic-bench model-demo rtl-lint logic-reset logic-unit
 ```
 
 `signoff` is a tool the project needs and does not contain. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
@@ -58,9 +85,10 @@ make test       # unit tests of the measurements, then signoff run on every conf
 |---|---|
 | `xschem/` | the ten leaf cells, one xschem schematic each |
 | `spice/` | the levels above the leaf cells: `delay_line.spice` and `mdll_core.spice` |
-| `bench/` | the benches: ngspice decks with their Tcl post scripts, and the command benches `offset.tcl` and `mdll.tcl` |
-| `model/` | the behavioural loop: one behavioural subcircuit per leaf cell, the loop deck and the swap flow |
+| `bench/` | the benches: ngspice decks with their Tcl post scripts, and the command benches (`mdll.tcl` is the loop, `model.tcl` the model, `logic.tcl` the logic) |
+| `model/` | the behavioural model: Verilog-A and XSPICE blocks, `phemul.spice` with the IP's subcircuit, the logic's d_cosim wrapper |
+| `rtl/` | the control logic `phemul_ctrl`, one module a file |
 | `tcl/` | measurement procedures shared by the benches |
 | `tests/` | unit tests of every measurement the project writes, with their inputs in `tests/cases/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review, design failures and notes |
+| `doc/` | the design review, design failures, the model and the corner crossings |

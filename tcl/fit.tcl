@@ -1,4 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
+source [file join [file dirname [file normalize [info script]]] offset.tcl]
 
 namespace eval fit {}
 
@@ -107,42 +108,8 @@ proc fit::trim_line {down} {
 # with a bend at zero skew, fitted by least squares: charge = intercept +
 # up max(skew, 0) + down min(skew, 0). The slopes are the UP and DN currents.
 proc fit::charge_slopes {skews charges} {
-    set skews [measure::numbers charge_slopes skews $skews]
-    set charges [measure::numbers charge_slopes charges $charges]
-    measure::same_length charge_slopes skews $skews charges $charges
-    set above 0
-    set below 0
-    foreach skew $skews {
-        if {$skew > 0} {incr above} elseif {$skew < 0} {incr below}
-    }
-    if {$above < 2 || $below < 2} {
-        fail charge_slopes "needs two skews or more on each side of zero, got $below below and $above above"
-    }
-    foreach name {n s2 s3 s22 s33 r1 r2 r3} {set $name 0.0}
-    foreach skew $skews charge $charges {
-        set x2 [expr {max($skew, 0.0)}]
-        set x3 [expr {min($skew, 0.0)}]
-        set n [expr {$n + 1}]
-        set s2 [expr {$s2 + $x2}]
-        set s3 [expr {$s3 + $x3}]
-        set s22 [expr {$s22 + $x2 * $x2}]
-        set s33 [expr {$s33 + $x3 * $x3}]
-        set r1 [expr {$r1 + $charge}]
-        set r2 [expr {$r2 + $x2 * $charge}]
-        set r3 [expr {$r3 + $x3 * $charge}]
-    }
-    # x2 x3 is zero for every compare, so the normal equations have no cross term between the slopes
-    set det [expr {$n * $s22 * $s33 - $s2 * $s2 * $s33 - $s3 * $s3 * $s22}]
-    if {$det == 0} {
-        fail charge_slopes "the fit is singular"
-    }
-    set a [expr {($r1 * $s22 * $s33 - $s2 * $r2 * $s33 - $s3 * $s22 * $r3) / $det}]
-    set b [expr {($n * $r2 * $s33 - $r1 * $s2 * $s33 - $s3 * $s3 * $r2 + $s3 * $s2 * $r3) / $det}]
-    set c [expr {($n * $s22 * $r3 - $s2 * $s2 * $r3 - $r1 * $s3 * $s22 + $s2 * $s3 * $r2) / $det}]
-    if {!($b > 0 && $c > 0)} {
-        fail charge_slopes "charge does not rise with the skew on both sides (slopes $c and $b A)"
-    }
-    return [dict create intercept $a up $b down $c]
+    lassign [offset::bend_fit fit::charge_slopes $skews $charges] intercept up down
+    return [dict create intercept $intercept up $up down $down]
 }
 
 # PFD

@@ -36,22 +36,34 @@ proc offset::zero_skew {skews charges} {
     set skews [measure::numbers zero_skew skews $skews]
     set charges [measure::numbers zero_skew charges $charges]
     measure::same_length zero_skew skews $skews charges $charges
+    set least [tcl::mathfunc::min {*}$charges]
+    set most [tcl::mathfunc::max {*}$charges]
+    if {!($least < 0 && $most > 0)} {
+        fail zero_skew "charge does not go from negative to positive over the skews ($least to $most)"
+    }
+    lassign [bend_fit offset::zero_skew $skews $charges] a b c
+    return [expr {$a < 0 ? -$a / $b : -$a / $c}]
+}
+
+# The least-squares line with a bend at zero skew: charge = a + b max(skew, 0)
+# + c min(skew, 0), b and c being the UP and DN currents. caller names the
+# procedure in the error messages. Returns {a b c}.
+proc offset::bend_fit {caller skews charges} {
+    set short [namespace tail $caller]
+    set skews [measure::numbers $short skews $skews]
+    set charges [measure::numbers $short charges $charges]
+    measure::same_length $short skews $skews charges $charges
     set above 0
     set below 0
     foreach skew $skews {
         if {$skew > 0} {incr above} elseif {$skew < 0} {incr below}
     }
     if {$above < 2 || $below < 2} {
-        fail zero_skew "needs two skews or more on each side of zero, got $below below and $above above"
-    }
-    set least [tcl::mathfunc::min {*}$charges]
-    set most [tcl::mathfunc::max {*}$charges]
-    if {!($least < 0 && $most > 0)} {
-        fail zero_skew "charge does not go from negative to positive over the skews ($least to $most)"
+        error "$caller: needs two skews or more on each side of zero, got $below below and $above above"
     }
 
-    # normal equations of charge = a + b * max(skew, 0) + c * min(skew, 0)
-    foreach name {s11 s12 s13 s22 s23 s33 r1 r2 r3} {set $name 0.0}
+    # normal equations
+    foreach name {s11 s12 s13 s22 s33 r1 r2 r3} {set $name 0.0}
     foreach skew $skews charge $charges {
         set x2 [expr {max($skew, 0.0)}]
         set x3 [expr {min($skew, 0.0)}]
@@ -64,18 +76,18 @@ proc offset::zero_skew {skews charges} {
         set r2 [expr {$r2 + $x2 * $charge}]
         set r3 [expr {$r3 + $x3 * $charge}]
     }
-    # x2 * x3 is always zero, so s23 stays 0 and the system solves directly
+    # x2 * x3 is always zero, so the two slopes have no cross term
     set det [expr {$s11 * $s22 * $s33 - $s12 * $s12 * $s33 - $s13 * $s13 * $s22}]
     if {$det == 0} {
-        fail zero_skew "the fit is singular"
+        error "$caller: the fit is singular"
     }
     set a [expr {($r1 * $s22 * $s33 - $s12 * $r2 * $s33 - $s13 * $s22 * $r3) / $det}]
     set b [expr {($s11 * $r2 * $s33 - $r1 * $s12 * $s33 - $s13 * $s13 * $r2 + $s13 * $s12 * $r3) / $det}]
     set c [expr {($s11 * $s22 * $r3 - $s12 * $s12 * $r3 - $r1 * $s13 * $s22 + $s12 * $s13 * $r2) / $det}]
     if {!($b > 0 && $c > 0)} {
-        fail zero_skew "charge does not rise with the skew on both sides (slopes $c and $b)"
+        error "$caller: charge does not rise with the skew on both sides (slopes $c and $b A)"
     }
-    return [expr {$a < 0 ? -$a / $b : -$a / $c}]
+    return [list $a $b $c]
 }
 
 # WINDOW

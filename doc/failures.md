@@ -64,6 +64,8 @@ Each note gives what failed, why, and what fixed it. Figures are from the schema
 - **Supply sensitivity by corner.** A wider (70 um) or longer (0.5 um) header left the spread of the stage's supply sensitivity between ss and ff at about 4% and was not kept.
 - **Drift at the lock points still 8.5% (attempt 1 of T1).** With the redesign above, D over supply and temperature together reached 8.5% (ff -40 C lock of N = 5 in band 7 at 0.87 V, moved to 1.71 V and 125 C), so band_hold is -7.5% with the 11.8% overlap (scratch ring deck, schematic). The stage's drift at a fixed current depends on frequency and band (N = 8 lock points about -7%, N = 5 lock points -1 to +3%), which the bias, seeing only vctrl, cannot remove.
 
+- **Where the drift comes from (attempt 2 of T1, analysis, no change kept).** Scratch sweeps of the stage at a fixed bias showed the drift in the falling edges, which the pull-down wins against the header in contention (header 12.75 times the unit, footer 7 times). The period moves roughly as b - a P with b near 200 ps, so the drift depends on the ratio and band (about 6% between the lock points of N = 5 and 8), which the bias, seeing only vctrl, cannot cancel. With the bandgap's vpre the CI run gives band_hold -4.48% at ss 125 C (delay_line bench, schematic), and D reaches 9.5% at ff 125 C. A third attempt needs a stage whose edges are set by the starved device alone.
+
 ## Bias and vpre
 
 - **vpre from a divider.** Two thirds of the supply put vpre at 1.127 V at 1.71 V and 1.246 V at 1.89 V, so the band search counted at voltages the range rows never measured (design review T3). vpre now comes from a current-mode (Banba) bandgap of W0p68 pnps and xhigh_po resistors of one width, amplified and buffered to 1.2 V. Over tt, ss and ff, each with the kit's passives at both ends, at 1.71, 1.8 and 1.89 V and -40, 27 and 125 C, it lies within 11.4 mV of 1.2 V and settles in 62 to 95 ns after en, with ipump and idl within 0.3% of their earlier values (scratch bias deck, schematic). The generator takes 58.7 uA at tt.

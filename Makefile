@@ -10,8 +10,9 @@ export TMPDIR := /tmp
 
 # MAIN JOB
 # The whole transistor loop at the typical corner, N = 8, from the presets
-# that the loop bench measures; exit status 0 when it locks.
-all: netlists osdi
+# that the loop bench measures, with the logic through d_cosim; exit status
+# 0 when it locks and the logic asserts lock.
+all: netlists osdi build/cosim/phemul_ctrl_cosim.so
 	tclsh tcl/main.tcl
 
 netlists: $(NETLISTS)

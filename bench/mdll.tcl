@@ -16,6 +16,7 @@ namespace eval mdll {
     variable trim_codes {0 31}
     variable trim_centre -60e-12         ;# programmed skew at the middle of the trim's zeros
     variable trim_steps {0 90 -90 180 -180 270 -270 -360}    ;# ps around the centre; code 0 lies far early at ss
+    variable early_steps {-10 -20 -30 -40 -50 -60 -70 -80 -100 -110 -120 -130 -140 -150}    ;# where early clears, 80 to 180 ps before the centre over corners
     variable cycles 40                   ;# reference cycles of the closed loop after start (G is about 0.13 at ss)
     variable ring_steps 50               ;# time steps a ring cycle while measuring frequency
     variable loop_steps 200              ;# and in the closed loop
@@ -114,6 +115,8 @@ proc mdll::preset_level {folder} {
 # vctrl at the preset point (fast) and at lock, from the periods across the
 # window of the chosen band and its period at vpre, the window's top, which
 # the band search has already run. The control voltages and periods follow.
+# Where the band at vpre runs less than fast ahead of the reference, the run
+# starts at vpre, the logic's own preset.
 proc mdll::preset {folder n band vpre_period vpre} {
     variable voltages
     variable tref
@@ -123,13 +126,20 @@ proc mdll::preset {folder n band vpre_period vpre} {
     }
     set levels [list {*}$voltages $vpre]
     set periods [list {*}[periods [file join $folder window] $n $band $voltages] $vpre_period]
-    return [list [loop::preset_voltage $levels $periods $n $tref $fast] \
-        [loop::preset_voltage $levels $periods $n $tref 0] $levels $periods]
+    if {$n * $vpre_period > $tref - $fast} {
+        set vstart $vpre
+    } else {
+        set vstart [loop::preset_voltage $levels $periods $n $tref $fast]
+    }
+    return [list $vstart [loop::preset_voltage $levels $periods $n $tref 0] $levels $periods]
 }
 
 # TRIM
 # The code whose static offset, measured by the offset bench at the lock
 # voltage, lies nearest zero: linear between the measured codes, rounded.
+# The loop run takes the offsets of the charge zeros from the skew at which
+# early clears, which gives the code that the logic's trim converges to: the
+# one whose charge zero at the PFD pins lies where early changes.
 
 proc mdll::trim_code {offsets} {
     if {[catch {dict size $offsets}]} {
@@ -170,14 +180,16 @@ proc mdll::trim_code {offsets} {
 # the trim is linear in the code, and a window sweep to find the centre would
 # cost more than the closed loop. The compares are the offset bench's, and
 # each code's charge slopes (its UP and DN currents) and zero at the PFD pins
-# are kept for the model. Returns {offsets zeros slopes pulse}, offsets being
-# at the mux output.
+# are kept for the model. Returns {offsets zeros slopes pulse early mux},
+# offsets being at the mux output, early the skew at the PFD pins where early
+# clears, and mux the deck's mux path skew.
 proc mdll::offsets_at {vlock} {
     variable trim_codes
     variable trim_centre
     variable trim_steps
-    set run [bench::offset_run [format %.4f $vlock] $trim_codes $trim_centre $trim_steps]
-    set result [dict create pulse [dict get $run pulse]]
+    variable early_steps
+    set run [bench::offset_run [format %.4f $vlock] $trim_codes $trim_centre $trim_steps $early_steps]
+    set result [dict create pulse [dict get $run pulse] early [dict get $run early] mux [dict get $run mux]]
     foreach code $trim_codes {
         set zero [dict get $run zeros $code]
         dict set result zeros $code $zero
@@ -612,12 +624,14 @@ proc mdll::one {n {compare 0}} {
     stage $n [format "trim at vlock %.3f V" $vlock]
     set measured [offsets_at $vlock]
     set offsets [dict get $measured offsets]
-    set trim [trim_code $offsets]
+    set early [dict get $measured early]
+    set trim [trim_code [dict map {code zero} [dict get $measured zeros] {expr {$zero - $early}}]]
 
-    stage $n [format "closed loop, trim %d, vctrl from %.3f V" $trim $vstart]
+    stage $n [format "closed loop with the logic, trim %d, vctrl from %.3f V" $trim $vstart]
     set params [dict merge [ratio_params $n] [band_params $band] [trim_params $trim] \
         [list vdd [setting VDD] vstart [format %.5f $vstart] tstep [expr {$tref / $n / $loop_steps}] tcycles $::mdll::cycles]]
-    set figures [loop::run [file join $folder loop] {} $params [setup]]
+    set figures [loop::run [file join $folder loop] {} $params \
+        [dict merge [setup] [list logic [list n $n band $band trim $trim]]]]
 
     if {$compare} {
         stage $n "model of the same run"
@@ -631,6 +645,9 @@ proc mdll::one {n {compare 0}} {
     puts [format "vstart = %.4f" $vstart]
     puts [format "vlock = %.4f" $vlock]
     puts "trim = $trim"
+    puts "trim_mux = [trim_code $offsets]"
+    puts [format "early_ps = %.2f" [expr {$early * 1e12}]]
+    puts [format "early_mux_ps = %.2f" [expr {($early + [dict get $measured mux]) * 1e12}]]
     dict for {code offset} $offsets {
         puts [format "offset_c%d_ps = %.2f" $code [expr {$offset * 1e12}]]
     }
@@ -694,7 +711,7 @@ proc mdll::main {} {
     }
 
     foreach n $ratios {
-        foreach name {lock_error_ps start_error_ps dj_pp_ps power_mw agreement_pct} {
+        foreach name {lock_error_ps start_error_ps dj_pp_ps power_mw agreement_pct logic_lock lock_compares} {
             if {![dict exists $figures $n $name] || ![string is double -strict [dict get $figures $n $name]]} {
                 error "loop bench: no $name for N = $n"
             }
@@ -707,6 +724,9 @@ proc mdll::main {} {
     puts [format "start_error_ps = %.3f" $start]
     puts [format "dj_pp_ps = %.3f" $spread]
     puts [format "power_mw = %.4f" [dict get $figures 8 power_mw]]
+    # lock asserted by the logic at the end of both runs, and the most compares it took
+    puts [format "logic_lock = %d" [tcl::mathfunc::min {*}[lmap n $ratios {dict get $figures $n logic_lock}]]]
+    puts [format "lock_compares = %d" [tcl::mathfunc::max {*}[lmap n $ratios {dict get $figures $n lock_compares}]]]
     foreach n $ratios {
         puts [format "agreement_n%d_pct = %.3f" $n [dict get $figures $n agreement_pct]]
     }

@@ -16,6 +16,12 @@ namespace eval bench {
     for {set skew 20} {$skew <= 400} {incr skew 20} {
         lappend window_skews [expr {$skew * 1e-12}] [expr {-$skew * 1e-12}]
     }
+    # The window's early edge lies beyond -380 ps at ss with the L = 0.3 um
+    # window inverters. These come last, early side alone: beyond +440 ps the
+    # fb edge leaves the gate.
+    for {set skew 440} {$skew <= 600} {incr skew 40} {
+        lappend window_skews [expr {-$skew * 1e-12}]
+    }
     variable steps {0 45 -45 90 -90 135 -135 180 -180 225 -225 270 -270}    ;# programmed skews (ps), alternating to hold vctrl; wide enough for the zero of codes 0 and 31
     variable codes {16 0 31}
     variable levels {0.6 0.9 1.2}
@@ -275,7 +281,16 @@ proc bench::window_run {} {
     set added [added $compares]
     set skews [lmap compare $compares {expr {[dict get $compare programmed] + $added}}]
     set edges [offset::window $skews [lmap compare $compares {dict get $compare win}]]
-    set zero [offset::zero_skew $skews [lmap compare $compares {dict get $compare charge}]]
+    # the zero from the inner sweep alone, where the charge is linear in the skew
+    set inner {}
+    set charges {}
+    foreach compare $compares skew $skews {
+        if {abs([dict get $compare programmed]) <= 400e-12 + 1e-15} {
+            lappend inner $skew
+            lappend charges [dict get $compare charge]
+        }
+    }
+    set zero [offset::zero_skew $inner $charges]
     # early is set while fb leads, so it must clear exactly once over the sweep
     set early [offset::clears_at $skews [lmap compare $compares {dict get $compare early}]]
     return [dict create edges $edges zero $zero early $early added $added mux [mux_skew $compares] pulse [pulse $compares]]
@@ -284,7 +299,9 @@ proc bench::window_run {} {
 # OFFSET RUNS
 # One deck a control voltage, the codes one after another around the centre.
 
-proc bench::offset_run {level codes centre {steps {}}} {
+# fine: further steps (ps around the centre) at the last code alone, whose
+# compares also give the skew at which early clears (the result's early).
+proc bench::offset_run {level codes centre {steps {}} {fine {}}} {
     variable start
     if {$steps eq {}} {
         set steps $::bench::steps
@@ -295,6 +312,7 @@ proc bench::offset_run {level codes centre {steps {}}} {
         lappend slots {*}[lrepeat $warm [list $centre $code warm]]
         lappend slots {*}[lmap step $steps {list [expr {$centre + $step * 1e-12}] $code}]
     }
+    lappend slots {*}[lmap step $fine {list [expr {$centre + $step * 1e-12}] [lindex $codes end]}]
     set name offset_[string map {. p} $level]
     set compares [used [run $name "vctrl $level V, codes $codes" $level $slots]]
     set added [added $compares]
@@ -312,7 +330,19 @@ proc bench::offset_run {level codes centre {steps {}}} {
         dict set zeros $code [offset::zero_skew $skews $charges]
         dict set points $code [list $skews $charges]
     }
-    return [dict create zeros $zeros points $points mux [mux_skew $compares] pulse [pulse $compares]]
+    set result [dict create zeros $zeros points $points mux [mux_skew $compares] pulse [pulse $compares]]
+    if {[llength $fine]} {
+        set skews {}
+        set flags {}
+        foreach compare $compares {
+            if {[dict get $compare code] == [lindex $codes end]} {
+                lappend skews [expr {[dict get $compare programmed] + $added}]
+                lappend flags [dict get $compare early]
+            }
+        }
+        dict set result early [offset::clears_at $skews $flags]
+    }
+    return $result
 }
 
 # Skews at the PFD are the programmed ones plus the mean delay that the source

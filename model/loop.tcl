@@ -146,6 +146,20 @@ proc loop::write_deck {folder transistors params {setup {}}} {
     set lines [split [read $channel] \n]
     close $channel
 
+    set logic [expr {[dict exists $setup logic] ? [dict get $setup logic] : {}}]
+    if {$logic ne {}} {
+        foreach name {n band trim} {
+            if {![dict exists $logic $name]} {
+                error "loop::write_deck: the logic needs its $name"
+            }
+        }
+        foreach needed [list [file join $root build osdi phemul.osdi] [file join $root build cosim phemul_ctrl_cosim.so]] {
+            if {![file isfile $needed]} {
+                error "loop::write_deck: no $needed for the logic (make osdi build/cosim/phemul_ctrl_cosim.so)"
+            }
+        }
+    }
+
     set output [list [lindex $lines 0]]
     if {$signoff} {
         lappend output ".include [dict get $setup header]" ".include [dict get $setup netlist]"
@@ -158,6 +172,22 @@ proc loop::write_deck {folder transistors params {setup {}}} {
     }
     set seen {}
     foreach line [lrange $lines 1 end] {
+        if {$logic ne {}} {
+            # The logic drives the codes, start, pump_en and clk_en in place
+            # of the deck's sources, and its vectors go into the written data.
+            set first [lindex [split [string trim $line]] 0]
+            if {[regexp {^[VR](nsel|band|trim)\d$} $first] || $first in {Vclk_en Rclk_en Vstart Rstart Vpump_en Rpump_en}} {
+                continue
+            }
+            if {$line eq "* CORE"} {
+                lappend output {*}[logic_lines [dict get $logic n] [dict get $logic band] [dict get $logic trim]] ""
+            } elseif {$line eq ".control"} {
+                lappend output $line "pre_osdi [file join $root build osdi phemul.osdi]"
+                continue
+            } elseif {[string match "wrdata loop.txt *" $line]} {
+                append line " v(lock) v(lol) v(cal_fail) v(state2) v(state1) v(state0) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(start)"
+            }
+        }
         if {[regexp {^\.include\s+(\S+)} $line -> path]} {
             set cell [file rootname [file tail $path]]
             if {[string match model/cells/* $path] && $cell in $transistors} {
@@ -186,6 +216,121 @@ proc loop::write_deck {folder transistors params {setup {}}} {
         puts $channel "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
         close $channel
     }
+}
+
+# THE LOGIC IN THE LOOP RUN
+# phemul_ctrl through d_cosim, on the same input and output vectors as the
+# model's top level, drives the codes, start, pump_en and clk_en and reads tc,
+# early and win from the core. The deck's timing asks start at 21.5 ns and
+# pump_en one reference cycle later, which the logic gives on the received
+# reference edges at 21.15 and 31.15 ns if its last start-up write is
+# followed by exactly 16 more edges before 11.15 ns. Its clock is therefore a
+# burst of 22 edges 0.4 ns apart, then the received reference from 10 ns:
+#   edges 1 and 2   release reset
+#   edge 3          CTRL: the other ratio, both overrides
+#   edges 4 and 5   BAND and TRIM: the run's codes
+#   edge 6          CTRL: this ratio, both overrides; the change of N
+#                   restarts the bias step
+#   edges 7 to 22   the first 16 cycles of the bias step
+#   11.15 ns        the bias step ends; with the band override the logic goes
+#                   to align, which starts the ring at 21.15 ns
+# The trim stays under override at the written code, as a finished trim
+# leaves it, so the logic that acts in the compared cycles is the acquire
+# rules, the lock count, loss of lock and clk_en. The burst runs the bias step
+# short: the transistor bias is on from the operating point. bias_en and
+# preset stay with the deck, so vctrl starts from its initial condition, the
+# loop run's preset point, in place of the logic's preset to vpre; the pull-in
+# from vpre is the model's.
+proc loop::logic_lines {n band trim} {
+    foreach {name value low high} [list n $n 5 8 band $band 0 7 trim $trim 0 31] {
+        if {![string is integer -strict $value] || $value < $low || $value > $high} {
+            error "loop::logic_lines: $name \"$value\" is not an integer from $low to $high"
+        }
+    }
+    set period 0.4e-9
+    set first 0.2e-9
+    set edge 20e-12
+    set nsel [expr {$n - 5}]
+    set other [expr {$nsel ^ 1}]
+    # edge number, address, data
+    set writes [list 3 0 [expr {0xC | $other}] 4 1 $band 5 2 $trim 6 0 [expr {0xC | $nsel}]]
+    set burst {0 0}
+    for {set index 0} {$index < 22} {incr index} {
+        set rise [expr {$first + $index * $period}]
+        lappend burst $rise 0 [expr {$rise + $edge}] 1 [expr {$rise + $period / 2}] 1 [expr {$rise + $period / 2 + $edge}] 0
+    }
+    lappend burst 1 0
+    set lines [list "* LOGIC" \
+        "* phemul_ctrl through d_cosim: see loop::logic_lines for its clock and" \
+        "* writes. Inputs are read against half the supply." \
+        "Vburst burst 0 pwl([join [lmap value $burst {format %.4g $value}] { }])"]
+    lappend lines "Blclk lclk 0 v = time < 10e-9 ? v(burst) * v(vdd) : v(xcore.ref)"
+    lappend lines "Venable enable_level 0 pwl(0 0 0.1n 0 0.12n 1)"
+    # each write holds its values from half a period before its edge to half
+    # after; a pin changes only where its value does
+    set pins [list wr_en wr_addr2 wr_addr1 wr_addr0]
+    foreach bit {7 6 5 4 3 2 1 0} {
+        lappend pins wr_data$bit
+    }
+    set slots [dict create]
+    foreach {number address data} $writes {
+        dict set slots $number wr_en 1
+        foreach bit {2 1 0} {
+            dict set slots $number wr_addr$bit [expr {($address >> $bit) & 1}]
+        }
+        foreach bit {7 6 5 4 3 2 1 0} {
+            dict set slots $number wr_data$bit [expr {($data >> $bit) & 1}]
+        }
+    }
+    foreach pin $pins {
+        set points {0 0}
+        set level 0
+        for {set number 1} {$number <= 22} {incr number} {
+            set value [expr {[dict exists $slots $number] ? [dict get $slots $number $pin] : 0}]
+            if {$value != $level} {
+                set change [expr {$first + ($number - 1.5) * $period}]
+                lappend points $change $level [expr {$change + $edge}] $value
+                set level $value
+            }
+        }
+        lappend lines "V$pin ${pin}_level 0 pwl([join [lmap value $points {format %.4g $value}] { }] 1 $level)"
+    }
+    # standby is low and rd_addr reads CODES
+    foreach {pin value} {standby 0 rd_addr2 1 rd_addr1 0 rd_addr0 0} {
+        lappend lines "V$pin ${pin}_level 0 $value"
+    }
+    lappend lines "Ehalf half 0 vdd 0 0.5" "Elclk nlclk 0 lclk half 1" "Etc ntc 0 tc half 1" \
+        "Eearly nearly 0 early half 1" "Ewin nwin 0 win half 1"
+    set inputs [list nlclk enable_level standby_level wr_en_level wr_addr2_level wr_addr1_level wr_addr0_level]
+    foreach bit {7 6 5 4 3 2 1 0} {
+        lappend inputs wr_data${bit}_level
+    }
+    lappend inputs rd_addr2_level rd_addr1_level rd_addr0_level ntc nearly nwin
+    set digital [lmap node $inputs {string cat d $node}]
+    lappend lines "* levels from 0 to 1 and the E sources' differences, against 0.5 and 0" \
+        "Alevels \[[join [lrange $inputs 1 end-3] { }]\] \[[join [lrange $digital 1 end-3] { }]\] level" \
+        ".model level adc_bridge in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p" \
+        "Asense \[nlclk ntc nearly nwin\] \[dnlclk dntc dnearly dnwin\] sense" \
+        ".model sense adc_bridge in_low=0 in_high=0 rise_delay=10p fall_delay=10p"
+    set outputs {nsel1 nsel0 band2 band1 band0 trim4 trim3 trim2 trim1 trim0 bias_en pump_en start preset clk_en lock lol cal_fail state2 state1 state0}
+    foreach bit {7 6 5 4 3 2 1 0} {
+        lappend outputs rd_data$bit
+    }
+    set order [list [lindex $digital 0] {*}[lrange $digital 1 end-3] dntc dnearly dnwin]
+    lappend lines "Alogic \[[join $order { }]\]" \
+        "+ \[[join [lmap name $outputs {string cat q $name}] { }]\] logic" \
+        ".model logic d_cosim simulation=\"[file join $::loop::root build cosim phemul_ctrl_cosim.so]\" delay=300p" \
+        "Aout \[[join [lmap name $outputs {string cat q $name}] { }]\]" \
+        "+ \[[join [lmap name $outputs {string cat l $name}] { }]\] drive" \
+        ".model drive dac_bridge out_low=0 out_high=1 out_undef=0.5 input_load=0 t_rise=100p t_fall=100p"
+    # codes, start, pump_en and clk_en drive the core; lock, lol, cal_fail
+    # and state are written out as supply levels; bias_en, preset and the
+    # read port stay on their level nodes
+    foreach name {nsel1 nsel0 band2 band1 band0 trim4 trim3 trim2 trim1 trim0 pump_en start clk_en lock lol cal_fail state2 state1 state0} {
+        lappend lines "N$name l$name $name vdd vss driver"
+    }
+    lappend lines ".model driver phemul_driver output_resistance=10"
+    return $lines
 }
 
 proc loop::simulate {folder} {
@@ -235,12 +380,45 @@ proc loop::run {folder transistors params {setup {}}} {
         error "loop::run: pump_en rises [llength $pump] times, expected once"
     }
     set figures [summarise $edges [dict get $settings tbegin] [lindex $pump 0] $t_end $tref]
+    if {[dict exists $setup logic]} {
+        set figures [dict merge $figures [logic_figures $table $edges [dict get $settings tbegin] $vdd]]
+    }
     dict set figures ring_settle_ns [expr {1e9 * [ring_settle [dict get $edges fb] \
         [dict get $settings tbegin] 5e-12]}]
     dict set figures vctrl_end [lindex [measure::column $table v(vctrl)] end]
     set supply [measure::mean_between $times [measure::column $table i(vdd)] [expr {$t_end - 10 * $tref}] $t_end]
     dict set figures power_mw [expr {-$vdd * $supply * 1e3}]
     return $figures
+}
+
+# The logic's part of a run: start must come within half a nanosecond of the
+# deck's tbegin. logic_lock is 1 where lock is high at the end of the run,
+# lock_compares the compares from pump_en to the first rise of lock, and
+# logic_lol and logic_cal_fail are 1 where those flags rose at all.
+proc loop::logic_figures {table edges tbegin vdd} {
+    set times [measure::column $table time]
+    set level [expr {$vdd / 2.0}]
+    set start [measure::crossings $times [measure::column $table v(start)] $level rise]
+    if {[llength $start] != 1 || abs([lindex $start 0] - $tbegin) > 0.5e-9} {
+        error "loop::logic_figures: the logic's start rose at \"$start\", where the deck expects one rise at $tbegin"
+    }
+    set lock [measure::column $table v(lock)]
+    set rises [measure::crossings $times $lock $level rise]
+    set pump_on [lindex [dict get $edges pump] 0]
+    set compares -1
+    if {[llength $rises]} {
+        set compares 0
+        foreach time [dict get $edges gate] {
+            if {$time > $pump_on && $time < [lindex $rises 0]} {
+                incr compares
+            }
+        }
+    }
+    set result [dict create logic_lock [expr {[lindex $lock end] > $level}] lock_compares $compares]
+    foreach name {lol cal_fail} {
+        dict set result logic_$name [expr {[llength [measure::crossings $times [measure::column $table v($name)] $level rise]] > 0}]
+    }
+    return $result
 }
 
 # Free-running ring period at each vctrl, start held low.
@@ -282,6 +460,11 @@ proc loop::print {figures} {
     puts [format "errors_ps = %s" [join [lmap value [dict get $figures errors_ps] {format %.1f $value}] " "]]
     foreach name {lock_error_ps offset_ps pfd_offset_ps wander_ps start_error_ps start_sign align_error_ps dj_pp_ps clk_mhz power_mw ring_settle_ns vctrl_end locked} {
         puts [format "%s = %.4g" $name [dict get $figures $name]]
+    }
+    foreach name {logic_lock lock_compares logic_lol logic_cal_fail} {
+        if {[dict exists $figures $name]} {
+            puts [format "%s = %d" $name [dict get $figures $name]]
+        }
     }
 }
 

@@ -5,14 +5,14 @@
 
 * Ring frequency (Hz) in band b at four points evenly spread over the window
 * (0.6, 0.8, 1.0 and 1.2 V).
-.param phemul_f0_0=724.7e6 phemul_f0_1=814.6e6 phemul_f0_2=904.3e6 phemul_f0_3=989.4e6
-.param phemul_f1_0=623.3e6 phemul_f1_1=706.0e6 phemul_f1_2=788.6e6 phemul_f1_3=866.8e6
-.param phemul_f2_0=543.6e6 phemul_f2_1=618.6e6 phemul_f2_2=694.8e6 phemul_f2_3=766.2e6
-.param phemul_f3_0=484.2e6 phemul_f3_1=553.7e6 phemul_f3_2=623.0e6 phemul_f3_3=689.7e6
-.param phemul_f4_0=435.1e6 phemul_f4_1=498.9e6 phemul_f4_2=562.7e6 phemul_f4_3=624.0e6
-.param phemul_f5_0=396.2e6 phemul_f5_1=455.2e6 phemul_f5_2=515.2e6 phemul_f5_3=572.1e6
-.param phemul_f6_0=362.8e6 phemul_f6_1=417.7e6 phemul_f6_2=473.6e6 phemul_f6_3=526.5e6
-.param phemul_f7_0=335.5e6 phemul_f7_1=387.1e6 phemul_f7_2=439.5e6 phemul_f7_3=489.2e6
+.param phemul_f0_0=715.0e6 phemul_f0_1=804.1e6 phemul_f0_2=893.4e6 phemul_f0_3=978.2e6
+.param phemul_f1_0=616.4e6 phemul_f1_1=698.5e6 phemul_f1_2=780.6e6 phemul_f1_3=858.7e6
+.param phemul_f2_0=538.5e6 phemul_f2_1=613.7e6 phemul_f2_2=689.0e6 phemul_f2_3=760.6e6
+.param phemul_f3_0=480.9e6 phemul_f3_1=549.5e6 phemul_f3_2=619.1e6 phemul_f3_3=685.5e6
+.param phemul_f4_0=432.2e6 phemul_f4_1=495.3e6 phemul_f4_2=559.5e6 phemul_f4_3=620.7e6
+.param phemul_f5_0=393.7e6 phemul_f5_1=452.7e6 phemul_f5_2=512.7e6 phemul_f5_3=569.3e6
+.param phemul_f6_0=361.0e6 phemul_f6_1=415.7e6 phemul_f6_2=471.5e6 phemul_f6_3=524.1e6
+.param phemul_f7_0=334.0e6 phemul_f7_1=385.4e6 phemul_f7_2=437.9e6 phemul_f7_3=487.3e6
 .param phemul_vctrl_low=0.6 phemul_vctrl_high=1.2
 * Placeholders
 .param phemul_supply_gain=0 phemul_supply_nominal=1.8 phemul_idl_on=10u
@@ -34,14 +34,14 @@
 * PFD
 * The overlap, window and offset are fitted, the delays and the edge are
 * placeholders.
-.param phemul_pfd_clock_to_q=20p phemul_pfd_gate=5p phemul_pfd_overlap=351p
-.param phemul_pfd_window=160p phemul_pfd_output_delay=330p phemul_pfd_edge=50p
-.param phemul_offset=-29.0p
+.param phemul_pfd_clock_to_q=20p phemul_pfd_gate=5p phemul_pfd_overlap=353p
+.param phemul_pfd_window=220p phemul_pfd_output_delay=330p phemul_pfd_edge=50p
+.param phemul_offset=22.0p
 
 * Pump and filter
 * The headroom, preset resistance, filter leakage and start are placeholders.
-.param phemul_pump_up=19.56u phemul_pump_dn16=19.61u phemul_pump_trim_step=0.0156
-.param phemul_pump_leakage=-1.14p phemul_pump_headroom=0.15
+.param phemul_pump_up=19.55u phemul_pump_dn16=19.61u phemul_pump_trim_step=0.0156
+.param phemul_pump_leakage=-1.23p phemul_pump_headroom=0.15
 .param phemul_loop_capacitor=0.599p phemul_preset_resistance=1k phemul_filter_leakage=0
 .param phemul_vctrl_start=0
 

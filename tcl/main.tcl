@@ -67,7 +67,7 @@ proc main::run {} {
             dict set figures $name $value
         }
     }
-    foreach name {band trim lock_error_ps clk_mhz power_mw start_error_ps dj_pp_ps} {
+    foreach name {band trim lock_error_ps clk_mhz power_mw start_error_ps dj_pp_ps logic_lock lock_compares} {
         if {![dict exists $figures $name] || ![string is double -strict [dict get $figures $name]]} {
             error "main: the loop bench printed no $name"
         }
@@ -75,11 +75,12 @@ proc main::run {} {
     if {![dict exists $figures agreement_pct] || ![string is double -strict [dict get $figures agreement_pct]]} {
         error "main: the loop bench printed no agreement_pct for its model"
     }
-    set locked [expr {[dict get $figures lock_error_ps] <= $lock_limit_ps}]
-    puts [format "main: N = %d, band %d, trim %d, lock error %.2f ps (limit %.0f), output %.2f MHz, DJ %.1f ps pp, power %.3f mW, model agreement %.1f%%, %s in %d s" \
+    # locked: the phase error within the limit and lock asserted by the logic
+    set locked [expr {[dict get $figures lock_error_ps] <= $lock_limit_ps && [dict get $figures logic_lock] == 1}]
+    puts [format "main: N = %d, band %d, trim %d, lock error %.2f ps (limit %.0f), lock asserted by the logic after %d compares, output %.2f MHz, DJ %.1f ps pp, power %.3f mW, model agreement %.1f%%, %s in %d s" \
         $ratio [dict get $figures band] [dict get $figures trim] [dict get $figures lock_error_ps] $lock_limit_ps \
-        [dict get $figures clk_mhz] [dict get $figures dj_pp_ps] [dict get $figures power_mw] [dict get $figures agreement_pct] \
-        [expr {$locked ? "locked" : "NOT LOCKED"}] [expr {[clock seconds] - $started}]]
+        [dict get $figures lock_compares] [dict get $figures clk_mhz] [dict get $figures dj_pp_ps] [dict get $figures power_mw] \
+        [dict get $figures agreement_pct] [expr {$locked ? "locked" : "NOT LOCKED"}] [expr {[clock seconds] - $started}]]
     return $locked
 }
 

@@ -149,3 +149,133 @@ test loop_deck_rejects_unknown_cell_and_parameter {
     expect_error {loop::write_deck $folder {nokit} {}} {*unknown cell*}
     expect_error {loop::write_deck $folder {} {no_such_parameter 1}} {*no parameter*}
 }
+
+# THE LOGIC IN THE LOOP RUN
+
+# Level of a PWL source of logic_lines at a time, from its points.
+proc test_loop::pwl_at {lines name time} {
+    foreach line $lines {
+        if {[regexp "^V$name \\S+ 0 pwl\\((.*)\\)\$" $line -> points]} {
+            set level 0
+            foreach {t v} $points {
+                if {$t <= $time} {
+                    set level $v
+                }
+            }
+            return $level
+        }
+    }
+    error "no source V$name"
+}
+
+# A write is held around its edge, 0.2 ns + (edge - 1) 0.4 ns.
+proc test_loop::written {lines edge} {
+    set time [expr {0.2e-9 + ($edge - 1) * 0.4e-9}]
+    set address 0
+    foreach bit {2 1 0} {
+        set address [expr {$address | ([pwl_at $lines wr_addr$bit $time] << $bit)}]
+    }
+    set data 0
+    foreach bit {7 6 5 4 3 2 1 0} {
+        set data [expr {$data | ([pwl_at $lines wr_data$bit $time] << $bit)}]
+    }
+    return [list [pwl_at $lines wr_en $time] $address $data]
+}
+
+test loop_logic_writes_codes_in_bit_order {
+    set lines [loop::logic_lines 6 3 18]
+    expect_equal [test_loop::written $lines 3] {1 0 12}
+    expect_equal [test_loop::written $lines 4] {1 1 3}
+    expect_equal [test_loop::written $lines 5] {1 2 18}
+    expect_equal [test_loop::written $lines 6] {1 0 13}
+    foreach edge {2 7 9 22} {
+        expect_equal [lindex [test_loop::written $lines $edge] 0] 0
+    }
+    set lines [loop::logic_lines 8 4 1]
+    expect_equal [test_loop::written $lines 3] {1 0 14}
+    expect_equal [test_loop::written $lines 4] {1 1 4}
+    expect_equal [test_loop::written $lines 5] {1 2 1}
+    expect_equal [test_loop::written $lines 6] {1 0 15}
+}
+
+test loop_logic_vectors_in_wrapper_order {
+    set lines [loop::logic_lines 8 1 16]
+    set index [lsearch -glob $lines {Alogic *}]
+    regexp {\[(.*)\]} [lindex $lines $index] -> inputs
+    expect_equal [llength $inputs] 21
+    expect_equal [lindex $inputs 0] dnlclk
+    expect_equal [lrange $inputs end-2 end] {dntc dnearly dnwin}
+    regexp {\[(.*)\]} [lindex $lines [expr {$index + 1}]] -> outputs
+    expect_equal [llength $outputs] 29
+    expect_equal [lrange $outputs 0 4] {qnsel1 qnsel0 qband2 qband1 qband0}
+    expect_equal [lindex $outputs 13] qpreset
+}
+
+test loop_logic_rejects_codes_out_of_range {
+    expect_error {loop::logic_lines 9 1 16} {*n "9"*}
+    expect_error {loop::logic_lines 8 8 16} {*band "8"*}
+    expect_error {loop::logic_lines 8 1 32} {*trim "32"*}
+    expect_error {loop::logic_lines 8 1 x} {*trim "x"*}
+}
+
+# A table of start, lock, lol and cal_fail, each a list of {time level}
+# steps on a 0.1 ns grid to 120 ns, at a 1.8 V supply.
+proc test_loop::logic_table {folder steps} {
+    file mkdir $folder
+    set path [file join $folder logic.txt]
+    set channel [open $path w]
+    puts $channel "time v(start) v(lock) v(lol) v(cal_fail)"
+    for {set i 0} {$i <= 1200} {incr i} {
+        set time [expr {$i * 0.1e-9}]
+        set row [list $time]
+        foreach name {start lock lol cal_fail} {
+            set level 0
+            foreach {at value} [dict get $steps $name] {
+                if {$time >= $at} {
+                    set level $value
+                }
+            }
+            lappend row $level
+        }
+        puts $channel [join $row " "]
+    }
+    close $channel
+    return [measure::read_table $path]
+}
+
+test loop_logic_figures_count_compares_to_lock {
+    set folder [file join $::repository build work test_loop]
+    set edges [dict create pump {31.5e-9} gate [lmap k {2 3 4 5 6 7 8 9 10 11} {expr {$k * 10e-9 + 9e-9}}]]
+    set steps {start {21.5e-9 1.8} lock {80.5e-9 1.8} lol {} cal_fail {}}
+    set figures [loop::logic_figures [test_loop::logic_table $folder $steps] $edges 21.5e-9 1.8]
+    expect_equal [dict get $figures logic_lock] 1
+    # gates at 39, 49, 59, 69 and 79 ns lie after pump_en and before lock
+    expect_equal [dict get $figures lock_compares] 5
+    expect_equal [dict get $figures logic_lol] 0
+    expect_equal [dict get $figures logic_cal_fail] 0
+
+    # lock lost again, with lol raised: not locked at the end
+    set steps {start {21.5e-9 1.8} lock {60.5e-9 1.8 90e-9 0} lol {90e-9 1.8} cal_fail {}}
+    set figures [loop::logic_figures [test_loop::logic_table $folder $steps] $edges 21.5e-9 1.8]
+    expect_equal [dict get $figures logic_lock] 0
+    expect_equal [dict get $figures lock_compares] 3
+    expect_equal [dict get $figures logic_lol] 1
+
+    # never locked
+    set steps {start {21.5e-9 1.8} lock {} lol {} cal_fail {61e-9 1.8}}
+    set figures [loop::logic_figures [test_loop::logic_table $folder $steps] $edges 21.5e-9 1.8]
+    expect_equal [dict get $figures logic_lock] 0
+    expect_equal [dict get $figures lock_compares] -1
+    expect_equal [dict get $figures logic_cal_fail] 1
+}
+
+test loop_logic_start_at_wrong_edge_fails {
+    set folder [file join $::repository build work test_loop]
+    set edges [dict create pump {31.5e-9} gate {39e-9 49e-9}]
+    set late {start {31.5e-9 1.8} lock {} lol {} cal_fail {}}
+    expect_error {loop::logic_figures [test_loop::logic_table $folder $late] $edges 21.5e-9 1.8} {*start rose at*}
+    set twice {start {21.5e-9 1.8 25e-9 0 27e-9 1.8} lock {} lol {} cal_fail {}}
+    expect_error {loop::logic_figures [test_loop::logic_table $folder $twice] $edges 21.5e-9 1.8} {*start rose at*}
+    set missing [test_loop::logic_table $folder {start {21.5e-9 1.8} lock {} lol {} cal_fail {}}]
+    expect_error {loop::logic_figures [dict remove $missing v(lock)] $edges 21.5e-9 1.8}
+}

@@ -44,7 +44,7 @@ Figures as printed by `signoff run signoff/phemul.toml` in a run of `.ci/run` on
 | logic_bench: failed checks of the logic bench | 0 | 0 of 63 | logic | RTL and model |
 | logic_reset: outputs unknown after reset | 0 | 0 | logic | RTL (Icarus) |
 
-The loop bench runs 40 reference cycles at N = 8 and N = 5 with every analog block as transistors. The band is preset by the logic's search rule, and the trim and vctrl from that corner's own measurements, and the model of the same run follows. The logic itself does not run in the transistor deck. The rows random_jitter, flow_violations, flow_setup and flow_hold have no bench yet. The crossings of process, supply, temperature and passives are in `doc/corners.md`.
+The loop bench runs 40 reference cycles at N = 8 and N = 5 with every analog block as transistors. The band is preset by the logic's search rule and vctrl from that corner's own measurements; the trim is preset to the code whose charge zero lies where `early` clears in the offset deck, the code the logic's trim converges to. The logic runs in the transistor deck through d_cosim: it is given the band and trim under override through its register port, its acquire rules and lock count act on the transistors' early, win and tc, and it drives the codes, start, pump_en and clk_en and asserts lock (own row loop_logic_lock). The trim's own stepping runs in the model alone (pending, logic_transistor_trim). The model of the same run follows. The rows random_jitter, flow_violations, flow_setup and flow_hold have no bench yet. The crossings of process, supply, temperature and passives are in `doc/corners.md`.
 
 Three faults, each a patch applied to a copy, are caught: a narrow pfet in the clock buffer (duty), the trim code left out of reset (logic_reset) and the pump's UP source at twice its width (bandwidth).
 
@@ -72,7 +72,7 @@ Raising enable starts the bias (16 cycles), the band search (four windows of 64 
 The project needs the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice, xschem, Tcl 8.6, Icarus Verilog, Verilator, OpenVAF and `signoff`, the project's sign-off tool. `.ci/run` installs the Debian packages it uses and checks for the others.
 
 ```
-make            # netlists and the model library, then the transistor loop at tt, N = 8, and its model; exit 0 when locked
+make            # netlists and the model library, then the transistor loop with the logic at tt, N = 8, and its model; exit 0 when locked and lock asserted
 make test       # unit tests of the measurements, then signoff run on every configuration
 make logic-bench model-demo rtl-lint logic-reset logic-unit
 ```

@@ -29,6 +29,8 @@ Each note gives what failed, why, and what fixed it. Figures are from the schema
 - **Bias lost with en low.** en low pulled the pump's reference nodes to the rails, so the first 65 to 350 ns after en carried little or no charge, which cost the closed loop its capture. The references and bias lines now stay biased while en is low; en switches only the paths that turn the two main cascodes on, so a pulse with en low moves the current between the dump and nowhere. The cascode gates return their charge through copies of the reference filters (poff, noff), which keeps the bias lines still from one compare to the next. A one-off run at tt outside the project's benches (schematic netlist, 1 ns pulses into 100 pF, not kept) gave 0.992 (DN) and 0.999 (UP) of the settled charge on the first compare after en, and 6.7 to 8.1 pA into vctrl with en low at 125 C.
 
 - **PFD input paths.** The fb edge from the ring is slow (about 300 ps), the reference edge from the receiver fast, and the PFD's plain inverters at its inputs delayed them differently from the mux. Each PFD input stage is now a one-fifth copy of the mux's input and output NANDs, so a slow fb edge is delayed in the PFD as it is in the mux.
+- **Copies that did not copy (design review P1).** With the one-fifth copies, the arrival difference of the PFD's edge flops still lay 11 to 31 ps from the error at the mux output in the closed loop (a one-off probe deck: the loop bench's transistor deck near lock with the pump off, tt, ss and ff, N = 8 and 5, schematic; not kept), so a trim on early would have left the output that far off. Two causes: the copies' 1 um fingers have a higher threshold than the mux's 5 um fingers (narrow-width effect), which delays the slow fb edge more than the sharp reference edge, and the edge flops loaded the copies' first stage (rckb, fckb) half again with their complement clock gates. The mux is now drawn in five fingers (1.2 um in the input NANDs, 6 um in all, since five 1 um fingers slowed its fb path by 10 to 20 ps) and the copies' input NANDs at 1.2 um, so every copy device is one finger of its mux device; the flops take their complement clock from an inverter of their own. The probe then gives -2.7 to +2.5 ps. The cost is the mux's speed: the ring runs about 1% slower at ss and 2% at ff at the same vctrl.
+- **Window under twice the untrimmed offset at ff.** Once the copies matched the mux, the untrimmed offset at the mux output at ff rose from 16.7 to 37.0 ps (offset bench, ff, schematic), since the old copies' skew had hidden part of the pump's own imbalance at ff, and lock_window fell to 1.90. The two window inverters went from L = 0.25 to L = 0.3 um, which gives 3.77 at ff (offset bench, ff, schematic).
 
 ## Offset bench
 
@@ -50,6 +52,8 @@ Each note gives what failed, why, and what fixed it. Figures are from the schema
 
 - **Slow pull-in at ss after the ring redesign.** The flatter tuning curve left G about 0.13 at the top of the window at ss, and at N = 8 the error decays by about 0.87 a cycle, so after 26 cycles the last ten still held 34 ps (lock_corners) and 40 ps of period spread (dj_injected). The loop runs 40 reference cycles again, as the plan gives, and ss settles to 5.2 ps.
 - **Trim preset misses the closed loop at ff.** The trim code comes from the offset deck's charge zeros plus its mux path skew, with a ring-like driven fb. In the closed loop the mux path skew differs from that deck's by 2 to 20 ps, so at ff and N = 8 the loop settles at +20.9 ps with the preset code (loop bench, schematic). A better estimate needs the ring's own fb edges at the lock point, and the logic's own trim needs the PFD to see the mux's zero (design review P1).
+- **Trim preset from early.** With the PFD's copies matched to the mux (see Phase detector), the loop run presets the trim to the code whose charge zero lies where early clears in the offset deck (a fine sweep of 14 more compares), which is the code the logic's trim converges to. The loop then settles at 1.5 and -0.3 ps at tt, -6.7 and +8.1 ps at ss and +15.2 and +10.3 ps at ff (N = 8 and 5, loop bench, schematic, before the window change). At ff the error steps by about 20 ps when the logic asserts lock and turns the output buffer on, which loads fb; the rest of that offset is not explained yet.
+- **No preset point at ss, N = 8.** With the slower mux, band 0 at vpre ran only 74 ps ahead of the reference at ss (8 T = 9.926 ns), so no vctrl in the window was 220 ps fast and the bench stopped. Where the band at vpre is less than 220 ps fast the run now starts at vpre, which is the logic's own preset (start error 254 ps).
 
 ## Ring supply drift
 

@@ -314,6 +314,11 @@ namespace eval model_bench {
     for {set skew 40} {$skew <= 400} {incr skew 40} {
         lappend pfd_skews [expr {$skew * 1e-12}] [expr {-$skew * 1e-12}]
     }
+    # the window's early edge lies beyond -380 ps at ss; beyond +440 ps the fb
+    # edge leaves the gate, so the early side alone, last
+    for {set skew 440} {$skew <= 600} {incr skew 40} {
+        lappend pfd_skews [expr {-$skew * 1e-12}]
+    }
 }
 
 proc model_bench::leakage_deck {path volts vdd} {
@@ -369,11 +374,19 @@ proc model_bench::pfd {level} {
     set compares [bench::used [bench::run pfd "PFD window, vctrl $level V, code 16" $level $slots]]
     set added [bench::added $compares]
     set skews [lmap compare $compares {expr {[dict get $compare programmed] + $added}}]
-    set charges [lmap compare $compares {dict get $compare charge}]
-    set slopes [fit::charge_slopes $skews $charges]
+    # the charge line from the inner sweep alone, where it is linear in the skew
+    set inner {}
+    set charges {}
+    foreach compare $compares skew $skews {
+        if {abs([dict get $compare programmed]) <= 400e-12 + 1e-15} {
+            lappend inner $skew
+            lappend charges [dict get $compare charge]
+        }
+    }
+    set slopes [fit::charge_slopes $inner $charges]
     return [dict create overlap [bench::pulse $compares] \
         edges [offset::window $skews [lmap compare $compares {dict get $compare win}]] \
-        zero [offset::zero_skew $skews $charges] up [dict get $slopes up] down [dict get $slopes down]]
+        zero [offset::zero_skew $inner $charges] up [dict get $slopes up] down [dict get $slopes down]]
 }
 
 proc model_bench::blocks {folder vdd temperature} {

@@ -19,25 +19,26 @@ Figures as printed by `signoff run signoff/phemul.toml` in a run of `.ci/run` on
 
 | Row | Limit | Worst figure | Bench, corner | Source |
 |---|---|---|---|---|
-| band_low: lowest frequency of all bands in the window | at most 500 MHz | 452.2 MHz | delay_line, ff 125 C | schematic |
-| band_high: highest frequency of all bands in the window | at least 800 MHz | 833.3 MHz | delay_line, ss 125 C | schematic |
-| band_overlap: least overlap of adjacent bands | at least 10% | 11.7% | delay_line, ss 125 C | schematic |
-| band_hold (own): overlap left after the drift D over supply and temperature | at least 0% | -4.5%, **not met** | delay_line, ss 125 C | schematic |
-| duty: output duty error | at most 5% | 2.8% | buffer, ff | schematic |
-| duty_mismatch: 20 mismatch samples | at most 5% | 3.1% | buffer, tt | schematic |
+| band_low: lowest frequency of all bands in the window | at most 500 MHz | 451.6 MHz | delay_line, ff 125 C | schematic |
+| band_high: highest frequency of all bands in the window | at least 800 MHz | 824.6 MHz | delay_line, ss 125 C | schematic |
+| band_overlap: least overlap of adjacent bands | at least 10% | 12.1% | delay_line, ss 125 C | schematic |
+| band_hold (own): overlap left after the drift D over supply and temperature | at least 0% | -4.1%, **not met** | delay_line, ss 125 C | schematic |
+| duty: output duty error | at most 5% | 3.6% | buffer, ff | schematic |
+| duty_mismatch: 20 mismatch samples | at most 5% | 3.6% | buffer, tt | schematic |
 | counter_1ghz: counter fmax | at least 1.0 GHz | 1.0 GHz (1.1 GHz fails) | counter, ss -40 C | schematic |
-| injection_window: least sel window margin | at least 20 ps | 34.2 ps | inject, ff | schematic |
-| align_start (own): lead of the first selected edge after start | at least 20 ps | 748.5 ps | inject, ff | schematic |
+| injection_window: least sel window margin | at least 20 ps | 34.5 ps | inject, ff | schematic |
+| align_start (own): lead of the first selected edge after start | at least 20 ps | 719.2 ps | inject, ff | schematic |
 | align_count (own): starts followed by a wrong count | 0 | 0 | inject, every corner | schematic |
-| lock_window: lock window over worst untrimmed offset | at least 2 | 3.86 | offset, tt | schematic |
-| trim_reach: trim reach over worst untrimmed offset | at least 1.2 | 2.85 | offset, tt | schematic |
-| bandwidth: loop bandwidth, worst over N, band and window | at most 10 MHz | 8.69 MHz | loopgain, ff | measured gains of the schematic blocks |
-| lock_tt: phase error, last ten cycles, whole transistor loop | at most 20 ps | 6.65 ps | loop, tt | schematic |
-| lock_corners: the same at every corner | at most 20 ps | 20.85 ps, **not met** | loop, ff (N = 8) | schematic |
-| lock_start: phase error of the first compare | at least 100 ps | 326.3 ps | loop, ss | schematic |
-| dj_injected: output period spread, last ten cycles | at most 30 ps | 24.3 ps | loop, ff | schematic |
-| power: analog IP locked at 800 MHz | at most 8 mW | 3.52 mW | loop, tt | schematic |
-| model_agreement: model against transistors over the compared cycles | at most 20% | 11.3% | loop, ff | model and schematic |
+| lock_window: lock window over worst untrimmed offset | at least 2 | 3.63 | offset, ff | schematic |
+| trim_reach: trim reach over worst untrimmed offset | at least 1.2 | 2.38 | offset, ff | schematic |
+| bandwidth: loop bandwidth, worst over N, band and window | at most 10 MHz | 8.80 MHz | loopgain, ff | measured gains of the schematic blocks |
+| lock_tt: phase error, last ten cycles, whole transistor loop | at most 20 ps | 1.38 ps | loop, tt | schematic |
+| lock_corners: the same at every corner | at most 20 ps | 10.68 ps | loop, ff (N = 8) | schematic |
+| lock_start: phase error of the first compare | at least 100 ps | 254.0 ps | loop, ss | schematic |
+| dj_injected: output period spread, last ten cycles | at most 30 ps | 11.9 ps | loop, ss | schematic |
+| power: analog IP locked at 800 MHz | at most 8 mW | 3.41 mW | loop, tt | schematic |
+| model_agreement: model against transistors over the compared cycles | at most 20% | 13.4% | loop, ff | model and schematic |
+| loop_logic_lock (own): lock asserted by the logic at the end of the transistor run | 1 | 1 at N = 8 and 5, after 10 to 13 compares | loop, every corner | schematic with the RTL through d_cosim |
 | lock_time: cold start or change of N to lock | at most 5 us | 3.11 us | model, ss | model |
 | relock: cycles from the end of standby to lock | at most 20 | 14 | model, every corner | model |
 | model_cases (own): model cases that miss their outcome | 0 | 1 (25% pump mismatch), **not met** | model, every corner | model |

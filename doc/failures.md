@@ -37,6 +37,7 @@ Each note gives what failed, why, and what fixed it. Figures are from the schema
 - **Single-point PWL.** A PWL source with one point made ngspice stop with "timestep too small". Every PWL now ends with a point at 1 s.
 - **Trim ends outside the sweep.** With the second pump and PFD, the zero of code 0 at ss and 0.6 V lay about 245 ps before the reference, beyond the sweep of +-150 ps around the untrimmed zero, and the bench stopped. The sweep now spans +-270 ps.
 - **Charge scatter.** The charge per compare scatters by about 0.2 fC, so the zero taken from the two nearest skews was noisy. It is now a least-squares fit over all compares.
+- **Window beyond the sweep at ss.** With the L = 0.3 um window inverters the window's early edge at ss lay past -380 ps of programmed skew (-280 ps at the pins), outside the window sweep, and the offset and model benches stopped at ss. Both sweeps now go on to -600 ps on the early side alone, since beyond +440 ps the fb edge leaves the gate and the compare breaks; the charge zero and slopes are fitted on the inner sweep of +-400 ps only, where the charge is linear in the skew.
 - **fb edge too fast.** An fb edge of 120/70 ps gave offsets of +18 to +47 ps, while a ring-like edge of 340/210 ps gives -46 to +27 ps and moves the mux's path skew to 22 to 69 ps. The bench keeps the ring-like edge.
 
 ## Behavioural loop and swaps

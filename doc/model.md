@@ -93,7 +93,7 @@ The defaults in `model/phemul.spice` are the figures that the model bench fitted
 
 | Parameter | Unit | Meaning | Default |
 |---|---|---|---|
-| `phemul_f<b>_<k>` | Hz | ring frequency in band b (0 to 7) at point k (0 to 3) of the window | band 0: 724.7, 814.6, 904.3, 989.4 MHz; band 7: 335.5, 387.1, 439.5, 489.2 MHz |
+| `phemul_f<b>_<k>` | Hz | ring frequency in band b (0 to 7) at point k (0 to 3) of the window | band 0: 715.0, 804.1, 893.4, 978.2 MHz; band 7: 334.0, 385.4, 437.9, 487.3 MHz |
 | `phemul_vctrl_low`, `phemul_vctrl_high` | V | ends of the window, where points 0 and 3 lie | 0.6, 1.2 |
 | `phemul_supply_gain` | 1/V | relative change of ring frequency per volt of supply (placeholder) | 0 |
 | `phemul_supply_nominal` | V | supply at which the curve holds; twice the filter's preset threshold | 1.8 |
@@ -111,17 +111,17 @@ The defaults in `model/phemul.spice` are the figures that the model bench fitted
 | `phemul_counter_tc` | s | tc after the last count is decoded (placeholder) | 20p |
 | `phemul_counter_edge` | s | rise and fall time of sel, selb, gate and tc (placeholder) | 30p |
 | `phemul_pfd_input_delay` | s | mean delay of the PFD's input paths (placeholder) | 100p |
-| `phemul_offset` | s | t_fb - t_ref at the PFD pins with a balanced pump | -29.0p |
+| `phemul_offset` | s | t_fb - t_ref at the PFD pins with a balanced pump | 22.0p |
 | `phemul_pfd_clock_to_q` | s | clock to q and reset to q of the PFD flops (placeholder) | 20p |
 | `phemul_pfd_gate` | s | delay of each PFD gate (placeholder) | 5p |
-| `phemul_pfd_overlap` | s | time UP and DN are both high | 351p |
-| `phemul_pfd_window` | s | lock window half-width | 160p |
+| `phemul_pfd_overlap` | s | time UP and DN are both high | 353p |
+| `phemul_pfd_window` | s | lock window half-width | 220p |
 | `phemul_pfd_output_delay` | s | flops to outputs (placeholder) | 330p |
 | `phemul_pfd_edge` | s | rise and fall time of the PFD outputs (placeholder) | 50p |
-| `phemul_pump_up` | A | UP current | 19.56u |
+| `phemul_pump_up` | A | UP current | 19.55u |
 | `phemul_pump_dn16` | A | DN current at trim code 16 | 19.61u |
 | `phemul_pump_trim_step` | 1 | DN change per trim code, share of `phemul_pump_dn16` | 0.0156 |
-| `phemul_pump_leakage` | A | into vctrl with en low | -1.14p |
+| `phemul_pump_leakage` | A | into vctrl with en low | -1.23p |
 | `phemul_pump_headroom` | V | compliance of both currents near their rail (placeholder) | 0.15 |
 | `phemul_loop_capacitor` | F | loop capacitor | 0.599p |
 | `phemul_preset_resistance` | Ω | preset switch | 1k |

@@ -15,7 +15,7 @@ ref_in -- refrx --+--------------> injmux --> dstage --> dstage --> dstage --+--
 
 ## Results
 
-Figures as printed by `signoff run signoff/phemul.toml` in a run of `.ci/run` on a fresh clone (25 minutes and 159 CPU-minutes on 8 cores, verdict SIGNOFF OPEN: every row below met except those marked, which stand in the pending list). Each row gives its worst figure over tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C); the delay_line and counter benches run -40 and 125 C at each corner. No block is drawn yet, so every transistor figure comes from the schematic netlists of the ten leaf cells. Model figures come from the behavioural model with its parameters measured by the same bench at the same corner.
+Figures as printed by `signoff run signoff/phemul.toml` in a run of `.ci/run` on a fresh clone (29 minutes and 179 CPU-minutes on 8 cores, verdict SIGNOFF OPEN: every row below met except those marked, which stand in the pending list). Each row gives its worst figure over tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C); the delay_line and counter benches run -40 and 125 C at each corner. No block is drawn yet, so every transistor figure comes from the schematic netlists of the ten leaf cells. Model figures come from the behavioural model with its parameters measured by the same bench at the same corner.
 
 | Row | Limit | Worst figure | Bench, corner | Source |
 |---|---|---|---|---|
@@ -39,7 +39,7 @@ Figures as printed by `signoff run signoff/phemul.toml` in a run of `.ci/run` on
 | power: analog IP locked at 800 MHz | at most 8 mW | 3.41 mW | loop, tt | schematic |
 | model_agreement: model against transistors over the compared cycles | at most 20% | 13.4% | loop, ff | model and schematic |
 | loop_logic_lock (own): lock asserted by the logic at the end of the transistor run | 1 | 1 at N = 8 and 5, after 10 to 13 compares | loop, every corner | schematic with the RTL through d_cosim |
-| lock_time: cold start or change of N to lock | at most 5 us | 3.11 us | model, ss | model |
+| lock_time: cold start or change of N to lock | at most 5 us | 3.10 us | model, ss | model |
 | relock: cycles from the end of standby to lock | at most 20 | 14 | model, every corner | model |
 | model_cases (own): model cases that miss their outcome | 0 | 1 (25% pump mismatch), **not met** | model, every corner | model |
 | logic_bench: failed checks of the logic bench | 0 | 0 of 63 | logic | RTL and model |

@@ -128,4 +128,4 @@ The last column names the run that covers each case. Where that run is not built
      - The logic's trim steps on ``early`` from the PFD, whose zero lies away from the zero at the mux output by the mux's path skew. In the settled transistor loop the error at the mux output less the error at the PFD pins is 45 and 65 ps at tt, 49 and 80 ps at ss and 30 and 38 ps at ff (N = 8 and 5, loop bench, schematic), because the ring's slow fb edges cross the mux later than the reference's sharp edges. A trim run by the logic would leave the output 30 to 80 ps off, beyond the 20 ps of lock_tt, while the transistor loop is preset to the mux's zero.
      - high
      - The PFD's input copies already carried most of the mux's path skew; what was left came from the copies' narrower fingers and from the edge flops' load on the copies' first stage, 11 to 31 ps in the closed loop. The mux is now drawn in fingers as wide as the copies' devices and the flops take their complement clock from their own inverters: the flops' arrival difference then lies within -2.7 to +2.5 ps of the error at the mux output (one-off probe of the loop deck near lock, tt, ss, ff, N = 8 and 5, schematic).
-     - Covered: the loop bench presets the trim to the code whose charge zero lies where early clears in the offset deck, the code the logic's trim converges to, and settles within 1.5 ps at tt, 8.1 ps at ss and 15.2 ps at ff (loop bench, schematic). The logic's trim does not step in the transistor run (it stays under override), which the pending list keeps (logic_transistor_trim).
+     - Covered: the loop bench presets the trim to the code whose charge zero lies where early clears in the offset deck, the code the logic's trim converges to, and the last ten cycles stay within 1.4 ps at tt, 8.8 ps at ss and 10.7 ps at ff (loop bench in CI, N = 8 and 5, schematic). The logic's trim does not step in the transistor run (it stays under override), which the pending list keeps (logic_transistor_trim).

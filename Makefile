@@ -6,13 +6,13 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 JOBS ?= $(shell nproc)
 export TMPDIR := /tmp
 
-.PHONY: all netlists unit test signoff model swap clean
+.PHONY: all netlists layout layout-plot unit test signoff model swap clean
 
 # MAIN JOB
 # The whole transistor loop at the typical corner, N = 8, from the presets
 # that the loop bench measures, with the logic through d_cosim; exit status
 # 0 when it locks and the logic asserts lock.
-all: netlists osdi build/cosim/phemul_ctrl_cosim.so
+all: netlists layout osdi build/cosim/phemul_ctrl_cosim.so
 	tclsh tcl/main.tcl
 
 netlists: $(NETLISTS)
@@ -41,7 +41,7 @@ unit:
 	tclsh tests/run.tcl
 
 # Every configuration in signoff/ is run whole; each prints its own verdict last.
-signoff: netlists osdi build/cosim/phemul_ctrl_cosim.so
+signoff: netlists layout osdi build/cosim/phemul_ctrl_cosim.so
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	    signoff run -j $(JOBS) $$config || status=1; \
 	done; exit $$status
@@ -83,6 +83,23 @@ build/cosim/phemul_ctrl_cosim.so: model/phemul_ctrl_cosim.v $(RTL_FILES)
 	cd build/cosim && ngspice vlnggen -- -j 1 --top-module phemul_ctrl_cosim \
 	    $(CURDIR)/model/phemul_ctrl_cosim.v $(addprefix $(CURDIR)/,$(RTL_FILES))
 	test -f $@
+
+# LAYOUT
+# The counter in Magic from its schematic netlist. Magic carries on after a
+# script error, so the GDS is removed first and must be there afterwards.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/etspc_counter.gds
+
+build/layout/etspc_counter.gds: layout/etspc_counter.tcl build/xschem/etspc_counter.spice
+	rm -rf build/layout
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/etspc_counter.tcl < /dev/null
+	test -f $@ && test -f build/layout/etspc_counter.mag
+
+# The committed picture of the layout.
+layout-plot: build/layout/etspc_counter.gds
+	$(or $(PYTHON_EXE),python3) doc/plot_layout.py
 
 # MODEL BUILD
 # The Verilog-A blocks of the behavioural model in one OSDI library for

@@ -565,6 +565,21 @@ proc mdll::model_run {folder n band trim parameters} {
         [dict create edges $edges]]
 }
 
+# The counter's crossings in a loop run, for the model's counter delays.
+proc mdll::counter_edges {path} {
+    set vdd [setting VDD]
+    set table [measure::read_table $path]
+    set times [measure::column $table time]
+    set edges {}
+    foreach {key name share edge} {mux_fall v(xcore.mux) 0.5 fall d1_fall v(xcore.d1) 0.5 fall
+            fb_rise v(xcore.fb) 0.5 rise sel_rise v(xcore.sel) 0.5 rise sel_fall v(xcore.sel) 0.5 fall
+            selb_rise v(xcore.selb) 0.5 rise selb_fall v(xcore.selb) 0.5 fall gate_rise v(xcore.gate) 0.5 rise
+            tc_rise v(tc) 0.5 rise sel_rise_20 v(xcore.sel) 0.2 rise sel_rise_80 v(xcore.sel) 0.8 rise} {
+        dict set edges $key [measure::crossings $times [measure::column $table $name] [expr {$share * $vdd}] $edge]
+    }
+    return $edges
+}
+
 # The model of a loop run and its agreement with it. Returns the model's
 # parameters, its figures, the agreement in percent, the fit's own figures
 # (the ring's anchors, the align wait and the model's mux skew) and the
@@ -580,11 +595,13 @@ proc mdll::compare {folder n band trim vstart vlock vpre levels periods measured
         gate v(xcore.gate) pump v(pump_en)}] $settle]
     set ring [wake_fit [dict get $wake wait] [dict get $wake segments]]
 
+    set counter [dict map {name value} [fit::counter_delays [counter_edges $table]] {format %.4e $value}]
+
     # The first run gives the model's own mux skew for the offset of the second.
     set skew 0.0
     foreach pass {1 2} {
         set parameters [dict merge [model_parameters $band $trim $levels $periods $anchors $measured \
-            $capacitance $vpre $vstart $skew] $ring]
+            $capacitance $vpre $vstart $skew] $ring $counter]
         set model [model_run [file join $folder model] $n $band $trim $parameters]
         set skew [expr {([dict get $model offset_ps] - [dict get $model pfd_offset_ps]) * 1e-12}]
     }

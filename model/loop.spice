@@ -97,6 +97,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
-wrdata loop.txt v(xcore.ref) v(xcore.fb) v(xcore.gate) v(pump_en) v(vctrl) v(xcore.sel) v(xcore.selb) v(xcore.mux) v(clk_out) i(vdd)
+wrdata loop.txt v(xcore.ref) v(xcore.fb) v(xcore.gate) v(pump_en) v(vctrl) v(xcore.sel) v(xcore.selb) v(xcore.mux) v(clk_out) v(xcore.d1) v(tc) i(vdd)
 .endc
 .end

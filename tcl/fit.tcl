@@ -173,3 +173,62 @@ proc fit::agreement {model transistor} {
     }
     return [expr {100.0 * $gap / $step}]
 }
+
+# COUNTER DELAYS
+
+# Median delay from each event to the last cause before it, over the events
+# that have one.
+proc fit::delays_after {caller what causes events} {
+    set causes [lsort -real [measure::numbers $caller "$what causes" $causes]]
+    set delays {}
+    foreach event [measure::numbers $caller "$what events" $events] {
+        set index [lsearch -sorted -real -bisect $causes $event]
+        if {$index < 0} continue
+        set cause [lindex $causes $index]
+        if {$cause == $event} {
+            if {$index == 0} continue
+            set cause [lindex $causes $index-1]
+        }
+        lappend delays [expr {$event - $cause}]
+    }
+    if {[llength $delays] < 2} {
+        fail $caller "$what: [llength $delays] events after a cause, at least 2 needed"
+    }
+    set delays [lsort -real $delays]
+    set middle [expr {[llength $delays] / 2}]
+    return [expr {[llength $delays] % 2 ? [lindex $delays $middle]
+        : ([lindex $delays $middle-1] + [lindex $delays $middle]) / 2.0}]
+}
+
+# The model's counter from the transistor counter's crossings (at half the
+# supply unless named _20 or _80). The model sets a flop on the falling mux
+# and clears it on the falling d1, then takes a gate delay to sel, selb and
+# gate and a further tc delay to tc, and its outputs ramp over one edge time,
+# so a half-supply crossing comes half an edge after its event. Only the sum
+# of clock to q and gate reaches the pins, so it is split equally.
+proc fit::counter_delays {edges} {
+    foreach name {mux_fall d1_fall fb_rise sel_rise sel_fall selb_rise selb_fall gate_rise tc_rise sel_rise_20 sel_rise_80} {
+        if {![dict exists $edges $name]} {
+            fail counter_delays "no $name crossings"
+        }
+    }
+    set rise [delays_after counter_delays "sel 20 to 80%" [dict get $edges sel_rise_20] [dict get $edges sel_rise_80]]
+    set edge [expr {$rise / 0.6}]
+    set opening {}
+    foreach {what cause event} {"sel rise" mux_fall sel_rise "selb fall" mux_fall selb_fall
+            "gate rise" mux_fall gate_rise "selb rise" d1_fall selb_rise} {
+        lappend opening [delays_after counter_delays $what [dict get $edges $cause] [dict get $edges $event]]
+    }
+    set through [expr {([tcl::mathop::+ {*}$opening] / 4.0) - $edge / 2.0}]
+    if {!($through > 0)} {
+        fail counter_delays "the outputs come [format %.1f [expr {$through * 1e12}]] ps after their flops' clocks"
+    }
+    set sel_fall [delays_after counter_delays "sel fall" [dict get $edges d1_fall] [dict get $edges sel_fall]]
+    set tc [delays_after counter_delays "tc rise" [dict get $edges fb_rise] [dict get $edges tc_rise]]
+    return [dict create \
+        phemul_counter_clock_to_q [expr {$through / 2.0}] \
+        phemul_counter_gate [expr {$through / 2.0}] \
+        phemul_counter_sel_fall [expr {max($sel_fall - $through / 2.0 - $edge / 2.0, 1e-12)}] \
+        phemul_counter_tc [expr {max($tc - $through - $edge / 2.0, 1e-12)}] \
+        phemul_counter_edge $edge]
+}

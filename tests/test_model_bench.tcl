@@ -482,6 +482,63 @@ test fit_offset_takes_the_pump_share_off_the_zero {
     expect_error {fit::offset abc 330e-12 20e-6 25e-6} {*not a number*}
 }
 
+# Crossings of a counter whose flops take 37.5 ps, gates 37.5 ps, sel's
+# fall 87.5 ps more and tc 100 ps more, with outputs that ramp over 50 ps
+# (20 to 80% in 30 ps), windows at 1 and 2 ns.
+proc test_model_bench::counter_edges {} {
+    return [dict create mux_fall {1e-9 2e-9 3e-9} d1_fall {1.2e-9 2.2e-9 3.2e-9} fb_rise {0.5e-9 1.5e-9 2.5e-9} \
+        sel_rise {1.1e-9 2.1e-9} sel_fall {1.35e-9 2.35e-9} selb_rise {1.3e-9 2.3e-9} selb_fall {1.1e-9 2.1e-9} \
+        gate_rise {1.1e-9 2.1e-9} tc_rise {0.7e-9 1.7e-9} sel_rise_20 {1.085e-9 2.085e-9} sel_rise_80 {1.115e-9 2.115e-9}]
+}
+
+test fit_counter_delays_known_counter {
+    set fitted [fit::counter_delays [test_model_bench::counter_edges]]
+    expect_close [dict get $fitted phemul_counter_edge] 50e-12 1e-16
+    expect_close [dict get $fitted phemul_counter_clock_to_q] 37.5e-12 1e-16
+    expect_close [dict get $fitted phemul_counter_gate] 37.5e-12 1e-16
+    expect_close [dict get $fitted phemul_counter_sel_fall] 87.5e-12 1e-16
+    expect_close [dict get $fitted phemul_counter_tc] 100e-12 1e-16
+}
+
+test fit_counter_delays_take_the_median_in_any_order {
+    # a third window 40 ps slower at opening moves no figure; unsorted causes
+    set edges [test_model_bench::counter_edges]
+    dict set edges mux_fall {3e-9 1e-9 2e-9 2.96e-9}
+    dict lappend edges sel_rise 3.1e-9
+    expect_close [dict get [fit::counter_delays $edges] phemul_counter_gate] 37.5e-12 1e-16
+    # an event at its cause's time takes the cause before
+    expect_close [fit::delays_after test x {1e-9 2e-9} {1.5e-9 2e-9 2.5e-9}] 0.5e-9 1e-16
+}
+
+test fit_counter_delays_slower_gates_and_swapped_edges {
+    # twice the opening delay doubles clock to q and gate
+    set edges [test_model_bench::counter_edges]
+    foreach name {sel_rise selb_fall gate_rise} {
+        dict set edges $name [lmap t [dict get $edges $name] {expr {$t + 100e-12}}]
+    }
+    dict set edges selb_rise [lmap t [dict get $edges selb_rise] {expr {$t + 100e-12}}]
+    dict set edges sel_rise_20 [lmap t [dict get $edges sel_rise_20] {expr {$t + 100e-12}}]
+    dict set edges sel_rise_80 [lmap t [dict get $edges sel_rise_80] {expr {$t + 100e-12}}]
+    expect_close [dict get [fit::counter_delays $edges] phemul_counter_gate] 87.5e-12 1e-16
+    # tc measured from an fb edge 0.1 ns later: no time is left for tc
+    set edges [test_model_bench::counter_edges]
+    dict set edges fb_rise {0.6e-9 1.6e-9 2.6e-9}
+    expect_close [dict get [fit::counter_delays $edges] phemul_counter_tc] 1e-12 1e-16
+}
+
+test fit_counter_delays_missing_or_garbled {
+    set edges [test_model_bench::counter_edges]
+    expect_error {fit::counter_delays [dict remove $edges tc_rise]} {*no tc_rise*}
+    dict set edges sel_fall {1.35e-9}
+    expect_error {fit::counter_delays $edges} {*sel fall: 1 events*}
+    set edges [test_model_bench::counter_edges]
+    dict set edges d1_fall {abc 2.2e-9}
+    expect_error {fit::counter_delays $edges} {*not a number*}
+    set edges [test_model_bench::counter_edges]
+    dict set edges sel_rise {0.9e-9 0.95e-9}
+    expect_error {fit::counter_delays $edges} {*events after a cause*}
+}
+
 test fit_window_half_width {
     expect_close [fit::window_half {-250e-12 130e-12}] 190e-12 1e-18
     expect_error {fit::window_half {130e-12 -250e-12}} {*empty*}

@@ -80,6 +80,10 @@ Each note gives what failed, why, and what fixed it. Figures are from the schema
 
 - **Start at any ring phase (design review S2).** A counter started on any ring edge could select an edge up to 1.1 ns after its reference edge, opening sel while ref was already high. start is now sampled twice on fb and loads a fixed starting count one cycle after it is seen, so that the first selected edge comes before its reference edge for a start launched 0.2 to 1.0 ns after a reference edge, at N = 5 and 8, with the ring 0 to 5% fast. The ring then waits at the mux for up to about 4.4 ns; the inject bench checks at every corner that the next selected edge is N fb rises later (row align_count), which it would not be if the dynamic nodes lost their state in that wait.
 
+- **Schematic speed before drawing.** The counter reached 1.0 GHz at ss -40 C on its schematic (1.1 GHz failed), with no room for the 20 to 55% that extraction costs. Four limits were found in turn by probing the counter bench's decks. First, clear_p3 (0.42/0.3) recharged clear_z only while d1 was low, about 0.25 V a cycle, so sel barely opened at 1.1 GHz; it became 0.84/0.15. Second, gate closed 7 ps after the next fb rise at 1.3 GHz through arm_p3 into about 22 um of gate; arm_p3, arm_n3 and the NOR sizes went up, and arm_z now drives the series pfet next to the output in both NORs. Third, at ss 125 C the flops' outputs settled 230 ps after the fb rise (p2 and p3 at 0.42) and the tc register's n1 (0.42/0.4) could not pull x down in the half cycle; n1 went to 0.42/0.3, p2 to 0.84, p3 to 1.0, n3 to 2.4 and the bit output inverters to 2.52/1.26. Fourth, clear_n1 and arm_n1 (0.42/0.5) were too slow at 1.7 GHz and went to 0.42/0.3. One sizing reached 1.6 GHz everywhere but its larger clock inverter and arm_p3 slowed the ring to 788.9 MHz at ss 125 C, where the inject bench needs 800 MHz in band 0, so the loads on fb, mux and d1 were held at the first counter's. Result (counter bench, schematic with wire estimates): 1.6 and 1.5 GHz at ss -40 and 125 C, 2.0 and 1.8 GHz at tt, 2.4 and 2.2 GHz at ff, for about 50% more counter power.
+- **Extraction cost.** Drawn in three rows with metal2 channels, the counter first reached 0.7 GHz at ss on its extracted layout against 1.0 GHz on the schematic, and 0.9 GHz with the faster sizing above (counter bench, ss -40 and 125 C). The extracted wires carry 4 to 8 fF on every flop's inner nodes and 20 to 40 fF on fb_b, arm_z and tc, where the schematic estimated 0.5 to 4 fF; most of it is coupling between neighbouring tracks and columns. Narrower metal2 tracks (0.14 um between via pads) gained one step (0.7 to 0.8 GHz); a wider column pitch, a shorter track pitch and other finger widths changed the total by less than 5%.
+- **Notched tracks.** With tracks narrower than their via pads, two pads of one net closer than the metal2 spacing left a notch that both Magic and the kit's deck flagged (met2.2, m2.2). Pads closer than 0.7 um are now joined at their full height.
+
 ## Bias
 
 - **Mirror headroom.** Standard pfet_01v8 mirrors needed 1.41 to 1.48 V of Vsg at 20 uA, which left about 0.2 V of headroom at 1.71 V. We moved the mirrors to pfet_01v8_lvt (0.76 V at tt).

@@ -73,6 +73,12 @@ cw_dnb dnb 0 5f
 * voltage for the capacitance.
 vhold vctrl 0 dc 0.9 ac 1
 
+* Some held voltages give a singular matrix at the bias cell's buffer_zero in
+* the first Newton step of the operating point, which gmin stepping then
+* solves. Gmin stepping is taken from the start so that the log holds no
+* singular matrix.
+.options noopiter
+
 * RUNS
 * The control block is written by bench/loopgain.tcl.
 

@@ -31,11 +31,11 @@ C {lab_pin.sym} 780 0 0 0 {name=l17 lab=vctrl}
 C {lab_pin.sym} 820 30 0 0 {name=l18 lab=ns}
 C {lab_pin.sym} 820 0 0 0 {name=l19 lab=vss}
 T {lvt so that it still conducts at vctrl 0.6 V} 850 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 820 130 0 0 {name=RT L=6.2 model=res_xhigh_po_0p69 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 820 130 0 0 {name=RT L=6.0 model=res_xhigh_po_0p69 mult=1 spiceprefix=X}
 C {lab_pin.sym} 820 100 0 0 {name=l20 lab=ns}
 C {lab_pin.sym} 820 160 0 0 {name=l21 lab=vss}
 C {lab_pin.sym} 800 130 0 0 {name=l22 lab=vss}
-T {about 19.5 kohm, sets the tuning ratio (1.3 to 1.55 over corners) and K_T} 870 90 0 0 0.2 0.2 {}
+T {about 18.9 kohm, sets the tuning ratio (1.3 to 1.55 over corners) and K_T. Shorter RT lifts the top of the window, but K_T at ff -40 C follows 1/RT, so the speed for the counter load comes mostly from MH and MF.} 870 90 0 0 0.2 0.2 {}
 T {res_xhigh_po has almost no temperature coefficient, so this share gains only the fall of MVI's Vgs when hot.} 870 110 0 0 0.2 0.2 {}
 T {SUPPLY COMPENSATION} 1180 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1220 130 0 0 {name=RV L=110 model=res_high_po_0p35 mult=1 spiceprefix=X}

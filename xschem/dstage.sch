@@ -7,12 +7,12 @@ E {}
 T {STARVED INVERTER} -20 -420 0 0 0.2 0.2 {}
 T {BAND BANK} 480 -300 0 0 0.2 0.2 {}
 T {wire estimate} 1100 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=MH L=0.35 W=51 nf=1 mult=1 spiceprefix=X model=pfet_01v8_lvt}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=MH L=0.35 W=54 nf=1 mult=1 spiceprefix=X model=pfet_01v8_lvt}
 C {lab_pin.sym} 20 -330 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 -300 0 0 {name=l2 lab=vbp}
 C {lab_pin.sym} 20 -270 0 0 {name=l3 lab=np}
 C {lab_pin.sym} 20 -300 0 0 {name=l4 lab=vdd}
-T {header, 12.75 x the dlbias diode, lvt for headroom at 1.71 V} 50 -360 0 0 0.2 0.2 {}
+T {header, 13.5 x the dlbias diode, lvt for headroom at 1.71 V. Sized with MF for 800 MHz in band 0 at ss 125 C with the extracted counter on fb, mux and d1.} 50 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -150 0 0 {name=MP L=0.35 W=14 nf=1 mult=1 spiceprefix=X model=pfet_01v8_lvt}
 C {lab_pin.sym} 20 -180 0 0 {name=l5 lab=np}
 C {lab_pin.sym} -20 -150 0 0 {name=l6 lab=in}
@@ -26,12 +26,12 @@ C {lab_pin.sym} -20 0 0 0 {name=l10 lab=in}
 C {lab_pin.sym} 20 30 0 0 {name=l11 lab=nn}
 C {lab_pin.sym} 20 0 0 0 {name=l12 lab=vss}
 T {lvt pull-down, strong against the footer so the footer sets the edge at every supply} 50 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 150 0 0 {name=MF L=0.3 W=28 nf=1 mult=1 spiceprefix=X model=nfet_01v8_lvt}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 150 0 0 {name=MF L=0.3 W=29.65 nf=1 mult=1 spiceprefix=X model=nfet_01v8_lvt}
 C {lab_pin.sym} 20 120 0 0 {name=l13 lab=nn}
 C {lab_pin.sym} -20 150 0 0 {name=l14 lab=vbn}
 C {lab_pin.sym} 20 180 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 20 150 0 0 {name=l16 lab=vss}
-T {footer, 7 x the lvt dlbias diode (W 4 um), its ratio to MH sets equal rise and fall} 50 90 0 0 0.2 0.2 {}
+T {footer, 7.41 x the lvt dlbias diode (W 4 um), its ratio to MH sets equal rise and fall} 50 90 0 0 0.2 0.2 {}
 T {The wide diode keeps the footer's saturation voltage low, which halves the slowing of the falling edges when hot.} 50 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -150 0 0 {name=C0 model=cap_mim_m3_1 W=2.5 L=2.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 500 -180 0 0 {name=l17 lab=out}

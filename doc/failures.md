@@ -82,6 +82,8 @@ Each note gives what failed, why, and what fixed it. Figures are from the schema
 
 - **Schematic speed before drawing.** The counter reached 1.0 GHz at ss -40 C on its schematic (1.1 GHz failed), with no room for the 20 to 55% that extraction costs. Four limits were found in turn by probing the counter bench's decks. First, clear_p3 (0.42/0.3) recharged clear_z only while d1 was low, about 0.25 V a cycle, so sel barely opened at 1.1 GHz; it became 0.84/0.15. Second, gate closed 7 ps after the next fb rise at 1.3 GHz through arm_p3 into about 22 um of gate; arm_p3, arm_n3 and the NOR sizes went up, and arm_z now drives the series pfet next to the output in both NORs. Third, at ss 125 C the flops' outputs settled 230 ps after the fb rise (p2 and p3 at 0.42) and the tc register's n1 (0.42/0.4) could not pull x down in the half cycle; n1 went to 0.42/0.3, p2 to 0.84, p3 to 1.0, n3 to 2.4 and the bit output inverters to 2.52/1.26. Fourth, clear_n1 and arm_n1 (0.42/0.5) were too slow at 1.7 GHz and went to 0.42/0.3. One sizing reached 1.6 GHz everywhere but its larger clock inverter and arm_p3 slowed the ring to 788.9 MHz at ss 125 C, where the inject bench needs 800 MHz in band 0, so the loads on fb, mux and d1 were held at the first counter's. Result (counter bench, schematic with wire estimates): 1.6 and 1.5 GHz at ss -40 and 125 C, 2.0 and 1.8 GHz at tt, 2.4 and 2.2 GHz at ff, for about 50% more counter power.
 - **Extraction cost.** Drawn in three rows with metal2 channels, the counter first reached 0.7 GHz at ss on its extracted layout against 1.0 GHz on the schematic, and 0.9 GHz with the faster sizing above (counter bench, ss -40 and 125 C). The extracted wires carry 4 to 8 fF on every flop's inner nodes and 20 to 40 fF on fb_b, arm_z and tc, where the schematic estimated 0.5 to 4 fF; most of it is coupling between neighbouring tracks and columns. Narrower metal2 tracks (0.14 um between via pads) gained one step (0.7 to 0.8 GHz); a wider column pitch, a shorter track pitch and other finger widths changed the total by less than 5%.
+- **Sizing on the extracted layout.** At ss 125 C the arm flop samples tc in the mux-high phase of the cycle in which tc rises, and tc came 640 ps after fb (170 ps for fb_b, 290 ps through the tc register, 180 ps for its output inverter into 21 fF), later than the mux fall, so arm never fired. At ss -40 C the one clock inverter (2.5/1.25) lifted fb_b to only 1.42 V into 40 fF of wire and 24 gates. A three-stage clock buffer alone was slower than the one inverter (fb_b 265 ps after fb). The tc register on the first buffer stage (fb_inv) and drawn beside the arm flop brought tc to 255 ps after fb, but raced the bit flops on tc_b, fixed with a slow tc inverter (L 0.5); the load path after start then loaded the count twice at ss -40 C, fixed with stronger load and synchroniser outputs. The arm flop's NORs were moved beside it (arm_z 29 to 20.5 fF, tc 21 to 12.8 fF). Result on the extracted layout (counter bench): 1.0 GHz at ss both temperatures, 1.2 to 1.3 GHz at tt and 1.5 GHz at ff; the 1.2 GHz aim at ss was not reached, and the first window after start is what fails at 1.1 GHz. The gate load on fb, mux and d1 was held, and the counter draws about 0.9 mW more, most of it in the clock buffer.
+- **Window closing with the extracted counter.** injection_window went negative at ss (-5.6 ps, and -47.5 ps with a faster ring): the fb fall after the injected edge came before sel fell. The clear flop sampled in time, but clear_z to cleared took 105 ps and cleared to sel 115 ps. Stronger clearinv, clear_n3 and selnor_nb moved the d1-to-sel fall from 297 to about 190 ps but let sel fall only 47 ps after selb rose (make_before_break); a wider selnand pull-up and a slightly weaker selnor_nb balanced the two terms at 52.6 ps (ss, faster ring), 53.6 ps (tt) and 39.8 ps (ff) (inject bench, extracted counter).
 - **Notched tracks.** With tracks narrower than their via pads, two pads of one net closer than the metal2 spacing left a notch that both Magic and the kit's deck flagged (met2.2, m2.2). Pads closer than 0.7 um are now joined at their full height.
 
 ## Bias

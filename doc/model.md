@@ -71,6 +71,8 @@ The mux's ref path is about 15 ps faster than its fb path, because the receiver'
 
 The counter is the three-flop count of the cell, clocked by fb rising through an adc_bridge. start is retimed twice on fb and loads a count of 3 on the second fb edge after start rises. At the last count (4 + nsel), sel is set on the falling mux output and cleared on the falling d1 that follows the injected edge. selb rises `phemul_counter_gate` after the clearing flop, and sel falls `phemul_counter_sel_fall` after it, so the mux never sees both low. gate follows the set flop and closes on the falling mux output half a ring period after the injected edge, before the next fb edge can reach the PFD. tc is the last count.
 
+The loop bench fits the counter's delays to the transistor counter in its own loop run (the extracted layout of the drawn counter). It takes the median delay from each falling mux output to the sel rise, the selb fall and the gate rise, and from each falling d1 to the selb rise, and their mean less half an edge is the sum of `phemul_counter_clock_to_q` and `phemul_counter_gate`. Only that sum reaches the pins, so it is split equally. `phemul_counter_sel_fall` is the rest of the delay from the falling d1 to the sel fall, `phemul_counter_tc` the rest of the delay from the fb rise to the tc rise (at least 1 ps), and `phemul_counter_edge` the sel rise from 20 to 80% of the supply over 0.6.
+
 ## PFD and pump
 
 The PFD is a tri-state detector of two flops held reset while gate is low. Its ref and fb paths differ by the static offset, so that a balanced pump settles with fb `phemul_offset` after ref at the pins. The reset path makes UP and DN overlap by `phemul_pfd_overlap`. early is upb sampled when DN rises, so it is high when fb led. win is high when the second edge reached the flops within `phemul_pfd_window` of the first, so the window is centred on the offset. early and win hold until the next compare.

@@ -1,18 +1,19 @@
 * PARAMETERS
 * Typical parameters: the figures that the model bench fitted at tt (1.8 V,
-* 27 C) on the schematic netlists. The placeholders have no bench figure yet.
+* 27 C) on the schematic netlists with the extracted counter. The
+* placeholders have no bench figure yet.
 * A later .param line of the same name overrides any of these.
 
 * Ring frequency (Hz) in band b at four points evenly spread over the window
 * (0.6, 0.8, 1.0 and 1.2 V).
-.param phemul_f0_0=715.0e6 phemul_f0_1=804.1e6 phemul_f0_2=893.4e6 phemul_f0_3=978.2e6
-.param phemul_f1_0=616.4e6 phemul_f1_1=698.5e6 phemul_f1_2=780.6e6 phemul_f1_3=858.7e6
-.param phemul_f2_0=538.5e6 phemul_f2_1=613.7e6 phemul_f2_2=689.0e6 phemul_f2_3=760.6e6
-.param phemul_f3_0=480.9e6 phemul_f3_1=549.5e6 phemul_f3_2=619.1e6 phemul_f3_3=685.5e6
-.param phemul_f4_0=432.2e6 phemul_f4_1=495.3e6 phemul_f4_2=559.5e6 phemul_f4_3=620.7e6
-.param phemul_f5_0=393.7e6 phemul_f5_1=452.7e6 phemul_f5_2=512.7e6 phemul_f5_3=569.3e6
-.param phemul_f6_0=361.0e6 phemul_f6_1=415.7e6 phemul_f6_2=471.5e6 phemul_f6_3=524.1e6
-.param phemul_f7_0=334.0e6 phemul_f7_1=385.4e6 phemul_f7_2=437.9e6 phemul_f7_3=487.3e6
+.param phemul_f0_0=739.5e6 phemul_f0_1=832.1e6 phemul_f0_2=924.3e6 phemul_f0_3=1011.1e6
+.param phemul_f1_0=639.7e6 phemul_f1_1=725.5e6 phemul_f1_2=811.2e6 phemul_f1_3=891.6e6
+.param phemul_f2_0=560.8e6 phemul_f2_1=639.6e6 phemul_f2_2=718.0e6 phemul_f2_3=792.1e6
+.param phemul_f3_0=501.8e6 phemul_f3_1=574.6e6 phemul_f3_2=647.1e6 phemul_f3_3=715.6e6
+.param phemul_f4_0=451.7e6 phemul_f4_1=518.1e6 phemul_f4_2=585.7e6 phemul_f4_3=649.5e6
+.param phemul_f5_0=412.2e6 phemul_f5_1=474.2e6 phemul_f5_2=537.3e6 phemul_f5_3=596.9e6
+.param phemul_f6_0=378.0e6 phemul_f6_1=435.8e6 phemul_f6_2=494.6e6 phemul_f6_3=550.6e6
+.param phemul_f7_0=350.5e6 phemul_f7_1=404.5e6 phemul_f7_2=459.4e6 phemul_f7_3=511.7e6
 .param phemul_vctrl_low=0.6 phemul_vctrl_high=1.2
 * Placeholders
 .param phemul_supply_gain=0 phemul_supply_nominal=1.8 phemul_idl_on=10u
@@ -27,21 +28,21 @@
 .param phemul_output_resistance=100
 
 * Counter
-* Placeholders
-.param phemul_counter_clock_to_q=40p phemul_counter_gate=20p phemul_counter_sel_fall=40p
-.param phemul_counter_tc=20p phemul_counter_edge=30p
+* Fitted by the loop bench at tt, N = 8, on the extracted counter.
+.param phemul_counter_clock_to_q=46.7p phemul_counter_gate=46.7p phemul_counter_sel_fall=37.1p
+.param phemul_counter_tc=60.7p phemul_counter_edge=172p
 
 * PFD
 * The overlap, window and offset are fitted, the delays and the edge are
 * placeholders.
 .param phemul_pfd_clock_to_q=20p phemul_pfd_gate=5p phemul_pfd_overlap=353p
 .param phemul_pfd_window=220p phemul_pfd_output_delay=330p phemul_pfd_edge=50p
-.param phemul_offset=22.0p
+.param phemul_offset=22.2p
 
 * Pump and filter
 * The headroom, preset resistance, filter leakage and start are placeholders.
 .param phemul_pump_up=19.55u phemul_pump_dn16=19.61u phemul_pump_trim_step=0.0156
-.param phemul_pump_leakage=-1.23p phemul_pump_headroom=0.15
+.param phemul_pump_leakage=-0.92p phemul_pump_headroom=0.15
 .param phemul_loop_capacitor=0.599p phemul_preset_resistance=1k phemul_filter_leakage=0
 .param phemul_vctrl_start=0
 

@@ -15,7 +15,7 @@ ref_in -- refrx --+--------------> injmux --> dstage --> dstage --> dstage --+--
 
 ## Results
 
-Figures as printed by `signoff run signoff/phemul.toml` in a run of `.ci/run` on a fresh clone (29 minutes and 179 CPU-minutes on 8 cores, verdict SIGNOFF OPEN: every row below met except those marked, which stand in the pending list). Each row gives its worst figure over tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C); the delay_line and counter benches run -40 and 125 C at each corner. No block is drawn yet, so every transistor figure comes from the schematic netlists of the ten leaf cells. Model figures come from the behavioural model with its parameters measured by the same bench at the same corner.
+Figures as printed by `signoff run signoff/phemul.toml` in a run of `.ci/run` on a fresh clone (29 minutes and 179 CPU-minutes on 8 cores, verdict SIGNOFF OPEN: every row below met except those marked, which stand in the pending list). Each row gives its worst figure over tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C); the delay_line and counter benches run -40 and 125 C at each corner. The E-TSPC counter is drawn, and every bench that holds it simulates its extracted layout (wire capacitance only); the other nine cells are schematic netlists with estimated wire loads. "Schematic" in the source column means those nine cells with the extracted counter wherever the bench holds it. Model figures come from the behavioural model with its parameters measured by the same bench at the same corner.
 
 | Row | Limit | Worst figure | Bench, corner | Source |
 |---|---|---|---|---|
@@ -47,9 +47,25 @@ Figures as printed by `signoff run signoff/phemul.toml` in a run of `.ci/run` on
 
 The loop bench runs 40 reference cycles at N = 8 and N = 5 with every analog block as transistors. The band is preset by the logic's search rule and vctrl from that corner's own measurements; the trim is preset to the code whose charge zero lies where `early` clears in the offset deck, the code the logic's trim converges to. The logic runs in the transistor deck through d_cosim: it is given the band and trim under override through its register port, its acquire rules and lock count act on the transistors' early, win and tc, and it drives the codes, start, pump_en and clk_en and asserts lock (own row loop_logic_lock). The trim's own stepping runs in the model alone (pending, logic_transistor_trim). The model of the same run follows. The rows random_jitter, flow_violations, flow_setup and flow_hold have no bench yet. The crossings of process, supply, temperature and passives are in `doc/corners.md`.
 
-Three faults, each a patch applied to a copy, are caught: a narrow pfet in the clock buffer (duty), the trim code left out of reset (logic_reset) and the pump's UP source at twice its width (bandwidth).
+Four faults, each a patch applied to a copy, are caught: a narrow pfet in the clock buffer (duty), the trim code left out of reset (logic_reset), the pump's UP source at twice its width (bandwidth) and, in the counter's layout, the clear flop's first-stage gate landed on the mux track beside d1 (LVS).
 
 Rows not met, and parts of the specification not built yet, are listed in `signoff/pending` with their best figure and reason. CI prints that list after every run.
+
+## Drawn counter
+
+The E-TSPC counter and its retiming flops are the one drawn cell. `layout/etspc_counter.tcl` draws it in Magic from the kit's device generators, and `make layout` writes `build/layout/etspc_counter.mag` and its GDS. The script reads the devices and their nets from the schematic netlist, so a size changed in the schematic is drawn on the next run, and LVS in signoff compares the two.
+
+- Three rows, each with a vss rail over a p-tap strip at the bottom, the nfets, the pfets in one n-well and a vdd rail over an n-tap strip at the top. Devices wider than 2 um are drawn as equal fingers.
+- Sources and drains drop in metal1 to metal2 tracks in the channel outside their row, and gates to the channel between the nfets and the pfets. Nets that do not overlap share a track. A net in more than one channel has one metal3 column through them.
+- nfets sit on a half-micron grid and pfets on the whole micron, so no two gate drops meet in the middle channel.
+- Signal pins are labelled on their metal3 columns inside the cell, to be reached from metal4 above. vdd and vss are metal2 straps at the left and right edges, joined to every rail.
+- The cell is __W__ by __H__ um, __AREA__ um2 (signoff figure etspc_counter.area_um2).
+
+![Counter layout](doc/etspc_counter_layout.png)
+
+The picture is made by `make layout-plot` (`doc/plot_layout.py`, KLayout's Python module) and shows diffusion, poly, local interconnect and metal 1 to 3.
+
+Extraction costs the counter about 40% of its speed: the wires carry 4 to 8 fF on each flop's inner nodes and 13 to 40 fF on the clock, tc and arm_z, mostly as coupling between neighbouring tracks and columns. The counter was sized on its extracted layout (clock buffer in three stages, the tc register on an earlier clock phase) without adding load to fb, mux or d1, which the ring cannot spare.
 
 ## Integration
 
@@ -70,11 +86,12 @@ Raising enable starts the bias (16 cycles), the band search (four windows of 64 
 
 ## Set-up and use
 
-The project needs the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice, xschem, Tcl 8.6, Icarus Verilog, Verilator, OpenVAF and `signoff`, the project's sign-off tool. `.ci/run` installs the Debian packages it uses and checks for the others.
+The project needs the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice, xschem, Magic, netgen, KLayout with its Python module, Tcl 8.6, Icarus Verilog, Verilator, OpenVAF and `signoff`, the project's sign-off tool. `.ci/run` installs the Debian packages it uses and checks for the others.
 
 ```
 make            # netlists and the model library, then the transistor loop with the logic at tt, N = 8, and its model; exit 0 when locked and lock asserted
 make test       # unit tests of the measurements, then signoff run on every configuration
+make layout      # the counter's layout in build/layout (Magic); make layout-plot redraws doc/etspc_counter_layout.png
 make logic-bench model-demo rtl-lint logic-reset logic-unit
 ```
 
@@ -85,6 +102,7 @@ make logic-bench model-demo rtl-lint logic-reset logic-unit
 | Folder | Contents |
 |---|---|
 | `xschem/` | the ten leaf cells, one xschem schematic each |
+| `layout/` | the Magic script that draws the E-TSPC counter |
 | `spice/` | the levels above the leaf cells: `delay_line.spice` and `mdll_core.spice` |
 | `bench/` | the benches: ngspice decks with their Tcl post scripts, and the command benches (`mdll.tcl` is the loop, `model.tcl` the model, `logic.tcl` the logic) |
 | `model/` | the behavioural model: Verilog-A and XSPICE blocks, `phemul.spice` with the IP's subcircuit, the logic's d_cosim wrapper |

@@ -56,6 +56,8 @@ Each note gives what failed, why, and what fixed it. Figures are from the schema
 - **Trim preset from early.** With the PFD's copies matched to the mux (see Phase detector), the loop run presets the trim to the code whose charge zero lies where early clears in the offset deck (a fine sweep of 14 more compares), which is the code the logic's trim converges to. The loop then settles at 1.5 and -0.3 ps at tt, -6.7 and +8.1 ps at ss and +15.2 and +10.3 ps at ff (N = 8 and 5, loop bench, schematic, before the window change). At ff the error steps by about 20 ps when the logic asserts lock and turns the output buffer on, which loads fb; the rest of that offset is not explained yet.
 - **No preset point at ss, N = 8.** With the slower mux, band 0 at vpre ran only 74 ps ahead of the reference at ss (8 T = 9.926 ns), so no vctrl in the window was 220 ps fast and the bench stopped. Where the band at vpre is less than 220 ps fast the run now starts at vpre, which is the logic's own preset (start error 254 ps).
 
+- **Model agreement at ss with the drawn counter.** With the extracted counter and the faster ring the loop bench's agreement at ss, N = 8 rose to 35.2% (6.1% at tt, 15.9% at ff). In the transistor run vctrl falls 38 mV at the first compare, where the 297 ps error gives 8.6 mV through the pump, and the ring runs about 1.1% faster after start than before it (the align shortfalls settle at -14 ps a period instead of decaying to zero), likely through the counter's wires coupled to mux, d1 and fb. Three trials on the saved run moved little: the model's counter delays fitted from the transistor counter instead of placeholders (first errors -361 and -360 ps), the ring curve scaled by the settled ratio alone instead of a line through the free and settled ratios (34.5%), and the wake memory off (first error -289 ps against the transistors' -297 ps, but the first correction still 27 ps against 127 ps). The long first DN pulse is the next thing to trace. The row is pending.
+
 ## Ring supply drift
 
 - **Slower at a higher supply, then faster.** A starved stage's delay goes roughly as C VDD / I, so in the first ring the frequency at band 1 and 0.9 V rose 10.2% (-40 C) and 8.4% (125 C) from 1.71 to 1.89 V at tt, more than the band overlap could hold once the search had picked a band (design review S1). Doubling the header (51 um) and making the pull-downs and footers lvt lets the headers set the edges at every supply; dlbias then takes current from the header diode as the supply rises (RV and MPT) and adds a share from a native follower whose current moves little with supply or temperature (MFN into RF). The delay_line bench now runs its point nearest 800 MHz at 1.71, the corner's supply and 1.89 V, and row band_hold keeps the overlap above twice that drift plus one count of the search.
@@ -70,6 +72,9 @@ Each note gives what failed, why, and what fixed it. Figures are from the schema
 - **Drift at the lock points still 8.5% (attempt 1 of T1).** With the redesign above, D over supply and temperature together reached 8.5% (ff -40 C lock of N = 5 in band 7 at 0.87 V, moved to 1.71 V and 125 C), so band_hold is -7.5% with the 11.8% overlap (scratch ring deck, schematic). The stage's drift at a fixed current depends on frequency and band (N = 8 lock points about -7%, N = 5 lock points -1 to +3%), which the bias, seeing only vctrl, cannot remove.
 
 - **Where the drift comes from (attempt 2 of T1, analysis, no change kept).** Scratch sweeps of the stage at a fixed bias showed the drift in the falling edges, which the pull-down wins against the header in contention (header 12.75 times the unit, footer 7 times). The period moves roughly as b - a P with b near 200 ps, so the drift depends on the ratio and band (about 6% between the lock points of N = 5 and 8), which the bias, seeing only vctrl, cannot cancel. With the bandgap's vpre the CI run gives band_hold -4.48% at ss 125 C (delay_line bench, schematic), and D reaches 9.5% at ff 125 C. A third attempt needs a stage whose edges are set by the starved device alone.
+
+- **Ring headroom for the drawn counter.** With the extracted counter on fb, mux and d1 the ring fell to about 790 MHz in band 0 at the top of the window at ss 125 C (inject bench: no band reaches 800 MHz; delay_line band_high 811 MHz), since it had only 0.2% to spare there before. A wider header and footer (MH 56, MF 31) gave +6.7% but raised the slowest point too: band_hold fell to -12.6% at ff 125 C and band_low rose to 490.8 MHz. A shorter control-share resistor (RT 5.4 um with MH 52, MF 28.5) gave +4.1% and a better band_hold (-2.41% at ss 125 C), but the faster tops move N = 6 to 8 one band slower at ff -40 C, where K_T is larger, and the loop bandwidth rose to 10.93 MHz against 10. RT 5.8 with MH 53.5, MF 29.4 gave 9.78 MHz and -4.97%. The design keeps RT 6.0 um, MH 54, MF 29.65 (ratio unchanged): band 0 at 1.2 V reaches 847.7 MHz at ss 125 C (+4.6%), the bandwidth is 9.32 MHz at ff, and band_hold is -5.80% at ss 125 C, 1.7 points worse than before the counter was drawn (delay_line, inject and loopgain benches, extracted counter).
+- **Singular matrices in the first Newton step.** With the extracted counter the delay line's initial solution found the bias cell's tap_b singular at ss, 1.71 V, -40 C, and the loop gain bench's pump deck found buffer_zero singular at some held voltages at ff. Gmin stepping converged in both, but the benches take a singular matrix in the log as a failure. Both decks now start with gmin stepping (`.options noopiter`).
 
 ## Bias and vpre
 

@@ -91,11 +91,11 @@ The filter is one capacitor with a switch of `phemul_preset_resistance` to vpre,
 
 ## Parameters
 
-The defaults in `model/phemul.spice` are the figures that the model bench fitted at tt (1.8 V, 27 C) on the schematic netlists: the ring curve from its runs of the delay line at 0.6, 0.8, 1.0 and 1.2 V in every band, the pump's currents, trim step and leakage, the PFD's overlap, window and offset, the loop capacitance and vpre. At ss and ff the bench fits its own. Parameters marked as placeholders have no figure behind them yet, and the bench lists them as not measured.
+The defaults in `model/phemul.spice` are the figures that the model bench fitted at tt (1.8 V, 27 C) on the schematic netlists with the extracted counter: the ring curve from its runs of the delay line at 0.6, 0.8, 1.0 and 1.2 V in every band, the pump's currents, trim step and leakage, the PFD's overlap, window and offset, the loop capacitance and vpre. At ss and ff the bench fits its own. The counter's delays come from the loop bench at tt, N = 8 (see Counter); the model bench takes the defaults. Parameters marked as placeholders have no figure behind them yet, and the bench lists them as not measured.
 
 | Parameter | Unit | Meaning | Default |
 |---|---|---|---|
-| `phemul_f<b>_<k>` | Hz | ring frequency in band b (0 to 7) at point k (0 to 3) of the window | band 0: 715.0, 804.1, 893.4, 978.2 MHz; band 7: 334.0, 385.4, 437.9, 487.3 MHz |
+| `phemul_f<b>_<k>` | Hz | ring frequency in band b (0 to 7) at point k (0 to 3) of the window | band 0: 739.5, 832.1, 924.3, 1011.1 MHz; band 7: 350.5, 404.5, 459.4, 511.7 MHz |
 | `phemul_vctrl_low`, `phemul_vctrl_high` | V | ends of the window, where points 0 and 3 lie | 0.6, 1.2 |
 | `phemul_supply_gain` | 1/V | relative change of ring frequency per volt of supply (placeholder) | 0 |
 | `phemul_supply_nominal` | V | supply at which the curve holds; twice the filter's preset threshold | 1.8 |
@@ -107,13 +107,13 @@ The defaults in `model/phemul.spice` are the figures that the model bench fitted
 | `phemul_receiver_delay` | s | receiver delay (placeholder) | 50p |
 | `phemul_buffer_delay` | s | clock buffer delay to its internal node (placeholder) | 100p |
 | `phemul_buffer_resistance` | Ω | clock buffer output resistance (placeholder) | 300 |
-| `phemul_counter_clock_to_q` | s | clock to q of every counter and retiming flop (placeholder) | 40p |
-| `phemul_counter_gate` | s | delay of each counter gate, selb rise and gate (placeholder) | 20p |
-| `phemul_counter_sel_fall` | s | fall delay of sel after the clearing flop (placeholder) | 40p |
-| `phemul_counter_tc` | s | tc after the last count is decoded (placeholder) | 20p |
-| `phemul_counter_edge` | s | rise and fall time of sel, selb, gate and tc (placeholder) | 30p |
+| `phemul_counter_clock_to_q` | s | clock to q of every counter and retiming flop | 46.7p |
+| `phemul_counter_gate` | s | delay of each counter gate, selb rise and gate | 46.7p |
+| `phemul_counter_sel_fall` | s | fall delay of sel after the clearing flop | 37.1p |
+| `phemul_counter_tc` | s | tc after the last count is decoded | 60.7p |
+| `phemul_counter_edge` | s | rise and fall time of sel, selb, gate and tc | 172p |
 | `phemul_pfd_input_delay` | s | mean delay of the PFD's input paths (placeholder) | 100p |
-| `phemul_offset` | s | t_fb - t_ref at the PFD pins with a balanced pump | 22.0p |
+| `phemul_offset` | s | t_fb - t_ref at the PFD pins with a balanced pump | 22.2p |
 | `phemul_pfd_clock_to_q` | s | clock to q and reset to q of the PFD flops (placeholder) | 20p |
 | `phemul_pfd_gate` | s | delay of each PFD gate (placeholder) | 5p |
 | `phemul_pfd_overlap` | s | time UP and DN are both high | 353p |
@@ -123,7 +123,7 @@ The defaults in `model/phemul.spice` are the figures that the model bench fitted
 | `phemul_pump_up` | A | UP current | 19.55u |
 | `phemul_pump_dn16` | A | DN current at trim code 16 | 19.61u |
 | `phemul_pump_trim_step` | 1 | DN change per trim code, share of `phemul_pump_dn16` | 0.0156 |
-| `phemul_pump_leakage` | A | into vctrl with en low | -1.23p |
+| `phemul_pump_leakage` | A | into vctrl with en low | -0.92p |
 | `phemul_pump_headroom` | V | compliance of both currents near their rail (placeholder) | 0.15 |
 | `phemul_loop_capacitor` | F | loop capacitor | 0.599p |
 | `phemul_preset_resistance` | Ω | preset switch | 1k |

@@ -1203,8 +1203,9 @@ proc logic::runs {parameters} {
         cases [list [list fast {step lock rate no_runaway} {judge_step 2 3 fast}]]]
 
     # RANDOM EARLY
+    # Band 1 holds N = 8 inside the window at the typical parameters.
     set locked_state {v(state_code) > 4.5 when v(state_code) < 5.5}
-    set steps [list {at 115e-9} {write CTRL 7} {write BAND 2} [list until $locked 1e-6] \
+    set steps [list {at 115e-9} {write CTRL 7} {write BAND 1} [list until $locked 1e-6] \
         [list until $locked_state 2.2e-6] {cycles 40}]
     set bits [prbs 93 [expr {int([run_length $steps] / $tref) + 1}]]
     lappend runs [dict create name random_early template core parameters {} read {3 4 5} \

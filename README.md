@@ -15,31 +15,34 @@ ref_in -- refrx --+--------------> injmux --> dstage --> dstage --> dstage --+--
 
 ## Results
 
-Figures as printed by `signoff run signoff/phemul.toml` in a run of `.ci/run` on a fresh clone (29 minutes and 179 CPU-minutes on 8 cores, verdict SIGNOFF OPEN: every row below met except those marked, which stand in the pending list). Each row gives its worst figure over tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C); the delay_line and counter benches run -40 and 125 C at each corner. The E-TSPC counter is drawn, and every bench that holds it simulates its extracted layout (wire capacitance only); the other nine cells are schematic netlists with estimated wire loads. "Schematic" in the source column means those nine cells with the extracted counter wherever the bench holds it. Model figures come from the behavioural model with its parameters measured by the same bench at the same corner.
+Figures as printed by `signoff run signoff/phemul.toml` in a run of `.ci/run` on a fresh clone (25 minutes and 173 CPU-minutes on 8 cores, verdicts SIGNOFF OPEN for `phemul`, every row below met except those marked, which stand in the pending list, and SIGNOFF PASS for `phemul_counter`). Each row gives its worst figure over tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C); the delay_line and counter benches run -40 and 125 C at each corner. The E-TSPC counter is drawn, and every bench that holds it simulates its extracted layout (wire capacitance only); the other nine cells are schematic netlists with estimated wire loads. "Schematic" in the source column means those nine cells with the extracted counter wherever the bench holds it. Model figures come from the behavioural model with its parameters measured by the same bench at the same corner.
 
 | Row | Limit | Worst figure | Bench, corner | Source |
 |---|---|---|---|---|
-| band_low: lowest frequency of all bands in the window | at most 500 MHz | 451.6 MHz | delay_line, ff 125 C | schematic |
-| band_high: highest frequency of all bands in the window | at least 800 MHz | 824.6 MHz | delay_line, ss 125 C | schematic |
-| band_overlap: least overlap of adjacent bands | at least 10% | 12.1% | delay_line, ss 125 C | schematic |
-| band_hold (own): overlap left after the drift D over supply and temperature | at least 0% | -4.1%, **not met** | delay_line, ss 125 C | schematic |
-| duty: output duty error | at most 5% | 3.6% | buffer, ff | schematic |
-| duty_mismatch: 20 mismatch samples | at most 5% | 3.6% | buffer, tt | schematic |
-| counter_1ghz: counter fmax | at least 1.0 GHz | 1.0 GHz (1.1 GHz fails) | counter, ss -40 C | schematic |
-| injection_window: least sel window margin | at least 20 ps | 34.5 ps | inject, ff | schematic |
-| align_start (own): lead of the first selected edge after start | at least 20 ps | 719.2 ps | inject, ff | schematic |
+| band_low: lowest frequency of all bands in the window | at most 500 MHz | 473.9 MHz | delay_line, ff 125 C | schematic |
+| band_high: highest frequency of all bands in the window | at least 800 MHz | 847.9 MHz | delay_line, ss 125 C | schematic |
+| band_overlap: least overlap of adjacent bands | at least 10% | 12.3% | delay_line, ss 125 C | schematic |
+| band_hold (own): overlap left after the drift D over supply and temperature | at least 0% | -8.0%, **not met** | delay_line, ff 125 C | schematic |
+| duty: output duty error | at most 5% | 3.4% | buffer, ff | schematic |
+| duty_mismatch: 20 mismatch samples | at most 5% | 3.2% | buffer, tt | schematic |
+| counter_1ghz: counter fmax | at least 1.0 GHz | 1.0 GHz (1.1 GHz fails) | counter, ss -40 and 125 C | extracted layout |
+| counter_1ghz_extracted (configuration phemul_counter): the same on the counter alone | at least 1.0 GHz | 1.0 GHz | counter, ss -40 and 125 C | extracted layout |
+| counter area (phemul_counter, etspc_counter.area_um2) | | 3164.7 um2, 619 fF of wiring | drc, lvs, pex | extracted layout |
+| injection_window: least sel window margin | at least 20 ps | 39.4 ps | inject, ff | schematic |
+| align_start (own): lead of the first selected edge after start | at least 20 ps | 730.2 ps | inject, ff | schematic |
 | align_count (own): starts followed by a wrong count | 0 | 0 | inject, every corner | schematic |
 | lock_window: lock window over worst untrimmed offset | at least 2 | 3.63 | offset, ff | schematic |
 | trim_reach: trim reach over worst untrimmed offset | at least 1.2 | 2.38 | offset, ff | schematic |
-| bandwidth: loop bandwidth, worst over N, band and window | at most 10 MHz | 8.80 MHz | loopgain, ff | measured gains of the schematic blocks |
-| lock_tt: phase error, last ten cycles, whole transistor loop | at most 20 ps | 1.38 ps | loop, tt | schematic |
-| lock_corners: the same at every corner | at most 20 ps | 10.68 ps | loop, ff (N = 8) | schematic |
-| lock_start: phase error of the first compare | at least 100 ps | 254.0 ps | loop, ss | schematic |
-| dj_injected: output period spread, last ten cycles | at most 30 ps | 11.9 ps | loop, ss | schematic |
-| power: analog IP locked at 800 MHz | at most 8 mW | 3.41 mW | loop, tt | schematic |
-| model_agreement: model against transistors over the compared cycles | at most 20% | 13.4% | loop, ff | model and schematic |
-| loop_logic_lock (own): lock asserted by the logic at the end of the transistor run | 1 | 1 at N = 8 and 5, after 10 to 13 compares | loop, every corner | schematic with the RTL through d_cosim |
-| lock_time: cold start or change of N to lock | at most 5 us | 3.10 us | model, ss | model |
+| pump_balance (own): UP against DN at the centre trim code, vctrl 0.6 to 1.2 V | at most 10% | 2.1% | pump, ss | schematic |
+| bandwidth: loop bandwidth, worst over N, band and window | at most 10 MHz | 9.32 MHz | loopgain, ff | measured gains of the schematic blocks |
+| lock_tt: phase error, last ten cycles, whole transistor loop | at most 20 ps | 2.98 ps | loop, tt | schematic |
+| lock_corners: the same at every corner | at most 20 ps | 8.53 ps | loop, ss (N = 8) | schematic |
+| lock_start: phase error of the first compare | at least 100 ps | 297.2 ps | loop, ss | schematic |
+| dj_injected: output period spread, last ten cycles | at most 30 ps | 12.7 ps | loop, tt | schematic |
+| power: analog IP locked at 800 MHz | at most 8 mW | 4.94 mW | loop, tt | schematic |
+| model_agreement: model against transistors over the compared cycles | at most 20% | 35.2% at ss, **not met** (5.8% at tt, 15.9% at ff) | loop, ss (N = 8) | model and schematic |
+| loop_logic_lock (own): lock asserted by the logic at the end of the transistor run | 1 | 1 at N = 8 and 5 | loop, every corner | schematic with the RTL through d_cosim |
+| lock_time: cold start or change of N to lock | at most 5 us | 3.08 us | model, ss | model |
 | relock: cycles from the end of standby to lock | at most 20 | 14 | model, every corner | model |
 | model_cases (own): model cases that miss their outcome | 0 | 1 (25% pump mismatch), **not met** | model, every corner | model |
 | logic_bench: failed checks of the logic bench | 0 | 0 of 63 | logic | RTL and model |

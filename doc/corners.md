@@ -2,7 +2,7 @@
 
 The sign-off pairs the slow process with the low supply and heat (ss, 1.71 V, 125 C) and the fast process with the high supply and cold (ff, 1.89 V, -40 C), with the kit's resistors and capacitors moving with the transistors. The specification allows 1.71 to 1.89 V and -40 to 125 C at any process, and the kit's passives can move against the transistors. We ran the short bench of each block once at five such crossings, outside CI, to see which rows hold there.
 
-The crossing runs below were made on the schematic before the injection mux went to five fingers, the PFD's input copies were matched to it and the window inverters lengthened (see the design failures, Phase detector). They have not been rerun since, so the figures of the offset, inject and delay line benches at the crossings belong to the earlier mux and PFD.
+The crossing runs below were made on the schematic before the injection mux went to five fingers, the PFD's input copies were matched to it and the window inverters lengthened (see the design failures, Phase detector). They have not been rerun since, nor after the counter was drawn and the ring's header, footer and control share were stepped for its extracted load, so the figures of the offset, inject and delay line benches at the crossings belong to the earlier mux, PFD, ring and schematic counter.
 
 ## Runs
 

@@ -73,7 +73,7 @@ Each note gives what failed, why, and what fixed it. Figures are from the schema
 
 - **Where the drift comes from (attempt 2 of T1, analysis, no change kept).** Scratch sweeps of the stage at a fixed bias showed the drift in the falling edges, which the pull-down wins against the header in contention (header 12.75 times the unit, footer 7 times). The period moves roughly as b - a P with b near 200 ps, so the drift depends on the ratio and band (about 6% between the lock points of N = 5 and 8), which the bias, seeing only vctrl, cannot cancel. With the bandgap's vpre the CI run gives band_hold -4.48% at ss 125 C (delay_line bench, schematic), and D reaches 9.5% at ff 125 C. A third attempt needs a stage whose edges are set by the starved device alone.
 
-- **Ring headroom for the drawn counter.** With the extracted counter on fb, mux and d1 the ring fell to about 790 MHz in band 0 at the top of the window at ss 125 C (inject bench: no band reaches 800 MHz; delay_line band_high 811 MHz), since it had only 0.2% to spare there before. A wider header and footer (MH 56, MF 31) gave +6.7% but raised the slowest point too: band_hold fell to -12.6% at ff 125 C and band_low rose to 490.8 MHz. A shorter control-share resistor (RT 5.4 um with MH 52, MF 28.5) gave +4.1% and a better band_hold (-2.41% at ss 125 C), but the faster tops move N = 6 to 8 one band slower at ff -40 C, where K_T is larger, and the loop bandwidth rose to 10.93 MHz against 10. RT 5.8 with MH 53.5, MF 29.4 gave 9.78 MHz and -4.97%. The design keeps RT 6.0 um, MH 54, MF 29.65 (ratio unchanged): band 0 at 1.2 V reaches 847.7 MHz at ss 125 C (+4.6%), the bandwidth is 9.32 MHz at ff, and band_hold is -5.80% at ss 125 C, 1.7 points worse than before the counter was drawn (delay_line, inject and loopgain benches, extracted counter).
+- **Ring headroom for the drawn counter.** With the extracted counter on fb, mux and d1 the ring fell to about 790 MHz in band 0 at the top of the window at ss 125 C (inject bench: no band reaches 800 MHz; delay_line band_high 811 MHz), since it had only 0.2% to spare there before. A wider header and footer (MH 56, MF 31) gave +6.7% but raised the slowest point too: band_hold fell to -12.6% at ff 125 C and band_low rose to 490.8 MHz. A shorter control-share resistor (RT 5.4 um with MH 52, MF 28.5) gave +4.1% and a better band_hold (-2.41% at ss 125 C), but the faster tops move N = 6 to 8 one band slower at ff -40 C, where K_T is larger, and the loop bandwidth rose to 10.93 MHz against 10. RT 5.8 with MH 53.5, MF 29.4 gave 9.78 MHz and -4.97%. The design keeps RT 6.0 um, MH 54, MF 29.65 (ratio unchanged): band 0 at 1.2 V reaches 847.7 MHz at ss 125 C (+4.6%), the bandwidth is 9.32 MHz at ff, and band_hold is -5.80% at ss 125 C and -8.0% at ff 125 C, 1.7 and 4.5 points worse than before the counter was drawn (delay_line, inject and loopgain benches, extracted counter).
 - **Singular matrices in the first Newton step.** With the extracted counter the delay line's initial solution found the bias cell's tap_b singular at ss, 1.71 V, -40 C, and the loop gain bench's pump deck found buffer_zero singular at some held voltages at ff. Gmin stepping converged in both, but the benches take a singular matrix in the log as a failure. Both decks now start with gmin stepping (`.options noopiter`).
 
 ## Bias and vpre

@@ -53,7 +53,7 @@ proc main::run {} {
     array set ::env [list SIGNOFF_DIR $folder SIGNOFF_VDD 1.8 SIGNOFF_TEMP 27 SIGNOFF_CORNER tt \
         SIGNOFF_HEADER [file join $folder header.spice] SIGNOFF_NETLIST [file join $folder cells.spice]]
 
-    puts "main: whole transistor loop at tt, 1.8 V, 27 C, N = $ratio, schematic netlists, in $folder"
+    puts "main: whole transistor loop at tt, 1.8 V, 27 C, N = $ratio, schematic netlists of every cell, the counter included (sign-off runs its extracted layout), in $folder"
     set started [clock seconds]
     set channel [open |[list [info nameofexecutable] [file join $root bench mdll.tcl] -n $ratio -compare 2>@stderr] r]
     set text [read $channel]
@@ -77,7 +77,7 @@ proc main::run {} {
     }
     # locked: the phase error within the limit and lock asserted by the logic
     set locked [expr {[dict get $figures lock_error_ps] <= $lock_limit_ps && [dict get $figures logic_lock] == 1}]
-    puts [format "main: N = %d, band %d, trim %d, lock error %.2f ps (limit %.0f), lock asserted by the logic after %d compares, output %.2f MHz, DJ %.1f ps pp, power %.3f mW, model agreement %.1f%%, %s in %d s" \
+    puts [format "main: N = %d, band %d, trim %d, lock error %.2f ps (limit %.0f), lock asserted by the logic after %d compares, output %.2f MHz, DJ %.1f ps pp, power %.3f mW, model agreement %.1f%%, %s in %d s (counter from its schematic)" \
         $ratio [dict get $figures band] [dict get $figures trim] [dict get $figures lock_error_ps] $lock_limit_ps \
         [dict get $figures lock_compares] [dict get $figures clk_mhz] [dict get $figures dj_pp_ps] [dict get $figures power_mw] \
         [dict get $figures agreement_pct] [expr {$locked ? "locked" : "NOT LOCKED"}] [expr {[clock seconds] - $started}]]

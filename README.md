@@ -62,7 +62,7 @@ The E-TSPC counter and its retiming flops are the one drawn cell. `layout/etspc_
 - Sources and drains drop in metal1 to metal2 tracks in the channel outside their row, and gates to the channel between the nfets and the pfets. Nets that do not overlap share a track. A net in more than one channel has one metal3 column through them.
 - nfets sit on a half-micron grid and pfets on the whole micron, so no two gate drops meet in the middle channel.
 - Signal pins are labelled on their metal3 columns inside the cell, to be reached from metal4 above. vdd and vss are metal2 straps at the left and right edges, joined to every rail.
-- The cell is __W__ by __H__ um, __AREA__ um2 (signoff figure etspc_counter.area_um2).
+- The cell is 66.0 by 47.95 um, 3164.7 um2 (signoff figure etspc_counter.area_um2, the bounding box of the drawn cell).
 
 ![Counter layout](doc/etspc_counter_layout.png)
 
@@ -97,6 +97,8 @@ make test       # unit tests of the measurements, then signoff run on every conf
 make layout      # the counter's layout in build/layout (Magic); make layout-plot redraws doc/etspc_counter_layout.png
 make logic-bench model-demo rtl-lint logic-reset logic-unit
 ```
+
+The main job simulates every cell from its schematic netlist, the counter included, where sign-off's loop bench simulates the counter's extracted layout. Its figures therefore differ a little from the table above (at tt, N = 8, the schematic counter draws about 0.5 mW less), and the summary line says which netlist it ran.
 
 `signoff` is a tool the project needs and does not contain. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 

@@ -90,6 +90,7 @@ module phemul_sequencer #(
     logic       all_early_q, all_early_n;  // every compare since the preset early, no win
     logic [3:0] win_run_q, win_run_n;
     logic [2:0] miss_run_q, miss_run_n;
+    logic       resumed_q, resumed_n;      // acquire after a standby exit, before any preset
     logic [5:0] band_cycles_q, band_cycles_n;
     logic [8:0] tc_mark_q, tc_mark_n;      // tc count before the current run of wins
     logic [8:0] tc_entry_q, tc_entry_n;    // tc count when acquire began
@@ -143,6 +144,7 @@ module phemul_sequencer #(
         all_early_n    = all_early_q;
         win_run_n      = win_run_q;
         miss_run_n     = miss_run_q;
+        resumed_n      = resumed_q;
         band_cycles_n  = band_cycles_q;
         tc_mark_n      = tc_mark_q;
         tc_entry_n     = tc_entry_q;
@@ -211,6 +213,7 @@ module phemul_sequencer #(
                 all_late_n     = all_late_q && (late || since_preset_n == 6'd1);
                 all_early_n    = all_early_q && early_no_win;
                 win_run_n      = win ? win_run_q + 4'd1 : 4'd0;
+                miss_run_n     = win ? 3'd0 : miss_run_q + 3'd1;
                 band_cycles_n  = band_cycles_q + 6'd1;
                 tc_slow        = tc_count - tc_entry_q < TC_LEAST;
                 lock_slow      = win_run_n == LOCK_COMPARES && tc_count - tc_mark_q < TC_LEAST;
@@ -222,7 +225,10 @@ module phemul_sequencer #(
 
                 // A band step goes before lock. Standby pending at lock goes
                 // straight back to standby, so that lock and clk_en do not
-                // pulse for a cycle.
+                // pulse for a cycle. A standby exit has no preset, so the
+                // band-step rules can't act on a ring that drifted in
+                // standby; misses after the exit count as a loss of lock,
+                // which presets.
                 if (to_faster || to_slower) begin
                     if (band_override || steps_q == MAX_STEPS
                             || (to_faster && band == 3'd0) || (to_slower && band == 3'd7))
@@ -233,6 +239,11 @@ module phemul_sequencer #(
                         steps_n = steps_q + 2'd1;
                         band_n  = to_faster ? band - 3'd1 : band + 3'd1;
                     end
+                end else if (resumed_q && miss_run_n == LOL_COMPARES) begin
+                    lol_set = 1'b1;
+                    state_n = ALIGN;
+                    timer_n = '0;
+                    steps_n = '0;
                 end else if (win_run_n == LOCK_COMPARES) begin
                     miss_run_n = '0;
                     if (standby) begin
@@ -264,9 +275,11 @@ module phemul_sequencer #(
 
             STANDBY:
                 if (!standby) begin
-                    state_n = ALIGN;
-                    timer_n = ALIGN_LOW;
-                    steps_n = '0;
+                    state_n    = ALIGN;
+                    timer_n    = ALIGN_LOW;
+                    steps_n    = '0;
+                    miss_run_n = '0;
+                    resumed_n  = 1'b1;
                 end
 
             default:
@@ -319,6 +332,7 @@ module phemul_sequencer #(
             all_early_q    <= 1'b1;
             win_run_q      <= '0;
             miss_run_q     <= '0;
+            resumed_q      <= 1'b0;
             band_cycles_q  <= '0;
             tc_mark_q      <= '0;
             tc_entry_q     <= '0;
@@ -342,6 +356,7 @@ module phemul_sequencer #(
             steps_q        <= steps_n;
             win_run_q      <= win_run_n;
             miss_run_q     <= miss_run_n;
+            resumed_q      <= resumed_n && !preset_n && (state_n == ALIGN || state_n == ACQUIRE);
             band_cycles_q  <= band_cycles_n;
             tc_mark_q      <= tc_mark_n;
             tc_entry_q     <= tc_entry_n;
@@ -364,7 +379,9 @@ module phemul_sequencer #(
             pump_en  <= pump_n;
             lock     <= lock_n;
             cal_fail <= state_n == FAIL;
-            clk_en   <= lock_n || (clk_en && (state_n == ALIGN || state_n == ACQUIRE));
+            // clk_en falls with a loss of lock, because acquire restarts
+            // at the window's top where the ring can run 12% fast.
+            clk_en   <= lock_n;
         end
 
     assign state = state_q;

@@ -19,6 +19,7 @@ module phemul_trim (
     localparam logic [4:0] MAX_STEPS     = 5'd20;
     localparam logic [2:0] MAX_REVERSALS = 3'd4;
 
+    logic [4:0] calibrated;            // kept apart from the override code
     logic [2:0] sample;
     logic [3:0] early_count;
     logic [4:0] steps;
@@ -31,21 +32,24 @@ module phemul_trim (
     logic       up;
     logic       reversal;
     logic [4:0] code_next;
+    logic [4:0] calibrated_next;
     logic [4:0] steps_next;
     logic [2:0] reversals_next;
     logic       running;
 
-    assign early_total    = early_count + {3'd0, early};
-    assign up             = early_total >= MAJORITY;
-    assign reversal       = stepped && up != last_up;
-    assign code_next      = up ? code + 5'd1 : code - 5'd1;
-    assign steps_next     = steps + 5'd1;
-    assign reversals_next = reversals + {2'd0, reversal};
-    assign running        = active && !done && !at_end && !override && !hold;
+    assign early_total     = early_count + {3'd0, early};
+    assign up              = early_total >= MAJORITY;
+    assign reversal        = stepped && up != last_up;
+    assign code_next       = up ? calibrated + 5'd1 : calibrated - 5'd1;
+    assign steps_next      = steps + 5'd1;
+    assign reversals_next  = reversals + {2'd0, reversal};
+    assign running         = active && !done && !at_end && !override && !hold;
+    assign calibrated_next = running && sample == LAST_SAMPLE ? code_next : calibrated;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             code        <= CENTRE;
+            calibrated  <= CENTRE;
             sample      <= '0;
             early_count <= '0;
             steps       <= '0;
@@ -55,7 +59,8 @@ module phemul_trim (
             done        <= 1'b0;
             at_end      <= 1'b0;
         end else if (restart) begin
-            code        <= CENTRE;
+            code        <= override ? override_code : CENTRE;
+            calibrated  <= CENTRE;
             sample      <= '0;
             early_count <= '0;
             steps       <= '0;
@@ -65,8 +70,11 @@ module phemul_trim (
             done        <= 1'b0;
             at_end      <= 1'b0;
         end else begin
-            if (override && !hold)
-                code <= override_code;
+            // The pump takes the override code only while the override is
+            // set, so clearing it brings the calibrated code back.
+            calibrated <= calibrated_next;
+            if (!hold)
+                code <= override ? override_code : calibrated_next;
 
             // A period cut short by a loss of lock or standby is dropped.
             if (!running) begin
@@ -75,7 +83,6 @@ module phemul_trim (
             end else if (sample == LAST_SAMPLE) begin
                 sample      <= '0;
                 early_count <= '0;
-                code        <= code_next;
                 steps       <= steps_next;
                 reversals   <= reversals_next;
                 stepped     <= 1'b1;

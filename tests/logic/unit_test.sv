@@ -71,6 +71,8 @@ module unit_test;
     int         lock_errors      = 0;
     int         band_steps       = 0;
     int         clk_en_drops     = 0;
+    int         clk_en_errors    = 0;
+    int         trim_wraps       = 0;
     int         trim_steps       = 0;
     int         trim_jumps       = 0;
     int         trim_reversals   = 0;
@@ -151,6 +153,10 @@ module unit_test;
             band_steps++;
         if (last_clk_en && !clk_en)
             clk_en_drops++;
+        if (clk_en !== lock)
+            clk_en_errors++;
+        if ((last_trim == 5'd31 && trim == 5'd0) || (last_trim == 5'd0 && trim == 5'd31))
+            trim_wraps++;
         last_trim   = trim;
         last_band   = band;
         last_nsel   = nsel;
@@ -434,9 +440,10 @@ module unit_test;
         env.scale = 0.95;
         wait_state(ALIGN, 20, waited);
         check(waited >= 0 && lol && !lock, "loss of lock: lol set and lock dropped");
+        check(!clk_en && clk_en_drops == drops + 1, "loss of lock: clk_en falls with lol");
         wait_lock(100, waited);
-        check(waited >= 0 && band == 3'd1 && clk_en && clk_en_drops == drops,
-              $sformatf("loss of lock: relock in band %0d with clk_en held", band));
+        check(waited >= 0 && band == 3'd1 && clk_en && clk_en_drops == drops + 1,
+              $sformatf("loss of lock: relock in band %0d, clk_en back with lock", band));
         read_reg(3'd3, data);
         check(data[1:0] == 2'b11, $sformatf("loss of lock: STATUS %02h shows lock and lol", data));
         write_reg(3'd3, 8'd0);
@@ -481,6 +488,73 @@ module unit_test;
               $sformatf("standby: lock %0d cycles after the synchronised exit", cycle - exit_cycle));
         check(band == held_band && trim == held_trim, "standby: band and trim kept");
         $display("standby  lock %0d cycles after the synchronised exit", cycle - exit_cycle);
+    endtask
+
+    task automatic standby_drift;
+        int exit_cycle = -1;
+        int lol_cycle  = -1;
+        int gated      = 0;
+        start_up(8);
+        wait_state(LOCKED, 600, waited);
+        check(waited >= 0 && band == 3'd1, "standby drift: locked at N = 8 in band 1");
+        @(posedge ref_clk);
+        #3 standby = 1'b1;
+        cycles(300);
+        env.scale  = 0.9;
+        band_steps = 0;
+        cycles(300);
+        standby = 1'b0;
+        for (int i = 0; i < 200 && !lock; i++) begin
+            cycles(1);
+            if (exit_cycle < 0 && !dut.standby_sync) exit_cycle = cycle;
+            if (lol_cycle < 0 && lol) lol_cycle = cycle;
+            if (clk_en && !lock) gated++;
+        end
+        check(lock && band == 3'd0 && band_steps == 1 && !cal_fail,
+              $sformatf("standby drift: relock one band faster in band %0d (%0d steps, cal_fail %0b)",
+                        band, band_steps, cal_fail));
+        check(lol_cycle > exit_cycle && lol_cycle - exit_cycle <= 8,
+              $sformatf("standby drift: lol %0d cycles after the synchronised exit", lol_cycle - exit_cycle));
+        check(gated == 0, "standby drift: clk_en low until lock");
+        $display("standby drift  lol after %0d cycles, lock %0d cycles after the synchronised exit",
+                 lol_cycle - exit_cycle, cycle - exit_cycle);
+    endtask
+
+    task automatic override_released;
+        logic [4:0] calibrated;
+        start_up(8);
+        env.mismatch = 0.10;
+        wait_state(LOCKED, 800, waited);
+        calibrated = trim;
+        check(waited >= 0 && calibrated != 5'd16, $sformatf("override released: calibrated to %0d", calibrated));
+        write_reg(3'd2, 8'd31);
+        write_reg(3'd0, 8'h0b);
+        cycles(1);
+        check(trim == 5'd31 && lock, $sformatf("override released: code %0d under override", trim));
+        write_reg(3'd0, 8'h03);
+        cycles(1);
+        check(trim == calibrated && lock && state == LOCKED,
+              $sformatf("override released: code %0d after release, calibrated %0d", trim, calibrated));
+    endtask
+
+    task automatic override_at_end;
+        start_up(8);
+        cycles(2);
+        write_reg(3'd2, 8'd31);
+        write_reg(3'd0, 8'h0b);
+        wait_state(LOCKED, 600, waited);
+        check(waited >= 0 && trim == 5'd31, $sformatf("override at 31: locked with code %0d", trim));
+        write_reg(3'd0, 8'h03);
+        cycles(1);
+        check(trim == 5'd16, $sformatf("override at 31: code %0d after release", trim));
+        env.scale  = 0.95;
+        trim_steps = 0;
+        trim_jumps = 0;
+        wait_state(ALIGN, 20, waited);
+        check(waited >= 0 && lol, "override at 31: loss of lock");
+        wait_state(LOCKED, 400, waited);
+        check(waited >= 0 && trim_steps > 0 && trim_jumps == 0 && trim >= 5'd10 && trim <= 5'd22 && !cal_fail,
+              $sformatf("override at 31: relock and trim from 16 to %0d in %0d steps", trim, trim_steps));
     endtask
 
     task automatic overrides;
@@ -536,11 +610,16 @@ module unit_test;
         trim_end;
         loss_of_lock;
         standby_refresh;
+        standby_drift;
+        override_released;
+        override_at_end;
         overrides;
 
         check(overlaps == 0, $sformatf("preset and pump_en never high together (%0d cycles)", overlaps));
         check(lock_errors == 0, $sformatf("lock after exactly 8 win samples (%0d errors)", lock_errors));
         check(sequence_errors == 0, $sformatf("preset, start and pump_en in order (%0d errors)", sequence_errors));
+        check(clk_en_errors == 0, $sformatf("clk_en follows lock (%0d cycles apart)", clk_en_errors));
+        check(trim_wraps == 0, $sformatf("trim never wraps between 0 and 31 (%0d wraps)", trim_wraps));
         $display("failures = %0d", failures);
         $display("checks = %0d", checks);
         if (failures != 0)

@@ -26,6 +26,10 @@ namespace eval logic {
     variable drift_pct 5.0              ;# D, until the delay_line bench's drift_pct is at hand
     variable count_margin 0.005         ;# the model's ring against its curve, with room
     variable runs_at_once 4             ;# LOGIC_RUNS_AT_ONCE may lower it
+    variable clock_gain 1e6             ;# V/(V s) of the clock activity sum
+    variable gated_share 0.05           ;# clock activity of a gated cycle, share of one at half the supply
+    variable lol_limit 10               ;# cycles from a standby exit to lol with the ring out of the window
+    variable step_compares {late 3 tc 8 slower 30}    ;# compares after a preset at which each band-step rule acts
     variable registers {CTRL 0 BAND 1 TRIM 2 STATUS 3 CODES 4 COUNT 5}
     variable states {BIAS 0 SEARCH 1 ALIGN 2 ACQUIRE 3 TRIM 4 LOCKED 5 STANDBY 6 FAIL 7}
 }
@@ -241,6 +245,20 @@ proc logic::drift_supply {ramp hold} {
     lappend points 1e7 $low
     return [list "Vdrift drift_start 0 1e6" \
         "Bvdd vdd 0 v = pwl(time*1e6 - v(drift_start), [join $points {, }])"]
+}
+
+# Supply that ramps from vdd to a level over ramp seconds once the source
+# step_start holds the start time in microseconds, and stays there.
+proc logic::step_supply {level ramp} {
+    variable vdd
+    foreach {name value} [list level $level ramp $ramp] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "logic::step_supply: $name must be a positive number, got \"$value\""
+        }
+    }
+    set points [list -1e7 $vdd 0 $vdd [format %.6g [expr {$ramp * 1e6}]] $level 1e7 $level]
+    return [list "Vstep step_start 0 1e6" \
+        "Bvdd vdd 0 v = pwl(time*1e6 - v(step_start), [join $points {, }])"]
 }
 
 # CONTROL STEPS
@@ -471,6 +489,17 @@ proc logic::bit {value supply} {
     return x
 }
 
+# The state from the sum of its bits' levels, each from 0 to 1, or x when
+# the sum is not within 0.2 of a state.
+proc logic::state_code {value} {
+    set value [measure::to_double state value $value]
+    set code [expr {round($value)}]
+    if {abs($value - $code) > 0.2 || $code < 0 || $code > 7} {
+        return x
+    }
+    return $code
+}
+
 # Bits from the highest down as a number, or x when any bit is x.
 proc logic::word {bits} {
     set value 0
@@ -487,14 +516,15 @@ proc logic::word {bits} {
 }
 
 # One record a reference cycle, read sample_delay after each rising edge from
-# a table on the print step's grid: the time, supply, vctrl, the pins as bits,
-# the address on rd_addr and the data it gave, and the band and trim in use.
+# a table on the print step's grid: the time, supply, vctrl, the pins and
+# clk_en as bits, the address on rd_addr and the data it gave, the band and
+# trim in use, the state, and the clock activity sum.
 proc logic::cycles {table} {
     variable tref
     variable first_edge
     variable sample_delay
     variable print_step
-    set names {supply v(enable) v(standby) v(wr_en) v(lock) v(lol) vctrl}
+    set names {supply v(enable) v(standby) v(wr_en) v(lock) v(lol) vctrl clk_en state clock}
     foreach bit {2 1 0} {
         lappend names v(rd_addr$bit) band$bit
     }
@@ -520,10 +550,13 @@ proc logic::cycles {table} {
             error "logic::cycles: the table is not on a [expr {$print_step * 1e9}] ns grid near [format %.3g $moment] s"
         }
         set supply [lindex [dict get $columns supply] $index]
-        set record [dict create k $k time $moment supply $supply vctrl [lindex [dict get $columns vctrl] $index]]
+        set record [dict create k $k time $moment supply $supply vctrl [lindex [dict get $columns vctrl] $index] \
+            clock [lindex [dict get $columns clock] $index]]
         foreach pin {enable standby wr_en lock lol} {
             dict set record $pin [bit [lindex [dict get $columns v($pin)] $index] $supply]
         }
+        dict set record clk_en [bit [lindex [dict get $columns clk_en] $index] $supply]
+        dict set record state [state_code [lindex [dict get $columns state] $index]]
         foreach {key pattern bits} {address v(rd_addr%d) 3 data v(rd_data%d) 8 band band%d 3 trim trim%d 5} {
             set levels {}
             for {set bit [expr {$bits - 1}]} {$bit >= 0} {incr bit -1} {
@@ -1090,6 +1123,264 @@ proc logic::judge_override {cycles events written} {
     return [dict create checks $checks figures $figures]
 }
 
+# CLOCK GATING
+
+# Cycles within (from, to) in which clk_en is high or clk_out ran: the clock
+# sum rose by more than gated_share of a cycle at half the supply.
+proc logic::clock_cycles {cycles from to} {
+    variable tref
+    variable vdd
+    variable clock_gain
+    variable gated_share
+    set limit [expr {$gated_share * $vdd / 2 * $tref * $clock_gain}]
+    set count 0
+    set previous {}
+    foreach record $cycles {
+        set time [dict get $record time]
+        if {$time > $from && $time < $to && $previous ne {}} {
+            set rise [expr {[dict get $record clock] - [dict get $previous clock]}]
+            if {[dict get $record clk_en] ne 0 || $rise > $limit} {
+                incr count
+            }
+        }
+        set previous $record
+    }
+    return $count
+}
+
+# The check that the clock is gated from a moment until lock returns, and
+# runs again in the cycles after it.
+proc logic::gate_check {cycles from lock end} {
+    variable after_lock
+    variable tref
+    if {$from eq {} || $lock eq {}} {
+        return [check gated 0 "no loss of lock or no relock to judge the gate by"]
+    }
+    set ran [clock_cycles $cycles $from $lock]
+    set resumed [clock_cycles $cycles [expr {$lock + $tref}] [expr {min($end, $lock + $after_lock * $tref)}]]
+    return [check gated [expr {$ran == 0 && $resumed > 0}] \
+        "$ran cycles with the clock running from [us $from] us to the relock, $resumed running after it"]
+}
+
+# Bands in use within [from, to], one entry a change.
+proc logic::band_path {cycles from to} {
+    return [lmap change [changes [between $cycles $from $to] band] {lindex $change 1}]
+}
+
+# The first record of a state within [from, to], or an empty list.
+proc logic::first_state {cycles state from to} {
+    foreach record [between $cycles $from $to] {
+        if {[dict get $record state] eq $state} {
+            return $record
+        }
+    }
+    return {}
+}
+
+# A loss of lock while locked: lol rises with lock falling, the clock is
+# gated until lock returns in the same band at the reference rate, and no
+# cal_fail.
+proc logic::judge_loss_of_lock {cycles events band} {
+    variable tref
+    set checks {}
+    set figures {}
+    set end [dict get $events end]
+    set first [lindex [dict get $events lock_rises] 0]
+    set lost {}
+    if {$first ne {}} {
+        foreach record [between $cycles $first $end] {
+            if {[dict get $record lol] eq 1} {
+                set lost $record
+                break
+            }
+        }
+    }
+    if {$lost eq {}} {
+        lappend checks [check lol 0 "no lol after the first lock"]
+        set from {}
+    } else {
+        set from [dict get $lost time]
+        lappend checks [check lol [expr {[dict get $lost lock] eq 0}] \
+            "lol at [us $from] us with lock [dict get $lost lock]"]
+    }
+    set lock [expr {$from eq {} ? {} : [first_after [dict get $events lock_rises] $from]}]
+    lappend checks [gate_check $cycles $from $lock $end]
+
+    set codes [expr {$lock eq {} ? {} : [read_after $cycles CODES [expr {$lock + $tref}]]}]
+    lappend checks [check relock [expr {$codes ne {} && [dict get $codes band] eq $band}] \
+        [expr {$lock eq {} ? "no relock" : "relock [format %.0f [expr {($lock - $from) / $tref}]] cycles after lol, CODES [expr {$codes eq {} ? {not read} : $codes}]"}]]
+    if {$lock eq {}} {
+        lappend checks [check rate 0 "no relock"]
+    } else {
+        lappend checks [rate_check $events [expr {$lock - 4 * $tref}] $end]
+        dict set figures lol_relock_cycles [format %.0f [expr {($lock - $from) / $tref}]]
+    }
+    set failed [any_status $cycles cal_fail 1 0 $end]
+    lappend checks [check no_fail [expr {!$failed}] "cal_fail [expr {$failed ? {read} : {not read}}]"]
+    return [dict create checks $checks figures $figures]
+}
+
+# Standby exit with the ring moved out of its band: lol within lol_limit
+# cycles of the exit, one band step to to_band, lock there at the reference
+# rate, the clock gated from the exit until then, and no cal_fail.
+proc logic::judge_standby_drift {cycles events from_band to_band} {
+    variable tref
+    variable lol_limit
+    set checks {}
+    set figures {}
+    set end [dict get $events end]
+    set leave [lindex [dict get $events standby_falls] 0]
+    if {$leave eq {}} {
+        foreach name {lol step relock rate gated no_fail} {
+            lappend checks [check $name 0 "standby did not fall"]
+        }
+        return [dict create checks $checks figures $figures]
+    }
+    set lost {}
+    foreach record [between $cycles $leave $end] {
+        if {[dict get $record lol] eq 1} {
+            set lost [dict get $record time]
+            break
+        }
+    }
+    set after [expr {$lost eq {} ? {} : ($lost - $leave) / $tref}]
+    lappend checks [check lol [expr {$after ne {} && $after <= $lol_limit}] \
+        [expr {$after eq {} ? "no lol after the exit" : "lol [format %.1f $after] cycles after the exit, limit $lol_limit"}]]
+
+    set path [band_path $cycles $leave $end]
+    lappend checks [check step [expr {$path eq [list $from_band $to_band]}] \
+        "bands in use [join $path { then }], expected $from_band then $to_band"]
+
+    set lock [first_after [dict get $events lock_rises] $leave]
+    set codes [expr {$lock eq {} ? {} : [read_after $cycles CODES [expr {$lock + $tref}]]}]
+    lappend checks [check relock [expr {$codes ne {} && [dict get $codes band] eq $to_band}] \
+        [expr {$lock eq {} ? "no relock" : "relock [format %.1f [expr {($lock - $leave) / $tref}]] cycles after the exit, CODES [expr {$codes eq {} ? {not read} : $codes}]"}]]
+    if {$lock eq {}} {
+        lappend checks [check rate 0 "no relock"]
+    } else {
+        lappend checks [rate_check $events [expr {$lock - 4 * $tref}] $end]
+        dict set figures drift_relock_cycles [format %.1f [expr {($lock - $leave) / $tref}]]
+    }
+    lappend checks [gate_check $cycles $leave $lock $end]
+    set failed [any_status $cycles cal_fail 1 0 $end]
+    lappend checks [check no_fail [expr {!$failed}] "cal_fail [expr {$failed ? {read} : {not read}}]"]
+    return [dict create checks $checks figures $figures]
+}
+
+# The trim codes around the override. Writes: the release of the first
+# override, the second override and its release. The pump takes 31 under
+# the first override, the centre code after its release, steps one code at
+# a time from it after the relock, takes 31 again under the second override
+# and the calibrated code after its release; no step between 0 and 31 and no
+# cal_fail anywhere.
+proc logic::judge_trim_override {cycles events} {
+    variable tref
+    set checks {}
+    set figures {}
+    set end [dict get $events end]
+    set names {override released relock one_code_a_step calibrated no_wrap}
+    set writes [dict get $events writes]
+    set first [lindex [dict get $events lock_rises] 0]
+    set leave [lindex [dict get $events standby_falls] 0]
+    if {[llength $writes] != 6 || $first eq {} || $leave eq {}} {
+        foreach name $names {
+            lappend checks [check $name 0 "[llength $writes] writes, needs 6, with a lock and a standby exit"]
+        }
+        return [dict create checks $checks figures $figures]
+    }
+    lassign [lrange $writes 3 end] release again restore
+    set settle [expr {2 * $tref}]
+    set enter [lindex [dict get $events standby_rises] 0]
+
+    set held [lsort -unique [lmap record [between $cycles $first $release] {dict get $record trim}]]
+    lappend checks [check override [expr {$held eq {31}}] "trim [join $held { }] from lock to the release"]
+
+    set centre [lsort -unique [lmap record [between $cycles [expr {$release + $settle}] $enter] {dict get $record trim}]]
+    lappend checks [check released [expr {$centre eq {16}}] "trim [join $centre { }] after the release"]
+
+    set lock [first_after [dict get $events lock_rises] $leave]
+    set failed [any_status $cycles cal_fail 1 0 $end]
+    lappend checks [check relock [expr {$lock ne {} && $lock < $again}] \
+        [expr {$lock eq {} ? "no relock after standby" : "relock at [us $lock] us"}]]
+
+    set steps [changes [between $cycles $leave $again] trim]
+    set codes [lmap step $steps {lindex $step 1}]
+    set single [expr {[lindex $codes 0] eq 16 && [llength $codes] > 1}]
+    foreach earlier [lrange $codes 0 end-1] later [lrange $codes 1 end] {
+        if {"x" in [list $earlier $later] || abs($later - $earlier) != 1} {
+            set single 0
+        }
+    }
+    lappend checks [check one_code_a_step $single "trim codes [join $codes { }] after the relock"]
+
+    set calibrated [lindex $codes end]
+    set under [lsort -unique [lmap record [between $cycles [expr {$again + $settle}] $restore] {dict get $record trim}]]
+    set back [lsort -unique [lmap record [between $cycles [expr {$restore + $settle}] $end] {dict get $record trim}]]
+    lappend checks [check calibrated [expr {$under eq {31} && $back eq [list $calibrated] && $calibrated ne 31}] \
+        "trim [join $under { }] under the second override, [join $back { }] after it, calibrated $calibrated"]
+    dict set figures override_calibrated_code $calibrated
+
+    set wraps 0
+    foreach earlier [lrange $cycles 0 end-1] later [lrange $cycles 1 end] {
+        if {[lsort [list [dict get $earlier trim] [dict get $later trim]]] eq {0 31}} {
+            incr wraps
+        }
+    }
+    lappend checks [check no_wrap [expr {$wraps == 0 && !$failed}] \
+        "$wraps steps between 0 and 31, cal_fail [expr {$failed ? {read} : {not read}}]"]
+    return [dict create checks $checks figures $figures]
+}
+
+# A watchdog case: from from_band, handed to acquire, exactly one step to
+# to_band with no lock before it, taken a number of compares after acquire
+# began that lies within the range given, then lock at the reference rate
+# and no cal_fail.
+proc logic::judge_watchdog {cycles events from_band to_band range prefix} {
+    variable tref
+    variable states
+    set checks {}
+    set figures {}
+    set end [dict get $events end]
+    set start [first_state $cycles [dict get $states ACQUIRE] 0 $end]
+    set moved {}
+    if {$start ne {}} {
+        foreach record [between $cycles [dict get $start time] $end] {
+            if {[dict get $record band] ne $from_band} {
+                set moved $record
+                break
+            }
+        }
+    }
+    set path [band_path $cycles [expr {$start eq {} ? 0 : [dict get $start time]}] $end]
+    set early_lock [expr {$moved ne {} && [first_after [dict get $events lock_rises] 0] ne {}
+        && [first_after [dict get $events lock_rises] 0] < [dict get $moved time]}]
+    lappend checks [check step [expr {$path eq [list $from_band $to_band] && !$early_lock}] \
+        "bands in use [join $path { then }], expected $from_band then $to_band, lock before the step: [expr {$early_lock ? {yes} : {no}}]"]
+
+    if {$moved eq {}} {
+        lappend checks [check at 0 "no band step"]
+    } else {
+        set compares [expr {[dict get $moved k] - [dict get $start k]}]
+        lassign $range least most
+        lappend checks [check at [expr {$compares >= $least && $compares <= $most}] \
+            "step $compares compares after acquire began, expected $least to $most"]
+        dict set figures ${prefix}_step_compares $compares
+    }
+
+    set lock [expr {$moved eq {} ? {} : [first_after [dict get $events lock_rises] [dict get $moved time]]}]
+    set codes [expr {$lock eq {} ? {} : [read_after $cycles CODES [expr {$lock + $tref}]]}]
+    lappend checks [check lock [expr {$codes ne {} && [dict get $codes band] eq $to_band}] \
+        [expr {$lock eq {} ? "no lock after the step" : "lock at [us $lock] us, CODES [expr {$codes eq {} ? {not read} : $codes}]"}]]
+    if {$lock eq {}} {
+        lappend checks [check rate 0 "no lock"]
+    } else {
+        lappend checks [rate_check $events [expr {$lock - 4 * $tref}] $end]
+    }
+    set failed [any_status $cycles cal_fail 1 0 $end]
+    lappend checks [check no_fail [expr {!$failed}] "cal_fail [expr {$failed ? {read} : {not read}}]"]
+    return [dict create checks $checks figures $figures]
+}
+
 # CASES
 # Runs share a cold start where a case needs lock first. Each run lists its
 # cases with the names of their checks and the judge that makes them.
@@ -1121,6 +1412,7 @@ proc logic::runs {parameters} {
     variable tref
     variable lock_limit
     variable after_lock
+    variable step_compares
     set locked {v(lock) > 0.9}
     set failed {fail_level 0.5}
     set names(lock) {lock lock_time rate band count no_fail}
@@ -1211,6 +1503,65 @@ proc logic::runs {parameters} {
     lappend runs [dict create name random_early template core parameters {} read {3 4 5} \
         early [bit_source Vearly_random early_random $bits] steps $steps \
         cases [list [list random_early {one_code_a_step moved frozen lock_held} judge_random_early]]]
+
+    # MODE CHANGES
+    # Band 1 at N = 8 is handed to acquire as in the band-step runs, so that
+    # lock comes without a search. The supply gain moves the ring 10% over
+    # the 90 mV from vdd down to the bottom of the supply range.
+    set low [lindex $supply_ends 0]
+    set gain [format %.6g [expr {0.1 / ($vdd - $low)}]]
+    set band1 [list {at 115e-9} {write CTRL 7} {write BAND 1} [list until $acquire 1e-6] {write CTRL 3} \
+        [list until $locked 1e-6] [list cycles $after_lock]]
+
+    # Band 1 runs 9.5% fast at vpre, so the ring 10% slower in standby
+    # leaves it 1.5% slow there and band 0 must take over. A ring slower
+    # than about 3% at vpre gives early compares, because sel then opens
+    # after the reference edge, and reaches band 0 only through the lock
+    # watchdog after a long slide.
+    set overrides [scaled $parameters [expr {1.095 * 8 * 100e6 / [model::ring_frequency $parameters 1 $vpre]}]]
+    dict set overrides phemul_supply_gain $gain
+    lappend runs [dict create name standby_drift template ip parameters $overrides read {3 4 5} \
+        supply [step_supply $low 100e-9] \
+        steps [list {*}$band1 {set vstandby 1} {cycles 20} {start vstep} {cycles 60} {set vstandby 0} \
+            [list until $locked 1e-6 $failed] [list cycles $after_lock]] \
+        cases [list [list standby_drift {lol step relock rate gated no_fail} {judge_standby_drift 1 0}]]]
+
+    # The ring steps 5% slower while locked, which band 1 still covers.
+    lappend runs [dict create name loss_of_lock template ip parameters [dict create phemul_supply_gain $gain] \
+        read {3 4 5} supply [step_supply [expr {$vdd - 0.5 * ($vdd - $low)}] 1e-9] \
+        steps [list {*}$band1 {start vstep} {cycles 10} [list until $locked 1e-6 $failed] [list cycles $after_lock]] \
+        cases [list [list loss_of_lock {lol gated relock rate no_fail} {judge_loss_of_lock 1}]]]
+
+    # The trim override holds code 31 through the first lock (CTRL 15 is
+    # N = 8 with both overrides) and is released before the trim has run. A
+    # standby exit relocks and runs the trim, and a second override at 31 is
+    # set and released once it is frozen.
+    lappend runs [dict create name trim_override template ip parameters {} read {3 4 5} \
+        steps [list {at 115e-9} {write TRIM 31} {write BAND 1} {write CTRL 15} [list until $locked 1e-6] \
+            [list cycles $after_lock] {write CTRL 3} {cycles 5} {set vstandby 1} {cycles 10} {set vstandby 0} \
+            [list until $locked 1e-6 $failed] [list until $locked_state 2e-6 $failed] [list cycles $after_lock] \
+            {write CTRL 11} [list cycles $after_lock] {write CTRL 3} [list cycles $after_lock]] \
+        cases [list [list trim_override {override released relock one_code_a_step calibrated no_wrap} judge_trim_override]]]
+
+    # WATCHDOGS
+    # In the tc run band 2 runs at 64% of its curve, so the terminal count
+    # advances about five times in the first eight compares. In the lock run
+    # band 2 runs 700 MHz at vpre and flattens to 390 MHz at the window's
+    # bottom, so its early compares pull it into a lock at half the
+    # reference rate, after the tc rule has passed it.
+    set slow {}
+    foreach point {0 1 2 3} {
+        dict set slow phemul_f2_$point [format %.6g [expr {0.64 * [model::parameter $parameters phemul_f2_$point]}]]
+    }
+    set half {phemul_f2_0 390e6 phemul_f2_1 410e6 phemul_f2_2 600e6 phemul_f2_3 700e6}
+    set tc [dict get $step_compares tc]
+    set ranges [list tc [list $tc $tc] lock [list [expr {$tc + 1}] [expr {[dict get $step_compares slower] - 1}]]]
+    foreach {name overrides} [list tc $slow lock $half] {
+        lappend runs [dict create name ${name}_watchdog template ip parameters $overrides read {3 4 5} \
+            steps [list {*}$handed [list until $locked 1.5e-6 $failed] [list cycles $after_lock]] \
+            cases [list [list ${name}_watchdog {step at lock rate no_fail} \
+                [list judge_watchdog 2 1 [dict get $ranges $name] $name]]]]
+    }
 
     # OVERRIDES AND READ-BACK
     # CTRL 14 is N = 7 with both overrides. Band 2 holds 700 MHz inside its

@@ -22,7 +22,8 @@ namespace eval test_logic {
 # leaves out.
 proc test_logic::record {k args} {
     set record [dict create k $k time [expr {5e-9 + $k * 1e-8 + 4e-9}] supply 1.8 vctrl 1.0 \
-        enable 1 standby 0 wr_en 0 lock 0 lol 0 address 3 data 0 band 2 trim 16]
+        enable 1 standby 0 wr_en 0 lock 0 lol 0 address 3 data 0 band 2 trim 16 \
+        clk_en 0 state 3 clock [expr {0.009 * $k}]]
     return [dict merge $record $args]
 }
 
@@ -213,6 +214,16 @@ test logic_bit_and_word {
     expect_error {logic::word {1 2}} {*not a bit*}
 }
 
+test logic_state_code {
+    expect_equal [logic::state_code 5.0] 5
+    expect_equal [logic::state_code 2.85] 3
+    expect_equal [logic::state_code 0.1] 0
+    expect_equal [logic::state_code 3.5] x
+    expect_equal [logic::state_code 7.6] x
+    expect_equal [logic::state_code -0.9] x
+    expect_error {logic::state_code high} {*not a number*}
+}
+
 test logic_fields_known_answer {
     expect_equal [logic::fields STATUS 41] {lock 1 lol 0 cal_fail 0 state 5}
     expect_equal [logic::fields STATUS 42] {lock 0 lol 1 cal_fail 0 state 5}
@@ -233,6 +244,10 @@ test logic_cycles_from_a_run {
     expect_equal [lmap record $cycles {dict get $record lock}] {0 0 0 1 1}
     expect_equal [lmap record $cycles {dict get $record band}] {0 7 7 7 7}
     expect_equal [lmap record $cycles {dict get $record trim}] {16 16 16 16 17}
+    expect_equal [lmap record $cycles {dict get $record clk_en}] {0 0 0 1 1}
+    expect_equal [lmap record $cycles {dict get $record state}] {0 1 3 4 4}
+    expect_close [dict get [lindex $cycles 3] clock] 0.0036 1e-9
+    expect_close [dict get [lindex $cycles 4] clock] 0.0126 1e-9
     expect_close [dict get [lindex $cycles 2] vctrl] 1.18 1e-9
     expect_close [dict get [lindex $cycles 2] time] 29e-9 1e-15
     expect_close [dict get $events enable] 0.5e-9 1e-15
@@ -256,6 +271,8 @@ test logic_cycles_bad_tables {
     }
     expect_error {logic::cycles $short} {*before the first reference edge*}
     expect_error {logic::cycles [dict remove $table vctrl]} {*no column vctrl*}
+    expect_error {logic::cycles [dict remove $table state]} {*no column state*}
+    expect_error {logic::cycles [dict remove $table clock]} {*no column clock*}
     dict set table time [lmap time [dict get $table time] {expr {2 * $time}}]
     expect_error {logic::cycles $table} {*not on a 1.0 ns grid*}
 }
@@ -630,8 +647,9 @@ test logic_runs_are_whole {
         }
         logic::control [dict get $run steps]
     }
-    expect_equal $names {cold_n5 cold_n6 cold_n7 cold_n8 cal_fail slow slow_3pct fast random_early override}
-    expect_equal $checks 63
+    expect_equal $names {cold_n5 cold_n6 cold_n7 cold_n8 cal_fail slow slow_3pct fast random_early
+        standby_drift loss_of_lock trim_override tc_watchdog lock_watchdog override}
+    expect_equal $checks 90
 }
 
 test logic_decks_fill_every_placeholder {

@@ -104,6 +104,13 @@ Atc_toggle dtc_tie dtc_sense null null dtc_half null tc_toggle
 Atc_out [dtc_half] [tc_half] tc_drive
 .model tc_drive dac_bridge out_low=0 out_high=1 out_undef=0.5 input_load=0 t_rise=50p t_fall=50p
 
+* CLOCK ACTIVITY
+* clk_out charges clock_sum by 1 mV a nanosecond a volt, so that each
+* reference cycle of the 1 ns table shows whether the output ran.
+Gclock 0 clock_sum clk_out 0 1m
+Cclock clock_sum 0 1n
+Rclock clock_sum 0 1T
+
 * STOP CONDITIONS
 * Run steps wait on these B sources, because in ngspice 45 a stop condition
 * on a node driven by a dac_bridge only held while the node was high.
@@ -120,7 +127,7 @@ Bfail fail_level 0 v = v(cal_fail) / {vdd}
 + v(rd_addr2) v(rd_addr1) v(rd_addr0)
 + v(rd_data7) v(rd_data6) v(rd_data5) v(rd_data4) v(rd_data3) v(rd_data2) v(rd_data1) v(rd_data0)
 + v(vctrl) v(band2) v(band1) v(band0) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-+ v(state_code) v(fail_level) v(tc_half) v(early_random) v(early_logic)
++ v(state_code) v(fail_level) v(tc_half) v(early_random) v(early_logic) v(clk_en) v(clock_sum)
 
 .control
 pre_osdi $OSDI
@@ -130,9 +137,11 @@ $RUN
 
 * TABLE
 let supply = v(vdd)
+let state = v(state_code)
+let clock = v(clock_sum)
 wrdata table.txt supply v(tc_half) v(enable) v(standby) v(wr_en) v(lock) v(lol)
 + v(rd_addr2) v(rd_addr1) v(rd_addr0)
 + v(rd_data7) v(rd_data6) v(rd_data5) v(rd_data4) v(rd_data3) v(rd_data2) v(rd_data1) v(rd_data0)
-+ vctrl band2 band1 band0 trim4 trim3 trim2 trim1 trim0
++ vctrl band2 band1 band0 trim4 trim3 trim2 trim1 trim0 clk_en state clock
 .endc
 .end

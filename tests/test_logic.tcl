@@ -647,8 +647,9 @@ test logic_runs_are_whole {
         }
         logic::control [dict get $run steps]
     }
-    expect_equal $names {cold_n5 cold_n6 cold_n7 cold_n8 cal_fail slow slow_3pct fast random_early
+    set expected {cold_n5 cold_n6 cold_n7 cold_n8 cal_fail slow slow_3pct fast random_early
         standby_drift loss_of_lock trim_override tc_watchdog lock_watchdog override}
+    expect_equal $names [lrange $expected 0 end]
     expect_equal $checks 90
 }
 

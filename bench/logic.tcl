@@ -1354,8 +1354,8 @@ proc logic::judge_watchdog {cycles events from_band to_band range prefix} {
     set path [band_path $cycles [expr {$start eq {} ? 0 : [dict get $start time]}] $end]
     set early_lock [expr {$moved ne {} && [first_after [dict get $events lock_rises] 0] ne {}
         && [first_after [dict get $events lock_rises] 0] < [dict get $moved time]}]
-    lappend checks [check step [expr {$path eq [list $from_band $to_band] && !$early_lock}] \
-        "bands in use [join $path { then }], expected $from_band then $to_band, lock before the step: [expr {$early_lock ? {yes} : {no}}]"]
+    lappend checks [check step [expr {$start ne {} && $path eq [list $from_band $to_band] && !$early_lock}] \
+        [expr {$start eq {} ? "no ACQUIRE read" : "bands in use [join $path { then }], expected $from_band then $to_band, lock before the step: [expr {$early_lock ? {yes} : {no}}]"}]]
 
     if {$moved eq {}} {
         lappend checks [check at 0 "no band step"]

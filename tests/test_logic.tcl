@@ -622,6 +622,244 @@ test logic_judge_override {
     expect_equal [test_logic::passed [logic::judge_override $cycles $events $written]] {registers codes status no_search}
 }
 
+# The clock runs 9 mV of clock sum a cycle, except in the cycles of the
+# gap list, where it is gated with clk_en low. runt gives one gated cycle
+# a small rise, and enabled one gated cycle clk_en high.
+proc test_logic::gating {last gap args} {
+    set options [dict merge {runt {} enabled {}} $args]
+    set sum 0.0
+    set result {}
+    for {set k 0} {$k <= $last} {incr k} {
+        set gated [expr {$k in $gap}]
+        if {$k > 0} {
+            set sum [expr {$sum + ($gated ? ($k == [dict get $options runt] ? 0.002 : 0.0) : 0.009)}]
+        }
+        lappend result [list clock $sum clk_en [expr {$gated && $k != [dict get $options enabled] ? 0 : 1}]]
+    }
+    return $result
+}
+
+proc test_logic::range {from to} {
+    set result {}
+    for {set k $from} {$k <= $to} {incr k} {
+        lappend result $k
+    }
+    return $result
+}
+
+test logic_step_supply_known_answer {
+    lassign [logic::step_supply 1.71 100e-9] source supply
+    expect_equal $source "Vstep step_start 0 1e6"
+    expect_equal $supply "Bvdd vdd 0 v = pwl(time*1e6 - v(step_start), -1e7, 1.8, 0, 1.8, 0.1, 1.71, 1e7, 1.71)"
+    expect_error {logic::step_supply 0 1e-9} {*level must be a positive number*}
+    expect_error {logic::step_supply 1.71 x} {*ramp must be a positive number*}
+}
+
+test logic_clock_cycles_known_answer {
+    set gap [test_logic::range 11 19]
+    set levels [test_logic::gating 30 $gap]
+    set cycles [test_logic::build 30 [list apply {{levels k} {lindex $levels $k}} $levels]]
+    set from [test_logic::cycle_time 10]
+    set lock [expr {[test_logic::cycle_time 20] - 3.6e-9}]
+    expect_equal [logic::clock_cycles $cycles $from $lock] 0
+    # the cycles around the gap ran, nine full ones after it
+    expect_equal [logic::clock_cycles $cycles 0 $from] 9
+    expect_equal [logic::clock_cycles $cycles $lock [test_logic::cycle_time 30]] 10
+    expect_equal [lindex [logic::gate_check $cycles $from $lock 1.0] 1] 1
+    foreach option {runt enabled} {
+        set levels [test_logic::gating 30 $gap $option 15]
+        set cycles [test_logic::build 30 [list apply {{levels k} {lindex $levels $k}} $levels]]
+        expect_equal [logic::clock_cycles $cycles $from $lock] 1
+        expect_equal [lindex [logic::gate_check $cycles $from $lock 1.0] 1] 0
+    }
+    # a gate that never opens again fails, and so does a missing lol or relock
+    set levels [test_logic::gating 30 [test_logic::range 11 30]]
+    set cycles [test_logic::build 30 [list apply {{levels k} {lindex $levels $k}} $levels]]
+    expect_equal [lindex [logic::gate_check $cycles $from $lock 1.0] 1] 0
+    expect_equal [lindex [logic::gate_check $cycles {} $lock 1.0] 1] 0
+    expect_equal [lindex [logic::gate_check $cycles $from {} 1.0] 1] 0
+}
+
+# Lock at 0.3 us, lol read from cycle 60 with the clock gated, lock back at
+# cycle 81 in band 1.
+proc test_logic::loss {args} {
+    set options [dict merge {lol 60 lock_at_lol 0 gap {} codes 129 status 33 relock 81} $args]
+    set lol [dict get $options lol]
+    set relock [dict get $options relock]
+    set gap [dict get $options gap]
+    if {$gap eq {} && $lol ne {}} {
+        set gap [range [expr {$lol + 1}] [expr {$relock - 1}]]
+    }
+    set levels [gating 110 $gap]
+    set cycles [build 110 [list apply {{options levels lol relock k} {
+        set lost [expr {$lol ne {} && $k >= $lol}]
+        set lock [expr {$k < 30 ? 0 : $lost && $k < $relock ? ($k == $lol ? [dict get $options lock_at_lol] : 0) : 1}]
+        set status [expr {$k > $relock ? [dict get $options status] : 33}]
+        set codes [expr {$k > $relock ? [dict get $options codes] : 129}]
+        return [concat [test_logic::register_at $k {3 4 5} [dict create 3 $status 4 $codes 5 0]] \
+            [lindex $levels $k] lock $lock lol $lost band 1]
+    }} $options $levels $lol $relock]]
+    set events [events lock_rises [list 3e-7 [expr {[cycle_time $relock] - 3.6e-9}]] \
+        tc_rises [tc_every [expr {[dict exists $args tc] ? [dict get $args tc] : 20e-9}] 7e-7 1.1e-6] end 1.11e-6]
+    return [list $cycles $events]
+}
+
+test logic_judge_loss_of_lock {
+    lassign [test_logic::loss] cycles events
+    set result [logic::judge_loss_of_lock $cycles $events 1]
+    expect_equal [test_logic::passed $result] {}
+    expect_equal [dict get $result figures] {lol_relock_cycles 21}
+    expect_equal [test_logic::passed [logic::judge_loss_of_lock $cycles $events 2]] relock
+    lassign [test_logic::loss lock_at_lol 1] cycles events
+    expect_equal [test_logic::passed [logic::judge_loss_of_lock $cycles $events 1]] lol
+    lassign [test_logic::loss gap [test_logic::range 66 80]] cycles events
+    expect_equal [test_logic::passed [logic::judge_loss_of_lock $cycles $events 1]] gated
+    lassign [test_logic::loss codes 130] cycles events
+    expect_equal [test_logic::passed [logic::judge_loss_of_lock $cycles $events 1]] relock
+    lassign [test_logic::loss tc 40e-9] cycles events
+    expect_equal [test_logic::passed [logic::judge_loss_of_lock $cycles $events 1]] rate
+    lassign [test_logic::loss status 60] cycles events
+    expect_equal [test_logic::passed [logic::judge_loss_of_lock $cycles $events 1]] no_fail
+    lassign [test_logic::loss lol {} gap {}] cycles events
+    dict set events lock_rises {3e-7}
+    expect_equal [test_logic::passed [logic::judge_loss_of_lock $cycles $events 1]] {lol gated relock rate}
+}
+
+# Standby from cycle 40 to 100, lol read from cycle 108, band 1 until cycle
+# 115 and band 0 after it, lock back at cycle 140 with the clock gated from
+# the exit.
+proc test_logic::drifted {args} {
+    set options [dict merge {lol 108 path {1 0 0 115} codes 128 status 33 gap {}} $args]
+    set gap [expr {[dict get $options gap] eq {} ? [range 41 139] : [dict get $options gap]}]
+    set levels [gating 170 $gap]
+    set cycles [build 170 [list apply {{options levels k} {
+        foreach {band from} [dict get $options path] {
+            if {$k >= $from} {
+                set now $band
+            }
+        }
+        set lol [expr {[dict get $options lol] ne {} && $k >= [dict get $options lol]}]
+        set status [expr {$k > 140 ? [dict get $options status] : 24}]
+        set codes [expr {$k > 140 ? [dict get $options codes] : 129}]
+        return [concat [test_logic::register_at $k {3 4 5} [dict create 3 $status 4 $codes 5 0]] \
+            [lindex $levels $k] lock [expr {$k < 40 || $k >= 140}] lol $lol band $now standby [expr {$k > 40 && $k < 100}]]
+    }} $options $levels]]
+    set events [events standby_rises [list [expr {[cycle_time 40] - 3.5e-9}]] \
+        standby_falls [list [expr {[cycle_time 100] - 3.5e-9}]] \
+        lock_rises [list 2e-7 [expr {[cycle_time 140] - 3.6e-9}]] tc_rises [tc_every 20e-9 1.3e-6 1.7e-6] end 1.71e-6]
+    return [list $cycles $events]
+}
+
+test logic_judge_standby_drift {
+    lassign [test_logic::drifted] cycles events
+    set result [logic::judge_standby_drift $cycles $events 1 0]
+    expect_equal [test_logic::passed $result] {}
+    expect_equal [dict get $result figures] {drift_relock_cycles 40.0}
+    # lol after 11.4 cycles
+    lassign [test_logic::drifted lol 111] cycles events
+    expect_equal [test_logic::passed [logic::judge_standby_drift $cycles $events 1 0]] lol
+    lassign [test_logic::drifted path {1 0 0 115 1 120} codes 129] cycles events
+    expect_equal [test_logic::passed [logic::judge_standby_drift $cycles $events 1 0]] {step relock}
+    lassign [test_logic::drifted path {1 0}] cycles events
+    expect_equal [test_logic::passed [logic::judge_standby_drift $cycles $events 1 0]] step
+    lassign [test_logic::drifted gap [test_logic::range 41 129]] cycles events
+    expect_equal [test_logic::passed [logic::judge_standby_drift $cycles $events 1 0]] gated
+    lassign [test_logic::drifted status 60] cycles events
+    expect_equal [test_logic::passed [logic::judge_standby_drift $cycles $events 1 0]] no_fail
+    lassign [test_logic::drifted lol {}] cycles events
+    expect_equal [test_logic::passed [logic::judge_standby_drift $cycles $events 1 0]] lol
+    dict set events standby_falls {}
+    expect_equal [test_logic::passed [logic::judge_standby_drift $cycles $events 1 0]] {lol step relock rate gated no_fail}
+}
+
+# Trim codes {code from_k ...} from cycle 0; lock at cycles 30 and 140,
+# standby from 50 to 70, writes ending with the release at 40, the second
+# override at 300 and its release at 330.
+proc test_logic::override_trim {codes args} {
+    set options [dict merge {status 40} $args]
+    set cycles [build 360 [list apply {{codes options k} {
+        foreach {code from} $codes {
+            if {$k >= $from} {
+                set now $code
+            }
+        }
+        set status [expr {$k > 150 ? [dict get $options status] : 40}]
+        return [concat [test_logic::register_at $k {3 4 5} [dict create 3 $status 4 [expr {$now << 3 | 1}] 5 0]] trim $now]
+    }} $codes $options]]
+    set writes [lmap k {1 2 3 40 300 330} {expr {[test_logic::cycle_time $k] - 3.5e-9}}]
+    set events [events writes $writes lock_rises [list [cycle_time 30] [cycle_time 140]] \
+        standby_rises [list [cycle_time 50]] standby_falls [list [cycle_time 70]] end 3.61e-6]
+    return [list $cycles $events]
+}
+
+test logic_judge_trim_override {
+    set good {16 0 31 20 16 41 15 158 16 166 17 174 16 182 31 301 16 331}
+    lassign [test_logic::override_trim $good] cycles events
+    set result [logic::judge_trim_override $cycles $events]
+    expect_equal [test_logic::passed $result] {}
+    expect_equal [dict get $result figures] {override_calibrated_code 16}
+    # the override code kept after the release, as before the fix
+    lassign [test_logic::override_trim {16 0 31 20 30 158 29 166 31 301}] cycles events
+    expect_equal [test_logic::passed [logic::judge_trim_override $cycles $events]] {released one_code_a_step calibrated}
+    lassign [test_logic::override_trim {16 0 31 20 16 41 15 158 17 166 31 301 17 331}] cycles events
+    expect_equal [test_logic::passed [logic::judge_trim_override $cycles $events]] one_code_a_step
+    lassign [test_logic::override_trim {16 0 31 20 16 41 15 158 16 166 31 301 15 331}] cycles events
+    expect_equal [test_logic::passed [logic::judge_trim_override $cycles $events]] calibrated
+    lassign [test_logic::override_trim {16 0 31 20 16 41 15 158 16 166 31 301 0 320 16 331}] cycles events
+    expect_equal [test_logic::passed [logic::judge_trim_override $cycles $events]] {calibrated no_wrap}
+    lassign [test_logic::override_trim {16 0 16 41 15 158 16 166 31 301 16 331}] cycles events
+    expect_equal [test_logic::passed [logic::judge_trim_override $cycles $events]] override
+    lassign [test_logic::override_trim $good status 60] cycles events
+    expect_equal [test_logic::passed [logic::judge_trim_override $cycles $events]] no_wrap
+    lassign [test_logic::override_trim $good] cycles events
+    dict set events lock_rises [list [test_logic::cycle_time 30]]
+    expect_equal [test_logic::passed [logic::judge_trim_override $cycles $events]] relock
+    dict set events writes [lrange [dict get $events writes] 0 4]
+    expect_equal [test_logic::passed [logic::judge_trim_override $cycles $events]] \
+        {override released relock one_code_a_step calibrated no_wrap}
+}
+
+# ACQUIRE from cycle 30 in band 2, band 1 from cycle 38, lock at cycle 63.
+proc test_logic::watchdog {path args} {
+    set options [dict merge {codes 129 status 33 acquire 30} $args]
+    set cycles [build 80 [list apply {{path options k} {
+        foreach {band from} $path {
+            if {$k >= $from} {
+                set now $band
+            }
+        }
+        set state [expr {$k < [dict get $options acquire] ? 2 : $k < 63 ? 3 : 4}]
+        set status [expr {$k > 63 ? [dict get $options status] : 24}]
+        set codes [expr {$k > 63 ? [dict get $options codes] : 130}]
+        return [concat [test_logic::register_at $k {3 4 5} [dict create 3 $status 4 $codes 5 0]] band $now state $state]
+    }} $path $options]]
+    set lock [expr {[dict exists $args lock] ? [dict get $args lock] : [cycle_time 63] - 3.6e-9}]
+    set events [events lock_rises [list $lock] tc_rises [tc_every 20e-9 5.5e-7 8e-7] end 8.1e-7]
+    return [list $cycles $events]
+}
+
+test logic_judge_watchdog {
+    lassign [test_logic::watchdog {2 0 1 38}] cycles events
+    set result [logic::judge_watchdog $cycles $events 2 1 {8 8} tc]
+    expect_equal [test_logic::passed $result] {}
+    expect_equal [dict get $result figures] {tc_step_compares 8}
+    expect_equal [test_logic::passed [logic::judge_watchdog $cycles $events 2 1 {9 29} lock]] at
+    lassign [test_logic::watchdog {2 0 1 33}] cycles events
+    expect_equal [test_logic::passed [logic::judge_watchdog $cycles $events 2 1 {8 8} tc]] at
+    lassign [test_logic::watchdog {2 0 1 38} lock 3e-7] cycles events
+    expect_equal [test_logic::passed [logic::judge_watchdog $cycles $events 2 1 {8 8} tc]] {step lock rate}
+    lassign [test_logic::watchdog {2 0 1 38 0 45}] cycles events
+    expect_equal [test_logic::passed [logic::judge_watchdog $cycles $events 2 1 {8 8} tc]] step
+    lassign [test_logic::watchdog {2 0 1 38} codes 130] cycles events
+    expect_equal [test_logic::passed [logic::judge_watchdog $cycles $events 2 1 {8 8} tc]] lock
+    lassign [test_logic::watchdog {2 0 1 38} status 60] cycles events
+    expect_equal [test_logic::passed [logic::judge_watchdog $cycles $events 2 1 {8 8} tc]] no_fail
+    lassign [test_logic::watchdog {2 0}] cycles events
+    expect_equal [test_logic::passed [logic::judge_watchdog $cycles $events 2 1 {8 8} tc]] {step at lock rate}
+    lassign [test_logic::watchdog {2 0 1 38} acquire 100] cycles events
+    expect_equal [test_logic::passed [logic::judge_watchdog $cycles $events 2 1 {8 8} tc]] {step at lock rate}
+}
+
 test logic_judge_wrapper_fails_every_check {
     set case {broken {one two} {judge_drift 500e-9}}
     set result [logic::judge $case {} {}]

@@ -118,6 +118,11 @@ Each note gives what failed, why, and what fixed it. Figures are from the schema
 - **Cases that caught nothing.** Single-edit copies of the RTL (refresh pump without start, lock count, reversal limit, bias length, the two-step limit and the 48-cycle timeout) passed the first unit bench. Sequence and lock-count monitors, reversal and step-length checks, and the two-step and 48-cycle cases were added until each copy failed.
 
 - **Override case out of its band.** With the model's typical parameters taken from the model bench at tt, band 3 ends at 690 MHz, so the override case (N = 7, band 3 written) never locked and stopped after three of its four writes. The case now writes band 2, which holds 700 MHz inside its window.
+- **Standby exit with a drifted ring.** The exit went to align without a preset, and the band-step rules count from a preset, so a ring that had slowed in standby could only wait out the 48-cycle timeout or be caught by the lock watchdog. In the logic bench's standby_drift run (ring 10% slow, band 1 left 1.5% slow at vpre) the old logic raised no lol and reached band 0 through the lock watchdog after a half-rate lock, 65.5 cycles after the exit. Misses after the exit now count toward a loss of lock, which presets: lol comes 8.9 cycles after the exit and lock in band 0 after 42.5 (logic bench, model at its typical parameters).
+- **Override code kept after its release.** The trim register took the override code and kept it when the override was cleared, so in the trim_override run the pump stayed at code 31 after the release and the trim, once started, ran down from 31. The calibrated code and the code in use are now separate registers, and the code in use follows the override only while it is set.
+- **Clock running through a reacquire.** clk_en stayed high from a loss of lock until lock returned, so the loss_of_lock run drove 20 cycles of clock at whatever rate the loop was pulling in. clk_en now follows lock.
+- **Band steps of a ring far below its band.** A ring more than about 3% slow at vpre gives early compares, because sel opens after the reference edge, so the late rule never fires and the pump pulls vctrl down. The first standby_drift run, with band 1 3.3% slow at vpre, slid vctrl to 0.18 V, locked at half the reference rate and reached band 0 through the lock watchdog. The tc and lock watchdogs are what catch such a ring. The run now leaves band 1 1.5% slow at vpre, where the late rule steps the band, and each watchdog has a run of its own.
+- **Lock watchdog case that never locked.** A band 2 curve from 340 to 720 MHz took vctrl through half the reference rate in one compare and on to 0.15 V, and the run ended in cal_fail after 48 cycles without a win. The curve now flattens to 390 and 410 MHz at the bottom of the window, where the loop settles into the half-rate lock that the watchdog must catch.
 
 ## Behavioural model
 

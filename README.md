@@ -76,7 +76,7 @@ The IP's pins are ref_in, enable, standby, wr_en, wr_addr[2:0], wr_data[7:0], rd
 
 Raising enable starts the bias (16 cycles), the band search (four windows of 64 reference cycles), the align step and acquire. lock rises after 8 consecutive compares inside the lock window, and the trim then runs from `early`, one code a step. A write of CTRL with a new N reruns the search. lol is set after 4 compares outside the window once locked, and the logic then presets vctrl and acquires again, with band steps allowed. clk_out is held low from lol until lock returns, since acquire starts at the top of the window where the ring can run up to 12% fast. cal_fail is set when no band reaches the search count, when acquire needs more than two band steps, or when the trim reaches an end code. In standby the clock buffer is gated and band and trim are kept, and the loop refreshes vctrl for 4 injected cycles every 256 reference cycles. After a standby exit, 4 compares in a row outside the window count as a loss of lock, so a ring that drifted in standby is preset and may change band.
 
-The pump takes the TRIM register's code only while trim_override is set. Clearing the override returns the calibrated code, and the trim never steps past code 0 or 31.
+The pump takes the TRIM register's code only while trim_override is set. Clearing the override returns the calibrated code. A trim step that reaches code 0 or 31 stops there and sets cal_fail, and the code never wraps.
 
 | Address | Register | Fields |
 |---|---|---|

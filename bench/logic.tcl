@@ -29,7 +29,7 @@ namespace eval logic {
     variable clock_gain 1e6             ;# V/(V s) of the clock activity sum
     variable gated_share 0.05           ;# clock activity of a gated cycle, share of one at half the supply
     variable lol_limit 10               ;# cycles from a standby exit to lol with the ring out of the window
-    variable step_compares {late 3 tc 8 slower 30}    ;# compares after a preset at which each band-step rule acts
+    variable step_compares {tc 8 slower 30}    ;# compares after a preset at which the tc and slower rules act
     variable registers {CTRL 0 BAND 1 TRIM 2 STATUS 3 CODES 4 COUNT 5}
     variable states {BIAS 0 SEARCH 1 ALIGN 2 ACQUIRE 3 TRIM 4 LOCKED 5 STANDBY 6 FAIL 7}
 }

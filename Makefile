@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 JOBS ?= $(shell nproc)
 export TMPDIR := /tmp
 
-.PHONY: all netlists layout layout-plot unit test signoff model swap clean
+.PHONY: all netlists layout layout-plot unit test signoff model swap clean flow
 
 # MAIN JOB
 # The whole transistor loop at the typical corner, N = 8, from the presets
@@ -123,3 +123,9 @@ model-demo: build/osdi/phemul.osdi build/cosim/phemul_ctrl_cosim.so
 
 logic-bench:
 	SIGNOFF_DIR=build/logic/bench tclsh bench/logic.tcl
+
+# FLOW
+# phemul_ctrl through the stock OpenROAD flow on sky130hd, slow and fast
+# corners in one run, in build/flow.
+flow:
+	tclsh flow/flow.tcl

@@ -1,0 +1,35 @@
+export DESIGN_NAME = phemul_ctrl
+export PLATFORM    = sky130hd
+
+# SOURCES
+# PROJECT_ROOT is set by flow/flow.tcl.
+export VERILOG_FILES = $(addprefix $(PROJECT_ROOT)/,$(shell cat $(PROJECT_ROOT)/rtl/phemul_ctrl.f))
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE = $(PROJECT_ROOT)/flow/phemul_ctrl.sdc
+
+# CORNERS
+# Synthesis maps at tt; placement, the tree and routing are repaired and
+# timed at both ends of the kit's hd libraries.
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.1
+export SETUP_SLACK_MARGIN = 0.1
+
+# FLOORPLAN
+export CORE_UTILIZATION = 35
+export PLACE_DENSITY = 0.55
+
+# RUN TIME
+# The IR drop analysis is left out of the final report, which only times
+# the block and counts routing violations.
+export NUM_CORES = 1
+export PWR_NETS_VOLTAGES =
+export GND_NETS_VOLTAGES =
+
+# SYNTHESIS
+export ADDER_MAP_FILE :=
+export ABC_CLOCK_PERIOD_IN_PS = 4000
+
+# REPORTS
+export POST_FINAL_REPORT_TCL = $(PROJECT_ROOT)/flow/corner_slack.tcl

@@ -48,7 +48,7 @@ Figures as printed by `signoff run signoff/phemul.toml` in a run of `.ci/run` on
 | logic_bench: failed checks of the logic bench | 0 | 0 of 63 | logic | RTL and model |
 | logic_reset: outputs unknown after reset | 0 | 0 | logic | RTL (Icarus) |
 
-The loop bench runs 40 reference cycles at N = 8 and N = 5 with every analog block as transistors. The band is preset by the logic's search rule and vctrl from that corner's own measurements; the trim is preset to the code whose charge zero lies where `early` clears in the offset deck, the code the logic's trim converges to. The logic runs in the transistor deck through d_cosim: it is given the band and trim under override through its register port, its acquire rules and lock count act on the transistors' early, win and tc, and it drives the codes, start, pump_en and clk_en and asserts lock (own row loop_logic_lock). The trim's own stepping runs in the model alone (pending, logic_transistor_trim). The model of the same run follows. The rows random_jitter, flow_violations, flow_setup and flow_hold have no bench yet. The crossings of process, supply, temperature and passives are in `doc/corners.md`.
+The loop bench runs 40 reference cycles at N = 8 and N = 5 with every analog block as transistors. The band is preset by the logic's search rule and vctrl from that corner's own measurements; the trim is preset to the code whose charge zero lies where `early` clears in the offset deck, the code the logic's trim converges to. The logic runs in the transistor deck through d_cosim: it is given the band and trim under override through its register port, its acquire rules and lock count act on the transistors' early, win and tc, and it drives the codes, start, pump_en and clk_en and asserts lock (own row loop_logic_lock). The trim's own stepping runs in the model alone (pending, logic_transistor_trim). The model of the same run follows. The row random_jitter has no bench yet, and the flow's rows are given under Logic flow. The crossings of process, supply, temperature and passives are in `doc/corners.md`.
 
 Four faults, each a patch applied to a copy, are caught: a narrow pfet in the clock buffer (duty), the trim code left out of reset (logic_reset), the pump's UP source at twice its width (pump_balance) and, in the counter's layout, the clear flop's first-stage gate landed on the mux track beside d1 (LVS).
 
@@ -87,15 +87,43 @@ Raising enable starts the bias (16 cycles), the band search (four windows of 64 
 
 `model/phemul.spice` holds the behavioural model as one subcircuit `phemul` with the IP's pins and typical parameters, for an integrator's ngspice deck. The logic runs inside it through d_cosim. `doc/model.md` gives its equations and use.
 
+## Logic flow
+
+`flow/flow.tcl` takes `phemul_ctrl` through the stock OpenROAD-flow-scripts flow (`$FLOW_HOME`, platform sky130hd) to a routed block, reading its sources from `rtl/phemul_ctrl.f`. `make flow` runs it in `build/flow`, and the sign-off bench `flow` runs it in its own folder. Yosys reads the SystemVerilog through its slang front end and maps it at the typical library. Floorplan, placement, the clock tree and routing are repaired and timed at two corners of the kit's hd cells in one run, with a hold margin of 0.1 ns.
+
+| Corner | Liberty |
+|---|---|
+| slow | ss, 1.60 V, 100 C |
+| fast | ff, 1.95 V, -40 C |
+
+The kit has no hd library at 1.71 V and 125 C, so the slow corner takes the lowest ss supply that covers ours. The constraints are in `flow/phemul_ctrl.sdc`:
+
+- ref_clk at 100 MHz, and tc as a clock of 4 ns, the fastest ring the counter follows (1.25 GHz) divided by 5.
+- A 5% derate, early and late, on cells and nets, and 0.1 ns (setup) and 0.05 ns (hold) of clock uncertainty.
+- The register port arrives 0.2 to 2.0 ns after the rising reference edge, and the outputs have 2.0 ns outside.
+- early and win arrive up to 2.5 ns after the rising edge of their compare and are captured by the falling-edge registers.
+- enable and standby have a bound of half a reference cycle, and the crossings between ref_clk and tc (the Gray count and the tc reset) a bound of one tc period. None of them has a hold check.
+
+The bench prints `violations` (the detailed router's last count, which must agree with its DRC report), `setup_slack_ns` and `hold_slack_ns` (the worst path group over both corners, timed on the routed block with extracted parasitics). A missing or unreadable report fails the bench.
+
+| Row | Limit | Figure | Corner |
+|---|---|---|---|
+| flow_violations | 0 | 0 | |
+| flow_setup | at least 0 ns | -1.218 ns, **not met** | slow |
+| flow_hold | at least 0 ns | 0.079 ns | fast |
+
+These figures come from `signoff sim signoff/phemul.toml flow --corner tt` on the RTL as of this note, routed and extracted, in 7.0 minutes of wall time and 7.0 CPU-minutes on one core. The setup miss is a half-cycle path from the falling-edge samples of early and win into the sequencer and the trim (design failures, Logic flow), and it stands in the pending list. The flow's `make lvs` is not used. LVS of a drawn block goes through signoff.
+
 ## Set-up and use
 
-The project needs the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice, xschem, Magic, netgen, KLayout with its Python module, Tcl 8.6, Icarus Verilog, Verilator, OpenVAF and `signoff`, the project's sign-off tool. `.ci/run` installs the Debian packages it uses and checks for the others.
+The project needs the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice, xschem, Magic, netgen, KLayout with its Python module, Tcl 8.6, Icarus Verilog, Verilator, OpenVAF, OpenROAD-flow-scripts with OpenROAD and Yosys (`$FLOW_HOME`, default /opt/orfs/flow) and `signoff`, the project's sign-off tool. `.ci/run` installs the Debian packages it uses and checks for the others.
 
 ```
 make            # netlists and the model library, then the transistor loop with the logic at tt, N = 8, and its model; exit 0 when locked and lock asserted
 make test       # unit tests of the measurements, then signoff run on every configuration
 make layout      # the counter's layout in build/layout (Magic); make layout-plot redraws doc/etspc_counter_layout.png
 make logic-bench model-demo rtl-lint logic-reset logic-unit
+make flow       # phemul_ctrl through OpenROAD at slow and fast corners in build/flow
 ```
 
 `signoff` is a tool the project needs and does not contain. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
@@ -110,6 +138,7 @@ make logic-bench model-demo rtl-lint logic-reset logic-unit
 | `bench/` | the benches: ngspice decks with their Tcl post scripts, and the command benches (`mdll.tcl` is the loop, `model.tcl` the model, `logic.tcl` the logic) |
 | `model/` | the behavioural model: Verilog-A and XSPICE blocks, `phemul.spice` with the IP's subcircuit, the logic's d_cosim wrapper |
 | `rtl/` | the control logic `phemul_ctrl`, one module a file |
+| `flow/` | the logic's OpenROAD flow: its configuration, constraints and driver |
 | `tcl/` | measurement procedures shared by the benches |
 | `tests/` | unit tests of every measurement the project writes, with their inputs in `tests/cases/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |

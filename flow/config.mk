@@ -8,8 +8,8 @@ export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(PROJECT_ROOT)/flow/phemul_ctrl.sdc
 
 # CORNERS
-# Synthesis maps at tt; placement, the tree and routing are repaired and
-# timed at both ends of the kit's hd libraries.
+# Synthesis maps at tt. Placement, the tree and routing are repaired and
+# timed at the slow and fast corners.
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
@@ -28,8 +28,9 @@ export PWR_NETS_VOLTAGES =
 export GND_NETS_VOLTAGES =
 
 # SYNTHESIS
+# The platform's adder map builds ripple chains of full adders, which miss
+# setup at the slow corner on the tc window arithmetic, so ABC maps adders.
 export ADDER_MAP_FILE :=
-export ABC_CLOCK_PERIOD_IN_PS = 4000
 
 # REPORTS
 export POST_FINAL_REPORT_TCL = $(PROJECT_ROOT)/flow/corner_slack.tcl

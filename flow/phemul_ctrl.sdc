@@ -49,7 +49,8 @@ set_false_path -hold -from $async_inputs
 # CLOCK CROSSINGS
 # The Gray count crosses into the reference domain through two flops, and
 # the reference reset reaches the tc domain only at its reset synchroniser.
-# One tc period bounds both, so that no two Gray bits are a count apart.
+# One tc period bounds both, so that at most one Gray bit is in flight
+# when the reference samples the count.
 set_max_delay 4.0 -ignore_clock_latency -from [get_clocks tc] -to [get_clocks ref_clk]
 set_max_delay 4.0 -ignore_clock_latency -from [get_clocks ref_clk] -to [get_clocks tc]
 set_false_path -hold -from [get_clocks tc] -to [get_clocks ref_clk]

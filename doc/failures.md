@@ -144,4 +144,4 @@ Each note gives what failed, why, and what fixed it. Figures are from the schema
 ## Logic flow
 
 - **Ripple adders on the count path.** With the platform's adder map, Yosys built the tc window arithmetic from chains of full adders, and the path from the Gray synchroniser through the Gray decode and the subtraction to pump_en missed setup by 2.8 ns at the slow corner after the clock tree. The flow now leaves adders to ABC, and the worst full-cycle path of ref_clk then needs 9.8 ns of its 10 ns.
-- **Half-cycle path from the compare samples.** early and win are sampled on the falling reference edge, and the rising-edge registers of the sequencer and the trim use them through up to 5 ns of logic at the slow corner. About 50 endpoints miss, preset the worst. Setup misses by 1.22 ns after routing (flow bench, ss 1.60 V 100 C Liberty, extracted), and the flow's repair recovers about 0.1 ns. Not fixed yet. A trial copy of the RTL that registers both samples again on the rising edge, ahead of the sequencer and the trim, went through the same flow with 0.418 ns of setup slack, 0.082 ns of hold slack and no routing violation (routed and extracted, not kept). That change puts every compare decision one reference cycle later and belongs to the logic, so it was not made here.
+- **Half-cycle path from the compare samples.** early and win are sampled on the falling reference edge, and the rising-edge registers of the sequencer and the trim use them through up to 5 ns of logic at the slow corner. About 50 endpoints miss, preset the worst. Setup misses by 1.22 ns after routing (flow bench, ss 1.60 V 100 C Liberty, extracted), and the flow's repair recovers about 0.1 ns. Not fixed yet. A trial copy of the RTL that registers both samples again on the rising edge, ahead of the sequencer and the trim, went through the same flow with 0.418 ns of setup slack, 0.082 ns of hold slack and no routing violation (routed and extracted, not kept). That change puts every compare decision one reference cycle later, and the same copy fails 4 of the 76 checks of the logic's unit bench (the lock after exactly 8 win samples, and the three checks of the ring-too-fast case), so the logic and its bench must change together. It was not made here.

@@ -96,7 +96,7 @@ Raising enable starts the bias (16 cycles), the band search (four windows of 64 
 | slow | ss, 1.60 V, 100 C |
 | fast | ff, 1.95 V, -40 C |
 
-The kit has no hd library at 1.71 V and 125 C, so the slow corner takes the lowest ss supply that covers ours. The constraints are in `flow/phemul_ctrl.sdc`:
+The kit has no hd library at 1.71 V and 125 C. The slow corner is therefore taken below our lowest supply and the fast corner above our highest. The constraints are in `flow/phemul_ctrl.sdc`:
 
 - ref_clk at 100 MHz, and tc as a clock of 4 ns, the fastest ring the counter follows (1.25 GHz) divided by 5.
 - A 5% derate, early and late, on cells and nets, and 0.1 ns (setup) and 0.05 ns (hold) of clock uncertainty.

@@ -34,7 +34,7 @@ vref ref_src 0 0
 rref ref_src ref 50
 
 * DEVICE UNDER TEST
-xline ref sel selb vctrl idl band2 band1 band0 mux d1 d2 fb vdd 0 delay_line
+xline ref sel selb vctrl idl 0 band2 band1 band0 mux d1 d2 fb vdd 0 delay_line
 xbuf fb en clk_out vdd 0 clkbuf
 cpin clk_out 0 100f
 

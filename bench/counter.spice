@@ -20,7 +20,7 @@ rclock clock_src fb 500
 xmux fb fb sel selb mux vdd 0 injmux
 xstage1 mux d1 vbn vbp 0 0 0 vdd 0 dstage
 xstage2 d1 d2 vbn vbp 0 0 0 vdd 0 dstage
-xbias vctrl idl vbn vbp vdd 0 dlbias
+xbias vctrl idl 0 vbn vbp vdd 0 dlbias
 
 * Band 0 at the top of the control window gives the ring's fastest edges.
 vvctrl vctrl_src 0 1.2

@@ -12,7 +12,7 @@ vring vdd 0 {supply}
 vaux vaux 0 {supply}
 
 * DEVICE UNDER TEST
-xdut ref sel selb vctrl idl band2 band1 band0 mux d1 d2 fb vdd 0 delay_line
+xdut ref sel selb vctrl idl 0 band2 band1 band0 mux d1 d2 fb vdd 0 delay_line
 
 * BIAS
 ven en_src 0 {supply}

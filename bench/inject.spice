@@ -14,7 +14,7 @@ rref ref_src ref_in 50
 xrx ref_in ref vdd 0 refrx
 
 * RING
-xring ref sel selb vctrl idl band2 band1 band0 mux d1 d2 fb vdd 0 delay_line
+xring ref sel selb vctrl idl 0 band2 band1 band0 mux d1 d2 fb vdd 0 delay_line
 vvctrl vctrl_src 0 1.2
 rvctrl vctrl_src vctrl 1k
 vb2 band2_src 0 0

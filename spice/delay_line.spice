@@ -1,4 +1,4 @@
-.subckt delay_line ref sel selb vctrl idl band2 band1 band0 mux d1 d2 fb vdd vss
+.subckt delay_line ref sel selb vctrl idl stop band2 band1 band0 mux d1 d2 fb vdd vss
 
 * RING
 xmux ref fb sel selb mux vdd vss injmux
@@ -7,7 +7,7 @@ xstage2 d1 d2 vbn vbp band2 band1 band0 vdd vss dstage
 xstage3 d2 fb vbn vbp band2 band1 band0 vdd vss dstage
 
 * BIAS
-xbias vctrl idl vbn vbp vdd vss dlbias
+xbias vctrl idl stop vbn vbp vdd vss dlbias
 
 * WIRE ESTIMATES
 * mux and d1 include the stubs to the retiming flops of the counter.

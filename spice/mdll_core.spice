@@ -1,9 +1,9 @@
 .subckt mdll_core ref_in clk_out tc early win vctrl nsel1 nsel0 band2 band1 band0
-+ trim4 trim3 trim2 trim1 trim0 bias_en pump_en start preset clk_en vdd vss
++ trim4 trim3 trim2 trim1 trim0 bias_en pump_en start preset clk_en stop vdd vss
 
 * RECEIVER AND RING
 xrefrx ref_in ref vdd vss refrx
-xline ref sel selb vctrl idl band2 band1 band0 mux d1 d2 fb vdd vss delay_line
+xline ref sel selb vctrl idl stop band2 band1 band0 mux d1 d2 fb vdd vss delay_line
 xcounter fb mux d1 nsel1 nsel0 start sel selb gate tc vdd vss etspc_counter
 
 * DETECTOR AND PUMP
@@ -35,4 +35,5 @@ CWtc tc vss 2f
 CWearly early vss 2f
 CWwin win vss 2f
 CWclk_out clk_out vss 2f
+CWstop stop vss 13f
 .ends

@@ -73,6 +73,30 @@ C {lab_pin.sym} 480 -200 0 0 {name=l43 lab=vbn}
 C {lab_pin.sym} 520 -170 0 0 {name=l44 lab=vss}
 C {lab_pin.sym} 520 -200 0 0 {name=l45 lab=vss}
 T {lvt diode for the lvt stage footers, W 4 um for a low saturation voltage at the footers} 550 -260 0 0 0.2 0.2 {}
+T {RING STOP} 1580 -470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -200 0 0 {name=MSN L=0.15 W=2 nf=1 mult=1 spiceprefix=X model=nfet_01v8}
+C {lab_pin.sym} 1620 -230 0 0 {name=l52 lab=vbn}
+C {lab_pin.sym} 1580 -200 0 0 {name=l53 lab=stop}
+C {lab_pin.sym} 1620 -170 0 0 {name=l54 lab=vss}
+C {lab_pin.sym} 1620 -200 0 0 {name=l55 lab=vss}
+T {empties the footer gates (about 0.25 pF) within a nanosecond once MPM is off} 1650 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -350 0 0 {name=MSP L=0.15 W=6 nf=1 mult=1 spiceprefix=X model=pfet_01v8}
+C {lab_pin.sym} 1820 -380 0 0 {name=l56 lab=vdd}
+C {lab_pin.sym} 1780 -350 0 0 {name=l57 lab=stopb}
+C {lab_pin.sym} 1820 -320 0 0 {name=l58 lab=vbp}
+C {lab_pin.sym} 1820 -350 0 0 {name=l59 lab=vdd}
+T {carries the follower and control shares (up to about 90 uA) with vbp under 40 mV from vdd, so the lvt headers stay off} 1850 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -350 0 0 {name=MSIP L=0.15 W=1 nf=1 mult=1 spiceprefix=X model=pfet_01v8}
+C {lab_pin.sym} 2120 -380 0 0 {name=l60 lab=vdd}
+C {lab_pin.sym} 2080 -350 0 0 {name=l61 lab=stop}
+C {lab_pin.sym} 2120 -320 0 0 {name=l62 lab=stopb}
+C {lab_pin.sym} 2120 -350 0 0 {name=l63 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 -200 0 0 {name=MSIN L=0.15 W=0.5 nf=1 mult=1 spiceprefix=X model=nfet_01v8}
+C {lab_pin.sym} 2120 -230 0 0 {name=l64 lab=stopb}
+C {lab_pin.sym} 2080 -200 0 0 {name=l65 lab=stop}
+C {lab_pin.sym} 2120 -170 0 0 {name=l66 lab=vss}
+C {lab_pin.sym} 2120 -200 0 0 {name=l67 lab=vss}
+T {minimum inverter for the gate of MSP, which has no timing to meet} 2150 -260 0 0 0.2 0.2 {}
 T {wire estimate} 1100 620 0 0 0.2 0.2 {}
 C {capa.sym} 1100 700 0 0 {name=CW_nf value=1f m=1}
 C {lab_pin.sym} 1100 670 0 0 {name=l46 lab=nf}
@@ -83,9 +107,13 @@ C {lab_pin.sym} 1200 730 0 0 {name=l49 lab=vss}
 C {capa.sym} 1300 700 0 0 {name=CW_npr value=1f m=1}
 C {lab_pin.sym} 1300 670 0 0 {name=l50 lab=npr}
 C {lab_pin.sym} 1300 730 0 0 {name=l51 lab=vss}
+C {capa.sym} 1400 700 0 0 {name=CW_stopb value=4f m=1}
+C {lab_pin.sym} 1400 670 0 0 {name=l68 lab=stopb}
+C {lab_pin.sym} 1400 730 0 0 {name=l69 lab=vss}
 C {ipin.sym} -400 -600 0 0 {name=p1 lab=vctrl}
 C {ipin.sym} -400 -570 0 0 {name=p2 lab=idl}
-C {opin.sym} -400 -540 0 0 {name=p3 lab=vbn}
-C {opin.sym} -400 -510 0 0 {name=p4 lab=vbp}
-C {iopin.sym} -400 -480 0 0 {name=p5 lab=vdd}
-C {iopin.sym} -400 -450 0 0 {name=p6 lab=vss}
+C {ipin.sym} -400 -540 0 0 {name=p3 lab=stop}
+C {opin.sym} -400 -510 0 0 {name=p4 lab=vbn}
+C {opin.sym} -400 -480 0 0 {name=p5 lab=vbp}
+C {iopin.sym} -400 -450 0 0 {name=p6 lab=vdd}
+C {iopin.sym} -400 -420 0 0 {name=p7 lab=vss}

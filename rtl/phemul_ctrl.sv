@@ -29,6 +29,7 @@ module phemul_ctrl #(
     output logic       start,
     output logic       preset,
     output logic       clk_en,
+    output logic       ring_stop,
 
     // STATUS
     output logic       lock,
@@ -145,6 +146,7 @@ module phemul_ctrl #(
         .start         (start),
         .preset        (preset),
         .clk_en        (clk_en),
+        .ring_stop     (ring_stop),
         .lock          (lock),
         .lol           (lol),
         .cal_fail      (cal_fail),

@@ -34,6 +34,7 @@ module phemul_sequencer #(
     output logic       start,
     output logic       preset,
     output logic       clk_en,
+    output logic       ring_stop,
 
     // STATUS
     output logic       lock,
@@ -63,6 +64,7 @@ module phemul_sequencer #(
     localparam logic [7:0] ALIGN_START   = 8'd5;
     localparam logic [7:0] REFRESH_START = 8'd251;   // start 5 cycles, pump the last 4
     localparam logic [7:0] REFRESH_PUMP  = 8'd252;
+    localparam logic [7:0] RING_WAKE     = 8'd247;   // bias and ring settle 4 cycles before start
     localparam logic [3:0] LOCK_COMPARES = 4'd8;
     localparam logic [2:0] LOL_COMPARES  = 3'd4;
     localparam logic [5:0] FASTER_AFTER  = 6'd3;   // before the loop has moved vctrl far from vpre
@@ -291,6 +293,7 @@ module phemul_sequencer #(
     logic pump_n;
     logic lock_n;
     logic loop_n;
+    logic stop_n;
 
     assign loop_n   = state_n == ACQUIRE || state_n == TRIM || state_n == LOCKED;
     assign preset_n = state_n == BIAS || state_n == SEARCH || (state_n == ALIGN && timer_n < ALIGN_LOW);
@@ -298,6 +301,10 @@ module phemul_sequencer #(
                       || (state_n == STANDBY && timer_n >= REFRESH_START);
     assign pump_n   = loop_n || (state_n == STANDBY && timer_n >= REFRESH_PUMP);
     assign lock_n   = state_n == TRIM || state_n == LOCKED;
+
+    // The ring stops one cycle after a refresh, so that the last pumped
+    // compare ends on a running ring.
+    assign stop_n   = state_n == STANDBY && timer_n != 8'd0 && timer_n < RING_WAKE;
 
     assign trim_active = state_q == TRIM && state_n == TRIM;
     assign trim_hold   = state_n == FAIL;
@@ -330,6 +337,7 @@ module phemul_sequencer #(
             lock           <= 1'b0;
             cal_fail       <= 1'b0;
             clk_en         <= 1'b0;
+            ring_stop      <= 1'b0;
         end else begin
             state_q        <= state_n;
             timer_q        <= timer_n;
@@ -365,6 +373,7 @@ module phemul_sequencer #(
             lock     <= lock_n;
             cal_fail <= state_n == FAIL;
             clk_en   <= lock_n || (clk_en && (state_n == ALIGN || state_n == ACQUIRE));
+            ring_stop <= stop_n;
         end
 
     assign state = state_q;

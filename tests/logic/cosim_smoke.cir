@@ -13,7 +13,7 @@ abridge [ref_a enable_a low_a] [ref enable low] adc_in
 * Input order: ref enable standby wr_en wr_addr[2:0] wr_data[7:0] rd_addr[2:0] tc early win
 adut [ref enable low low low low low low low low low low low low low low low low low low low]
 + [nsel1 nsel0 band2 band1 band0 trim4 trim3 trim2 trim1 trim0 bias_en pump_en start preset
-+ clk_en lock lol cal_fail state2 state1 state0 rd7 rd6 rd5 rd4 rd3 rd2 rd1 rd0] ctrl
++ clk_en lock lol cal_fail state2 state1 state0 rd7 rd6 rd5 rd4 rd3 rd2 rd1 rd0 ring_stop] ctrl
 .model ctrl d_cosim(simulation="build/cosim/phemul_ctrl_cosim.so" delay=10p)
 
 * OUTPUTS AS VOLTAGES

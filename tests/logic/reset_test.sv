@@ -16,7 +16,7 @@ module reset_test;
     logic [1:0] nsel;
     logic [2:0] band;
     logic [4:0] trim;
-    logic       bias_en, pump_en, start, preset, clk_en;
+    logic       bias_en, pump_en, start, preset, clk_en, ring_stop;
     logic       lock, lol, cal_fail;
     logic [2:0] state;
     logic [7:0] rd_data;
@@ -25,13 +25,13 @@ module reset_test;
 
     always #5 ref_clk = ~ref_clk;
 
-    // Every output bit, 29 in all
-    wire [28:0] outputs = {nsel, band, trim, bias_en, pump_en, start, preset, clk_en,
-                           lock, lol, cal_fail, state, rd_data};
+    // Every output bit, 30 in all
+    wire [29:0] outputs = {nsel, band, trim, bias_en, pump_en, start, preset, clk_en,
+                           lock, lol, cal_fail, state, rd_data, ring_stop};
 
-    function automatic int unknown_bits(input logic [28:0] value);
+    function automatic int unknown_bits(input logic [29:0] value);
         int count = 0;
-        for (int i = 0; i < 29; i++)
+        for (int i = 0; i < 30; i++)
             if (value[i] !== 1'b0 && value[i] !== 1'b1)
                 count++;
         return count;

@@ -25,7 +25,7 @@ module unit_test;
     logic [1:0] nsel;
     logic [2:0] band;
     logic [4:0] trim;
-    logic       bias_en, pump_en, start, preset, clk_en;
+    logic       bias_en, pump_en, start, preset, clk_en, ring_stop;
     logic       lock, lol, cal_fail;
     logic [2:0] state;
     logic [7:0] rd_data;
@@ -79,6 +79,7 @@ module unit_test;
     int         bias_cycles      = 0;
     int         search_cycles    = 0;
     int         align_cycles     = 0;
+    int         stop_errors      = 0;
 
     int         start_age  = 0;
     int         win_streak = 0;
@@ -98,6 +99,10 @@ module unit_test;
         #1;
         if (preset && pump_en)
             overlaps++;
+
+        // The ring is stopped only in standby, and never while it is compared
+        if (ring_stop && (state != STANDBY || start || pump_en))
+            stop_errors++;
 
         // The pump runs only with start, from one cycle after it, and
         // start rises only after a cycle with preset low.
@@ -452,6 +457,9 @@ module unit_test;
         int         started = 0;
         int         awake = 0;
         int         exit_cycle = -1;
+        int         stopped = 0;
+        int         running = 0;
+        int         short_leads = 0;
         logic       last_start = 1'b0;
         start_up(8);
         env.leak = 2e-5;
@@ -465,7 +473,12 @@ module unit_test;
                 standby = 1'b0;
             cycles(1);
             if (state == STANDBY) begin
-                if (start && !last_start) refreshes++;
+                if (start && !last_start) begin
+                    refreshes++;
+                    if (running != 4) short_leads++;
+                end
+                running = ring_stop ? 0 : running + 1;
+                if (ring_stop) stopped++;
                 if (pump_en) pumped++;
                 if (start) started++;
                 if (lock || clk_en) awake++;
@@ -477,6 +490,9 @@ module unit_test;
               $sformatf("standby: %0d refreshes, %0d start and %0d pump cycles (expected 4, 20, 16)",
                         refreshes, started, pumped));
         check(awake == 0, "standby: lock and clk_en low");
+        check(stopped >= 4 * 246 && short_leads == 0,
+              $sformatf("standby: ring stopped %0d cycles, %0d refreshes without 4 running cycles before start",
+                        stopped, short_leads));
         check(lock && exit_cycle >= 0 && cycle - exit_cycle <= 12,
               $sformatf("standby: lock %0d cycles after the synchronised exit", cycle - exit_cycle));
         check(band == held_band && trim == held_trim, "standby: band and trim kept");
@@ -541,6 +557,7 @@ module unit_test;
         check(overlaps == 0, $sformatf("preset and pump_en never high together (%0d cycles)", overlaps));
         check(lock_errors == 0, $sformatf("lock after exactly 8 win samples (%0d errors)", lock_errors));
         check(sequence_errors == 0, $sformatf("preset, start and pump_en in order (%0d errors)", sequence_errors));
+        check(stop_errors == 0, $sformatf("ring_stop only in standby, apart from start and pump_en (%0d errors)", stop_errors));
         $display("failures = %0d", failures);
         $display("checks = %0d", checks);
         if (failures != 0)

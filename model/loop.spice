@@ -70,15 +70,17 @@ Vclk_en clk_en_source 0 {vdd}
 Vpreset preset_source 0 pwl(0 {use_preset*vdd} {tbegin-5n} {use_preset*vdd} {tbegin-4.9n} 0)
 Vstart start_source 0 pwl(0 0 {tbegin} 0 {tbegin+100p} {vdd})
 Vpump_en pump_en_source 0 pwl(0 0 {tpump} 0 {tpump+100p} {vdd})
+Vstop stop_source 0 0
 Rbias_en bias_en_source bias_en 1k
 Rclk_en clk_en_source clk_en 1k
 Rpreset preset_source preset 1k
 Rstart start_source start 1k
 Rpump_en pump_en_source pump_en 1k
+Rstop stop_source stop 1k
 
 * CORE
 xcore ref_in clk_out tc early win vctrl nsel1 nsel0 band2 band1 band0
-+ trim4 trim3 trim2 trim1 trim0 bias_en pump_en start preset clk_en vdd vss mdll_core
++ trim4 trim3 trim2 trim1 trim0 bias_en pump_en start preset clk_en stop vdd vss mdll_core
 Cserializer clk_out vss 100f
 Ctc tc vss 5f
 Cearly early vss 5f

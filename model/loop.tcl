@@ -173,10 +173,10 @@ proc loop::write_deck {folder transistors params {setup {}}} {
     set seen {}
     foreach line [lrange $lines 1 end] {
         if {$logic ne {}} {
-            # The logic drives the codes, start, pump_en and clk_en in place
+            # The logic drives the codes, start, pump_en, clk_en and stop in place
             # of the deck's sources, and its vectors go into the written data.
             set first [lindex [split [string trim $line]] 0]
-            if {[regexp {^[VR](nsel|band|trim)\d$} $first] || $first in {Vclk_en Rclk_en Vstart Rstart Vpump_en Rpump_en}} {
+            if {[regexp {^[VR](nsel|band|trim)\d$} $first] || $first in {Vclk_en Rclk_en Vstart Rstart Vpump_en Rpump_en Vstop Rstop}} {
                 continue
             }
             if {$line eq "* CORE"} {
@@ -220,8 +220,8 @@ proc loop::write_deck {folder transistors params {setup {}}} {
 
 # THE LOGIC IN THE LOOP RUN
 # phemul_ctrl through d_cosim, on the same input and output vectors as the
-# model's top level, drives the codes, start, pump_en and clk_en and reads tc,
-# early and win from the core. The deck's timing asks start at 21.5 ns and
+# model's top level, drives the codes, start, pump_en, clk_en and the ring's
+# stop and reads tc, early and win from the core. The deck's timing asks start at 21.5 ns and
 # pump_en one reference cycle later, which the logic gives on the received
 # reference edges at 21.15 and 31.15 ns if its last start-up write is
 # followed by exactly 16 more edges before 11.15 ns. Its clock is therefore a
@@ -316,6 +316,7 @@ proc loop::logic_lines {n band trim} {
     foreach bit {7 6 5 4 3 2 1 0} {
         lappend outputs rd_data$bit
     }
+    lappend outputs ring_stop
     set order [list [lindex $digital 0] {*}[lrange $digital 1 end-3] dntc dnearly dnwin]
     lappend lines "Alogic \[[join $order { }]\]" \
         "+ \[[join [lmap name $outputs {string cat q $name}] { }]\] logic" \
@@ -323,12 +324,13 @@ proc loop::logic_lines {n band trim} {
         "Aout \[[join [lmap name $outputs {string cat q $name}] { }]\]" \
         "+ \[[join [lmap name $outputs {string cat l $name}] { }]\] drive" \
         ".model drive dac_bridge out_low=0 out_high=1 out_undef=0.5 input_load=0 t_rise=100p t_fall=100p"
-    # codes, start, pump_en and clk_en drive the core; lock, lol, cal_fail
-    # and state are written out as supply levels; bias_en, preset and the
-    # read port stay on their level nodes
+    # codes, start, pump_en, clk_en and ring_stop drive the core; lock, lol,
+    # cal_fail and state are written out as supply levels; bias_en, preset and
+    # the read port stay on their level nodes
     foreach name {nsel1 nsel0 band2 band1 band0 trim4 trim3 trim2 trim1 trim0 pump_en start clk_en lock lol cal_fail state2 state1 state0} {
         lappend lines "N$name l$name $name vdd vss driver"
     }
+    lappend lines "Nring_stop lring_stop stop vdd vss driver"
     lappend lines ".model driver phemul_driver output_resistance=10"
     return $lines
 }

@@ -20,6 +20,8 @@
 * Wake-up after a hold at the mux (placeholders, off). The loop bench fits them
 * from each run's own align step.
 .param phemul_wake_gain=0 phemul_wake_run_time=1n phemul_wake_rest_time=1n
+* Stage bias lag after the ring's stop (placeholder).
+.param phemul_stop_time=2n
 
 * Placeholders with no figure behind them yet
 .param phemul_mux_delay=60p phemul_receiver_delay=50p phemul_buffer_delay=100p
@@ -55,8 +57,8 @@
 .param phemul_logic_library="build/cosim/phemul_ctrl_cosim.so"
 
 * DELAY LINE
-.subckt phemul_delay_line ref sel selb vctrl idl band2 band1 band0 mux d1 d2 fb vdd vss
-Nring ref sel selb vctrl idl band2 band1 band0 mux d1 d2 fb vdd vss ring
+.subckt phemul_delay_line ref sel selb vctrl idl stop band2 band1 band0 mux d1 d2 fb vdd vss
+Nring ref sel selb vctrl idl stop band2 band1 band0 mux d1 d2 fb vdd vss ring
 .model ring phemul_ring
 + f0_0={phemul_f0_0} f0_1={phemul_f0_1} f0_2={phemul_f0_2} f0_3={phemul_f0_3}
 + f1_0={phemul_f1_0} f1_1={phemul_f1_1} f1_2={phemul_f1_2} f1_3={phemul_f1_3}
@@ -70,6 +72,7 @@ Nring ref sel selb vctrl idl band2 band1 band0 mux d1 d2 fb vdd vss ring
 + supply_gain={phemul_supply_gain} supply_nominal={phemul_supply_nominal}
 + mux_delay={phemul_mux_delay} idl_on={phemul_idl_on}
 + wake_gain={phemul_wake_gain} wake_run_time={phemul_wake_run_time} wake_rest_time={phemul_wake_rest_time}
++ stop_time={phemul_stop_time}
 .ends
 
 * RECEIVER AND CLOCK BUFFER
@@ -261,9 +264,9 @@ Nbias en ipump idl vpre vdd vss bias
 * phemul_loop is the core with the received reference brought out for the
 * logic's clock. phemul_core has the pins of the transistor core.
 .subckt phemul_loop ref_in clk_out tc early win vctrl nsel1 nsel0 band2 band1 band0
-+ trim4 trim3 trim2 trim1 trim0 bias_en pump_en start preset clk_en vdd vss ref
++ trim4 trim3 trim2 trim1 trim0 bias_en pump_en start preset clk_en stop vdd vss ref
 xrefrx ref_in ref vdd vss phemul_refrx
-xline ref sel selb vctrl idl band2 band1 band0 mux d1 d2 fb vdd vss phemul_delay_line
+xline ref sel selb vctrl idl stop band2 band1 band0 mux d1 d2 fb vdd vss phemul_delay_line
 xcounter fb mux d1 nsel1 nsel0 start sel selb gate tc vdd vss phemul_etspc_counter
 xpfd ref fb gate up upb dn dnb early win vdd vss phemul_pfd
 xpump up upb dn dnb pump_en trim4 trim3 trim2 trim1 trim0 ipump vctrl vdd vss phemul_cpump
@@ -273,9 +276,9 @@ xbuf fb clk_en clk_out vdd vss phemul_clkbuf
 .ends
 
 .subckt phemul_core ref_in clk_out tc early win vctrl nsel1 nsel0 band2 band1 band0
-+ trim4 trim3 trim2 trim1 trim0 bias_en pump_en start preset clk_en vdd vss
++ trim4 trim3 trim2 trim1 trim0 bias_en pump_en start preset clk_en stop vdd vss
 xloop ref_in clk_out tc early win vctrl nsel1 nsel0 band2 band1 band0
-+ trim4 trim3 trim2 trim1 trim0 bias_en pump_en start preset clk_en vdd vss ref phemul_loop
++ trim4 trim3 trim2 trim1 trim0 bias_en pump_en start preset clk_en stop vdd vss ref phemul_loop
 .ends
 
 * TOP
@@ -286,7 +289,7 @@ xloop ref_in clk_out tc early win vctrl nsel1 nsel0 band2 band1 band0
 + clk_out lock lol vdd vss
 
 xloop ref_in clk_out tc early win vctrl nsel1 nsel0 band2 band1 band0
-+ trim4 trim3 trim2 trim1 trim0 bias_en pump_en start preset clk_en vdd vss ref phemul_loop
++ trim4 trim3 trim2 trim1 trim0 bias_en pump_en start preset clk_en stop vdd vss ref phemul_loop
 
 * LOGIC INPUTS
 * Each input is read against half the supply.
@@ -323,23 +326,23 @@ Ain [nref nenable nstandby nwr_en nwr_addr2 nwr_addr1 nwr_addr0
 
 * LOGIC
 * The vectors list their highest bit first, in the order of the wrapper's
-* table: ref to win in, nsel1 to rd_data0 out.
+* table: ref to win in, nsel1 to ring_stop out.
 Alogic [dref denable dstandby dwr_en dwr_addr2 dwr_addr1 dwr_addr0
 + dwr_data7 dwr_data6 dwr_data5 dwr_data4 dwr_data3 dwr_data2 dwr_data1 dwr_data0
 + drd_addr2 drd_addr1 drd_addr0 dtc dearly dwin]
 + [dnsel1 dnsel0 dband2 dband1 dband0 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0
 + dbias_en dpump_en dstart dpreset dclk_en dlock dlol dcal_fail dstate2 dstate1 dstate0
-+ drd_data7 drd_data6 drd_data5 drd_data4 drd_data3 drd_data2 drd_data1 drd_data0] logic
++ drd_data7 drd_data6 drd_data5 drd_data4 drd_data3 drd_data2 drd_data1 drd_data0 dring_stop] logic
 .model logic d_cosim simulation={phemul_logic_library} delay={phemul_logic_delay}
 
 * LOGIC OUTPUTS
 * cal_fail and state stay on internal nodes as levels from 0 to 1.
 Aout [dnsel1 dnsel0 dband2 dband1 dband0 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0
 + dbias_en dpump_en dstart dpreset dclk_en dlock dlol dcal_fail dstate2 dstate1 dstate0
-+ drd_data7 drd_data6 drd_data5 drd_data4 drd_data3 drd_data2 drd_data1 drd_data0]
++ drd_data7 drd_data6 drd_data5 drd_data4 drd_data3 drd_data2 drd_data1 drd_data0 dring_stop]
 + [xnsel1 xnsel0 xband2 xband1 xband0 xtrim4 xtrim3 xtrim2 xtrim1 xtrim0
 + xbias_en xpump_en xstart xpreset xclk_en xlock xlol cal_fail state2 state1 state0
-+ xrd_data7 xrd_data6 xrd_data5 xrd_data4 xrd_data3 xrd_data2 xrd_data1 xrd_data0] drive
++ xrd_data7 xrd_data6 xrd_data5 xrd_data4 xrd_data3 xrd_data2 xrd_data1 xrd_data0 xring_stop] drive
 .model drive dac_bridge out_low=0 out_high=1 out_undef=0.5 input_load=0
 + t_rise={phemul_logic_edge} t_fall={phemul_logic_edge}
 Nnsel1 xnsel1 nsel1 vdd vss driver
@@ -357,6 +360,7 @@ Npump_en xpump_en pump_en vdd vss driver
 Nstart xstart start vdd vss driver
 Npreset xpreset preset vdd vss driver
 Nclk_en xclk_en clk_en vdd vss driver
+Nring_stop xring_stop stop vdd vss driver
 .model driver phemul_driver output_resistance=10
 
 * PINS

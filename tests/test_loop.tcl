@@ -206,9 +206,11 @@ test loop_logic_vectors_in_wrapper_order {
     expect_equal [lindex $inputs 0] dnlclk
     expect_equal [lrange $inputs end-2 end] {dntc dnearly dnwin}
     regexp {\[(.*)\]} [lindex $lines [expr {$index + 1}]] -> outputs
-    expect_equal [llength $outputs] 29
+    expect_equal [llength $outputs] 30
     expect_equal [lrange $outputs 0 4] {qnsel1 qnsel0 qband2 qband1 qband0}
     expect_equal [lindex $outputs 13] qpreset
+    expect_equal [lindex $outputs end] qring_stop
+    expect_equal [lsearch -inline -glob $lines {Nring_stop *}] "Nring_stop lring_stop stop vdd vss driver"
 }
 
 test loop_logic_rejects_codes_out_of_range {

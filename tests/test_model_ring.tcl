@@ -125,7 +125,7 @@ Iidl vdd idl 20u
 Vsel sel 0 pwl(0 0 20n 0 20.03n 1.8 24.15n 1.8 24.18n 0)
 Vselb selb 0 pwl(0 1.8 20.03n 1.8 20.06n 0 24.15n 0 24.18n 1.8)
 Vref ref 0 pwl(0 0 24n 0 24.03n 1.8)
-x1 ref sel selb vctrl idl low low high mux d1 d2 fb vdd 0 phemul_delay_line
+x1 ref sel selb vctrl idl low low low high mux d1 d2 fb vdd 0 phemul_delay_line
 .ic v(mux)=0
 .options method=trap
 .control

@@ -29,7 +29,7 @@ $READ
 * CORE
 * The core brings the received reference out, as phemul does for its logic.
 xloop ref_in clk_out tc early win vctrl nsel1 nsel0 band2 band1 band0
-+ trim4 trim3 trim2 trim1 trim0 bias_en pump_en start preset clk_en vdd vss ref phemul_loop
++ trim4 trim3 trim2 trim1 trim0 bias_en pump_en start preset clk_en stop vdd vss ref phemul_loop
 Cserializer clk_out 0 100f
 
 * EARLY
@@ -77,17 +77,17 @@ Alogic [dref denable dstandby dwr_en dwr_addr2 dwr_addr1 dwr_addr0
 + drd_addr2 drd_addr1 drd_addr0 dtc dearly dwin]
 + [dnsel1 dnsel0 dband2 dband1 dband0 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0
 + dbias_en dpump_en dstart dpreset dclk_en dlock dlol dcal_fail dstate2 dstate1 dstate0
-+ drd_data7 drd_data6 drd_data5 drd_data4 drd_data3 drd_data2 drd_data1 drd_data0] logic
++ drd_data7 drd_data6 drd_data5 drd_data4 drd_data3 drd_data2 drd_data1 drd_data0 dring_stop] logic
 .model logic d_cosim simulation="$LIBRARY" delay={phemul_logic_delay}
 
 * LOGIC OUTPUTS
 * Bridges drive the core's pins from rail to rail, since the supply stays at vdd.
 Aout [dnsel1 dnsel0 dband2 dband1 dband0 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0
 + dbias_en dpump_en dstart dpreset dclk_en dlock dlol dcal_fail dstate2 dstate1 dstate0
-+ drd_data7 drd_data6 drd_data5 drd_data4 drd_data3 drd_data2 drd_data1 drd_data0]
++ drd_data7 drd_data6 drd_data5 drd_data4 drd_data3 drd_data2 drd_data1 drd_data0 dring_stop]
 + [nsel1 nsel0 band2 band1 band0 trim4 trim3 trim2 trim1 trim0
 + bias_en pump_en start preset clk_en lock lol cal_fail state2 state1 state0
-+ rd_data7 rd_data6 rd_data5 rd_data4 rd_data3 rd_data2 rd_data1 rd_data0] drive
++ rd_data7 rd_data6 rd_data5 rd_data4 rd_data3 rd_data2 rd_data1 rd_data0 stop] drive
 .model drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=0
 + t_rise={phemul_logic_edge} t_fall={phemul_logic_edge}
 

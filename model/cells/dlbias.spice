@@ -1,4 +1,4 @@
-.subckt dlbias vctrl idl vbn vbp vdd vss
+.subckt dlbias vctrl idl stop vbn vbp vdd vss
 .param rdiode=35k ion=10u
 .func high(x) {0.5*(1+tanh((x-0.5)/0.03))}
 
@@ -10,6 +10,6 @@ Rdiode diode vss {rdiode}
 
 * This model passes vctrl straight to vbn and the bias state to vbp, for the
 * behavioural dstage to read. Swap dlbias and dstage together.
-Bvbn vbn vss V = v(vctrl,vss)
-Bvbp vbp vss V = v(vdd,vss)*(1-high(i(Vsense)/(2*{ion})))
+Bvbn vbn vss V = v(vctrl,vss)*(1-high(v(stop,vss)/v(vdd,vss)))
+Bvbp vbp vss V = v(vdd,vss)*(1-(1-high(v(stop,vss)/v(vdd,vss)))*(1-high(i(Vsense)/(2*{ion}))))
 .ends

@@ -1,7 +1,8 @@
-module phemul_ring(ref, sel, selb, vctrl, idl, band2, band1, band0, mux, d1, d2, fb, vdd, vss);
-    inout ref, sel, selb, vctrl, idl, band2, band1, band0, mux, d1, d2, fb, vdd, vss;
-    electrical ref, sel, selb, vctrl, idl, band2, band1, band0, mux, d1, d2, fb, vdd, vss;
+module phemul_ring(ref, sel, selb, vctrl, idl, stop, band2, band1, band0, mux, d1, d2, fb, vdd, vss);
+    inout ref, sel, selb, vctrl, idl, stop, band2, band1, band0, mux, d1, d2, fb, vdd, vss;
+    electrical ref, sel, selb, vctrl, idl, stop, band2, band1, band0, mux, d1, d2, fb, vdd, vss;
     electrical wake;                                    // wake-up memory r, 0 to 1 V
+    electrical bias;                                    // stage bias after stop, 0 to 1 V
 
     // RING CURVE (HZ), fB_K IN BAND B AT POINT K OF FOUR ACROSS THE WINDOW
     parameter real f0_0 = 687.7e6 from (0:inf);
@@ -54,6 +55,9 @@ module phemul_ring(ref, sel, selb, vctrl, idl, band2, band1, band0, mux, d1, d2,
     parameter real wake_run_time = 1e-9 from (0:inf);      // decay of r while the ring runs
     parameter real wake_rest_time = 1e-9 from (0:inf);     // rise of r while it is held
 
+    // STOP
+    parameter real stop_time = 2e-9 from (0:inf);          // fall and return of the stage bias
+
     // SWITCHING SHAPE
     // A tanh-switched stage driven by a stage like itself crosses half the
     // supply later than an ideal switch would, by the ratio shape, which was
@@ -62,14 +66,14 @@ module phemul_ring(ref, sel, selb, vctrl, idl, band2, band1, band0, mux, d1, d2,
     localparam real knee_share = 0.03;
     localparam real shape = 1.0954;
     localparam real hold = 1e-9;                        // keeps a stopped ring's nodes defined
-    localparam real wake_cap = 1e-15;                   // scales the currents of r only
+    localparam real wake_cap = 1e-15;                   // scales the currents of r and the bias only
 
     real supply, half, width, knee;
     real b2, b1, b0, f0, f1, f2, f3, first, second, third;
     real v, x, slope_low, slope_high, frequency, least;
     real stage_delay, run, stage_current, mux_current;
     real s_ref, s_sel, s_selb, s_fb, s_mux, s_d1, s_d2, either;
-    real held, awake;
+    real held, awake, s_stop, biased;
 
     analog begin
         supply = V(vdd, vss);
@@ -120,7 +124,8 @@ module phemul_ring(ref, sel, selb, vctrl, idl, band2, band1, band0, mux, d1, d2,
         stage_delay = max((0.5 / frequency - mux_delay) / 3, 0.1 * mux_delay);
         run = `LEVEL(V(idl, vss) / idl_resistance, idl_on, 0.1 * idl_on);
         awake = 1 + wake_gain * V(wake, vss);
-        stage_current = shape * run * awake * node_cap * supply / (2 * stage_delay);
+        biased = max(V(bias, vss), 0);
+        stage_current = shape * run * awake * biased * node_cap * supply / (2 * stage_delay);
         mux_current = shape * run * awake * node_cap * supply / (2 * mux_delay);
 
         // INPUTS
@@ -144,6 +149,14 @@ module phemul_ring(ref, sel, selb, vctrl, idl, band2, band1, band0, mux, d1, d2,
         held = s_fb * (1 - s_selb) * (1 - s_sel * s_ref);
         I(wake, vss) <+ wake_cap * ddt(V(wake, vss));
         I(wake, vss) <+ wake_cap * ((1 - held) * V(wake, vss) / wake_run_time - held * (1 - V(wake, vss)) / wake_rest_time);
+
+        // STOP
+        // stop takes the three stages' bias to the rails, and the bias
+        // returns with a first-order lag once it falls. The mux is not
+        // starved and keeps its drive.
+        s_stop = `LEVEL(V(stop, vss), half, width);
+        I(bias, vss) <+ wake_cap * ddt(V(bias, vss));
+        I(bias, vss) <+ wake_cap * (V(bias, vss) - (1 - s_stop)) / stop_time;
 
         // MUX AND STAGES
         I(vdd, mux) <+ mux_current * either * tanh(V(vdd, mux) / knee);

@@ -74,7 +74,7 @@ Extraction costs the counter about 40% of its speed: the wires carry 4 to 8 fF o
 
 The IP's pins are ref_in, enable, standby, wr_en, wr_addr[2:0], wr_data[7:0], rd_addr[2:0], rd_data[7:0], clk_out, lock, lol, vdd and vss. The control logic `phemul_ctrl` (`rtl/`) runs on the received reference. enable and standby are synchronised to it, and the register port is synchronous to it.
 
-Raising enable starts the bias (16 cycles), the band search (four windows of 64 reference cycles), the align step and acquire. lock rises after 8 consecutive compares inside the lock window, and the trim then runs from `early`, one code a step. A write of CTRL with a new N reruns the search. lol is set after 4 compares outside the window once locked, and the logic then presets vctrl and acquires again. cal_fail is set when no band reaches the search count, when acquire needs more than two band steps, or when the trim reaches an end code. In standby the clock buffer is gated and band and trim are kept, and the loop refreshes vctrl for 4 injected cycles every 256 reference cycles.
+Raising enable starts the bias (16 cycles), the band search (four windows of 64 reference cycles), the align step and acquire. lock rises after 8 consecutive compares inside the lock window, and the trim then runs from `early`, one code a step. A write of CTRL with a new N reruns the search. lol is set after 4 compares outside the window once locked, and the logic then presets vctrl and acquires again. cal_fail is set when no band reaches the search count, when acquire needs more than two band steps, or when the trim reaches an end code. In standby the clock buffer is gated, band and trim are kept, and the logic's ring_stop stops the ring, since the delay line's bias takes vbn and vbp to the rails. Every 256 reference cycles the ring is released 4 cycles before a refresh, which runs the loop for 4 injected cycles, and at the exit it is released one cycle before start. Standby power is 2.07 mW at tt (standby bench, schematic with the extracted counter), above the 1 mW of row standby_power, because the stopped E-TSPC counter still draws 0.86 mA. The row stands in the pending list.
 
 | Address | Register | Fields |
 |---|---|---|

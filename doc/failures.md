@@ -131,6 +131,10 @@ Each note gives what failed, why, and what fixed it. Figures are from the schema
 - **Agreement with the transistor loop (model_agreement).** The first fit took the ring's curve from the window runs and the offset at the PFD pins, and missed by 23.7 to 48.5% of the step over tt, ss and ff at N = 8 and 5 (loop bench, model against schematic). The curve is now scaled through the loop run's own ring before start and once settled, and the offset is placed for the measured zero at the mux output, which brings the settled errors within a few ps (ff excepted, where the transistors settle at +20.9 ps) and every compare after the first within 4.7 to 8.3%. The first compare still misses by 22.6 to 42.0%, because the transistor ring, after waiting at the mux for the injected edge, runs fast for about five periods (37, 24, 11, 5 and 2.6 ps short at tt, N = 8). The Verilog-A ring had no such memory. It now has one (a state that charges while the ring is held at the mux and relaxes while it runs, raising the stage currents), whose gain and run time the loop bench fits from the transistor run's own align step, before the pump is enabled. With it the agreement is 5.1% at tt and 11.3% at ff (loop bench with the 13-unit filter, model against schematic). The rest of the gap at N = 5 comes from the model's aligning gate, which closes about 0.45 ns later than the transistors' and leaves 3 to 7 mV of extra DN charge on vctrl.
 - **Random early case outside the window.** The logic bench's random-early case locked N = 8 in band 2 under override, which tops out at 760 MHz at the top of the window on the earlier defaults, so the model's loop sat at about 1.34 V, beyond the window. After the defaults were refitted with the extracted counter and the faster ring (band 2 now 792 MHz at 1.2 V, counter delays from the loop bench) it no longer locked at all, with either the new ring curve or the new counter delays alone; vctrl stayed at vpre. The case now uses band 1, where N = 8 locks inside the window, and passes (trim codes 14 to 17, lock held). Why band 2 stopped moving vctrl was not traced.
 
+## Standby power
+
+- **Counter current with the ring stopped.** The first standby run drew 2.07 mW at tt with the ring stopped, against the 1 mW of row standby_power (standby bench, schematic with the extracted counter). A copy of the deck with each block on its own supply, run once and not kept, split the 1.17 mA as 0.86 mA in the counter, 0.14 mA in the bias cell, 0.09 mA in dlbias (its follower and control shares now flow through the vbp pull-up), 0.06 mA in the pump's dumps and 0.02 mA in the receiver and PFD. The E-TSPC flops are ratioed, so with fb still some of them conduct all the time. The counter alone with its clock held drew 1.02 mA with fb low at every count and 0.14 to 0.50 mA with fb high, depending on the count. Clamping fb low in the same copy left the counter at 0.88 mA. No fix is made yet, because every option changes the drawn counter: an idle state in which no flop fights its load, or a supply switch opened between refreshes, which would cost the counter headroom at ss where counter_1ghz has no margin. The row stands pending.
+
 ## Loop gain
 
 - **G doubles at the bottom of the window.** Within a band K_T at 0.6 V was 2.4 times its value at 1.2 V (tt band 6: 3.03 against 1.27 ns/V), so G reached 0.58 at tt and 1.03 at ff (N = 7, band 7), 0.11 to 1.03 over the corners where the plan allows 0.12 to 0.42 (loopgain bench, schematic, first run). A change of C alone moves both ends together and cannot fix it; the ring's V-to-I must change (see Ring temperature drift and tuning).

@@ -43,7 +43,7 @@ The logic is loaded from `phemul_logic_library`, a path taken from the folder ng
 
 Every digital pin is a voltage read against half of the block's own supply, and every digital output swings from vss to vdd. The filter has no supply pin, so it reads preset against half of `phemul_supply_nominal`. The blocks put no capacitance on their inputs, so that the ring runs at its parameters whatever reads its nodes.
 
-`phemul` brings the received reference out of the core to the logic's clock through an adc_bridge. Its input vector lists ref first and win last and its output vector nsel1 first and rd_data0 last, the order of the table in `model/phemul_ctrl_cosim.v`. The logic's outputs reach the core through dac_bridges and drivers that scale them to the supply. cal_fail and state stay on internal nodes as levels from 0 to 1 V (`x1.cal_fail`, `x1.state2` and so on).
+`phemul` brings the received reference out of the core to the logic's clock through an adc_bridge. Its input vector lists ref first and win last and its output vector nsel1 first and ring_stop last, the order of the table in `model/phemul_ctrl_cosim.v`. ring_stop drives the core's stop pin. The logic's outputs reach the core through dac_bridges and drivers that scale them to the supply. cal_fail and state stay on internal nodes as levels from 0 to 1 V (`x1.cal_fail`, `x1.state2` and so on).
 
 ## Delay line
 
@@ -54,6 +54,8 @@ The ring follows a curve given as four frequencies a band, at vctrl = 0.6, 0.8, 
 I = shape · C · vdd / (2 t), with shape = 1.0954.
 
 An ideal switch would give a delay of C vdd / 2I. A tanh-switched stage driven by a stage like itself is later by the factor shape, which was found by simulating the module at bands 0, 3 and 7 and 0.6, 0.9 and 1.2 V. Its spread over those eight points was 0.1%, and it holds for 2 ps and 10 ps time steps. The stages run at full speed when idl carries well over `phemul_idl_on` and stop below it, so the ring stops with the bias.
+
+The stop pin stops the three stages, as the transistor cell's stop takes their bias to the rails, while the mux keeps its drive. Their currents follow a bias state on an internal node, which falls to 0 while stop is high and returns to 1 after it with the time constant `phemul_stop_time`. Nothing fits it yet. In the standby bench at tt the transistor ring gave its first fb rise 5.8 ns after the release and ran within 0.12% of its free period four cycles later.
 
 We chose a cubic because the curves are not parabolas near the bottom of the window. A sweep of the schematic delay line at tt -40 C (7 points each in bands 0 and 7, run once outside the project's benches) put the parabola through 0.6, 0.9 and 1.2 V up to 0.95% away from band 7 at 0.7 V. The cubic through 0.6, 0.8, 1.0 and 1.2 V stays within 0.3% in both bands.
 
@@ -103,6 +105,7 @@ The defaults in `model/phemul.spice` are the figures that the model bench fitted
 | `phemul_wake_gain` | 1 | rise of the ring's currents at a full wake-up memory (placeholder, fitted by the loop bench) | 0 |
 | `phemul_wake_run_time` | s | decay time of the wake-up memory while the ring runs (placeholder) | 1n |
 | `phemul_wake_rest_time` | s | charging time of the wake-up memory while the ring is held (placeholder) | 1n |
+| `phemul_stop_time` | s | time constant of the stage bias as it falls and returns around stop (placeholder) | 2n |
 | `phemul_mux_delay` | s | mux delay, fb to mux output (placeholder) | 60p |
 | `phemul_receiver_delay` | s | receiver delay (placeholder) | 50p |
 | `phemul_buffer_delay` | s | clock buffer delay to its internal node (placeholder) | 100p |

@@ -173,3 +173,71 @@ test model_ring_runs_fast_after_a_hold {
         expect_close $shortfall $expected [expr {0.1 * $expected}]
     }
 }
+
+# STOP
+
+# A band 1 line at 0.9 V, stopped from 20 to 60 ns with a stop time of 2 ns.
+# Returns its fb rises.
+proc test_model_ring::stop_rises {} {
+    variable folder
+    if {[catch {exec sh -c "cd '$::repository' && make build/osdi/phemul.osdi" 2>@1} message]} {
+        error "make build/osdi/phemul.osdi failed: $message"
+    }
+    file mkdir $folder
+    set deck [file join $folder model_ring_stop.spice]
+    spice::write_file $deck [string map [list {$ROOT} $::repository] {Model delay line stopped and released
+.include $ROOT/model/phemul.spice
+.param phemul_stop_time=2n
+Vdd vdd 0 1.8
+Vlow low 0 0
+Vhigh high 0 1.8
+Vctrl vctrl 0 0.9
+Iidl vdd idl 20u
+Vstop stop 0 pwl(0 0 20n 0 20.03n 1.8 60n 1.8 60.03n 0)
+x1 low low high vctrl idl stop low low high mux d1 d2 fb vdd 0 phemul_delay_line
+.ic v(mux)=0
+.options method=trap
+.control
+pre_osdi $ROOT/build/osdi/phemul.osdi
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 5p 100n 0 5p
+wrdata model_ring_stop.txt v(fb)
+.endc
+.end
+}]
+    spice::run $deck
+    set table [measure::read_table [file join $folder model_ring_stop.txt]]
+    return [measure::crossings [measure::column $table time] [measure::column $table v(fb)] 0.9 rise]
+}
+
+test model_ring_stops_and_restarts {
+    set rises [test_model_ring::stop_rises]
+    set before {}
+    set stopped {}
+    set after {}
+    foreach rise $rises {
+        if {$rise > 5e-9 && $rise < 20e-9} {
+            lappend before $rise
+        } elseif {$rise > 25e-9 && $rise < 60e-9} {
+            lappend stopped $rise
+        } elseif {$rise > 60e-9} {
+            lappend after $rise
+        }
+    }
+    expect_equal [llength $stopped] 0
+    set free [expr {1.0 / [measure::frequency $before]}]
+
+    # The stage current returns as 1 - exp(-t/2 ns), so the ring restarts
+    # within a few ns and runs at its free period 20 ns after the release.
+    expect_close [expr {1.0 / [measure::frequency [lrange $after end-6 end]]}] $free [expr {1e-3 * $free}]
+    set first [lindex $after 0]
+    if {!($first < 60e-9 + 3 * $free)} {
+        error "first fb rise after the release at $first s"
+    }
+    set periods [measure::periods $after]
+    if {!([lindex $periods 0] > [lindex $periods end])} {
+        error "the first period after the release is not the longest: $periods"
+    }
+}

@@ -55,7 +55,7 @@ I = shape · C · vdd / (2 t), with shape = 1.0954.
 
 An ideal switch would give a delay of C vdd / 2I. A tanh-switched stage driven by a stage like itself is later by the factor shape, which was found by simulating the module at bands 0, 3 and 7 and 0.6, 0.9 and 1.2 V. Its spread over those eight points was 0.1%, and it holds for 2 ps and 10 ps time steps. The stages run at full speed when idl carries well over `phemul_idl_on` and stop below it, so the ring stops with the bias.
 
-The stop pin stops the three stages, as the transistor cell's stop takes their bias to the rails, while the mux keeps its drive. Their currents follow a bias state on an internal node, which falls to 0 while stop is high and returns to 1 after it with the time constant `phemul_stop_time`. Nothing fits it yet. In the standby bench at tt the transistor ring gave its first fb rise 5.8 ns after the release and ran within 0.12% of its free period four cycles later.
+The stop pin stops the three stages, as the transistor cell's stop takes their bias to the rails, while the mux keeps its drive. Their currents follow a bias state on an internal node, which falls to 0 while stop is high and returns to 1 after it with the time constant `phemul_stop_time`. Nothing fits it yet. In the standby bench at tt (schematic with the extracted counter) the transistor ring gave its first fb rise 5.8 ns after the release and ran within 0.12% of its free period four cycles later.
 
 We chose a cubic because the curves are not parabolas near the bottom of the window. A sweep of the schematic delay line at tt -40 C (7 points each in bands 0 and 7, run once outside the project's benches) put the parabola through 0.6, 0.9 and 1.2 V up to 0.95% away from band 7 at 0.7 V. The cubic through 0.6, 0.8, 1.0 and 1.2 V stays within 0.3% in both bands.
 

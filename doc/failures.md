@@ -133,7 +133,7 @@ Each note gives what failed, why, and what fixed it. Figures are from the schema
 
 ## Standby power
 
-- **Counter current with the ring stopped.** The first standby run drew 2.07 mW at tt with the ring stopped, against the 1 mW of row standby_power (standby bench, schematic with the extracted counter). A copy of the deck with each block on its own supply, run once and not kept, split the 1.17 mA as 0.86 mA in the counter, 0.14 mA in the bias cell, 0.09 mA in dlbias (its follower and control shares now flow through the vbp pull-up), 0.06 mA in the pump's dumps and 0.02 mA in the receiver and PFD. The E-TSPC flops are ratioed, so with fb still some of them conduct all the time. The counter alone with its clock held drew 1.02 mA with fb low at every count and 0.14 to 0.50 mA with fb high, depending on the count. Clamping fb low in the same copy left the counter at 0.88 mA. No fix is made yet, because every option changes the drawn counter: an idle state in which no flop fights its load, or a supply switch opened between refreshes, which would cost the counter headroom at ss where counter_1ghz has no margin. The row stands pending.
+- **Counter current with the ring stopped.** The first standby run drew 2.07 mW at tt with the ring stopped, against the 1 mW of row standby_power (standby bench, schematic with the extracted counter). A copy of the deck with each block on its own supply, run once and not kept, split the 1.17 mA as 0.86 mA in the counter, 0.14 mA in the bias cell, 0.09 mA in dlbias (its follower and control shares now flow through the vbp pull-up), 0.06 mA in the pump's dumps and 0.02 mA in the receiver and PFD. The E-TSPC flops are ratioed, so with fb still some of them conduct all the time. The counter alone with its clock held drew 1.02 mA with fb low at every count and 0.14 to 0.50 mA with fb high, depending on the count. Clamping fb low in the same copy left the counter at 0.88 mA. The same bench run once at ss and ff, where the row is not held, gave 1.67 and 1.02 mW, as the ring stops at another count at each corner. The refresh and the exit started the ring correctly at all three corners (least lead 1352 ps, at ss). No fix is made yet, because every option changes the drawn counter: an idle state in which no flop fights its load, or a supply switch opened between refreshes, which would cost the counter headroom at ss where counter_1ghz has no margin. The row stands pending.
 
 ## Loop gain
 

@@ -7,7 +7,7 @@ namespace eval test_standby {
 proc test_standby::folder {} {
     variable count
     set base [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
-    set folder [file join $base standby_test_[pid]_[incr count]]
+    set folder [file join $base standby_test_[pid] [incr count]]
     file delete -force $folder
     file mkdir $folder
     return $folder

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read before any design work by reviewers who had no part in it and who had only the requirements and the plan. Each worked concrete cases through it by hand: headroom, range, stability and start-up at the worst corner, the logic's sequences, and the CPU time of the longest run. Every finding below came with a failing case, and the plan was changed before the first schematic. A second reading of the plan and the specification added the cases S1 and S2. The first closed loop's figures, five crossing runs and a reading of the revised plan added T1 to T3 and F1 to F5, and the logic bench around the model found L1 to L3.
+The plan was read before any design work by reviewers who had no part in it and who had only the requirements and the plan. Each worked concrete cases through it by hand: headroom, range, stability and start-up at the worst corner, the logic's sequences, and the CPU time of the longest run. Every finding below came with a failing case, and the plan was changed before the first schematic. A second reading of the plan and the specification added the cases S1 and S2. The first closed loop's figures, five crossing runs and a reading of the revised plan added T1 to T3 and F1 to F5, and the logic bench around the model found L1 to L3. A third reading, of the calibrated loop and of what happens at each change of mode (enable, band step, lock and loss of lock, standby, overrides, a change of N), added V1 to V7 and the low findings gathered under V8.
 
 The last column names the run that covers each case. Where that run is not built yet, the column says so, and the case stands in the project's pending list until it is.
 
@@ -129,3 +129,43 @@ The last column names the run that covers each case. Where that run is not built
      - high
      - The PFD's input copies already carried most of the mux's path skew; what was left came from the copies' narrower fingers and from the edge flops' load on the copies' first stage, 11 to 31 ps in the closed loop. The mux is now drawn in fingers as wide as the copies' devices and the flops take their complement clock from their own inverters: the flops' arrival difference then lies within -2.7 to +2.5 ps of the error at the mux output (one-off probe of the loop deck near lock, tt, ss, ff, N = 8 and 5, schematic).
      - Covered: the loop bench presets the trim to the code whose charge zero lies where early clears in the offset deck, the code the logic's trim converges to, and the last ten cycles stay within 1.4 ps at tt, 8.8 ps at ss and 10.7 ps at ff (loop bench in CI, N = 8 and 5, schematic). The logic's trim does not step in the transistor run (it stays under override), which the pending list keeps (logic_transistor_trim).
+   * - V1
+     - The pump was not off with ``en`` low. ``en`` only parted ipm from ipump, while ``dn`` still joined the DN main cascode's gate to ipm, which kept ipump's last voltage, so DN current reached vctrl through the align wait (2.8 ns at ss), and the UP side was built the same way. At ss, N = 8 vctrl fell 38 mV around the first pumped compare and model_agreement was 35.2%. Every align (band step, relock, standby refresh and exit) did the same, while the model's pump, which multiplies every current by ``en``, did not.
+     - high
+     - ``en`` low holds both main cascode gates off and both dumps on whatever ``up`` and ``dn`` do. ``pump_en`` rises on the falling reference edge after the align compare, so that compare never pumps.
+     - ``pump`` bench case with ``en`` low and ``up`` and ``dn`` driven as in the align wait, own row pump_off_charge (at most 1 fC, every corner): @PUMP_OFF@. ``loop`` bench row model_agreement at every corner, N = 8 and 5: @AGREEMENT@.
+   * - V2
+     - Runt pulses on clk_out. ``clk_en`` is registered on the reference and changes about 0.35 ns after the compared ``fb`` edge, while ``fb`` is high for half a ring period, and clkbuf was NAND(in, en) then inverters. The first pulse at lock was 0.65 of 1 ns at N = 5 (0.275 of 0.625 ns at N = 8), the last before standby or a failure was cut, and ``enable`` low cleared ``clk_en`` at any phase. ``fb`` also drove the gate's NAND directly, so its load changed with ``en`` and the loop's phase error stepped by about 20 ps in the cycle where lock turned the buffer on.
+     - high
+     - Glitch-free gate in clkbuf: ``en`` passes through latches that are open only while the clock input is low, cleared while the bias is off, so every output pulse is whole. ``fb`` drives one fixed inverter ahead of the gate, so its load does not depend on ``en``.
+     - ``buffer`` bench case: ``en`` toggled at 8 phases of the ring cycle at every corner, own row gate_pulse (shortest high and low pulse at clk_out at least 45% of the period): @GATE@. Rows duty and duty_mismatch, and the narrow-pfet fault caught by duty.
+   * - V3
+     - Leaving standby could not change band. The exit went to align without a preset, and the band-step rules count from a preset, so a ring that drifted during standby (up to the 8% that band_hold measures) ran 48 cycles without ``win`` and ended in ``cal_fail``.
+     - medium
+     - After a standby exit, 4 compares without ``win`` are a loss of lock: preset, acquire, band steps allowed.
+     - Logic bench run standby_drift: lock at N = 8, standby, ring 10% slow, exit. Loss of lock 8.9 cycles after the exit, one band faster, lock again at 42.5 cycles, no ``cal_fail`` (logic bench, RTL and model at typical parameters).
+   * - V4
+     - A trim override overwrote the calibrated code (override set, TRIM written, override cleared: the written code stayed until N changed, about 34 ps of static offset at 20 codes off). A trim started from code 31 after an override stepped to 0, so DN jumped from +24% to -26% with the pump on.
+     - medium
+     - The calibrated code and the override code are separate registers, the pump gets the override code only while the override is set, and a step never leaves 0 for 31 or 31 for 0.
+     - Logic bench run trim_override: override at 31 through the first lock, released, relock through standby, the trim stepping by one code to 15; override again gives 31, release gives 15. Unit bench monitors that the trim never wraps and that clearing the override returns the calibrated code.
+   * - V5
+     - Standby did not stop the ring. The core had no pin for it, so the ring and the counter ran at full rate and standby saved only the buffer.
+     - medium
+     - The core has a ring-stop input: dlbias ``stop`` takes vbn and vbp to the rails. The logic's ``ring_stop`` holds it between refreshes and releases it 4 cycles before each refresh's start and one cycle before start at the exit. The counter restarts aligned at each refresh.
+     - ``standby`` bench at tt (whole core, schematic with the extracted counter): standby power, own row standby_power (at most 1 mW): @STANDBY@; the refresh and the exit start the ring aligned (own rows standby_restart and standby_restart_count). ``model`` bench row relock with the stopped ring: 14 cycles at tt, ss and ff.
+   * - V6
+     - The trim reached +23% on DN where the model case of DN 25% weak needs +33%, so the case ended in ``cal_fail`` at every corner. The plan's own budget (+-25%) was short.
+     - medium
+     - The trim moves DN by -35% to +35% in 31 steps.
+     - ``model`` bench row model_cases: @CASES@. ``offset`` rows trim_reach and lock_window, ``loop`` row dj_injected.
+   * - V7
+     - Wire estimates of 1 to 4 fF on the ring's nodes and the routes between blocks, where the drawn counter extracted 4 to 8 fF on each local node and 13 to 40 fF on its longer nets. band_high has 6% in hand at ss 125 C (847.9 MHz), so wires like the counter's would take the ring below 800 MHz.
+     - medium
+     - Every estimate from the drawn counter's extracted figures, with the ring resized where range is lost. This is taken with the ring's redesign for temperature (band_hold), which is not done yet.
+     - Not covered yet. ``delay_line`` row band_high at ss and every loop row, once the ring is redesigned. The estimates of the ring's nodes are still the earlier ones.
+   * - V8
+     - Low findings of the same reading. No circuit fault moved a row of the model since the pump fault moved to the pump bench. The README's layout section held unfilled placeholders for the cell's size. The code stepped a band faster after two late compares following a preset, where the plan said 8. The logic bench never exercised the tc and lock watchdogs. ``clk_en`` stayed high while the loop reacquired after a loss of lock, so the output ran at the window's top (up to 12% fast) through band steps. A CTRL write while ``enable`` is low is lost.
+     - low
+     - The loop capacitor cut to three units is a planted fault. The README gives the cell's size from its layout (66.0 by 47.95 um). The plan now follows the code on the faster step, since a late compare with vctrl at the window's top means the band is slow. ``clk_en`` falls with a loss of lock and rises again with lock. The lost CTRL write is an integration note, since ``enable`` low resets the logic.
+     - Fault lpf_three_units, caught by row bandwidth (``loopgain`` bench, 50 MHz at ff). Logic bench runs tc_watchdog (band step exactly at the 8th compare), lock_watchdog (a false lock at half the reference rate caught) and loss_of_lock (no clock at clk_out until lock returns).

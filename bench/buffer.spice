@@ -3,6 +3,7 @@ buffer bench: free-running delay line into clkbuf and the 100 fF serializer cloc
 .include $ROOT/spice/delay_line.spice
 
 .param vctrl_set=0.9 b2=0 b1=0 b0=0
+.param gate_start=0 gate_high=1 gate_period=2
 
 * SUPPLY
 vdd vdd 0 {vdd}
@@ -33,9 +34,14 @@ rselb selb_src selb 1k
 vref ref_src 0 0
 rref ref_src ref 50
 
+* The gate run moves clk_en with the pulse below. Every other run keeps it
+* high from the start.
+vclk_en clk_en_src 0 pulse(0 {vdd} {gate_start} 30p 30p {gate_high} {gate_period})
+rclk_en clk_en_src clk_en 1k
+
 * DEVICE UNDER TEST
 xline ref sel selb vctrl idl band2 band1 band0 mux d1 d2 fb vdd 0 delay_line
-xbuf fb en clk_out vdd 0 clkbuf
+xbuf fb clk_en en clk_out vdd 0 clkbuf
 cpin clk_out 0 100f
 
 * LOADS
@@ -74,6 +80,10 @@ let end_freq = 0
 let vctrl_800 = 0
 let tstep = 0
 let tstop = 0
+let gate_time = 0
+let gate_width = 0
+let gate_cycle = 0
+let gate_delay = 0
 
 * PERIOD ESTIMATE
 * Band 0 is the fastest band, so its period sets the first step. Each later
@@ -158,6 +168,26 @@ end
 tran $&tstep $&tstop 0 $&tstep
 wrdata clk_f800.txt v(clk_out) v(fb)
 echo "nearest 800 MHz: band $&best, vctrl $&vctrl_800 V"
+
+* GATE AT EIGHT PHASES
+* clk_en toggles every 3 1/16 ring periods, so its rises fall at eight phases
+* an eighth of a period apart and its falls halfway between them. The period
+* is that of the run just made at the same point.
+meas tran gate_first when v(fb)=$&half rise=10
+meas tran gate_last when v(fb)=$&half rise=20
+let period = (gate_last - gate_first)/10
+let gate_time = 3.0625*period
+let gate_width = gate_time - 30e-12
+let gate_cycle = 2*gate_time
+let gate_delay = 8*period
+alterparam gate_start = $&gate_delay
+alterparam gate_high = $&gate_width
+alterparam gate_period = $&gate_cycle
+reset
+let tstep = period/50
+let tstop = gate_delay + 16*gate_time
+tran $&tstep $&tstop 0 $&tstep
+wrdata clk_gate.txt v(clk_out) v(fb) v(clk_en)
 .endc
 
 .end

@@ -3,6 +3,9 @@ source [file join [file dirname [info script]] .. tcl measure.tcl]
 namespace eval buffer {
     variable runs {clk_b0 clk_b1 clk_b2 clk_b3 clk_b4 clk_b5 clk_b6 clk_b7 clk_f800}
     variable least_cycles 10
+    variable gate_run clk_gate
+    variable gate_windows 8     ;# en high windows in the gate run
+    variable gate_latency 2.0   ;# periods from an en edge to the last pulse it may still change
 }
 
 # Only the second half of a run is used, after the ring has started and the
@@ -57,6 +60,177 @@ proc buffer::duty_errors {folder vdd} {
     return [list $worst_output $worst_added $duties]
 }
 
+# GATE
+
+# Counts swings of a waveform that leave one rail band and return to it
+# without reaching the other: rises that pass low but turn back under it
+# before reaching high, and falls the other way round.
+proc buffer::runts {values low high} {
+    set state {}
+    set rising 0
+    set falling 0
+    foreach value $values {
+        if {$value >= $high} {
+            if {$state eq "falling"} {
+                incr falling
+            }
+            set state high
+        } elseif {$value <= $low} {
+            if {$state eq "rising"} {
+                incr rising
+            }
+            set state low
+        } elseif {$state eq "low"} {
+            set state rising
+        } elseif {$state eq "high"} {
+            set state falling
+        }
+    }
+    return [list $rising $falling]
+}
+
+proc buffer::first_after {times after} {
+    foreach time $times {
+        if {$time > $after} {
+            return $time
+        }
+    }
+    return {}
+}
+
+# Shortest high and shortest low pulse of clk_out while en toggles, each in
+# percent of the ring period, measured at half the supply. A swing that
+# turns back between 20% and 80% of the supply is a runt and reads as a pulse
+# of zero. en must give gate_windows high windows whose rises, and whose
+# falls, are spread over the ring cycle, and clk_out must follow every window.
+proc buffer::gate_pulses {table vdd} {
+    variable gate_windows
+    variable gate_latency
+    set level [expr {$vdd / 2.0}]
+    set times [measure::column $table time]
+    set output [measure::column $table v(clk_out)]
+    set input [measure::column $table v(fb)]
+    set enable [measure::column $table v(clk_en)]
+
+    # en windows
+    set en_rises [measure::crossings $times $enable $level rise]
+    set en_falls [measure::crossings $times $enable $level fall]
+    if {[llength $en_rises] < $gate_windows} {
+        error "buffer: en rises [llength $en_rises] times, needs $gate_windows"
+    }
+    set all_rises $en_rises
+    set en_rises [lrange $en_rises 0 [expr {$gate_windows - 1}]]
+    set start [lindex $en_rises 0]
+    set windows {}
+    foreach rise $en_rises {
+        set fall [first_after $en_falls $rise]
+        if {$fall eq {}} {
+            error "buffer: en rises at $rise and never falls"
+        }
+        lappend windows [list $rise $fall]
+    }
+    foreach earlier [lrange $windows 0 end-1] later [lrange $windows 1 end] {
+        if {[lindex $later 0] < [lindex $earlier 1]} {
+            error "buffer: en windows overlap at [lindex $later 0]"
+        }
+    }
+
+    # ring period
+    set fb_rises [measure::crossings $times $input $level rise]
+    set lengths {}
+    foreach earlier [lrange $fb_rises 0 end-1] later [lrange $fb_rises 1 end] {
+        if {$earlier >= $start} {
+            lappend lengths [expr {$later - $earlier}]
+        }
+    }
+    if {[llength $lengths] < 2 * $gate_windows} {
+        error "buffer: fb has [llength $lengths] periods after en first rises, needs [expr {2 * $gate_windows}]"
+    }
+    set period [lindex [lsort -real $lengths] [expr {[llength $lengths] / 2}]]
+
+    # phase spread
+    foreach kind {rises falls} edges [list $en_rises [lmap window $windows {lindex $window 1}]] {
+        set phases {}
+        foreach edge $edges {
+            set before {}
+            foreach rise $fb_rises {
+                if {$rise > $edge} break
+                set before $rise
+            }
+            if {$before eq {}} {
+                error "buffer: en $kind at $edge before the first fb rise"
+            }
+            lappend phases [expr {fmod(($edge - $before) / $period, 1.0)}]
+        }
+        set phases [lsort -real $phases]
+        lappend phases [expr {[lindex $phases 0] + 1.0}]
+        foreach earlier [lrange $phases 0 end-1] later [lrange $phases 1 end] {
+            if {$later - $earlier < 1.0 / (2 * $gate_windows)} {
+                error "buffer: en $kind are not spread over the ring cycle (phases [lrange $phases 0 end-1])"
+            }
+        }
+    }
+
+    # output follows en
+    set rises [measure::crossings $times $output $level rise]
+    set falls [measure::crossings $times $output $level fall]
+    foreach window $windows {
+        lassign $window rise fall
+        set next [first_after $all_rises $fall]
+        if {$next eq {}} {
+            set next [lindex $times end]
+        }
+        set latest [expr {$fall + $gate_latency * $period}]
+        set first [first_after $rises $rise]
+        if {$first eq {} || $first > $latest} {
+            error "buffer: clk_out gives no pulse for en high from $rise to $fall"
+        }
+        set stray [first_after $rises $latest]
+        if {$stray ne {} && $stray < $next} {
+            error "buffer: clk_out rises at $stray, after en fell at $fall"
+        }
+    }
+
+    # pulse widths
+    set highs {}
+    foreach rise $rises {
+        if {$rise < $start} continue
+        set fall [first_after $falls $rise]
+        if {$fall ne {}} {
+            lappend highs [expr {$fall - $rise}]
+        }
+    }
+    set lows {}
+    foreach fall $falls {
+        if {$fall < $start} continue
+        set rise [first_after $rises $fall]
+        if {$rise ne {}} {
+            lappend lows [expr {$rise - $fall}]
+        }
+    }
+    if {[llength $highs] < $gate_windows} {
+        error "buffer: clk_out has [llength $highs] whole pulses, needs $gate_windows"
+    }
+    set high [expr {100.0 * [tcl::mathfunc::min {*}$highs] / $period}]
+    set low [expr {100.0 * [tcl::mathfunc::min {*}$lows] / $period}]
+
+    # runts
+    set after {}
+    foreach time $times value $output {
+        if {$time >= $start} {
+            lappend after $value
+        }
+    }
+    lassign [runts $after [expr {0.2 * $vdd}] [expr {0.8 * $vdd}]] rising falling
+    if {$rising > 0} {
+        set high 0.0
+    }
+    if {$falling > 0} {
+        set low 0.0
+    }
+    return [list $high $low]
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     foreach name {SIGNOFF_DIR SIGNOFF_VDD} {
         if {![info exists env($name)]} {
@@ -64,10 +238,17 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             exit 1
         }
     }
-    lassign [buffer::duty_errors $env(SIGNOFF_DIR) [measure::to_double buffer vdd $env(SIGNOFF_VDD)]] output added duties
+    set vdd [measure::to_double buffer vdd $env(SIGNOFF_VDD)]
+    lassign [buffer::duty_errors $env(SIGNOFF_DIR) $vdd] output added duties
     dict for {run pair} $duties {
         puts [format "%s: fb duty %.2f %%, clk_out duty %.2f %%" $run {*}$pair]
     }
     puts [format "duty_error_pct = %.3f" $output]
     puts [format "buffer_duty_added_pct = %.3f" $added]
+
+    set gate_table [measure::read_table [file join $env(SIGNOFF_DIR) $buffer::gate_run.txt]]
+    lassign [buffer::gate_pulses $gate_table $vdd] high low
+    puts [format "gate_high_pct = %.2f" $high]
+    puts [format "gate_low_pct = %.2f" $low]
+    puts [format "gate_pulse_pct = %.2f" [expr {min($high, $low)}]]
 }

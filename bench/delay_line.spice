@@ -56,7 +56,7 @@ xpfd pfd_ref fb gate up upb dn dnb early win vaux 0 pfd
 
 * The clock buffer drives the serializer pin.
 rbuf_en en_src buf_en 1k
-xbuf fb buf_en clk_out vaux 0 clkbuf
+xbuf fb buf_en en clk_out vaux 0 clkbuf
 cpin clk_out 0 100f
 cwire_clk clk_out 0 2f
 

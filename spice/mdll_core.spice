@@ -13,7 +13,7 @@ xlpf vctrl vpre preset vss lpf
 xbias bias_en ipump idl vpre vdd vss bias
 
 * OUTPUT
-xbuf fb clk_en clk_out vdd vss clkbuf
+xbuf fb clk_en bias_en clk_out vdd vss clkbuf
 
 * WIRE ESTIMATES
 * The delay line holds the ring's own loads and the counter's stubs on mux
@@ -35,4 +35,5 @@ CWtc tc vss 2f
 CWearly early vss 2f
 CWwin win vss 2f
 CWclk_out clk_out vss 2f
+CWbias_en bias_en vss 13f
 .ends

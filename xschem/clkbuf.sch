@@ -11,18 +11,19 @@ C {opin.sym} -300 -600 0 0 {name=p4 lab=out}
 C {iopin.sym} -200 -600 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -600 -550 0 0 {name=p6 lab=vss}
 T {INPUT INVERTER} -600 -330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -600 -200 0 0 {name=MPI L=0.15 W=1.8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -600 -200 0 0 {name=MPI L=0.35 W=0.95 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -580 -170 0 0 {name=l1 lab=inb}
 C {lab_pin.sym} -620 -200 0 0 {name=l2 lab=in}
 C {lab_pin.sym} -580 -230 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} -580 -200 0 0 {name=l4 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} -600 0 0 0 {name=MNI L=0.15 W=0.8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -600 0 0 0 {name=MNI L=0.15 W=0.52 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -580 -30 0 0 {name=l5 lab=inb}
 C {lab_pin.sym} -620 0 0 0 {name=l6 lab=in}
 C {lab_pin.sym} -580 30 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} -580 0 0 0 {name=l8 lab=vss}
 T {fb drives this inverter alone, so the ring's load stays the same whatever en and the latches hold} -660 100 0 0 0.2 0.2 {}
-T {nfet at 0.8 um sets the threshold where the ring's slow fb edges lose the least duty, over every band} -660 120 0 0 0.2 0.2 {}
+T {fb's edges are slow, so this threshold sets the duty; an lvt pfet, as in the ring's stages, holds it over temperature} -660 120 0 0 0.2 0.2 {}
+T {L = 0.35 um is the lvt minimum; 0.95 over 0.52 um centres the duty at every corner in 0.42 um2 of gate} -660 140 0 0 0.2 0.2 {}
 C {capa.sym} -500 200 0 0 {name=CW_inb value=5f m=1}
 C {lab_pin.sym} -500 170 0 0 {name=l9 lab=inb}
 C {lab_pin.sym} -500 230 0 0 {name=l10 lab=vss}
@@ -131,7 +132,9 @@ C {lab_pin.sym} 780 100 0 0 {name=l86 lab=master}
 C {lab_pin.sym} 820 130 0 0 {name=l87 lab=vss}
 C {lab_pin.sym} 820 100 0 0 {name=l88 lab=vss}
 T {open while in is high, shut by in_late on the nfet side and inb_late on the pfet side} 240 220 0 0 0.2 0.2 {}
-T {pfets twice the nfets for the two-high stacks; keeper at minimum, since it is clocked and never fights} 240 240 0 0 0.2 0.2 {}
+T {pfets twice the nfets for the two-high stacks; keepers at minimum, since they are clocked} 240 240 0 0 0.2 0.2 {}
+T {en is not timed to fb, so a lone latch open while in is low could be caught changing as in rises and start a late, short pulse} 240 260 0 0 0.2 0.2 {}
+T {the master holds en through the low phase, and the slave passes only a value that has had half a period to settle} 240 280 0 0 0.2 0.2 {}
 C {capa.sym} 300 300 0 0 {name=CW_master_b value=4f m=1}
 C {lab_pin.sym} 300 270 0 0 {name=l89 lab=master_b}
 C {lab_pin.sym} 300 330 0 0 {name=l90 lab=vss}

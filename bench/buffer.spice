@@ -170,9 +170,9 @@ wrdata clk_f800.txt v(clk_out) v(fb)
 echo "nearest 800 MHz: band $&best, vctrl $&vctrl_800 V"
 
 * GATE AT EIGHT PHASES
-* clk_en toggles every 3 1/16 ring periods, so its rises fall at eight phases
-* an eighth of a period apart and its falls halfway between them. The period
-* is that of the run just made at the same point.
+* clk_en toggles every 3 1/16 ring periods, so its rising edges land at eight
+* phases an eighth of a period apart and its falling edges halfway between
+* them. The period is that of the run just made at the same point.
 meas tran gate_first when v(fb)=$&half rise=10
 meas tran gate_last when v(fb)=$&half rise=20
 let period = (gate_last - gate_first)/10

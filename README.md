@@ -25,6 +25,7 @@ Figures as printed by `signoff run signoff/phemul.toml` in a run of `.ci/run` on
 | band_hold (own): overlap left after the drift D over supply and temperature | at least 0% | -8.0%, **not met** | delay_line, ff 125 C | schematic |
 | duty: output duty error | at most 5% | 3.4% | buffer, ff | schematic |
 | duty_mismatch: 20 mismatch samples | at most 5% | 3.2% | buffer, tt | schematic |
+| gate_pulse (own): shortest clk_out pulse while en toggles at eight phases of the ring cycle | at least 45% | 49.4% | buffer, ss | schematic |
 | counter_1ghz: counter fmax | at least 1.0 GHz | 1.0 GHz (1.1 GHz fails) | counter, ss -40 and 125 C | extracted layout |
 | counter_1ghz_extracted (configuration phemul_counter): the same on the counter alone | at least 1.0 GHz | 1.0 GHz | counter, ss -40 and 125 C | extracted layout |
 | counter area (phemul_counter, etspc_counter.area_um2) | | 3164.7 um2, 619 fF of wiring | drc, lvs, pex | extracted layout |

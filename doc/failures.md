@@ -109,7 +109,7 @@ Each note gives what failed, why, and what fixed it. Figures are from the schema
 - **Operating point overflow at tt.** After the bandgap replaced the divider, the first Newton step of the buffer bench's operating point at tt overflowed the body expression of the xhigh_po resistor in dlbias (ngspice reports an error, then gmin stepping converges), so the run was rejected and duty had no figure at tt. A nodeset of vpre alone cured the nominal run, but mismatch sample 10 then overflowed another of the bandgap's resistors (XRZ). The bench now gives the bandgap's main nodes nodesets at their tt values, and every run at tt, ss and ff with its 20 samples gives a figure (buffer bench, schematic).
 - **Duty from the first stage.** With the NAND's pfet at W = 1 um the output duty was 54% from a 50% input, because the ring's fb edges are slow (270 to 680 ps). The pfet is now 1.8 um, which adds +0.2% at tt.
 - **Runt pulses at the gate.** The buffer was NAND(fb, en) then inverters, so en cut or started a pulse at whatever phase it changed. With en toggled at eight phases of the ring cycle in each direction, the shortest high pulse was 24.9% of the period (buffer bench gate run, ss, schematic). en now passes through latches clocked by fb, and the gate NAND sees only a value that changed while the clock input was low. The same run gives 49.4% at ss.
-- **Ring load moved with en.** fb drove the gate NAND directly. With en low the NAND's output stays high and its nfet stack is open, so fb saw a different load before and after lock turned the buffer on, and the phase error stepped by about 20 ps in that cycle (loop bench, tt, N = 8: -29.1 then -4.8 ps, where the loop's own decay gives about -24 ps). fb now drives one inverter of fixed load, and the latches and the NAND sit behind it.
+- **Ring load moved with en.** fb drove the gate NAND directly. With en low the NAND's output stays high and its nfet stack is open, so fb saw a different load before and after lock turned the buffer on, and the phase error stepped by about 20 ps in that cycle (loop bench, tt, N = 8: -29.1 then -4.8 ps, where the loop's own decay gives about -24 ps). fb now drives one inverter of fixed load, and the latches and the NAND sit behind it. The phase error then decays evenly through that cycle (loop bench, tt, schematic: -33.5, -27.4, -22.4 ps at N = 8 and -29.3, -23.9, -20.1 ps at N = 5).
 - **Duty of the input inverter over temperature.** With a pfet_01v8 input inverter the duty ran 46.6% at ss (125 C) and 52.0% at ff (-40 C), 2.4 points under and 2.3 over the input's, because the pfet's threshold moves faster with temperature than the nfet's and fb's slow edges turn that into time. The input pfet is now pfet_01v8_lvt at L = 0.35 um, as in the ring's stages, with the same gate area as before, and the buffer adds at most 0.6 points at tt, ss and ff (buffer bench, schematic).
 - **Slow latches.** With minimum devices in the latches and the local wire estimates, an en edge that reached the latch just as it shut left its output near mid-supply for about 250 ps at ss, and the next latch then shut on a half-made transition. One mismatch sample at ss gave a first pulse 37 ps late and 45.3% long (buffer bench, ss, sample 5, schematic). A one-off sweep outside the project's benches (clkbuf alone at ss, 450 ps input edges, en moved by bisection onto the latch's close, schematic netlist, not kept) found a 12% pulse, and 42.8% with the latches at 2 and 1 um. A front latch, open while the clock input is low, now takes en ahead of the master, so a value caught at a close has half a period to settle before the next latch shuts. The same sweep then gives 51.5% at the worst point.
 

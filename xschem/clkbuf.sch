@@ -129,6 +129,7 @@ C {capa.sym} 500 1100 0 0 {name=CW_front value=4f m=1}
 C {lab_pin.sym} 500 1070 0 0 {name=l83 lab=front}
 C {lab_pin.sym} 500 1130 0 0 {name=l84 lab=vss}
 T {CLEAR} 100 -330 0 0 0.2 0.2 {}
+T {clearb low holds the master and the slave at zero, so a ring stopped with in high cannot hold clk_out high} 40 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -200 0 0 {name=MPC L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 -170 0 0 {name=l85 lab=clear}
 C {lab_pin.sym} 80 -200 0 0 {name=l86 lab=clearb}

@@ -15,7 +15,7 @@ PHEMUL behavioural loop, N = 8
 .param tbegin=21.5n
 .param tcycles=40
 .param tref=10n
-.param tpump={tbegin+tref}
+.param tpump={tbegin+1.5*tref}
 .param tedge=250p
 .param tstep={tref/1600}
 
@@ -63,7 +63,7 @@ Rtrim0 trim0_source trim0 1k
 
 * SEQUENCE
 * start is launched 0.35 ns after the reference edge at the PFD and the pump
-* one reference cycle later. With use_preset set, vctrl is pulled to vpre
+* 0.35 ns after the falling edge that follows the align compare. With use_preset set, vctrl is pulled to vpre
 * until 5 ns before start, in place of its initial condition.
 Vbias_en bias_en_source 0 {vdd}
 Vclk_en clk_en_source 0 {vdd}

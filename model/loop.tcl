@@ -222,10 +222,11 @@ proc loop::write_deck {folder transistors params {setup {}}} {
 # phemul_ctrl through d_cosim, on the same input and output vectors as the
 # model's top level, drives the codes, start, pump_en and clk_en and reads tc,
 # early and win from the core. The deck's timing asks start at 21.5 ns and
-# pump_en one reference cycle later, which the logic gives on the received
-# reference edges at 21.15 and 31.15 ns if its last start-up write is
-# followed by exactly 16 more edges before 11.15 ns. Its clock is therefore a
-# burst of 22 edges 0.4 ns apart, then the received reference from 10 ns:
+# pump_en at 36.5 ns. The logic gives them on the received reference's rising
+# edge at 21.15 ns and, after the align compare at 31.15 ns, its falling edge
+# at 36.15 ns, if its last start-up write is followed by exactly 16 more
+# edges before 11.15 ns. Its clock is therefore a burst of 22 edges 0.4 ns
+# apart, then the received reference from 10 ns:
 #   edges 1 and 2   release reset
 #   edge 3          CTRL: the other ratio, both overrides
 #   edges 4 and 5   BAND and TRIM: the run's codes

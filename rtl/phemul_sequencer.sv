@@ -95,6 +95,7 @@ module phemul_sequencer #(
     logic [8:0] tc_entry_q, tc_entry_n;    // tc count when acquire began
     logic       lol_set;
     logic       lol_n;
+    logic       pump_q;
 
     // WINDOW COUNT
     logic [8:0] window_count;
@@ -326,7 +327,7 @@ module phemul_sequencer #(
             bias_en        <= 1'b0;
             preset         <= 1'b0;
             start          <= 1'b0;
-            pump_en        <= 1'b0;
+            pump_q         <= 1'b0;
             lock           <= 1'b0;
             cal_fail       <= 1'b0;
             clk_en         <= 1'b0;
@@ -361,11 +362,21 @@ module phemul_sequencer #(
             bias_en  <= 1'b1;
             preset   <= preset_n;
             start    <= start_n;
-            pump_en  <= pump_n;
+            pump_q   <= pump_n;
             lock     <= lock_n;
             cal_fail <= state_n == FAIL;
             clk_en   <= lock_n || (clk_en && (state_n == ALIGN || state_n == ACQUIRE));
         end
+
+    // PUMP ENABLE
+    // The pump follows the state half a cycle late, so it turns on at the
+    // falling edge after the align compare and neither of its edges meets a
+    // compare.
+    always_ff @(negedge clk or negedge rst_n)
+        if (!rst_n)
+            pump_en <= 1'b0;
+        else
+            pump_en <= pump_q;
 
     assign state = state_q;
 

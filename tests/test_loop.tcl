@@ -245,7 +245,7 @@ proc test_loop::logic_table {folder steps} {
 
 test loop_logic_figures_count_compares_to_lock {
     set folder [file join $::repository build work test_loop]
-    set edges [dict create pump {31.5e-9} gate [lmap k {2 3 4 5 6 7 8 9 10 11} {expr {$k * 10e-9 + 9e-9}}]]
+    set edges [dict create pump {36.5e-9} gate [lmap k {2 3 4 5 6 7 8 9 10 11} {expr {$k * 10e-9 + 9e-9}}]]
     set steps {start {21.5e-9 1.8} lock {80.5e-9 1.8} lol {} cal_fail {}}
     set figures [loop::logic_figures [test_loop::logic_table $folder $steps] $edges 21.5e-9 1.8]
     expect_equal [dict get $figures logic_lock] 1
@@ -271,7 +271,7 @@ test loop_logic_figures_count_compares_to_lock {
 
 test loop_logic_start_at_wrong_edge_fails {
     set folder [file join $::repository build work test_loop]
-    set edges [dict create pump {31.5e-9} gate {39e-9 49e-9}]
+    set edges [dict create pump {36.5e-9} gate {39e-9 49e-9}]
     set late {start {31.5e-9 1.8} lock {} lol {} cal_fail {}}
     expect_error {loop::logic_figures [test_loop::logic_table $folder $late] $edges 21.5e-9 1.8} {*start rose at*}
     set twice {start {21.5e-9 1.8 25e-9 0 27e-9 1.8} lock {} lol {} cal_fail {}}

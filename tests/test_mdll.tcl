@@ -262,7 +262,7 @@ proc test_mdll::wake_edges {shortfalls} {
         set length 1.2e-9
     }
     return [dict create fb $fb mux $mux ref {21.24e-9 31.24e-9 41.24e-9} \
-        gate {18.6e-9 28.6e-9 40.5e-9} pump 31.56e-9]
+        gate {18.6e-9 28.6e-9 40.5e-9} pump 36.56e-9]
 }
 
 test wake_shortfalls_after_the_align_wait {
@@ -293,10 +293,10 @@ test wake_shortfalls_of_a_slow_ring_are_negative {
 test wake_shortfalls_refuse_missing_or_garbled_edges {
     set edges [test_mdll::wake_edges $test_mdll::wake_shortfalls]
     expect_error {mdll::wake_shortfalls [dict remove $edges mux] 2e-9} {*no mux rises*}
-    expect_error {mdll::wake_shortfalls [dict replace $edges pump {31.56e-9 32e-9}] 2e-9} {*pump_en rises 2 times*}
+    expect_error {mdll::wake_shortfalls [dict replace $edges pump {36.56e-9 37e-9}] 2e-9} {*pump_en rises 2 times*}
     expect_error {mdll::wake_shortfalls [dict replace $edges gate {18.6e-9 40.5e-9}] 2e-9} {*no gate opens between start and pump_en*}
     expect_error {mdll::wake_shortfalls [dict replace $edges gate {18.6e-9 28.6e-9}] 2e-9} {*no compare*}
-    expect_error {mdll::wake_shortfalls [dict replace $edges gate {18.6e-9 28.6e-9 33e-9}] 2e-9} {*needs 3*}
+    expect_error {mdll::wake_shortfalls [dict replace $edges gate {18.6e-9 28.6e-9 33e-9} pump 32e-9] 2e-9} {*needs 3*}
     expect_error {mdll::wake_shortfalls [dict replace $edges ref {21.24e-9 abc}] 2e-9} {*not a number*}
     expect_error {mdll::wake_shortfalls $edges 20e-9} {*rises before start*}
     expect_error {mdll::wake_shortfalls $edges {}} {*not a number*}

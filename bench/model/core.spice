@@ -4,7 +4,7 @@ loop bench: the behavioural core with the transistor run's codes and sequence
 * bench's own runs, the codes and the control block after these lines.
 .param vdd=1.8 nsel1=1 nsel0=1 band2=0 band1=0 band0=0
 .param trim4=1 trim3=0 trim2=0 trim1=0 trim0=0
-.param tbegin=21.5n tref=10n tpump={tbegin+tref} tedge=250p
+.param tbegin=21.5n tref=10n tpump={tbegin+1.5*tref} tedge=250p
 
 * SUPPLY AND REFERENCE
 Vdd vdd 0 {vdd}
@@ -36,7 +36,8 @@ Rtrim0 trim0_source trim0 1k
 
 * SEQUENCE
 * As in the transistor run: start 0.35 ns after the reference edge at the
-* PFD, the pump one reference cycle later, vctrl from its initial condition
+* PFD, the pump 0.35 ns after the falling edge that follows the align
+* compare, vctrl from its initial condition
 * and preset off.
 Vbias_en bias_en_source 0 {vdd}
 Vclk_en clk_en_source 0 {vdd}

@@ -94,25 +94,37 @@ module unit_test;
     logic [1:0] last_nsel;
     logic [2:0] last_state;
 
-    always @(posedge ref_clk) begin
+    // pump_en moves on the falling edge, so it is read there. The pump runs
+    // only with start and without preset, from the falling edge one cycle
+    // after start.
+    int pump_edges_high = 0;
+
+    // the reset clears pump_en at any phase
+    always @(pump_en)
+        if (ref_clk === 1'b1 && dut.rst_n === 1'b1)
+            pump_edges_high++;
+
+    always @(negedge ref_clk) begin
         #1;
         if (preset && pump_en)
             overlaps++;
+        if (pump_en && !start)
+            sequence_errors++;
+        if (pump_en && !last_pump && start_age != 1)
+            sequence_errors++;
+        last_pump = pump_en;
+    end
 
-        // The pump runs only with start, from one cycle after it, and
-        // start rises only after a cycle with preset low.
+    always @(posedge ref_clk) begin
+        #1;
+        // start rises only after a cycle with preset low
         if (start && !last_start_seen) begin
             start_age = 0;
             if (last_preset || preset)
                 sequence_errors++;
         end else if (start)
             start_age++;
-        if (pump_en && !start)
-            sequence_errors++;
-        if (pump_en && !last_pump && start_age != 1)
-            sequence_errors++;
         last_start_seen = start;
-        last_pump       = pump_en;
         last_preset     = preset;
 
         // Length of the last bias, search and align steps; a new N restarts the bias
@@ -541,6 +553,7 @@ module unit_test;
         check(overlaps == 0, $sformatf("preset and pump_en never high together (%0d cycles)", overlaps));
         check(lock_errors == 0, $sformatf("lock after exactly 8 win samples (%0d errors)", lock_errors));
         check(sequence_errors == 0, $sformatf("preset, start and pump_en in order (%0d errors)", sequence_errors));
+        check(pump_edges_high == 0, $sformatf("pump_en moves only on the falling reference edge (%0d edges)", pump_edges_high));
         $display("failures = %0d", failures);
         $display("checks = %0d", checks);
         if (failures != 0)

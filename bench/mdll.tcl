@@ -13,7 +13,7 @@ namespace eval mdll {
     variable pass_count [rtl::parameter PASS_COUNT]
     variable band0_count [rtl::parameter BAND0_COUNT]
     variable voltages {0.6 0.9}          ;# window runs below vpre; the search's own run gives vpre
-    variable trim_codes {0 31}
+    variable trim_codes {0 16 31}        ;# the middle one because the zero bows away from the chord of the ends
     variable trim_centre -60e-12         ;# programmed skew at the middle of the trim's zeros
     variable trim_steps {0 90 -90 180 -180 270 -270 -360}    ;# ps around the centre; code 0 lies far early at ss
     variable early_steps {-10 -20 -30 -40 -50 -60 -70 -80 -100 -110 -120 -130 -140 -150}    ;# where early clears, 80 to 180 ps before the centre over corners
@@ -176,9 +176,8 @@ proc mdll::trim_code {offsets} {
     return [expr {max(0, min(31, int(round($chosen))))}]
 }
 
-# Offsets of the end codes alone at the lock voltage, around a fixed centre:
-# the trim is linear in the code, and a window sweep to find the centre would
-# cost more than the closed loop. The compares are the offset bench's, and
+# Offsets of the trim codes at the lock voltage, around a fixed centre: a
+# window sweep to find the centre would cost more than the closed loop. The compares are the offset bench's, and
 # each code's charge slopes (its UP and DN currents) and zero at the PFD pins
 # are kept for the model. Returns {offsets zeros slopes pulse early mux},
 # offsets being at the mux output, early the skew at the PFD pins where early
@@ -210,8 +209,9 @@ proc mdll::offsets_at {vlock} {
 # The model's parameters. levels and periods: the ring at the window runs and
 # at vpre, which give the curve's shape. anchors: {level period} pairs where
 # the loop run's own ring was measured, through which the curve is scaled.
-# offsets: the result of offsets_at, at two codes. skew: the model's own mux
-# skew (fb path less ref path), in seconds.
+# offsets: the result of offsets_at, at two codes or more, whose ends give
+# the pump's slopes. skew: the model's own mux skew (fb path less ref path),
+# in seconds.
 proc mdll::model_parameters {band trim levels periods anchors offsets capacitance vpre vstart skew} {
     variable model_levels
     set parameters {}
@@ -220,10 +220,11 @@ proc mdll::model_parameters {band trim levels periods anchors offsets capacitanc
     }
 
     set codes [lsort -integer [dict keys [dict get $offsets slopes]]]
-    if {[llength $codes] != 2} {
+    if {[llength $codes] < 2} {
         error "loop bench: the model's pump needs offsets at two codes, got $codes"
     }
-    lassign $codes low high
+    set low [lindex $codes 0]
+    set high [lindex $codes end]
     set up [expr {([dict get $offsets slopes $low up] + [dict get $offsets slopes $high up]) / 2.0}]
     set dn_low [dict get $offsets slopes $low down]
     set dn_high [dict get $offsets slopes $high down]
@@ -234,13 +235,12 @@ proc mdll::model_parameters {band trim levels periods anchors offsets capacitanc
     # static offset
     # The model's mux skew differs from the transistors' by some 30 ps, so its
     # PFD zero is placed for the measured offset at the mux output, where the
-    # errors are compared, taken linear in the code as the trim takes it.
+    # errors are compared, on the polynomial in the code through the measured
+    # codes.
     set trim [measure::to_double mdll::model_parameters trim $trim]
     set skew [measure::to_double mdll::model_parameters skew $skew]
-    set weight [expr {($trim - $low) / double($high - $low)}]
-    lassign [lmap code $codes {measure::to_double mdll::model_parameters "offset at code $code" [dict get $offsets offsets $code]}] \
-        offset_low offset_high
-    set at_mux [expr {(1 - $weight) * $offset_low + $weight * $offset_high}]
+    set measured [lmap code $codes {measure::to_double mdll::model_parameters "offset at code $code" [dict get $offsets offsets $code]}]
+    set at_mux [lindex [fit::through $codes $measured [list $trim]] 0]
     set zero [expr {$at_mux - $skew}]
     set offset [fit::offset $zero $overlap $up [expr {$dn_low + $slope * ($trim - $low)}]]
 

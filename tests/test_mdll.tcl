@@ -91,6 +91,19 @@ test loop_model_offset_at_the_mux_output {
     expect_close [dict get [test_mdll::parameters $test_mdll::offsets 16 0] phemul_offset] 11.8882e-12 1e-16
 }
 
+test loop_model_offset_through_a_middle_code {
+    # the offset at code 16 is taken as measured, not on the chord of the ends
+    set offsets $test_mdll::offsets
+    dict set offsets offsets {0 -20e-12 16 10e-12 31 30e-12}
+    dict set offsets slopes 16 {intercept 0 up 30e-6 down 30e-6}
+    dict set offsets zeros 16 0
+    expect_close [dict get [test_mdll::parameters $offsets 16 0] phemul_offset] 16.0817e-12 1e-16
+    expect_close [dict get [test_mdll::parameters $offsets 31 15e-12] phemul_offset] -41.3415e-12 1e-16
+    # the pump's slopes still come from the end codes
+    expect_close [dict get [test_mdll::parameters $offsets 16 0] phemul_pump_up] 20.5e-6 1e-11
+    expect_close [dict get [test_mdll::parameters $offsets 16 0] phemul_pump_dn16] 20.129032e-6 1e-10
+}
+
 test loop_model_parameters_refuse_bad_offsets {
     set offsets $test_mdll::offsets
     dict unset offsets slopes 31

@@ -28,6 +28,9 @@ Each note gives what failed, why, and what fixed it. Figures are from the schema
 - **A net named gnd.** ngspice takes a net named gnd as ground. It was renamed.
 - **Bias lost with en low.** en low pulled the pump's reference nodes to the rails, so the first 65 to 350 ns after en carried little or no charge, which cost the closed loop its capture. The references and bias lines now stay biased while en is low; en switches only the paths that turn the two main cascodes on, so a pulse with en low moves the current between the dump and nowhere. The cascode gates return their charge through copies of the reference filters (poff, noff), which keeps the bias lines still from one compare to the next. A one-off run at tt outside the project's benches (schematic netlist, 1 ns pulses into 100 pF, not kept) gave 0.992 (DN) and 0.999 (UP) of the settled charge on the first compare after en, and 6.7 to 8.1 pA into vctrl with en low at 125 C.
 
+- **Pump on with en low (design review V1).** en parted only ipm from ipump, so ipm held the voltage it had when en fell, and a DN pulse with en low still joined the DN main cascode's gate to it. The pump bench's disabled case (one output high for 3 ns with the other over its last 0.4 ns, after the pump had run) put -21.8 fC into vctrl at ss on the earlier schematic (the new case run once on that netlist), against about -54 fC for the same pulse with the pump on. en now acts on the level nodes behind the PFD's pass gates. With en low the main cascodes' on levels (apm, ipm) are tied to their off levels and the dumps' off levels (poff_dump, noff_dump) to their on levels, so no cascode gate moves whatever up and dn do, and the references and bias lines stay biased. The same case gives 0.0002 fC at tt, ss and ff (pump bench, schematic).
+- **Trim short of a weak DN source (design review V6).** Units of one finger against the reference's 62 gave 1.6% a code and DN from 0.75x to 1.25x, which could not cancel the model case of DN 25% weak. The DN source is now 49 fingers with units of 2 to 32 fingers against 80 in the reference (2.5% a code, 0.61x to 1.39x). The plan asked for 35% either side. We took two steps more, because the case needs about +32% and a trim that must step into code 31 to get there ends in cal_fail. The reference's copy for the UP side went to 79 fingers to keep the balance at code 16 (0.3% at tt, 2.1% at ss, 1.4% at ff, pump bench, schematic).
+
 - **PFD input paths.** The fb edge from the ring is slow (about 300 ps), the reference edge from the receiver fast, and the PFD's plain inverters at its inputs delayed them differently from the mux. Each PFD input stage is now a one-fifth copy of the mux's input and output NANDs, so a slow fb edge is delayed in the PFD as it is in the mux.
 - **Copies that did not copy (design review P1).** With the one-fifth copies, the arrival difference of the PFD's edge flops still lay 11 to 31 ps from the error at the mux output in the closed loop (a one-off probe deck: the loop bench's transistor deck near lock with the pump off, tt, ss and ff, N = 8 and 5, schematic; not kept), so a trim on early would have left the output that far off. Two causes: the copies' 1 um fingers have a higher threshold than the mux's 5 um fingers (narrow-width effect), which delays the slow fb edge more than the sharp reference edge, and the edge flops loaded the copies' first stage (rckb, fckb) half again with their complement clock gates. The mux is now drawn in five fingers (1.2 um in the input NANDs, 6 um in all, since five 1 um fingers slowed its fb path by 10 to 20 ps) and the copies' input NANDs at 1.2 um, so every copy device is one finger of its mux device; the flops take their complement clock from an inverter of their own. The probe then gives -2.7 to +2.5 ps. The cost is the mux's speed: the ring runs about 1% slower at ss and 2% at ff at the same vctrl.
 - **Window under twice the untrimmed offset at ff.** Once the copies matched the mux, the untrimmed offset at the mux output at ff rose from 16.7 to 37.0 ps (offset bench, ff, schematic), since the old copies' skew had hidden part of the pump's own imbalance at ff, and lock_window fell to 1.90. The two window inverters went from L = 0.25 to L = 0.3 um, which gives 3.77 at ff (offset bench, ff, schematic).
@@ -116,6 +119,8 @@ Each note gives what failed, why, and what fixed it. Figures are from the schema
 - **Standby pump count.** The standby case counted 14 pump cycles of refresh in place of 16, because its count stopped before the state left standby. It now counts until the state changes.
 - **Lock-count monitor.** Its run of win samples carried over across a relock and raised a false alarm. It is cleared outside acquire.
 - **Cases that caught nothing.** Single-edit copies of the RTL (refresh pump without start, lock count, reversal limit, bias length, the two-step limit and the 48-cycle timeout) passed the first unit bench. Sequence and lock-count monitors, reversal and step-length checks, and the two-step and 48-cycle cases were added until each copy failed.
+
+- **Align compare pumped.** pump_en was registered on the rising reference edge, so it rose with the align compare and the pump met that compare's DN pulse part way through. It is now retimed by a flop on the falling edge, so it rises half a cycle after the align compare and both its edges lie mid-cycle, away from every compare. The unit bench checks that pump_en moves only while the reference is low, outside reset.
 
 - **Override case out of its band.** With the model's typical parameters taken from the model bench at tt, band 3 ends at 690 MHz, so the override case (N = 7, band 3 written) never locked and stopped after three of its four writes. The case now writes band 2, which holds 700 MHz inside its window.
 

@@ -306,7 +306,9 @@ proc mdll::free_period {path settle_ns} {
     set times [measure::column $table time]
     set rises {}
     foreach rise [measure::crossings $times [measure::column $table v(xcore.fb)] [expr {[setting VDD] / 2.0}] rise] {
-        if {$rise >= $settle_ns * 1e-9 && $rise < $tbegin} {
+        # a picosecond of slack, since the settle time comes back in ns and
+        # is often a rise itself
+        if {$rise >= $settle_ns * 1e-9 - 1e-12 && $rise < $tbegin} {
             lappend rises $rise
         }
     }
@@ -385,7 +387,7 @@ proc mdll::wake_shortfalls {edges settle} {
     set free {}
     set delays {}
     foreach rise $fb {
-        if {$rise < $settle || $rise >= $tbegin} continue
+        if {$rise < $settle - 1e-12 || $rise >= $tbegin} continue
         lappend free $rise
         set index [lsearch -sorted -real -bisect $mux $rise]
         if {$index >= 0 && [lindex $mux $index] >= $settle} {

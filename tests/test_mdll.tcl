@@ -185,12 +185,16 @@ test loop_free_period_before_start {
     spice::write_file $path [join $lines \n]\n
     set saved [expr {[info exists ::env(SIGNOFF_VDD)] ? $::env(SIGNOFF_VDD) : {}}]
     set ::env(SIGNOFF_VDD) 1.8
-    set status [catch {list [mdll::free_period $path 2.0] [catch {mdll::free_period $path 20.0} message] $message} result]
+    # a settle time a hair after the rise at 17.1 ns, as its trip through ns
+    # can leave it, still counts that rise, the fourth before start
+    set status [catch {list [mdll::free_period $path 2.0] [catch {mdll::free_period $path 20.0} message] $message \
+        [mdll::free_period $path 17.1000000001]} result]
     if {$saved eq {}} {unset ::env(SIGNOFF_VDD)} else {set ::env(SIGNOFF_VDD) $saved}
     expect_equal $status 0
     expect_close [lindex $result 0] 1.2e-9 1e-15
     expect_equal [lindex $result 1] 1
     expect_equal [string match "*rises before start*" [lindex $result 2]] 1
+    expect_close [lindex $result 3] 1.2e-9 1e-15
 }
 
 # A loop table of span ns: fb rising every 1.25 ns but every eighth period,

@@ -39,7 +39,7 @@ C {lab_pin.sym} 180 290 0 0 {name=l12 lab=bn}
 C {lab_pin.sym} 180 350 0 0 {name=l13 lab=nref_c}
 C {lab_pin.sym} 140 320 0 0 {name=l14 lab=ipump}
 C {lab_pin.sym} 180 320 0 0 {name=l15 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 320 320 0 0 {name=MN0 L=1 W=40 nf=80 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 320 320 0 0 {name=MN0 L=1 W=34 nf=68 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 290 0 0 {name=l16 lab=nref_c}
 C {lab_pin.sym} 340 350 0 0 {name=l17 lab=vss}
 C {lab_pin.sym} 300 320 0 0 {name=l18 lab=bn}
@@ -58,8 +58,8 @@ C {lab_pin.sym} -20 580 0 0 {name=l26 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 160 580 0 0 {name=CNO model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 160 550 0 0 {name=l27 lab=noff}
 C {lab_pin.sym} 160 610 0 0 {name=l28 lab=vss}
-T {Copy of the NMOS source sinks the PMOS reference current, 79 of the reference's 80 fingers, so UP stays 2.5% under DN at code 16. No cascode here, to leave room for the resistor (about 20 kohm)} 0 800 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 840 0 0 {name=MN1 L=1 W=39.5 nf=79 mult=1 model=nfet_01v8 spiceprefix=X}
+T {Copy of the NMOS source sinks the PMOS reference current, 67 of the reference's 68 fingers, so UP stays 3% under DN at code 16. No cascode here, to leave room for the resistor (about 20 kohm)} 0 800 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 840 0 0 {name=MN1 L=1 W=33.5 nf=67 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 810 0 0 {name=l29 lab=ap}
 C {lab_pin.sym} 20 870 0 0 {name=l30 lab=vss}
 C {lab_pin.sym} -20 840 0 0 {name=l31 lab=bn}
@@ -194,8 +194,8 @@ C {lab_pin.sym} 1140 1590 0 0 {name=l93 lab=gup_dump}
 C {lab_pin.sym} 1140 1650 0 0 {name=l94 lab=ap}
 C {lab_pin.sym} 1100 1620 0 0 {name=l95 lab=upb}
 C {lab_pin.sym} 1140 1620 0 0 {name=l96 lab=vss}
-T {DN source of 49 fingers plus five binary trim units of 2 to 32 fingers, against 80 in the NMOS reference, so one code is 2.5% of the reference and the codes reach 39% either side of code 15.5. The range is wider than the plan's 35% by two steps, so that a DN source 25% weak still trims in at code 29 or below. All fingers are 0.5 um so the ratios hold at every corner} 0 1840 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1880 0 0 {name=MNB L=1 W=24.5 nf=49 mult=1 model=nfet_01v8 spiceprefix=X}
+T {DN source of 37 fingers plus five binary trim units of 2 to 32 fingers, against 68 in the NMOS reference, so one code is 2.9% of the reference and the codes reach 46% either side of code 15.5. The range is wider than the plan's 35%, so that the trim of a DN source 25% weak settles at code 28 and never steps into the end code 31. All fingers are 0.5 um so the ratios hold at every corner} 0 1840 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1880 0 0 {name=MNB L=1 W=18.5 nf=37 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1850 0 0 {name=l97 lab=tn}
 C {lab_pin.sym} 20 1910 0 0 {name=l98 lab=vss}
 C {lab_pin.sym} -20 1880 0 0 {name=l99 lab=bn}

@@ -91,7 +91,7 @@ The filter is one capacitor with a switch of `phemul_preset_resistance` to vpre,
 
 ## Parameters
 
-The defaults in `model/phemul.spice` are the figures that the model bench fitted at tt (1.8 V, 27 C) on the schematic netlists with the extracted counter: the ring curve from its runs of the delay line at 0.6, 0.8, 1.0 and 1.2 V in every band, the pump's currents, trim step and leakage, the PFD's overlap, window and offset, the loop capacitance and vpre. At ss and ff the bench fits its own. The counter's delays come from the loop bench at tt, N = 8 (see Counter); the model bench takes the defaults. Parameters marked as placeholders have no figure behind them yet, and the bench lists them as not measured.
+The defaults in `model/phemul.spice` are the figures that the model bench fitted at tt (1.8 V, 27 C) on the schematic netlists with the extracted counter: the ring curve from its runs of the delay line at 0.6, 0.8, 1.0 and 1.2 V in every band, the pump's currents, trim step and leakage, the PFD's overlap, window and offset, the loop capacitance and vpre. The pump's currents and trim step and the static offset were fitted again by the model bench at tt after the pump's enable and trim were redesigned. At ss and ff the bench fits its own. The counter's delays come from the loop bench at tt, N = 8 (see Counter); the model bench takes the defaults. Parameters marked as placeholders have no figure behind them yet, and the bench lists them as not measured.
 
 | Parameter | Unit | Meaning | Default |
 |---|---|---|---|
@@ -113,16 +113,16 @@ The defaults in `model/phemul.spice` are the figures that the model bench fitted
 | `phemul_counter_tc` | s | tc after the last count is decoded | 60.7p |
 | `phemul_counter_edge` | s | rise and fall time of sel, selb, gate and tc | 172p |
 | `phemul_pfd_input_delay` | s | mean delay of the PFD's input paths (placeholder) | 100p |
-| `phemul_offset` | s | t_fb - t_ref at the PFD pins with a balanced pump | 22.2p |
+| `phemul_offset` | s | t_fb - t_ref at the PFD pins with a balanced pump | 45.1p |
 | `phemul_pfd_clock_to_q` | s | clock to q and reset to q of the PFD flops (placeholder) | 20p |
 | `phemul_pfd_gate` | s | delay of each PFD gate (placeholder) | 5p |
 | `phemul_pfd_overlap` | s | time UP and DN are both high | 353p |
 | `phemul_pfd_window` | s | lock window half-width | 220p |
 | `phemul_pfd_output_delay` | s | flops to outputs (placeholder) | 330p |
 | `phemul_pfd_edge` | s | rise and fall time of the PFD outputs (placeholder) | 50p |
-| `phemul_pump_up` | A | UP current | 19.55u |
-| `phemul_pump_dn16` | A | DN current at trim code 16 | 19.61u |
-| `phemul_pump_trim_step` | 1 | DN change per trim code, share of `phemul_pump_dn16` | 0.0156 |
+| `phemul_pump_up` | A | UP current | 19.61u |
+| `phemul_pump_dn16` | A | DN current at trim code 16 | 19.73u |
+| `phemul_pump_trim_step` | 1 | DN change per trim code, share of `phemul_pump_dn16` | 0.0283 |
 | `phemul_pump_leakage` | A | into vctrl with en low | -0.92p |
 | `phemul_pump_headroom` | V | compliance of both currents near their rail (placeholder) | 0.15 |
 | `phemul_loop_capacitor` | F | loop capacitor | 0.599p |

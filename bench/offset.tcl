@@ -22,7 +22,7 @@ namespace eval bench {
     for {set skew 440} {$skew <= 600} {incr skew 40} {
         lappend window_skews [expr {-$skew * 1e-12}]
     }
-    variable steps {0 45 -45 90 -90 135 -135 180 -180 225 -225 270 -270}    ;# programmed skews (ps), alternating to hold vctrl; wide enough for the zero of codes 0 and 31
+    variable steps {0 45 -45 90 -90 135 -135 180 -180 225 -225 270 -270 315 -315 360 -360 405 -405}    ;# programmed skews (ps), alternating to hold vctrl; wide enough for the zero of codes 0 and 31
     variable codes {16 0 31}
     variable levels {0.6 0.9 1.2}
 }

@@ -129,3 +129,13 @@ The last column names the run that covers each case. Where that run is not built
      - high
      - The PFD's input copies already carried most of the mux's path skew; what was left came from the copies' narrower fingers and from the edge flops' load on the copies' first stage, 11 to 31 ps in the closed loop. The mux is now drawn in fingers as wide as the copies' devices and the flops take their complement clock from their own inverters: the flops' arrival difference then lies within -2.7 to +2.5 ps of the error at the mux output (one-off probe of the loop deck near lock, tt, ss, ff, N = 8 and 5, schematic).
      - Covered: the loop bench presets the trim to the code whose charge zero lies where early clears in the offset deck, the code the logic's trim converges to, and the last ten cycles stay within 1.4 ps at tt, 8.8 ps at ss and 10.7 ps at ff (loop bench in CI, N = 8 and 5, schematic). The logic's trim does not step in the transistor run (it stays under override), which the pending list keeps (logic_transistor_trim).
+   * - V1
+     - The pump was not off with ``en`` low. ``en`` only parted ipm from ipump, while ``dn`` still joined the DN main cascode's gate to ipm, which kept ipump's last voltage, so DN current reached vctrl through the align wait (-21.8 fC for a 3 ns DN pulse at ss, pump bench, schematic). ``pump_en`` also rose with the align compare, so that compare pumped.
+     - high
+     - ``en`` low ties the main cascodes' on levels to their off levels and the dumps' off levels to their on levels, so no cascode gate moves whatever ``up`` and ``dn`` do. ``pump_en`` is retimed to the falling reference edge, half a cycle after the align compare.
+     - ``pump`` bench case with ``en`` low and the align wait's pulses, own row pump_off_charge (0.0002 fC at tt, ss and ff). Logic unit bench check that ``pump_en`` moves only on the falling edge. ``loop`` row model_agreement (5.3% at tt, 13.2% at ss, 8.3% at ff, schematic).
+   * - V6
+     - The trim reached +23% on DN where the model case of DN 25% weak needs about +33%, so that case ended in ``cal_fail``.
+     - medium
+     - The trim moves DN by 2.9% of the reference a code (0.54x to 1.46x). A step of 2.5% still ran the case into code 31, since the trim overshoots its balance code before it reverses.
+     - ``model`` bench row model_cases (trim settles at code 28 at tt), ``offset`` rows lock_window and trim_reach, ``loop`` row dj_injected.

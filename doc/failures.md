@@ -55,6 +55,7 @@ Each note gives what failed, why, and what fixed it. Figures are from the schema
 - **Offset taken at the PFD pins.** With the transistor PFD and mux the loop settled 40 to 60 ps away from zero at the PFD pins with only 2 ps of deterministic jitter, because the pins see the PFD's and the mux's path skews. The phase error is now taken at the mux output (the ring's own edge through the mux's fb path against the injected edge), and the trim is preset to cancel the offset in that coordinate.
 
 - **Trim preset on the chord of the end codes.** With the wider trim the charge zero bows away from the straight line between codes 0 and 31, so the preset from those two codes alone chose code 18 at tt, N = 8, and the loop settled at +16.6 ps (loop bench, tt, schematic). The offset runs now include code 16, and the preset and the model's offset follow the measured codes, which gave code 14 and -14.8 ps.
+- **Static offset at ss with the wider trim.** With 2.9% a code the loop at ss settles about -19 ps from zero at the mux output at both ratios (codes 14 and 15), so lock_corners reads 21.8 ps at N = 8 and dj_injected 33.2 ps at N = 5 (loop bench, ss, schematic). The preset code agrees with where the loop's own early would clear within 2 ps at the PFD pins. About 12 ps of the offset is the gap between the offset deck's mux path skew and the closed loop's (see Trim preset misses the closed loop at ff), and the rest is the rounding to a trim step that is now 15 ps at ss. With 2.5% a code the same runs gave 26.5 ps at N = 8, still settling by 0.35 ps a cycle. Not fixed; the rows stand in the pending list.
 - **Settle time dropped its own rise.** The ring's settle time returns from the loop run in nanoseconds, and at ss, N = 5, the round trip put it a fraction of a femtosecond after the rise it names, so only three rises before start were counted and the bench stopped. Both uses of it now allow a picosecond of slack.
 - **Slow pull-in at ss after the ring redesign.** The flatter tuning curve left G about 0.13 at the top of the window at ss, and at N = 8 the error decays by about 0.87 a cycle, so after 26 cycles the last ten still held 34 ps (lock_corners) and 40 ps of period spread (dj_injected). The loop runs 40 reference cycles again, as the plan gives, and ss settles to 5.2 ps.
 - **Trim preset misses the closed loop at ff.** The trim code comes from the offset deck's charge zeros plus its mux path skew, with a ring-like driven fb. In the closed loop the mux path skew differs from that deck's by 2 to 20 ps, so at ff and N = 8 the loop settles at +20.9 ps with the preset code (loop bench, schematic). A better estimate needs the ring's own fb edges at the lock point, and the logic's own trim needs the PFD to see the mux's zero (design review P1).

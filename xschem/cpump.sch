@@ -92,7 +92,7 @@ C {lab_pin.sym} 780 1100 0 0 {name=l50 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 960 1100 0 0 {name=CPO model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 960 1070 0 0 {name=l51 lab=poff}
 C {lab_pin.sym} 960 1130 0 0 {name=l52 lab=vdd}
-T {Enable switches on the level nodes behind the PFD's pass gates. With en low the main cascodes' on levels (apm, ipm) are tied to their off levels and the dumps' off levels (poff_dump, noff_dump) to their on levels, so UP and DN pulses move no cascode gate and no charge reaches vctrl. The switches that act only with en low are small and of standard Vt, to keep their leakage out of the references} 0 1320 0 0 0.25 0.25 {}
+T {Enable switches on the level nodes behind the PFD's pass gates. With en low the main cascodes' on levels (apm, ipm) are tied to their off levels and the dumps' off levels (poff_dump, noff_dump) to their on levels, so UP and DN pulses move no cascode gate and no charge reaches vctrl. The switches that act only with en low are small and of standard Vt, to keep their leakage out of the references. MNEN2 and MPEN2 copy MNED and MPED, since they sit in the DN dump's off path as those sit in the main's on path, and MPEP is twice the width of MPGD, which it feeds} 0 1320 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1360 0 0 {name=MNEU L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1330 0 0 {name=l53 lab=apm}
 C {lab_pin.sym} 20 1390 0 0 {name=l54 lab=ap}

@@ -133,7 +133,7 @@ The last column names the run that covers each case. Where that run is not built
      - The pump was not off with ``en`` low. ``en`` only parted ipm from ipump, while ``dn`` still joined the DN main cascode's gate to ipm, which kept ipump's last voltage, so DN current reached vctrl through the align wait (-21.8 fC for a 3 ns DN pulse at ss, pump bench, schematic). ``pump_en`` also rose with the align compare, so that compare pumped.
      - high
      - ``en`` low ties the main cascodes' on levels to their off levels and the dumps' off levels to their on levels, so no cascode gate moves whatever ``up`` and ``dn`` do. ``pump_en`` is retimed to the falling reference edge, half a cycle after the align compare.
-     - ``pump`` bench case with ``en`` low and the align wait's pulses, own row pump_off_charge (0.0002 fC at tt, ss and ff). Logic unit bench check that ``pump_en`` moves only on the falling edge. ``loop`` row model_agreement (5.3% at tt, 13.2% at ss, 8.3% at ff, schematic).
+     - ``pump`` bench case with ``en`` low and the align wait's pulses, own row pump_off_charge (0.0002 fC at tt, ss and ff). Logic unit bench check that ``pump_en`` moves only on the falling edge. ``loop`` row model_agreement (6.1% at tt, 13.2% at ss, 8.3% at ff, schematic).
    * - V6
      - The trim reached +23% on DN where the model case of DN 25% weak needs about +33%, so that case ended in ``cal_fail``.
      - medium

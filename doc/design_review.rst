@@ -132,13 +132,13 @@ The last column names the run that covers each case. Where that run is not built
    * - V1
      - The pump was not off with ``en`` low. ``en`` only parted ipm from ipump, while ``dn`` still joined the DN main cascode's gate to ipm, which kept ipump's last voltage, so DN current reached vctrl through the align wait (2.8 ns at ss), and the UP side was built the same way. At ss, N = 8 vctrl fell 38 mV around the first pumped compare and model_agreement was 35.2%. Every align (band step, relock, standby refresh and exit) did the same, while the model's pump, which multiplies every current by ``en``, did not.
      - high
-     - ``en`` low holds both main cascode gates off and both dumps on whatever ``up`` and ``dn`` do. ``pump_en`` rises on the falling reference edge after the align compare, so that compare never pumps.
-     - ``pump`` bench case with ``en`` low and ``up`` and ``dn`` driven as in the align wait, own row pump_off_charge (at most 1 fC, every corner): @PUMP_OFF@. ``loop`` bench row model_agreement at every corner, N = 8 and 5: @AGREEMENT@.
+     - ``en`` low ties the main cascodes' on levels to their off levels and the dumps' off levels to their on levels, so both main cascodes stay off and both dumps on whatever ``up`` and ``dn`` do. ``pump_en`` rises on the falling reference edge after the align compare, so that compare never pumps.
+     - ``pump`` bench case with ``en`` low and ``up`` and ``dn`` driven as in the align wait, own row pump_off_charge (at most 1 fC, every corner; 0.0002 fC at tt, ss and ff, where the earlier pump gave -21.8 fC at ss). Logic unit bench check that ``pump_en`` moves only on the falling edge. ``loop`` bench row model_agreement at every corner, N = 8 and 5 (6.1% at tt, 13.2% at ss, 8.3% at ff, schematic).
    * - V2
      - Runt pulses on clk_out. ``clk_en`` is registered on the reference and changes about 0.35 ns after the compared ``fb`` edge, while ``fb`` is high for half a ring period, and clkbuf was NAND(in, en) then inverters. The first pulse at lock was 0.65 of 1 ns at N = 5 (0.275 of 0.625 ns at N = 8), the last before standby or a failure was cut, and ``enable`` low cleared ``clk_en`` at any phase. ``fb`` also drove the gate's NAND directly, so its load changed with ``en`` and the loop's phase error stepped by about 20 ps in the cycle where lock turned the buffer on.
      - high
      - Glitch-free gate in clkbuf: ``en`` passes through latches that are open only while the clock input is low, cleared while the bias is off, so every output pulse is whole. ``fb`` drives one fixed inverter ahead of the gate, so its load does not depend on ``en``.
-     - ``buffer`` bench case: ``en`` toggled at 8 phases of the ring cycle at every corner, own row gate_pulse (shortest high and low pulse at clk_out at least 45% of the period): @GATE@. Rows duty and duty_mismatch, and the narrow-pfet fault caught by duty.
+     - ``buffer`` bench case: ``en`` toggled at 8 phases of the ring cycle at every corner, own row gate_pulse (shortest high and low pulse at clk_out at least 45% of the period): 49.4% at ss, 49.8% at tt, 49.6% at ff, where the earlier buffer gave 24.9% at ss (buffer bench, schematic). Rows duty and duty_mismatch, and the narrow-pfet fault caught by duty.
    * - V3
      - Leaving standby could not change band. The exit went to align without a preset, and the band-step rules count from a preset, so a ring that drifted during standby (up to the 8% that band_hold measures) ran 48 cycles without ``win`` and ended in ``cal_fail``.
      - medium

@@ -221,9 +221,10 @@ proc loop::write_deck {folder transistors params {setup {}}} {
 # THE LOGIC IN THE LOOP RUN
 # phemul_ctrl through d_cosim, on the same input and output vectors as the
 # model's top level, drives the codes, start, pump_en, clk_en and the ring's
-# stop and reads tc, early and win from the core. The deck's timing asks start at 21.5 ns and
-# pump_en one reference cycle later, which the logic gives on the received
-# reference edges at 21.15 and 31.15 ns if its last start-up write is
+# stop and reads tc, early and win from the core. The deck's timing asks start
+# at 21.5 ns and pump_en at 36.5 ns. The logic gives them on the received
+# reference's rising edge at 21.15 ns and, after the align compare at
+# 31.15 ns, its falling edge at 36.15 ns, if its last start-up write is
 # followed by exactly 16 more edges before 11.15 ns. Its clock is therefore a
 # burst of 22 edges 0.4 ns apart, then the received reference from 10 ns:
 #   edges 1 and 2   release reset

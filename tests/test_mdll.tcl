@@ -91,6 +91,19 @@ test loop_model_offset_at_the_mux_output {
     expect_close [dict get [test_mdll::parameters $test_mdll::offsets 16 0] phemul_offset] 11.8882e-12 1e-16
 }
 
+test loop_model_offset_through_a_middle_code {
+    # the offset at code 16 is taken as measured, not on the chord of the ends
+    set offsets $test_mdll::offsets
+    dict set offsets offsets {0 -20e-12 16 10e-12 31 30e-12}
+    dict set offsets slopes 16 {intercept 0 up 30e-6 down 30e-6}
+    dict set offsets zeros 16 0
+    expect_close [dict get [test_mdll::parameters $offsets 16 0] phemul_offset] 16.0817e-12 1e-16
+    expect_close [dict get [test_mdll::parameters $offsets 31 15e-12] phemul_offset] -41.3415e-12 1e-16
+    # the pump's slopes still come from the end codes
+    expect_close [dict get [test_mdll::parameters $offsets 16 0] phemul_pump_up] 20.5e-6 1e-11
+    expect_close [dict get [test_mdll::parameters $offsets 16 0] phemul_pump_dn16] 20.129032e-6 1e-10
+}
+
 test loop_model_parameters_refuse_bad_offsets {
     set offsets $test_mdll::offsets
     dict unset offsets slopes 31
@@ -172,12 +185,16 @@ test loop_free_period_before_start {
     spice::write_file $path [join $lines \n]\n
     set saved [expr {[info exists ::env(SIGNOFF_VDD)] ? $::env(SIGNOFF_VDD) : {}}]
     set ::env(SIGNOFF_VDD) 1.8
-    set status [catch {list [mdll::free_period $path 2.0] [catch {mdll::free_period $path 20.0} message] $message} result]
+    # a settle time a hair after the rise at 17.1 ns, as its trip through ns
+    # can leave it, still counts that rise, the fourth before start
+    set status [catch {list [mdll::free_period $path 2.0] [catch {mdll::free_period $path 20.0} message] $message \
+        [mdll::free_period $path 17.1000000001]} result]
     if {$saved eq {}} {unset ::env(SIGNOFF_VDD)} else {set ::env(SIGNOFF_VDD) $saved}
     expect_equal $status 0
     expect_close [lindex $result 0] 1.2e-9 1e-15
     expect_equal [lindex $result 1] 1
     expect_equal [string match "*rises before start*" [lindex $result 2]] 1
+    expect_close [lindex $result 3] 1.2e-9 1e-15
 }
 
 # A loop table of span ns: fb rising every 1.25 ns but every eighth period,
@@ -262,7 +279,7 @@ proc test_mdll::wake_edges {shortfalls} {
         set length 1.2e-9
     }
     return [dict create fb $fb mux $mux ref {21.24e-9 31.24e-9 41.24e-9} \
-        gate {18.6e-9 28.6e-9 40.5e-9} pump 31.56e-9]
+        gate {18.6e-9 28.6e-9 40.5e-9} pump 36.56e-9]
 }
 
 test wake_shortfalls_after_the_align_wait {
@@ -293,10 +310,10 @@ test wake_shortfalls_of_a_slow_ring_are_negative {
 test wake_shortfalls_refuse_missing_or_garbled_edges {
     set edges [test_mdll::wake_edges $test_mdll::wake_shortfalls]
     expect_error {mdll::wake_shortfalls [dict remove $edges mux] 2e-9} {*no mux rises*}
-    expect_error {mdll::wake_shortfalls [dict replace $edges pump {31.56e-9 32e-9}] 2e-9} {*pump_en rises 2 times*}
+    expect_error {mdll::wake_shortfalls [dict replace $edges pump {36.56e-9 37e-9}] 2e-9} {*pump_en rises 2 times*}
     expect_error {mdll::wake_shortfalls [dict replace $edges gate {18.6e-9 40.5e-9}] 2e-9} {*no gate opens between start and pump_en*}
     expect_error {mdll::wake_shortfalls [dict replace $edges gate {18.6e-9 28.6e-9}] 2e-9} {*no compare*}
-    expect_error {mdll::wake_shortfalls [dict replace $edges gate {18.6e-9 28.6e-9 33e-9}] 2e-9} {*needs 3*}
+    expect_error {mdll::wake_shortfalls [dict replace $edges gate {18.6e-9 28.6e-9 33e-9} pump 32e-9] 2e-9} {*needs 3*}
     expect_error {mdll::wake_shortfalls [dict replace $edges ref {21.24e-9 abc}] 2e-9} {*not a number*}
     expect_error {mdll::wake_shortfalls $edges 20e-9} {*rises before start*}
     expect_error {mdll::wake_shortfalls $edges {}} {*not a number*}

@@ -124,8 +124,8 @@ module phemul_ctrl #(
     ) u_sequencer (
         .clk           (ref_clk),
         .rst_n         (rst_n),
-        .early         (early_sample),
-        .win           (win_sample),
+        .early_sample  (early_sample),
+        .win_sample    (win_sample),
         .standby       (standby_sync),
         .tc_count      (tc_count),
         .ctrl_nsel     (ctrl_nsel),

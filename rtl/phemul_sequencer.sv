@@ -7,8 +7,8 @@ module phemul_sequencer #(
     input  logic       rst_n,
 
     // SAMPLED INPUTS
-    input  logic       early,          // compare of the previous cycle
-    input  logic       win,
+    input  logic       early_sample,   // compare of the previous cycle
+    input  logic       win_sample,
     input  logic       standby,        // synchronised
     input  logic [8:0] tc_count,
 
@@ -94,13 +94,11 @@ module phemul_sequencer #(
     logic [5:0] band_cycles_q, band_cycles_n;
     logic [8:0] tc_mark_q, tc_mark_n;      // tc count before the current run of wins
     logic [8:0] tc_entry_q, tc_entry_n;    // tc count when acquire began
-    logic       lol_set;
     logic       lol_n;
 
     // WINDOW COUNT
     logic [8:0] window_count;
     logic       window_pass;
-    logic [2:0] trial_next;
     logic [7:0] window_saturated;
 
     assign window_count     = tc_count - window_start_q;
@@ -113,190 +111,264 @@ module phemul_sequencer #(
                             : window_count >= CONFIRM_PASS;
 
     // NEXT STATE
-    logic late;
-    logic early_no_win;
-    logic to_faster;
-    logic to_slower;
-    logic tc_slow;
-    logic lock_slow;
+    // The samples of early and win reach these registers half a cycle after
+    // the falling edge. Every rule is therefore worked out from the registers
+    // alone for each of the four sample values, and the samples only select
+    // one of the four results.
+    typedef struct packed {
+        state_t     state;
+        logic [7:0] timer;
+        logic [1:0] window;
+        logic [2:0] found;
+        logic [2:0] band;
+        logic [1:0] nsel;
+        logic [8:0] window_start;
+        logic [7:0] count;
+        logic [1:0] steps;
+        logic [5:0] since_preset;
+        logic       all_late;
+        logic       all_early;
+        logic [3:0] win_run;
+        logic [2:0] miss_run;
+        logic       resumed;
+        logic [5:0] band_cycles;
+        logic [8:0] tc_mark;
+        logic [8:0] tc_entry;
+        logic       lol;
+        logic       trim_restart;
+    } next_t;
 
-    // A ring slow at vctrl = vpre gives no early compare, whether or not its
-    // compares fall inside the window. The first compare after a preset is
-    // the one on which the pump turns on, so it is not counted. A ring so slow that its last count
-    // comes after the reference edge can give early compares and lock at a
-    // fraction of the reference rate, so the terminal count must advance
-    // once a reference cycle as well.
-    assign late         = !early;
-    assign early_no_win = early && !win;
+    next_t next_case [4];
 
-    always_comb begin
-        state_n        = state_q;
-        timer_n        = timer_q + 8'd1;
-        window_n       = window_q;
-        found_n        = found_q;
-        band_n         = band;
-        nsel_n         = nsel;
-        window_start_n = window_start_q;
-        count_n        = count;
-        steps_n        = steps_q;
-        since_preset_n = since_preset_q;
-        all_late_n     = all_late_q;
-        all_early_n    = all_early_q;
-        win_run_n      = win_run_q;
-        miss_run_n     = miss_run_q;
-        resumed_n      = resumed_q;
-        band_cycles_n  = band_cycles_q;
-        tc_mark_n      = tc_mark_q;
-        tc_entry_n     = tc_entry_q;
-        tc_slow        = 1'b0;
-        lock_slow      = 1'b0;
-        lol_set        = 1'b0;
-        trim_restart   = 1'b0;
-        trial_next     = 3'd0;
-        to_faster      = 1'b0;
-        to_slower      = 1'b0;
+    for (genvar sample_case = 0; sample_case < 4; sample_case++) begin : g_sample_case
+        logic       early;
+        logic       win;
+        state_t     next_state;
+        logic [7:0] next_timer;
+        logic [1:0] next_window;
+        logic [2:0] next_found;
+        logic [2:0] next_band;
+        logic [1:0] next_nsel;
+        logic [8:0] next_window_start;
+        logic [7:0] next_count;
+        logic [1:0] next_steps;
+        logic [5:0] next_since_preset;
+        logic       next_all_late;
+        logic       next_all_early;
+        logic [3:0] next_win_run;
+        logic [2:0] next_miss_run;
+        logic       next_resumed;
+        logic [5:0] next_band_cycles;
+        logic [8:0] next_tc_mark;
+        logic [8:0] next_tc_entry;
+        logic       next_lol;
+        logic       next_trim_restart;
+        logic       late;
+        logic       early_no_win;
+        logic       to_faster;
+        logic       to_slower;
+        logic       tc_slow;
+        logic       lock_slow;
+        logic       lol_set;
+        logic [2:0] trial_next;
 
-        case (state_q)
-            BIAS:
-                // The first cycle out of reset only turns the bias on.
-                if (!bias_en)
-                    timer_n = '0;
-                else if (timer_q == BIAS_LAST) begin
-                    timer_n = '0;
-                    if (band_override) begin
-                        state_n = ALIGN;
-                        timer_n = ALIGN_LOW;
-                        band_n  = band_code;
-                    end else begin
-                        state_n  = SEARCH;
-                        window_n = 2'd0;
-                        found_n  = 3'd0;
-                        band_n   = 3'b100;
+        // Kept through synthesis, so that ABC does not merge the four cases
+        // and put the samples back at the head of the rules.
+        (* keep *) next_t next;
+
+        assign early = sample_case >= 2;
+        assign win   = sample_case % 2 == 1;
+
+        // A ring slow at vctrl = vpre gives no early compare, whether or not
+        // its compares fall inside the window. The first compare after a preset
+        // is the one on which the pump turns on, so it is not counted. A ring so
+        // slow that its last count comes after the reference edge can give early
+        // compares and lock at a fraction of the reference rate, so the terminal
+        // count must advance once a reference cycle as well.
+        assign late         = !early;
+        assign early_no_win = early && !win;
+
+        always_comb begin
+            next_state        = state_q;
+            next_timer        = timer_q + 8'd1;
+            next_window       = window_q;
+            next_found        = found_q;
+            next_band         = band;
+            next_nsel         = nsel;
+            next_window_start = window_start_q;
+            next_count        = count;
+            next_steps        = steps_q;
+            next_since_preset = since_preset_q;
+            next_all_late     = all_late_q;
+            next_all_early    = all_early_q;
+            next_win_run      = win_run_q;
+            next_miss_run     = miss_run_q;
+            next_resumed      = resumed_q;
+            next_band_cycles  = band_cycles_q;
+            next_tc_mark      = tc_mark_q;
+            next_tc_entry     = tc_entry_q;
+            tc_slow           = 1'b0;
+            lock_slow         = 1'b0;
+            lol_set           = 1'b0;
+            next_trim_restart = 1'b0;
+            trial_next        = 3'd0;
+            to_faster         = 1'b0;
+            to_slower         = 1'b0;
+
+            case (state_q)
+                BIAS:
+                    // The first cycle out of reset only turns the bias on.
+                    if (!bias_en)
+                        next_timer = '0;
+                    else if (timer_q == BIAS_LAST) begin
+                        next_timer = '0;
+                        if (band_override) begin
+                            next_state = ALIGN;
+                            next_timer = ALIGN_LOW;
+                            next_band  = band_code;
+                        end else begin
+                            next_state  = SEARCH;
+                            next_window = 2'd0;
+                            next_found  = 3'd0;
+                            next_band   = 3'b100;
+                        end
+                    end
+
+                // tc_count lags two cycles behind the counter, so the interval
+                // counted from the second cycle starts at the band change.
+                SEARCH: begin
+                    if (timer_q == COUNT_FIRST)
+                        next_window_start = tc_count;
+                    if (timer_q == WINDOW_LAST) begin
+                        next_timer = '0;
+                        if (window_q != 2'd3) begin
+                            if (window_pass)
+                                next_found = band;
+                            next_window = window_q + 2'd1;
+                            trial_next  = next_found | (3'b100 >> next_window);
+                            next_band   = next_window == 2'd3 ? next_found : trial_next;
+                        end else begin
+                            next_count = window_saturated;
+                            if (window_pass) begin
+                                next_state = ALIGN;
+                                next_timer = ALIGN_LOW;
+                            end else
+                                next_state = FAIL;
+                        end
                     end
                 end
 
-            // tc_count lags two cycles behind the counter, so the interval
-            // counted from the second cycle starts at the band change.
-            SEARCH: begin
-                if (timer_q == COUNT_FIRST)
-                    window_start_n = tc_count;
-                if (timer_q == WINDOW_LAST) begin
-                    timer_n = '0;
-                    if (window_q != 2'd3) begin
-                        if (window_pass)
-                            found_n = band;
-                        window_n   = window_q + 2'd1;
-                        trial_next = found_n | (3'b100 >> window_n);
-                        band_n     = window_n == 2'd3 ? found_n : trial_next;
-                    end else begin
-                        count_n = window_saturated;
-                        if (window_pass) begin
-                            state_n = ALIGN;
-                            timer_n = ALIGN_LOW;
-                        end else
-                            state_n = FAIL;
+                ALIGN:
+                    if (timer_q == ALIGN_START) begin
+                        next_state       = ACQUIRE;
+                        next_win_run     = '0;
+                        next_band_cycles = '0;
+                        next_tc_mark     = tc_count;
+                        next_tc_entry    = tc_count;
                     end
+
+                ACQUIRE: begin
+                    next_since_preset = since_preset_q == 6'd63 ? since_preset_q : since_preset_q + 6'd1;
+                    next_all_late     = all_late_q && (late || next_since_preset == 6'd1);
+                    next_all_early    = all_early_q && early_no_win;
+                    next_win_run      = win ? win_run_q + 4'd1 : 4'd0;
+                    next_miss_run     = win ? 3'd0 : miss_run_q + 3'd1;
+                    next_band_cycles  = band_cycles_q + 6'd1;
+                    tc_slow           = tc_count - tc_entry_q < TC_LEAST;
+                    lock_slow         = next_win_run == LOCK_COMPARES && tc_count - tc_mark_q < TC_LEAST;
+                    to_faster         = (next_since_preset == FASTER_AFTER && next_all_late)
+                                        || (next_since_preset == TC_AFTER && tc_slow) || lock_slow;
+                    to_slower         = next_since_preset == SLOWER_AFTER && next_all_early;
+                    if (next_win_run == 4'd0)
+                        next_tc_mark = tc_count;
+
+                    // A band step goes before lock. Standby pending at lock goes
+                    // straight back to standby, so that lock and clk_en do not
+                    // pulse for a cycle. A standby exit has no preset, so the
+                    // band-step rules can't act on a ring that drifted in
+                    // standby; misses after the exit count as a loss of lock,
+                    // which presets.
+                    if (to_faster || to_slower) begin
+                        if (band_override || steps_q == MAX_STEPS
+                                || (to_faster && band == 3'd0) || (to_slower && band == 3'd7))
+                            next_state = FAIL;
+                        else begin
+                            next_state = ALIGN;
+                            next_timer = '0;
+                            next_steps = steps_q + 2'd1;
+                            next_band  = to_faster ? band - 3'd1 : band + 3'd1;
+                        end
+                    end else if (resumed_q && next_miss_run == LOL_COMPARES) begin
+                        lol_set    = 1'b1;
+                        next_state = ALIGN;
+                        next_timer = '0;
+                        next_steps = '0;
+                    end else if (next_win_run == LOCK_COMPARES) begin
+                        next_miss_run = '0;
+                        if (standby) begin
+                            next_state = STANDBY;
+                            next_timer = '0;
+                        end else if (trim_override || trim_done)
+                            next_state = LOCKED;
+                        else
+                            next_state = TRIM;
+                    end else if (next_band_cycles == BAND_CYCLES)
+                        next_state = FAIL;
                 end
-            end
 
-            ALIGN:
-                if (timer_q == ALIGN_START) begin
-                    state_n       = ACQUIRE;
-                    win_run_n     = '0;
-                    band_cycles_n = '0;
-                    tc_mark_n     = tc_count;
-                    tc_entry_n    = tc_count;
+                TRIM, LOCKED: begin
+                    next_miss_run = win ? 3'd0 : miss_run_q + 3'd1;
+                    if (next_miss_run == LOL_COMPARES) begin
+                        lol_set    = 1'b1;
+                        next_state = ALIGN;
+                        next_timer = '0;
+                        next_steps = '0;
+                    end else if (state_q == TRIM && trim_end)
+                        next_state = FAIL;
+                    else if (standby) begin
+                        next_state = STANDBY;
+                        next_timer = '0;
+                    end else if (state_q == TRIM && (trim_done || trim_override))
+                        next_state = LOCKED;
                 end
 
-            ACQUIRE: begin
-                since_preset_n = since_preset_q == 6'd63 ? since_preset_q : since_preset_q + 6'd1;
-                all_late_n     = all_late_q && (late || since_preset_n == 6'd1);
-                all_early_n    = all_early_q && early_no_win;
-                win_run_n      = win ? win_run_q + 4'd1 : 4'd0;
-                miss_run_n     = win ? 3'd0 : miss_run_q + 3'd1;
-                band_cycles_n  = band_cycles_q + 6'd1;
-                tc_slow        = tc_count - tc_entry_q < TC_LEAST;
-                lock_slow      = win_run_n == LOCK_COMPARES && tc_count - tc_mark_q < TC_LEAST;
-                to_faster      = (since_preset_n == FASTER_AFTER && all_late_n)
-                                 || (since_preset_n == TC_AFTER && tc_slow) || lock_slow;
-                to_slower      = since_preset_n == SLOWER_AFTER && all_early_n;
-                if (win_run_n == 4'd0)
-                    tc_mark_n = tc_count;
-
-                // A band step goes before lock. Standby pending at lock goes
-                // straight back to standby, so that lock and clk_en do not
-                // pulse for a cycle. A standby exit has no preset, so the
-                // band-step rules can't act on a ring that drifted in
-                // standby; misses after the exit count as a loss of lock,
-                // which presets.
-                if (to_faster || to_slower) begin
-                    if (band_override || steps_q == MAX_STEPS
-                            || (to_faster && band == 3'd0) || (to_slower && band == 3'd7))
-                        state_n = FAIL;
-                    else begin
-                        state_n = ALIGN;
-                        timer_n = '0;
-                        steps_n = steps_q + 2'd1;
-                        band_n  = to_faster ? band - 3'd1 : band + 3'd1;
+                STANDBY:
+                    if (!standby) begin
+                        next_state    = ALIGN;
+                        next_timer    = ALIGN_LOW;
+                        next_steps    = '0;
+                        next_miss_run = '0;
+                        next_resumed  = 1'b1;
                     end
-                end else if (resumed_q && miss_run_n == LOL_COMPARES) begin
-                    lol_set = 1'b1;
-                    state_n = ALIGN;
-                    timer_n = '0;
-                    steps_n = '0;
-                end else if (win_run_n == LOCK_COMPARES) begin
-                    miss_run_n = '0;
-                    if (standby) begin
-                        state_n = STANDBY;
-                        timer_n = '0;
-                    end else if (trim_override || trim_done)
-                        state_n = LOCKED;
-                    else
-                        state_n = TRIM;
-                end else if (band_cycles_n == BAND_CYCLES)
-                    state_n = FAIL;
+
+                default:
+                    next_timer = timer_q;
+            endcase
+
+            // A new N restarts from the bias step, even from a failure.
+            if (ctrl_nsel != nsel) begin
+                next_state        = BIAS;
+                next_timer        = '0;
+                next_nsel         = ctrl_nsel;
+                next_steps        = '0;
+                next_trim_restart = 1'b1;
             end
 
-            TRIM, LOCKED: begin
-                miss_run_n = win ? 3'd0 : miss_run_q + 3'd1;
-                if (miss_run_n == LOL_COMPARES) begin
-                    lol_set = 1'b1;
-                    state_n = ALIGN;
-                    timer_n = '0;
-                    steps_n = '0;
-                end else if (state_q == TRIM && trim_end)
-                    state_n = FAIL;
-                else if (standby) begin
-                    state_n = STANDBY;
-                    timer_n = '0;
-                end else if (state_q == TRIM && (trim_done || trim_override))
-                    state_n = LOCKED;
-            end
-
-            STANDBY:
-                if (!standby) begin
-                    state_n    = ALIGN;
-                    timer_n    = ALIGN_LOW;
-                    steps_n    = '0;
-                    miss_run_n = '0;
-                    resumed_n  = 1'b1;
-                end
-
-            default:
-                timer_n = timer_q;
-        endcase
-
-        // A new N restarts from the bias step, even from a failure.
-        if (ctrl_nsel != nsel) begin
-            state_n      = BIAS;
-            timer_n      = '0;
-            nsel_n       = ctrl_nsel;
-            steps_n      = '0;
-            trim_restart = 1'b1;
+            next_lol = lol_set || (lol && !status_write);
         end
 
-        lol_n = lol_set || (lol && !status_write);
+        assign next = {next_state, next_timer, next_window, next_found, next_band, next_nsel,
+                       next_window_start, next_count, next_steps, next_since_preset,
+                       next_all_late, next_all_early, next_win_run, next_miss_run, next_resumed,
+                       next_band_cycles, next_tc_mark, next_tc_entry, next_lol, next_trim_restart};
+        assign next_case[sample_case] = next;
     end
+
+    // SAMPLE SELECT
+    assign {state_n, timer_n, window_n, found_n, band_n, nsel_n, window_start_n, count_n,
+            steps_n, since_preset_n, all_late_n, all_early_n, win_run_n, miss_run_n, resumed_n,
+            band_cycles_n, tc_mark_n, tc_entry_n, lol_n, trim_restart}
+           = next_case[{early_sample, win_sample}];
 
     // OUTPUTS OF THE NEXT STATE
     logic preset_n;

@@ -161,7 +161,7 @@ module phemul_ctrl #(
         .hold          (trim_hold),
         .override      (trim_override),
         .override_code (trim_code),
-        .early         (early_sample),
+        .early_sample  (early_sample),
         .code          (trim),
         .done          (trim_done),
         .at_end        (trim_end)

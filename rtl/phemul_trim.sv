@@ -7,7 +7,7 @@ module phemul_trim (
     input  logic       hold,
     input  logic       override,
     input  logic [4:0] override_code,
-    input  logic       early,
+    input  logic       early_sample,
     output logic [4:0] code,
     output logic       done,
     output logic       at_end
@@ -28,21 +28,57 @@ module phemul_trim (
     logic       last_up;
 
     // STEP
+    // The early sample reaches these registers half a cycle after the falling
+    // edge, so every step is worked out for both of its values, and the sample
+    // only selects one of the two.
+    typedef struct packed {
+        logic [3:0] early_total;
+        logic       up;
+        logic [4:0] code_next;
+        logic [2:0] reversals_next;
+        logic       at_end_next;
+        logic       done_next;
+    } step_t;
+
+    step_t      step_case [2];
+    logic [4:0] steps_next;
+
+    assign steps_next = steps + 5'd1;
+
+    for (genvar sample_case = 0; sample_case < 2; sample_case++) begin : g_sample_case
+        logic       early;
+        logic [3:0] total;
+        logic       step_up;
+        logic       reversal;
+        logic [4:0] step_code;
+        logic [2:0] step_reversals;
+
+        // Kept through synthesis, so that ABC does not merge the two cases.
+        (* keep *) step_t step;
+
+        assign early          = sample_case == 1;
+        assign total          = early_count + {3'd0, early};
+        assign step_up        = total >= MAJORITY;
+        assign reversal       = stepped && step_up != last_up;
+        assign step_code      = step_up ? calibrated + 5'd1 : calibrated - 5'd1;
+        assign step_reversals = reversals + {2'd0, reversal};
+        assign step           = {total, step_up, step_code, step_reversals,
+                                 step_code == 5'd0 || step_code == 5'd31,
+                                 steps_next == MAX_STEPS || step_reversals == MAX_REVERSALS};
+        assign step_case[sample_case] = step;
+    end
+
+    // SAMPLE SELECT
     logic [3:0] early_total;
     logic       up;
-    logic       reversal;
     logic [4:0] code_next;
-    logic [4:0] calibrated_next;
-    logic [4:0] steps_next;
     logic [2:0] reversals_next;
+    logic       at_end_next;
+    logic       done_next;
+    logic [4:0] calibrated_next;
     logic       running;
 
-    assign early_total     = early_count + {3'd0, early};
-    assign up              = early_total >= MAJORITY;
-    assign reversal        = stepped && up != last_up;
-    assign code_next       = up ? calibrated + 5'd1 : calibrated - 5'd1;
-    assign steps_next      = steps + 5'd1;
-    assign reversals_next  = reversals + {2'd0, reversal};
+    assign {early_total, up, code_next, reversals_next, at_end_next, done_next} = step_case[early_sample];
     assign running         = active && !done && !at_end && !override && !hold;
     assign calibrated_next = running && sample == LAST_SAMPLE ? code_next : calibrated;
 
@@ -87,8 +123,8 @@ module phemul_trim (
                 reversals   <= reversals_next;
                 stepped     <= 1'b1;
                 last_up     <= up;
-                at_end      <= code_next == 5'd0 || code_next == 5'd31;
-                done        <= steps_next == MAX_STEPS || reversals_next == MAX_REVERSALS;
+                at_end      <= at_end_next;
+                done        <= done_next;
             end else begin
                 sample      <= sample + 3'd1;
                 early_count <= early_total;

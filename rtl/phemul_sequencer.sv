@@ -138,7 +138,8 @@ module phemul_sequencer #(
         logic       trim_restart;
     } next_t;
 
-    next_t next_case [4];
+    next_t [3:0] next_case;
+    next_t       next_selected;
 
     for (genvar sample_case = 0; sample_case < 4; sample_case++) begin : g_sample_case
         logic       early;
@@ -172,9 +173,7 @@ module phemul_sequencer #(
         logic       lol_set;
         logic [2:0] trial_next;
 
-        // Kept through synthesis, so that ABC does not merge the four cases
-        // and put the samples back at the head of the rules.
-        (* keep *) next_t next;
+        next_t      next;
 
         assign early = sample_case >= 2;
         assign win   = sample_case % 2 == 1;
@@ -365,10 +364,18 @@ module phemul_sequencer #(
     end
 
     // SAMPLE SELECT
+    phemul_sample_select #(
+        .WIDTH ($bits(next_t)),
+        .CASES (4)
+    ) u_select (
+        .cases    (next_case),
+        .select   ({early_sample, win_sample}),
+        .selected (next_selected)
+    );
+
     assign {state_n, timer_n, window_n, found_n, band_n, nsel_n, window_start_n, count_n,
             steps_n, since_preset_n, all_late_n, all_early_n, win_run_n, miss_run_n, resumed_n,
-            band_cycles_n, tc_mark_n, tc_entry_n, lol_n, trim_restart}
-           = next_case[{early_sample, win_sample}];
+            band_cycles_n, tc_mark_n, tc_entry_n, lol_n, trim_restart} = next_selected;
 
     // OUTPUTS OF THE NEXT STATE
     logic preset_n;

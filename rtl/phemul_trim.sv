@@ -40,7 +40,8 @@ module phemul_trim (
         logic       done_next;
     } step_t;
 
-    step_t      step_case [2];
+    step_t [1:0] step_case;
+    step_t       step_selected;
     logic [4:0] steps_next;
 
     assign steps_next = steps + 5'd1;
@@ -53,8 +54,7 @@ module phemul_trim (
         logic [4:0] step_code;
         logic [2:0] step_reversals;
 
-        // Kept through synthesis, so that ABC does not merge the two cases.
-        (* keep *) step_t step;
+        step_t      step;
 
         assign early          = sample_case == 1;
         assign total          = early_count + {3'd0, early};
@@ -69,6 +69,15 @@ module phemul_trim (
     end
 
     // SAMPLE SELECT
+    phemul_sample_select #(
+        .WIDTH ($bits(step_t)),
+        .CASES (2)
+    ) u_select (
+        .cases    (step_case),
+        .select   (early_sample),
+        .selected (step_selected)
+    );
+
     logic [3:0] early_total;
     logic       up;
     logic [4:0] code_next;
@@ -78,7 +87,7 @@ module phemul_trim (
     logic [4:0] calibrated_next;
     logic       running;
 
-    assign {early_total, up, code_next, reversals_next, at_end_next, done_next} = step_case[early_sample];
+    assign {early_total, up, code_next, reversals_next, at_end_next, done_next} = step_selected;
     assign running         = active && !done && !at_end && !override && !hold;
     assign calibrated_next = running && sample == LAST_SAMPLE ? code_next : calibrated;
 

@@ -95,6 +95,10 @@ module phemul_sequencer #(
     logic [8:0] tc_mark_q, tc_mark_n;      // tc count before the current run of wins
     logic [8:0] tc_entry_q, tc_entry_n;    // tc count when acquire began
     logic       lol_n;
+    logic       preset_n;
+    logic       start_n;
+    logic       pump_n;
+    logic       lock_n;
 
     // WINDOW COUNT
     logic [8:0] window_count;
@@ -136,6 +140,12 @@ module phemul_sequencer #(
         logic [8:0] tc_entry;
         logic       lol;
         logic       trim_restart;
+        logic       trim_active;
+        logic       trim_hold;
+        logic       preset;
+        logic       start;
+        logic       pump;
+        logic       lock;
     } next_t;
 
     next_t [3:0] next_case;
@@ -164,6 +174,13 @@ module phemul_sequencer #(
         logic [8:0] next_tc_entry;
         logic       next_lol;
         logic       next_trim_restart;
+        logic       next_trim_active;
+        logic       next_trim_hold;
+        logic       next_loop;
+        logic       next_preset;
+        logic       next_start;
+        logic       next_pump;
+        logic       next_lock;
         logic       late;
         logic       early_no_win;
         logic       to_faster;
@@ -210,6 +227,7 @@ module phemul_sequencer #(
             lock_slow         = 1'b0;
             lol_set           = 1'b0;
             next_trim_restart = 1'b0;
+            next_trim_active  = 1'b0;
             trial_next        = 3'd0;
             to_faster         = 1'b0;
             to_slower         = 1'b0;
@@ -329,6 +347,7 @@ module phemul_sequencer #(
                         next_timer = '0;
                     end else if (state_q == TRIM && (trim_done || trim_override))
                         next_state = LOCKED;
+                    next_trim_active = state_q == TRIM && next_state == TRIM;
                 end
 
                 STANDBY:
@@ -351,15 +370,27 @@ module phemul_sequencer #(
                 next_nsel         = ctrl_nsel;
                 next_steps        = '0;
                 next_trim_restart = 1'b1;
+                next_trim_active  = 1'b0;
             end
 
             next_lol = lol_set || (lol && !status_write);
         end
 
+        // Outputs of the next state
+        assign next_loop      = next_state == ACQUIRE || next_state == TRIM || next_state == LOCKED;
+        assign next_preset    = next_state == BIAS || next_state == SEARCH
+                                || (next_state == ALIGN && next_timer < ALIGN_LOW);
+        assign next_start     = next_loop || (next_state == ALIGN && next_timer == ALIGN_START)
+                                || (next_state == STANDBY && next_timer >= REFRESH_START);
+        assign next_pump      = next_loop || (next_state == STANDBY && next_timer >= REFRESH_PUMP);
+        assign next_lock      = next_state == TRIM || next_state == LOCKED;
+        assign next_trim_hold = next_state == FAIL;
+
         assign next = {next_state, next_timer, next_window, next_found, next_band, next_nsel,
                        next_window_start, next_count, next_steps, next_since_preset,
                        next_all_late, next_all_early, next_win_run, next_miss_run, next_resumed,
-                       next_band_cycles, next_tc_mark, next_tc_entry, next_lol, next_trim_restart};
+                       next_band_cycles, next_tc_mark, next_tc_entry, next_lol, next_trim_restart,
+                       next_trim_active, next_trim_hold, next_preset, next_start, next_pump, next_lock};
         assign next_case[sample_case] = next;
     end
 
@@ -375,24 +406,8 @@ module phemul_sequencer #(
 
     assign {state_n, timer_n, window_n, found_n, band_n, nsel_n, window_start_n, count_n,
             steps_n, since_preset_n, all_late_n, all_early_n, win_run_n, miss_run_n, resumed_n,
-            band_cycles_n, tc_mark_n, tc_entry_n, lol_n, trim_restart} = next_selected;
-
-    // OUTPUTS OF THE NEXT STATE
-    logic preset_n;
-    logic start_n;
-    logic pump_n;
-    logic lock_n;
-    logic loop_n;
-
-    assign loop_n   = state_n == ACQUIRE || state_n == TRIM || state_n == LOCKED;
-    assign preset_n = state_n == BIAS || state_n == SEARCH || (state_n == ALIGN && timer_n < ALIGN_LOW);
-    assign start_n  = loop_n || (state_n == ALIGN && timer_n == ALIGN_START)
-                      || (state_n == STANDBY && timer_n >= REFRESH_START);
-    assign pump_n   = loop_n || (state_n == STANDBY && timer_n >= REFRESH_PUMP);
-    assign lock_n   = state_n == TRIM || state_n == LOCKED;
-
-    assign trim_active = state_q == TRIM && state_n == TRIM;
-    assign trim_hold   = state_n == FAIL;
+            band_cycles_n, tc_mark_n, tc_entry_n, lol_n, trim_restart,
+            trim_active, trim_hold, preset_n, start_n, pump_n, lock_n} = next_selected;
 
     // STATE REGISTERS
     always_ff @(posedge clk or negedge rst_n)

@@ -88,7 +88,7 @@ module phemul_trim (
     logic       running;
 
     assign {early_total, up, code_next, reversals_next, at_end_next, done_next} = step_selected;
-    assign running         = active && !done && !at_end && !override && !hold;
+    assign running         = active && !done && !at_end && !override;
     assign calibrated_next = running && sample == LAST_SAMPLE ? code_next : calibrated;
 
     always_ff @(posedge clk or negedge rst_n)

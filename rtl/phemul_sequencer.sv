@@ -95,6 +95,7 @@ module phemul_sequencer #(
     logic [8:0] tc_mark_q, tc_mark_n;      // tc count before the current run of wins
     logic [8:0] tc_entry_q, tc_entry_n;    // tc count when acquire began
     logic       lol_n;
+    logic       fail_n;
     logic       preset_n;
     logic       start_n;
     logic       pump_n;
@@ -141,7 +142,7 @@ module phemul_sequencer #(
         logic       lol;
         logic       trim_restart;
         logic       trim_active;
-        logic       trim_hold;
+        logic       fail;
         logic       preset;
         logic       start;
         logic       pump;
@@ -175,7 +176,7 @@ module phemul_sequencer #(
         logic       next_lol;
         logic       next_trim_restart;
         logic       next_trim_active;
-        logic       next_trim_hold;
+        logic       next_fail;
         logic       next_loop;
         logic       next_preset;
         logic       next_start;
@@ -347,7 +348,10 @@ module phemul_sequencer #(
                         next_timer = '0;
                     end else if (state_q == TRIM && (trim_done || trim_override))
                         next_state = LOCKED;
-                    next_trim_active = state_q == TRIM && next_state == TRIM;
+                    // The trim itself stops at its end, when done and under
+                    // override, so the flag leaves those out. ABC would
+                    // otherwise share it with the band-step rules of acquire.
+                    next_trim_active = state_q == TRIM && next_miss_run != LOL_COMPARES && !standby;
                 end
 
                 STANDBY:
@@ -384,13 +388,17 @@ module phemul_sequencer #(
                                 || (next_state == STANDBY && next_timer >= REFRESH_START);
         assign next_pump      = next_loop || (next_state == STANDBY && next_timer >= REFRESH_PUMP);
         assign next_lock      = next_state == TRIM || next_state == LOCKED;
-        assign next_trim_hold = next_state == FAIL;
+        assign next_fail      = next_state == FAIL;
 
+        // Compares are counted from the last preset.
         assign next = {next_state, next_timer, next_window, next_found, next_band, next_nsel,
-                       next_window_start, next_count, next_steps, next_since_preset,
-                       next_all_late, next_all_early, next_win_run, next_miss_run, next_resumed,
+                       next_window_start, next_count, next_steps,
+                       next_preset ? 6'd0 : next_since_preset,
+                       next_preset || next_all_late, next_preset || next_all_early,
+                       next_win_run, next_miss_run,
+                       next_resumed && !next_preset && (next_state == ALIGN || next_state == ACQUIRE),
                        next_band_cycles, next_tc_mark, next_tc_entry, next_lol, next_trim_restart,
-                       next_trim_active, next_trim_hold, next_preset, next_start, next_pump, next_lock};
+                       next_trim_active, next_fail, next_preset, next_start, next_pump, next_lock};
         assign next_case[sample_case] = next;
     end
 
@@ -400,14 +408,17 @@ module phemul_sequencer #(
         .CASES (4)
     ) u_select (
         .cases    (next_case),
-        .select   ({early_sample, win_sample}),
+        .select   ({early_sample && win_sample, early_sample && !win_sample,
+                     !early_sample && win_sample, !early_sample && !win_sample}),
         .selected (next_selected)
     );
 
     assign {state_n, timer_n, window_n, found_n, band_n, nsel_n, window_start_n, count_n,
             steps_n, since_preset_n, all_late_n, all_early_n, win_run_n, miss_run_n, resumed_n,
             band_cycles_n, tc_mark_n, tc_entry_n, lol_n, trim_restart,
-            trim_active, trim_hold, preset_n, start_n, pump_n, lock_n} = next_selected;
+            trim_active, fail_n, preset_n, start_n, pump_n, lock_n} = next_selected;
+
+    assign trim_hold = fail_n;
 
     // STATE REGISTERS
     always_ff @(posedge clk or negedge rst_n)
@@ -450,29 +461,21 @@ module phemul_sequencer #(
             steps_q        <= steps_n;
             win_run_q      <= win_run_n;
             miss_run_q     <= miss_run_n;
-            resumed_q      <= resumed_n && !preset_n && (state_n == ALIGN || state_n == ACQUIRE);
+            resumed_q      <= resumed_n;
             band_cycles_q  <= band_cycles_n;
             tc_mark_q      <= tc_mark_n;
             tc_entry_q     <= tc_entry_n;
             lol            <= lol_n;
-
-            // Compares are counted from the last preset.
-            if (preset_n) begin
-                since_preset_q <= '0;
-                all_late_q     <= 1'b1;
-                all_early_q    <= 1'b1;
-            end else begin
-                since_preset_q <= since_preset_n;
-                all_late_q     <= all_late_n;
-                all_early_q    <= all_early_n;
-            end
+            since_preset_q <= since_preset_n;
+            all_late_q     <= all_late_n;
+            all_early_q    <= all_early_n;
 
             bias_en  <= 1'b1;
             preset   <= preset_n;
             start    <= start_n;
             pump_en  <= pump_n;
             lock     <= lock_n;
-            cal_fail <= state_n == FAIL;
+            cal_fail <= fail_n;
             // clk_en falls with a loss of lock, because acquire restarts
             // at the window's top where the ring can run 12% fast.
             clk_en   <= lock_n;

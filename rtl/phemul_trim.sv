@@ -74,7 +74,7 @@ module phemul_trim (
         .CASES (2)
     ) u_select (
         .cases    (step_case),
-        .select   (early_sample),
+        .select   ({early_sample, !early_sample}),
         .selected (step_selected)
     );
 

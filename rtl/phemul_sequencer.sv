@@ -116,10 +116,10 @@ module phemul_sequencer #(
                             : window_count >= CONFIRM_PASS;
 
     // NEXT STATE
-    // The samples of early and win reach these registers half a cycle after
-    // the falling edge. Every rule is therefore worked out from the registers
-    // alone for each of the four sample values, and the samples only select
-    // one of the four results.
+    // early and win are sampled on the falling edge, half a cycle before
+    // these registers take the next state. Every rule is therefore worked out
+    // from the registers alone for each of the four sample values, and the
+    // samples only select one of the four results.
     typedef struct packed {
         state_t     state;
         logic [7:0] timer;

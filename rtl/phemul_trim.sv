@@ -28,9 +28,9 @@ module phemul_trim (
     logic       last_up;
 
     // STEP
-    // The early sample reaches these registers half a cycle after the falling
-    // edge, so every step is worked out for both of its values, and the sample
-    // only selects one of the two.
+    // early is sampled on the falling edge, half a cycle before these
+    // registers, so every step is worked out for both of its values and the
+    // sample only selects one of the two.
     typedef struct packed {
         logic [3:0] early_total;
         logic       up;
@@ -42,7 +42,7 @@ module phemul_trim (
 
     step_t [1:0] step_case;
     step_t       step_selected;
-    logic [4:0] steps_next;
+    logic [4:0]  steps_next;
 
     assign steps_next = steps + 5'd1;
 

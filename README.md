@@ -106,15 +106,17 @@ The kit has no hd library at 1.71 V and 125 C. The slow corner is therefore take
 - early and win arrive up to 2.5 ns after the rising edge of their compare and are captured by the falling-edge registers.
 - enable and standby have a bound of half a reference cycle, and the crossings between ref_clk and tc (the Gray count and the tc reset) a bound of one tc period. None of them has a hold check.
 
+early and win are sampled on the falling reference edge, so every path from the samples to a rising-edge register has half a cycle. The sequencer therefore works out its next state and its outputs from its own registers for each of the four values of the two samples, the trim works out its step for both values of early, and the samples only select one result. The select is the module `phemul_sample_select`, which carries `keep_hierarchy`, since ABC otherwise merges the cases and puts the samples back at the head of the rules. It takes a one-hot select, so ABC builds it as an AND-OR tree, which is faster than the mux4 cell. The logic decides exactly as before on every compare, and the cost is cell area (14,800 um2 after synthesis at tt, against 10,900 um2 with the samples read directly).
+
 The bench prints `violations` (the detailed router's last count, which must agree with its DRC report), `setup_slack_ns` and `hold_slack_ns` (the worst path group over both corners, timed on the routed block with extracted parasitics). A missing or unreadable report fails the bench.
 
 | Row | Limit | Figure | Corner |
 |---|---|---|---|
 | flow_violations | 0 | 0 | |
-| flow_setup | at least 0 ns | -1.218 ns, **not met** | slow |
-| flow_hold | at least 0 ns | 0.079 ns | fast |
+| flow_setup | at least 0 ns | 0.241 ns | slow |
+| flow_hold | at least 0 ns | 0.082 ns | fast |
 
-These figures come from `signoff sim signoff/phemul.toml flow --corner tt` on the RTL as of this note, routed and extracted, in 7.0 minutes of wall time and 7.0 CPU-minutes on one core. The setup miss is a half-cycle path from the falling-edge samples of early and win into the sequencer and the trim (design failures, Logic flow), and it stands in the pending list. The flow's `make lvs` is not used. LVS of a drawn block goes through signoff.
+These figures come from `signoff sim signoff/phemul.toml flow --corner tt` on the RTL as of this note, routed and extracted, in 9.8 minutes of wall time and 9.8 CPU-minutes on one core. The worst setup path runs from the Gray count through the band-step rules of acquire to the sequencer's count of compares since the preset. The paths from the two samples keep 0.48 ns, timed on the same routed block at the slow corner. The flow's `make lvs` is not used. LVS of a drawn block goes through signoff.
 
 ## Set-up and use
 

@@ -149,4 +149,5 @@ Each note gives what failed, why, and what fixed it. Figures are from the schema
 ## Logic flow
 
 - **Ripple adders on the count path.** With the platform's adder map, Yosys built the tc window arithmetic from chains of full adders, and the path from the Gray synchroniser through the Gray decode and the subtraction to pump_en missed setup by 2.8 ns at the slow corner after the clock tree. The flow now leaves adders to ABC, and the worst full-cycle path of ref_clk then needs 9.8 ns of its 10 ns.
-- **Half-cycle path from the compare samples.** early and win are sampled on the falling reference edge, and the rising-edge registers of the sequencer and the trim use them through up to 5 ns of logic at the slow corner. About 50 endpoints miss, preset the worst. Setup misses by 1.22 ns after routing (flow bench, ss 1.60 V 100 C Liberty, extracted), and the flow's repair recovers about 0.1 ns. Not fixed yet. A trial copy of the RTL that registers both samples again on the rising edge, ahead of the sequencer and the trim, went through the same flow with 0.418 ns of setup slack, 0.082 ns of hold slack and no routing violation (routed and extracted, not kept). That change puts every compare decision one reference cycle later, and the same copy fails 4 of the 76 checks of the logic's unit bench (the lock after exactly 8 win samples, and the three checks of the ring-too-fast case), so the logic and its bench must change together. It was not made here.
+- **Half-cycle path from the compare samples.** early and win are sampled on the falling reference edge, and the rising-edge registers of the sequencer and the trim used them through up to 5 ns of logic at the slow corner. About 50 endpoints missed setup, preset the worst, by 1.05 to 1.22 ns after routing (flow bench, ss 1.60 V 100 C Liberty, extracted). A trial copy of the RTL that registered both samples again on the rising edge met setup, but it put every compare decision one reference cycle later and failed 4 checks of the logic's unit bench, so it was not kept. The sequencer now works out its next state for each of the four values of the samples, the trim works out its step for both values of early, and the samples only select the result. The unit bench passes unchanged, and a scratch bench that ran the old and the new RTL side by side for 7 million random reference cycles (16 seeds of the unit bench's ring model with random settings, flipped compares, register writes and standby) saw no output differ in any cycle.
+- **Cases merged again by ABC.** With the four cases only marked `keep`, ABC still shared logic across them, and the worst path ran from early_sample through eight gates to state_n (-0.068 ns, flow bench). The select became a module of its own that synthesis keeps whole, and the next run missed by 0.984 ns on full-cycle paths instead: from the Gray count through the band-step rules and a mux4 cell (0.7 to 1.3 ns at the slow corner) into decodes placed after the select (the trim's active flag, preset and start). The outputs of the next state then moved into each case ahead of the select, and the next run missed by 0.27 ns, still through the mux4 cell and through the trim's active flag, which ABC had rebuilt from the shared next state (TRIM now and next) and so through the band-step rules. The flag is now taken from the TRIM state's own rules (no loss of lock, no standby). The trim steps exactly as before with it, because it drops its end, done and override cases by itself. The preset resets, resumed and cal_fail moved into the cases as well, and the select now comes one-hot, which ABC cannot see as a mux and builds as an AND-OR tree. Setup is then met with 0.241 ns, hold 0.082 ns and no routing violation (flow bench, routed and extracted).

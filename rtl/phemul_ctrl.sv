@@ -125,8 +125,8 @@ module phemul_ctrl #(
     ) u_sequencer (
         .clk           (ref_clk),
         .rst_n         (rst_n),
-        .early         (early_sample),
-        .win           (win_sample),
+        .early_sample  (early_sample),
+        .win_sample    (win_sample),
         .standby       (standby_sync),
         .tc_count      (tc_count),
         .ctrl_nsel     (ctrl_nsel),
@@ -163,7 +163,7 @@ module phemul_ctrl #(
         .hold          (trim_hold),
         .override      (trim_override),
         .override_code (trim_code),
-        .early         (early_sample),
+        .early_sample  (early_sample),
         .code          (trim),
         .done          (trim_done),
         .at_end        (trim_end)

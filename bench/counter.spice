@@ -29,7 +29,11 @@ xridl vring_idl idl 0 sky130_fd_pr__res_xhigh_po_0p35 L=7.2 mult=1 m=1
 vidl vring_idl 0 {vdd}
 
 * DEVICE UNDER TEST
-xdut fb mux d1 nsel1 nsel0 start sel selb gate tc vcount 0 etspc_counter
+* The counter runs through its supply switch, held on, so that the switch's
+* drop and its clamps' load are in every run.
+xdut fb mux d1 nsel1 nsel0 start sel selb gate tc count_vdd 0 etspc_counter
+xswitch stop sel gate tc count_vdd vcount 0 counter_switch
+vstop stop 0 0
 
 * CONTROLS
 * The counter runs free for 4 N + 1 cycles, then start rises and it runs

@@ -9,7 +9,7 @@ namespace eval counter {
     variable first_step 10               ;# tenths of a GHz: the specification's 1.0 GHz is tried first
     variable lowest_step 5
     variable highest_step 25             ;# taken as failing without a run
-    variable ring_cells {injmux dstage dlbias}
+    variable bench_cells {injmux dstage dlbias counter_switch}
 }
 
 # ONE RUN
@@ -183,15 +183,15 @@ proc counter::setting {name} {
     return $env(SIGNOFF_$name)
 }
 
-# The cells of the open ring that the netlist does not hold come from their
-# schematic netlists, so that a configuration that lists the counter alone
-# still runs it on the same ring.
+# The cells of the open ring and the counter's supply switch that the netlist
+# does not hold come from their schematic netlists, so that a configuration
+# that lists the counter alone still runs it on the same ring and switch.
 proc counter::includes {netlist} {
     variable root
-    variable ring_cells
+    variable bench_cells
     set text [spice::read_file $netlist]
     set lines [list ".include \"[setting HEADER]\"" ".include \"$netlist\""]
-    foreach cell $ring_cells {
+    foreach cell $bench_cells {
         if {![regexp -nocase -line "^\\s*\\.subckt\\s+$cell\\s" $text]} {
             set path [file join $root build xschem $cell.spice]
             if {![file isfile $path]} {

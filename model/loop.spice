@@ -25,6 +25,7 @@ PHEMUL behavioural loop, N = 8
 .include model/cells/dstage.spice
 .include model/cells/dlbias.spice
 .include model/cells/etspc_counter.spice
+.include model/cells/counter_switch.spice
 .include model/cells/pfd.spice
 .include model/cells/cpump.spice
 .include model/cells/lpf.spice

@@ -3,7 +3,7 @@ source [file join $root tcl measure.tcl]
 
 namespace eval loop {
     variable root $::root
-    variable cells {refrx injmux dstage dlbias etspc_counter pfd cpump lpf bias clkbuf}
+    variable cells {refrx injmux dstage dlbias etspc_counter counter_switch pfd cpump lpf bias clkbuf}
     variable kit_lib {sky130A/libs.tech/combined/sky130.lib.spice}
     variable lock_limit_ps 20.0
     variable ring_run 16e-9         ;# length of a free-running ring run

@@ -3,7 +3,7 @@ source [file join $root model loop.tcl]
 
 namespace eval swap {
     variable root $::root
-    variable order {cpump lpf pfd {injmux dstage dlbias} etspc_counter refrx bias clkbuf}
+    variable order {cpump lpf pfd {injmux dstage dlbias} {etspc_counter counter_switch} refrx bias clkbuf}
     variable voltages {0.6 0.75 0.9 1.05 1.2}
     variable fast 300e-12
     variable n 8

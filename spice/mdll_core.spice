@@ -4,7 +4,12 @@
 * RECEIVER AND RING
 xrefrx ref_in ref vdd vss refrx
 xline ref sel selb vctrl idl stop band2 band1 band0 mux d1 d2 fb vdd vss delay_line
-xcounter fb mux d1 nsel1 nsel0 start sel selb gate tc vdd vss etspc_counter
+xcounter fb mux d1 nsel1 nsel0 start sel selb gate tc count_vdd vss etspc_counter
+
+* COUNTER SUPPLY
+* The counter's ratioed flops conduct whatever level fb stops at, so its
+* supply is opened while the ring is stopped.
+xswitch stop sel gate tc count_vdd vdd vss counter_switch
 
 * DETECTOR AND PUMP
 xpfd ref fb gate up upb dn dnb early win vdd vss pfd

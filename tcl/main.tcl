@@ -3,7 +3,7 @@ source [file join $root tcl spice.tcl]
 
 namespace eval main {
     variable root $::root
-    variable cells {refrx injmux dstage dlbias pfd cpump lpf bias clkbuf etspc_counter}
+    variable cells {refrx injmux dstage dlbias pfd cpump lpf bias clkbuf etspc_counter counter_switch}
     variable ratio 8
     variable lock_limit_ps 20.0
 }

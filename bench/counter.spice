@@ -32,7 +32,7 @@ vidl vring_idl 0 {vdd}
 * The counter runs through its supply switch, held on, so that the switch's
 * drop and its clamps' load are in every run.
 xdut fb mux d1 nsel1 nsel0 start sel selb gate tc count_vdd 0 etspc_counter
-xswitch stop sel gate tc count_vdd vcount 0 counter_switch
+xswitch stop sel selb gate tc count_vdd vcount 0 counter_switch
 vstop stop 0 0
 
 * CONTROLS

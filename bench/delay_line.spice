@@ -47,7 +47,7 @@ rnsel0 nsel_src nsel0 1k
 vstart start_src 0 0
 rstart start_src start 1k
 xcount fb mux d1 nsel1 nsel0 start count_sel count_selb count_gate tc count_vdd 0 etspc_counter
-xswitch count_stop count_sel count_gate tc count_vdd vaux 0 counter_switch
+xswitch count_stop count_sel count_selb count_gate tc count_vdd vaux 0 counter_switch
 vcount_stop count_stop 0 0
 
 * The PFD sees fb with its gate held low.

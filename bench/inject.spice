@@ -30,7 +30,7 @@ xridl vaux idl 0 sky130_fd_pr__res_xhigh_po_0p35 L=7.2 mult=1 m=1
 
 * COUNTER
 xdut fb mux d1 nsel1 nsel0 start sel selb gate tc count_vdd 0 etspc_counter
-xswitch stop sel gate tc count_vdd vdd 0 counter_switch
+xswitch stop sel selb gate tc count_vdd vdd 0 counter_switch
 vstop stop 0 0
 vnsel1 nsel1_src 0 {vdd}
 vnsel0 nsel0_src 0 {vdd}

@@ -9,7 +9,7 @@ xcounter fb mux d1 nsel1 nsel0 start sel selb gate tc count_vdd vss etspc_counte
 * COUNTER SUPPLY
 * The counter's ratioed flops conduct whatever level fb stops at, so its
 * supply is opened while the ring is stopped.
-xswitch stop sel gate tc count_vdd vdd vss counter_switch
+xswitch stop sel selb gate tc count_vdd vdd vss counter_switch
 
 * DETECTOR AND PUMP
 xpfd ref fb gate up upb dn dnb early win vdd vss pfd

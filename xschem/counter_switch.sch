@@ -6,6 +6,7 @@ S {}
 E {}
 C {ipin.sym} -400 -400 0 0 {name=p1 lab=stop}
 C {iopin.sym} -280 -400 0 0 {name=p2 lab=sel}
+C {iopin.sym} -220 -400 0 0 {name=p8 lab=selb}
 C {iopin.sym} -160 -400 0 0 {name=p3 lab=gate}
 C {iopin.sym} -40 -400 0 0 {name=p4 lab=tc}
 C {opin.sym} 80 -400 0 0 {name=p5 lab=count_vdd}
@@ -42,13 +43,20 @@ C {lab_pin.sym} 420 -150 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 380 -150 0 0 {name=l20 lab=off}
 T {W 800 um holds the counter's drop to 5 mV mean and 15 mV peak at 1 GHz, ss -40 C. At 200 um the 21 mV mean drop cost N = 7 its 1.0 GHz} 460 -160 0 0 0.2 0.2 {}
 T {OUTPUT CLAMPS} 800 -300 0 0 0.4 0.4 {}
-T {sel, gate and tc are held low while the counter is off. selb is not clamped,} 800 -260 0 0 0.2 0.2 {}
-T {because a high selb would forward-bias the counter's pfet drains into its unpowered well.} 800 -240 0 0 0.2 0.2 {}
+T {sel, selb, gate and tc are held low while the counter is off. selb cannot be held high,} 800 -260 0 0 0.2 0.2 {}
+T {because it would forward-bias the counter's pfet drains into its unpowered well. With sel} 800 -240 0 0 0.2 0.2 {}
+T {and selb both low the mux output is held low, which is safe only because the same stop} 800 -220 0 0 0.2 0.2 {}
+T {has the ring's stages starved off. Left floating, selb sat at 0.5 to 0.9 V in standby.} 800 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -150 0 0 {name=Mclamp_sel L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -180 0 0 {name=l21 lab=sel}
 C {lab_pin.sym} 820 -120 0 0 {name=l22 lab=vss}
 C {lab_pin.sym} 820 -150 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 780 -150 0 0 {name=l24 lab=off}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -150 0 0 {name=Mclamp_selb L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 -180 0 0 {name=l39 lab=selb}
+C {lab_pin.sym} 1420 -120 0 0 {name=l40 lab=vss}
+C {lab_pin.sym} 1420 -150 0 0 {name=l41 lab=vss}
+C {lab_pin.sym} 1380 -150 0 0 {name=l42 lab=off}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -150 0 0 {name=Mclamp_gate L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -180 0 0 {name=l25 lab=gate}
 C {lab_pin.sym} 1020 -120 0 0 {name=l26 lab=vss}

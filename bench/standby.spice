@@ -175,7 +175,8 @@ let start = v(start)
 let stop = v(stop)
 let current = -i(vcore)
 let control = v(vctrl)
-wrdata standby.txt ref fb sel selb gate start stop current control
+let tc = v(tc)
+wrdata standby.txt ref fb sel selb gate start stop current control tc
 destroy all
 .endc
 

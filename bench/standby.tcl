@@ -173,6 +173,12 @@ proc standby::figures {folder vdd {sequencer {}}} {
     set fb_falls [edges_of $table fb $half fall]
     set stopped_rises [inject::count_between $fb_rises $from $to]
 
+    # counter outputs while its supply is open
+    set output_rises 0
+    foreach name {sel gate tc} {
+        incr output_rises [inject::count_between [edges_of $table $name $half rise] $from $to]
+    }
+
     set restart [measure::first_between $fb_rises $released {}]
     if {$restart eq {}} {
         fail figures "the ring does not restart after the release at $released"
@@ -205,7 +211,7 @@ proc standby::figures {folder vdd {sequencer {}}} {
     set drift [expr {[measure::mean_between $times $control [expr {$started - $period}] $started]
                      - [measure::mean_between $times $control [expr {$stopped - $period}] $stopped]}]
 
-    return [dict create band $band vctrl $vctrl power $power stopped_rises $stopped_rises \
+    return [dict create band $band vctrl $vctrl power $power stopped_rises $stopped_rises output_rises $output_rises \
         restart [expr {$restart - $released}] wake_error $wake_error leads $leads \
         lead [tcl::mathfunc::min {*}$leads] count_errors $count_errors window [list $from $to] drift $drift]
 }
@@ -226,6 +232,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         [expr {[lindex $window 0] * 1e9}] [expr {[lindex $window 1] * 1e9}]]
     puts [format "standby_power_mw = %.4f" [expr {$power * 1e3}]]
     puts "standby_fb_rises = $stopped_rises"
+    puts "standby_output_rises = $output_rises"
     puts [format "vctrl_drift_mv = %.3f" [expr {$drift * 1e3}]]
     puts [format "restart_ns = %.3f" [expr {$restart * 1e9}]]
     puts [format "wake_period_error_pct = %.3f" $wake_error]

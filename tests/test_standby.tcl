@@ -38,10 +38,12 @@ proc test_standby::square {from to period} {
 # selected edge at 140.5 ns leads the reference rise at 141 ns by 0.5 ns. The
 # exit releases the ring at 221.5 ns and starts it at 231.5 ns, and its
 # selected edge at 240.5 ns leads by 0.5 ns too. The core draws 2 mA running
-# and 0.2 mA stopped, and vctrl steps up 1 mV at 50 ns.
+# and 0.2 mA stopped, and vctrl steps up 1 mV at 50 ns. gate and tc are high
+# over the given intervals.
 proc test_standby::run {args} {
     set setting [dict create stop {11.5 91.5 191.5 221.5} start {131.5 181.5 231.5 300} \
-        sel {140.0 141.5 150.0 151.5 240.0 241.5 250.0 251.5} free_period 1.3e-9 preset {} vdd 1.8]
+        sel {140.0 141.5 150.0 151.5 240.0 241.5 250.0 251.5} free_period 1.3e-9 preset {} vdd 1.8 \
+        gate {141.0 142.0 151.0 152.0} tc {139.0 141.0 149.0 151.0}]
     foreach {name value} $args {
         dict set setting $name $value
     }
@@ -58,16 +60,17 @@ proc test_standby::run {args} {
     set ref [square 1.0 265.0 10.0]
     set fb [concat [square 0.3 12.0 1.25] [square 93.0 265.0 1.25]]
     set channel [open [file join $folder standby.txt] w]
-    puts $channel "time ref fb sel selb gate start stop current control"
+    puts $channel "time ref fb sel selb gate start stop current control tc"
     for {set i 0} {$i <= 6625} {incr i} {
         set time [expr {$i * 0.04}]
         set running [expr {$time < 12.0 || $time > 93.0}]
         set sel [level $time [dict get $setting sel]]
-        puts $channel [format "%.6e %.4f %.4f %.4f %.4f 0 %.4f %.4f %.6e %.6f" [expr {$time * 1e-9}] \
+        puts $channel [format "%.6e %.4f %.4f %.4f %.4f %.4f %.4f %.4f %.6e %.6f %.4f" [expr {$time * 1e-9}] \
             [expr {$vdd * [level $time $ref]}] [expr {$vdd * [level $time $fb]}] [expr {$vdd * $sel}] \
-            [expr {$vdd * (1 - $sel)}] [expr {$vdd * [level $time [dict get $setting start]]}] \
+            [expr {$vdd * (1 - $sel)}] [expr {$vdd * [level $time [dict get $setting gate]]}] \
+            [expr {$vdd * [level $time [dict get $setting start]]}] \
             [expr {$vdd * [level $time [dict get $setting stop]]}] [expr {$running ? 2e-3 : 0.2e-3}] \
-            [expr {$time < 50.0 ? 0.9 : 0.901}]]
+            [expr {$time < 50.0 ? 0.9 : 0.901}] [expr {$vdd * [level $time [dict get $setting tc]]}]]
     }
     close $channel
     return $folder
@@ -158,6 +161,7 @@ test standby_figures_known_answers {
     set figures [standby::figures [test_standby::run] 1.8]
     expect_close [dict get $figures power] 0.36e-3 1e-8
     expect_equal [dict get $figures stopped_rises] 0
+    expect_equal [dict get $figures output_rises] 0
     expect_close [dict get $figures lead] 0.5e-9 5e-12
     expect_close [lindex [dict get $figures leads] 1] 0.5e-9 5e-12
     expect_equal [dict get $figures count_errors] 0
@@ -202,4 +206,29 @@ test standby_figures_missing_or_garbled {
     puts $channel "2.0e-7 0.9 0.9 garbled"
     close $channel
     expect_error {standby::figures $folder 1.8}
+}
+
+test standby_output_rises_while_stopped {
+    set base {141.0 142.0 151.0 152.0}
+    set figures [standby::figures [test_standby::run gate [concat {50.0 51.0} $base]] 1.8]
+    expect_equal [dict get $figures output_rises] 1
+    set figures [standby::figures [test_standby::run gate [concat {50.0 51.0} $base] tc {60.0 61.0 70.0 71.0 139.0 141.0}] 1.8]
+    expect_equal [dict get $figures output_rises] 3
+    set figures [standby::figures [test_standby::run sel {40.0 41.0 140.0 141.5 150.0 151.5 240.0 241.5 250.0 251.5}] 1.8]
+    expect_equal [dict get $figures output_rises] 1
+    # a rise before the window, while the supply is still falling, and one after the release
+    set figures [standby::figures [test_standby::run gate [concat {20.0 21.0 95.0 96.0} $base]] 1.8]
+    expect_equal [dict get $figures output_rises] 0
+}
+
+test standby_output_rises_need_tc {
+    set folder [test_standby::run]
+    set path [file join $folder standby.txt]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set channel [open $path w]
+    puts -nonewline $channel [regsub {control tc\n} $text "control clock\n"]
+    close $channel
+    expect_error {standby::figures $folder 1.8} {*no column tc*}
 }

@@ -50,7 +50,7 @@ Figures as printed by `signoff run signoff/phemul.toml` in a run of `.ci/run` on
 
 The loop bench runs 40 reference cycles at N = 8 and N = 5 with every analog block as transistors. The band is preset by the logic's search rule and vctrl from that corner's own measurements; the trim is preset to the code whose charge zero lies where `early` clears in the offset deck, the code the logic's trim converges to. The logic runs in the transistor deck through d_cosim: it is given the band and trim under override through its register port, its acquire rules and lock count act on the transistors' early, win and tc, and it drives the codes, start, pump_en and clk_en and asserts lock (own row loop_logic_lock). The trim's own stepping runs in the model alone (pending, logic_transistor_trim). The model of the same run follows. The row random_jitter has no bench yet, and the flow's rows are given under Logic flow. The crossings of process, supply, temperature and passives are in `doc/corners.md`.
 
-Four faults, each a patch applied to a copy, are caught: a narrow pfet in the clock buffer (duty), the trim code left out of reset (logic_reset), the pump's UP source at twice its width (pump_balance) and, in the counter's layout, the clear flop's first-stage gate landed on the mux track beside d1 (LVS).
+Five faults, each a patch applied to a copy, are caught: a narrow pfet in the clock buffer (duty), the trim code left out of reset (logic_reset), the pump's UP source at twice its width (pump_balance), the counter's supply switch with its header gate on the wrong polarity (standby_power) and, in the counter's layout, the clear flop's first-stage gate landed on the mux track beside d1 (LVS).
 
 Rows not met, and parts of the specification not built yet, are listed in `signoff/pending` with their best figure and reason. CI prints that list after every run.
 
@@ -76,7 +76,7 @@ The counter takes its supply (count_vdd) through `counter_switch`, a leaf cell w
 
 The IP's pins are ref_in, enable, standby, wr_en, wr_addr[2:0], wr_data[7:0], rd_addr[2:0], rd_data[7:0], clk_out, lock, lol, vdd and vss. The control logic `phemul_ctrl` (`rtl/`) runs on the received reference. enable and standby are synchronised to it, and the register port is synchronous to it.
 
-Raising enable starts the bias (16 cycles), the band search (four windows of 64 reference cycles), the align step and acquire. lock rises after 8 consecutive compares inside the lock window, and the trim then runs from `early`, one code a step. A write of CTRL with a new N reruns the search. lol is set after 4 compares outside the window once locked, and the logic then presets vctrl and acquires again, with band steps allowed. clk_out is held low from lol until lock returns, since acquire starts at the top of the window where the ring can run up to 12% fast. cal_fail is set when no band reaches the search count, when acquire needs more than two band steps, or when the trim reaches an end code. In standby the clock buffer is gated, band and trim are kept, and the logic's ring_stop stops the ring, since the delay line's bias takes vbn and vbp to the rails. The same signal opens the counter's supply switch (`counter_switch`), because the E-TSPC flops are ratioed and draw current at any stopped count. The switch holds sel, selb, gate and tc low while it is open, so the mux output is held low and the PFD and the logic's tc domain see no edge. Every 256 reference cycles the ring is released 4 cycles before a refresh, which runs the loop for 4 injected cycles, and at the exit it is released one cycle before start. Standby power is 0.522 mW at tt against the 1 mW of row standby_power (`signoff sim signoff/phemul.toml standby --corner tt`, schematic with the extracted counter), and the refresh and the exit start the ring with at least 2021 ps of lead. After a standby exit, 4 compares in a row outside the window count as a loss of lock, so a ring that drifted in standby is preset and may change band.
+Raising enable starts the bias (16 cycles), the band search (four windows of 64 reference cycles), the align step and acquire. lock rises after 8 consecutive compares inside the lock window, and the trim then runs from `early`, one code a step. A write of CTRL with a new N reruns the search. lol is set after 4 compares outside the window once locked, and the logic then presets vctrl and acquires again, with band steps allowed. clk_out is held low from lol until lock returns, since acquire starts at the top of the window where the ring can run up to 12% fast. cal_fail is set when no band reaches the search count, when acquire needs more than two band steps, or when the trim reaches an end code. In standby the clock buffer is gated, band and trim are kept, and the logic's ring_stop stops the ring, since the delay line's bias takes vbn and vbp to the rails. The same signal opens the counter's supply switch (`counter_switch`), because the E-TSPC flops are ratioed and draw current at any stopped count. The switch holds sel, selb, gate and tc low while it is open, so the mux output is held low and the PFD and the logic's tc domain see no edge. The standby bench counts rises of sel, gate and tc while the supply is open (own row standby_outputs, 0 at tt). Every 256 reference cycles the ring is released 4 cycles before a refresh, which runs the loop for 4 injected cycles, and at the exit it is released one cycle before start. Standby power is 0.522 mW at tt against the 1 mW of row standby_power (`signoff sim signoff/phemul.toml standby --corner tt`, schematic with the extracted counter), and the refresh and the exit start the ring with at least 2021 ps of lead. After a standby exit, 4 compares in a row outside the window count as a loss of lock, so a ring that drifted in standby is preset and may change band.
 
 The pump takes the TRIM register's code only while trim_override is set. Clearing the override returns the calibrated code. A trim step that reaches code 0 or 31 stops there and sets cal_fail, and the code never wraps.
 

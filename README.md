@@ -50,7 +50,7 @@ Figures as printed by `signoff run signoff/phemul.toml` in a run of `.ci/run` on
 
 The loop bench runs 40 reference cycles at N = 8 and N = 5 with every analog block as transistors. The band is preset by the logic's search rule and vctrl from that corner's own measurements; the trim is preset to the code whose charge zero lies where `early` clears in the offset deck, the code the logic's trim converges to. The logic runs in the transistor deck through d_cosim: it is given the band and trim under override through its register port, its acquire rules and lock count act on the transistors' early, win and tc, and it drives the codes, start, pump_en and clk_en and asserts lock (own row loop_logic_lock). The trim's own stepping runs in the model alone (pending, logic_transistor_trim). The model of the same run follows. The row random_jitter has no bench yet, and the flow's rows are given under Logic flow. The crossings of process, supply, temperature and passives are in `doc/corners.md`.
 
-Five faults, each a patch applied to a copy, are caught: a narrow pfet in the clock buffer (duty), the trim code left out of reset (logic_reset), the pump's UP source at twice its width (pump_balance), the counter's supply switch with its header gate on the wrong polarity (standby_power) and, in the counter's layout, the clear flop's first-stage gate landed on the mux track beside d1 (LVS).
+Six faults, each a patch applied to a copy, are caught: a narrow pfet in the clock buffer (duty), the trim code left out of reset (logic_reset), the pump's UP source at twice its width (pump_balance), the loop capacitor cut to three units (bandwidth), the counter's supply switch wired with its stop pin on vss, so that it never opens (standby_power, 2.07 mW at tt) and, in the counter's layout, the clear flop's first-stage gate landed on the mux track beside d1 (LVS).
 
 Rows not met, and parts of the specification not built yet, are listed in `signoff/pending` with their best figure and reason. CI prints that list after every run.
 

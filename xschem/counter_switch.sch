@@ -29,7 +29,7 @@ C {lab_pin.sym} -80 -180 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} -80 -120 0 0 {name=l10 lab=off}
 C {lab_pin.sym} -80 -150 0 0 {name=l11 lab=vdd}
 C {lab_pin.sym} -120 -150 0 0 {name=l12 lab=stop_b}
-T {drives the header gate (about 1.2 pF) in about 0.5 ns} -40 -160 0 0 0.2 0.2 {}
+T {drives the header gate (about 1.2 pF), so count_vdd is back about 0.5 ns after stop falls} -40 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -100 0 0 0 {name=Mstopbuf_n L=0.15 W=12.0 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -80 -30 0 0 {name=l13 lab=off}
 C {lab_pin.sym} -80 30 0 0 {name=l14 lab=vss}

@@ -70,13 +70,13 @@ The picture is made by `make layout-plot` (`doc/plot_layout.py`, KLayout's Pytho
 
 Extraction costs the counter about 40% of its speed: the wires carry 4 to 8 fF on each flop's inner nodes and 13 to 40 fF on the clock, tc and arm_z, mostly as coupling between neighbouring tracks and columns. The counter was sized on its extracted layout (clock buffer in three stages, the tc register on an earlier clock phase) without adding load to fb, mux or d1, which the ring cannot spare.
 
-The counter takes its supply (count_vdd) through `counter_switch`, a leaf cell with an 800 um header pfet that opens while the ring is stopped. Every bench that holds the counter runs it through the switch, held closed outside standby. At 1 GHz and ss -40 C count_vdd sits 5 mV below the supply on average and 15 mV at the clock edges (counter bench, extracted counter), and counter_1ghz stays at 1.0 GHz. A narrower header cost the counter its 1.0 GHz (design failures, Standby power).
+The counter takes its supply (count_vdd) through `counter_switch`, a leaf cell with an 800 um header pfet that opens while the ring is stopped. Every bench that holds the counter runs it through the switch, and the benches without a standby hold it closed. At 1 GHz and ss -40 C count_vdd sits 5 mV below the supply on average and 15 mV at the clock edges (counter bench, extracted counter), and counter_1ghz stays at 1.0 GHz. A narrower header cost the counter its 1.0 GHz (design failures, Standby power).
 
 ## Integration
 
 The IP's pins are ref_in, enable, standby, wr_en, wr_addr[2:0], wr_data[7:0], rd_addr[2:0], rd_data[7:0], clk_out, lock, lol, vdd and vss. The control logic `phemul_ctrl` (`rtl/`) runs on the received reference. enable and standby are synchronised to it, and the register port is synchronous to it.
 
-Raising enable starts the bias (16 cycles), the band search (four windows of 64 reference cycles), the align step and acquire. lock rises after 8 consecutive compares inside the lock window, and the trim then runs from `early`, one code a step. A write of CTRL with a new N reruns the search. lol is set after 4 compares outside the window once locked, and the logic then presets vctrl and acquires again, with band steps allowed. clk_out is held low from lol until lock returns, since acquire starts at the top of the window where the ring can run up to 12% fast. cal_fail is set when no band reaches the search count, when acquire needs more than two band steps, or when the trim reaches an end code. In standby the clock buffer is gated, band and trim are kept, and the logic's ring_stop stops the ring, since the delay line's bias takes vbn and vbp to the rails. The same signal opens the counter's supply switch (`counter_switch`), because the E-TSPC flops are ratioed and draw current at any stopped count. The switch holds sel, selb, gate and tc low while it is open, so the mux output is held low and the PFD and the logic's tc domain see no edge. The standby bench counts rises of sel, gate and tc while the supply is open (own row standby_outputs, 0 at tt). Every 256 reference cycles the ring is released 4 cycles before a refresh, which runs the loop for 4 injected cycles, and at the exit it is released one cycle before start. Standby power is 0.522 mW at tt against the 1 mW of row standby_power (`signoff sim signoff/phemul.toml standby --corner tt`, schematic with the extracted counter), and the refresh and the exit start the ring with at least 2021 ps of lead. After a standby exit, 4 compares in a row outside the window count as a loss of lock, so a ring that drifted in standby is preset and may change band.
+Raising enable starts the bias (16 cycles), the band search (four windows of 64 reference cycles), the align step and acquire. lock rises after 8 consecutive compares inside the lock window, and the trim then runs from `early`, one code a step. A write of CTRL with a new N reruns the search. lol is set after 4 compares outside the window once locked, and the logic then presets vctrl and acquires again, with band steps allowed. clk_out is held low from lol until lock returns, since acquire starts at the top of the window where the ring can run up to 12% fast. cal_fail is set when no band reaches the search count, when acquire needs more than two band steps, or when the trim reaches an end code. In standby the clock buffer is gated, band and trim are kept, and the logic's ring_stop stops the ring, since the delay line's bias takes vbn and vbp to the rails. The same signal opens the counter's supply switch (`counter_switch`), because the E-TSPC flops are ratioed and draw current at any stopped count. The switch holds sel, selb, gate and tc low while it is open, so the mux output is held low and the PFD and the logic's tc domain see no edge. The standby bench counts rises of sel, gate and tc while the supply is open (own row standby_outputs, 0 at tt). At a release tc can come up high with the counter's supply, which gives the logic one extra tc pulse (design failures, Standby power). Every 256 reference cycles the ring is released 4 cycles before a refresh, which runs the loop for 4 injected cycles, and at the exit it is released one cycle before start. Standby power is 0.522 mW at tt against the 1 mW of row standby_power (`signoff sim signoff/phemul.toml standby --corner tt`, schematic with the extracted counter), and the refresh and the exit start the ring with at least 2021 ps of lead. After a standby exit, 4 compares in a row outside the window count as a loss of lock, so a ring that drifted in standby is preset and may change band.
 
 The pump takes the TRIM register's code only while trim_override is set. Clearing the override returns the calibrated code. A trim step that reaches code 0 or 31 stops there and sets cal_fail, and the code never wraps.
 

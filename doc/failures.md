@@ -139,7 +139,7 @@ Each note gives what failed, why, and what fixed it. Figures are from the schema
 ## Standby power
 
 - **Counter current with the ring stopped.** The first standby run drew 2.07 mW at tt with the ring stopped, against the 1 mW of row standby_power (standby bench, schematic with the extracted counter). A copy of the deck with each block on its own supply, run once and not kept, split the 1.17 mA as 0.86 mA in the counter, 0.14 mA in the bias cell, 0.09 mA in dlbias (its follower and control shares now flow through the vbp pull-up), 0.06 mA in the pump's dumps and 0.02 mA in the receiver and PFD. The E-TSPC flops are ratioed, so with fb still some of them conduct all the time. The counter alone with its clock held drew 1.02 mA with fb low at every count and 0.14 to 0.50 mA with fb high, depending on the count. Clamping fb low in the same copy left the counter at 0.88 mA. The same bench run once at ss and ff, where the row is not held, gave 1.67 and 1.02 mW, as the ring stops at another count at each corner. The refresh and the exit started the ring correctly at all three corners (least lead 1352 ps, at ss). Two fixes were open: an idle state in which no flop fights its load, which changes the drawn counter, and a supply switch opened between refreshes, which costs the counter headroom at ss where counter_1ghz has no margin. The switch was taken, below.
-- **Counter supply switch.** The counter now runs from count_vdd through a header pfet in a cell of its own (counter_switch), opened by the ring's stop, so the flops have no supply while the ring is stopped. The header is outside the drawn counter, whose n-wells are on its vdd pin, so the layout is unchanged. A 200 um header left count_vdd 21 mV below the supply on average and 53 mV at the clock edges at 1 GHz, ss -40 C, and N = 7 then failed at 1.0 GHz (counter bench, extracted counter). 400 um, and 200 um with 1.7 pF of MOS capacitance on count_vdd, failed the same way. 800 um (5 mV mean, 15 mV peak) keeps 1.0 GHz at every ratio and at both temperatures, as before the switch, and is kept. With it the counter reaches 1.3 and 1.2 GHz at tt and 1.5 GHz at ff, -40 and 125 C (counter bench, extracted counter, each deck run alone through the bench's per-ratio entry). Standby power is then 0.522 mW at tt, 0.482 mW at ss and 0.624 mW at ff (standby bench, schematic with the extracted counter), with the refresh and the exit aligned at all three corners (least lead 1418 ps, at ss).
+- **Counter supply switch.** The counter now runs from count_vdd through a header pfet in a cell of its own (counter_switch), opened by the ring's stop, so the flops have no supply while the ring is stopped. The header is outside the drawn counter, whose n-wells are on its vdd pin, so the layout is unchanged. A 200 um header left count_vdd 21 mV below the supply on average and 53 mV at the clock edges at 1 GHz, ss -40 C, and N = 7 then failed at 1.0 GHz (counter bench, extracted counter). 400 um, and 200 um with 1.7 pF of MOS capacitance on count_vdd, failed the same way. 800 um (5 mV mean, 15 mV peak) keeps 1.0 GHz at every ratio and at both temperatures, as before the switch, and is kept. With it the counter reaches 1.3 and 1.2 GHz at tt and 1.5 GHz at ff, -40 and 125 C (counter bench, extracted counter, each deck run alone through the bench's per-ratio entry). Standby power is then 0.522 mW at tt, 0.481 mW at ss and 0.624 mW at ff (standby bench, schematic with the extracted counter), with the refresh and the exit aligned at all three corners (least lead 1418 ps, at ss).
 - **selb floating in standby.** The first switch clamped sel, gate and tc low and left selb alone, because holding selb high would forward-bias the counter's pfet drains into its unpowered well. selb then followed the dying counter and sat at 0.53 to 0.93 V in standby, a mid-level on the injection mux's input. selb is now clamped low as well. With sel and selb both low the mux output is held low, which is safe only because the same stop holds the stages off. When stop falls the counter's supply returns within about 0.5 ns, and sel and gate rise by no more than 0.2 V before the counter settles (standby bench, tt).
 - **tc at the counter's power-up.** In a copy of the standby deck at tt with tc probed, the tc register came up high with count_vdd at the refresh's release, a clean rise 0.5 ns after stop fell, and reached only 0.27 V at the exit's. The logic's tc domain can therefore count one extra pulse at a release. The tc checks of acquire count from the end of align and fire only on too few pulses, so one extra pulse can at most hide one count of a slow ring.
 

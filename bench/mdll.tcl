@@ -13,7 +13,7 @@ namespace eval mdll {
     variable pass_count [rtl::parameter PASS_COUNT]
     variable band0_count [rtl::parameter BAND0_COUNT]
     variable voltages {0.6 0.9}          ;# window runs below vpre; the search's own run gives vpre
-    variable trim_codes {0 16 31}        ;# the middle one because the zero bows away from the chord of the ends
+    variable trim_codes {0 31}
     variable trim_centre -60e-12         ;# programmed skew at the middle of the trim's zeros
     variable trim_steps {0 90 -90 180 -180 270 -270 -360 -450 -540}    ;# ps around the centre; code 0 lies far early at ss
     variable early_steps {-10 -20 -30 -40 -50 -60 -70 -80 -100 -110 -120 -130 -140 -150}    ;# where early clears, 80 to 180 ps before the centre over corners

@@ -132,8 +132,8 @@ The last column names the run that covers each case. Where that run is not built
    * - V1
      - The pump was not off with ``en`` low. ``en`` only parted ipm from ipump, while ``dn`` still joined the DN main cascode's gate to ipm, which kept ipump's last voltage, so DN current reached vctrl through the align wait (2.8 ns at ss), and the UP side was built the same way. At ss, N = 8 vctrl fell 38 mV around the first pumped compare and model_agreement was 35.2%. Every align (band step, relock, standby refresh and exit) did the same, while the model's pump, which multiplies every current by ``en``, did not.
      - high
-     - ``en`` low ties the main cascodes' on levels to their off levels and the dumps' off levels to their on levels, so both main cascodes stay off and both dumps on whatever ``up`` and ``dn`` do. ``pump_en`` rises on the falling reference edge after the align compare, so that compare never pumps.
-     - ``pump`` bench case with ``en`` low and ``up`` and ``dn`` driven as in the align wait, own row pump_off_charge (at most 1 fC, every corner; 0.0002 fC at tt, ss and ff, where the earlier pump gave -21.8 fC at ss). Logic unit bench check that ``pump_en`` moves only on the falling edge. ``loop`` bench row model_agreement at every corner, N = 8 and 5 (6.1% at tt, 13.2% at ss, 8.3% at ff, schematic).
+     - ``pump_en`` rises on the falling reference edge after the align compare, so that compare never pumps (done). The pump's own fix, ``en`` low holding both main cascodes off and both dumps on whatever ``up`` and ``dn`` do, was built and then taken out again (see the design failures, Charge pump): with it the closed loop settled 15 to 20 ps from zero, which was later traced to the loop bench's trim preset rather than to the pump. Not fixed in the pump yet.
+     - ``pump`` bench case with ``en`` low and ``up`` and ``dn`` driven as in the align wait, own row pump_off_charge (at most 1 fC, every corner): the pump as it stands puts about -22 fC into vctrl at ss, and the redesign gave 0.0002 fC. Logic unit bench check that ``pump_en`` moves only on the falling edge. ``loop`` bench row model_agreement at every corner, N = 8 and 5: met with the retimed ``pump_en`` and the pump as it stands (7.1% at tt, 14.2% at ss, 6.5% at ff, schematic with the extracted counter, one-bench runs). pump_off_charge stands in the pending list.
    * - V2
      - Runt pulses on clk_out. ``clk_en`` is registered on the reference and changes about 0.35 ns after the compared ``fb`` edge, while ``fb`` is high for half a ring period, and clkbuf was NAND(in, en) then inverters. The first pulse at lock was 0.65 of 1 ns at N = 5 (0.275 of 0.625 ns at N = 8), the last before standby or a failure was cut, and ``enable`` low cleared ``clk_en`` at any phase. ``fb`` also drove the gate's NAND directly, so its load changed with ``en`` and the loop's phase error stepped by about 20 ps in the cycle where lock turned the buffer on.
      - high
@@ -152,13 +152,13 @@ The last column names the run that covers each case. Where that run is not built
    * - V5
      - Standby did not stop the ring. The core had no pin for it, so the ring and the counter ran at full rate and standby saved only the buffer.
      - medium
-     - The core has a ring-stop input: dlbias ``stop`` takes vbn and vbp to the rails. The logic's ``ring_stop`` holds it between refreshes and releases it 4 cycles before each refresh's start and one cycle before start at the exit. The counter restarts aligned at each refresh.
-     - ``standby`` bench at tt (whole core, schematic with the extracted counter): standby power, own row standby_power (at most 1 mW): @STANDBY@; the refresh and the exit start the ring aligned (own rows standby_restart and standby_restart_count). ``model`` bench row relock with the stopped ring: 14 cycles at tt, ss and ff.
+     - The core has a ring-stop input: dlbias ``stop`` takes vbn and vbp to the rails. The logic's ``ring_stop`` holds it between refreshes and releases it 4 cycles before each refresh's start and one cycle before start at the exit. The counter restarts aligned at each refresh. Because the stopped E-TSPC flops still conduct, a header pfet (cell counter_switch) opens the counter's supply while the ring is stopped and clamps sel, selb, gate and tc low.
+     - ``standby`` bench at tt (whole core, schematic with the extracted counter): standby power, own row standby_power (at most 1 mW): 0.522 mW with the counter's supply switch open between refreshes (2.07 mW without it, most of it in the ratioed E-TSPC flops); own row standby_outputs (no rise of sel, gate or tc while the switch is open); the refresh and the exit start the ring aligned (own rows standby_restart and standby_restart_count). ``model`` bench row relock with the stopped ring: 14 cycles at tt, ss and ff.
    * - V6
      - The trim reached +23% on DN where the model case of DN 25% weak needs +33%, so the case ended in ``cal_fail`` at every corner. The plan's own budget (+-25%) was short.
      - medium
-     - The trim moves DN by -35% to +35% in 31 steps.
-     - ``model`` bench row model_cases: @CASES@. ``offset`` rows trim_reach and lock_window, ``loop`` row dj_injected.
+     - The trim moves DN by -35% to +35% in 31 steps. Not done: three attempts (2.5% and 2.9% a code, and the earlier 1.6% with the pump's enable redesign) are in the design failures (Charge pump). A step wide enough for the 25% case left the loop 15 to 20 ps off zero at ss, beyond lock_corners and dj_injected, on a trim preset that was itself off, so the trim is still 1.6% a code.
+     - ``model`` bench row model_cases, in the pending list (with 2.9% a code it was met at tt, ss and ff, codes 28, 26 and 28). ``offset`` rows trim_reach and lock_window, ``loop`` rows lock_corners and dj_injected.
    * - V7
      - Wire estimates of 1 to 4 fF on the ring's nodes and the routes between blocks, where the drawn counter extracted 4 to 8 fF on each local node and 13 to 40 fF on its longer nets. band_high has 6% in hand at ss 125 C (847.9 MHz), so wires like the counter's would take the ring below 800 MHz.
      - medium

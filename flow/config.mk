@@ -17,8 +17,10 @@ export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
 # FLOORPLAN
-export CORE_UTILIZATION = 35
-export PLACE_DENSITY = 0.55
+# At 35% utilisation the detailed router began with about 1,400 violations
+# and took 8 of the run's 12 CPU-minutes; at 25% the whole run takes 9.
+export CORE_UTILIZATION = 25
+export PLACE_DENSITY = 0.45
 
 # RUN TIME
 # The IR drop analysis is left out of the final report, which only times

@@ -39,13 +39,11 @@
 * placeholders.
 .param phemul_pfd_clock_to_q=20p phemul_pfd_gate=5p phemul_pfd_overlap=353p
 .param phemul_pfd_window=220p phemul_pfd_output_delay=330p phemul_pfd_edge=50p
-.param phemul_offset=45.1p
+.param phemul_offset=22.2p
 
 * Pump and filter
-* The currents and trim step are from the model bench at tt with the pump's
-* enable and trim of 2.9% a code. The headroom, preset resistance, filter
-* leakage and start are placeholders.
-.param phemul_pump_up=19.61u phemul_pump_dn16=19.73u phemul_pump_trim_step=0.0283
+* The headroom, preset resistance, filter leakage and start are placeholders.
+.param phemul_pump_up=19.55u phemul_pump_dn16=19.61u phemul_pump_trim_step=0.0156
 .param phemul_pump_leakage=-0.92p phemul_pump_headroom=0.15
 .param phemul_loop_capacitor=0.599p phemul_preset_resistance=1k phemul_filter_leakage=0
 .param phemul_vctrl_start=0

@@ -23,7 +23,7 @@ Bon on vss V = high(v(en,vss)/v(vdd,vss))
 Ron on vss 1meg
 Bup vdd vctrl I = v(on,vss)*i(Vsense)*0.5*(high(v(up,vss)/v(vdd,vss))+1-high(v(upb,vss)/v(vdd,vss)))
 + *tanh(v(vdd,vctrl)/{vknee})
-Bdown vctrl vss I = v(on,vss)*i(Vsense)*(37+2*v(code,vss))/68
+Bdown vctrl vss I = v(on,vss)*i(Vsense)*(0.75+0.5*v(code,vss)/31)
 + *0.5*(high(v(dn,vss)/v(vdd,vss))+1-high(v(dnb,vss)/v(vdd,vss)))*tanh(v(vctrl,vss)/{vknee})
 Bleak vctrl vss I = {ileak}
 .ends

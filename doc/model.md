@@ -79,7 +79,7 @@ The loop bench fits the counter's delays to the transistor counter in its own lo
 
 The PFD is a tri-state detector of two flops held reset while gate is low. Its ref and fb paths differ by the static offset, so that a balanced pump settles with fb `phemul_offset` after ref at the pins. The reset path makes UP and DN overlap by `phemul_pfd_overlap`. early is upb sampled when DN rises, so it is high when fb led. win is high when the second edge reached the flops within `phemul_pfd_window` of the first, so the window is centred on the offset. early and win hold until the next compare.
 
-The pump gives `phemul_pump_up` when UP is on and `phemul_pump_dn16 · (1 + phemul_pump_trim_step · (code - 16))` when DN is on, both scaled by the current drawn from ipump over `phemul_bias_current`. Each switch pair conducts by the mean of its true and complement inputs. Both currents fade within `phemul_pump_headroom` of their rail. With en low the pump carries only `phemul_pump_leakage` into vctrl, which fades within 0.1 V of the rail it flows towards.
+The pump gives `phemul_pump_up` when UP is on and `phemul_pump_dn16 · (1 + phemul_pump_trim_step · (code - 16))` when DN is on, both scaled by the current drawn from ipump over `phemul_bias_current`. Each switch pair conducts by the mean of its true and complement inputs. Both currents fade within `phemul_pump_headroom` of their rail. With en low the pump carries only `phemul_pump_leakage` into vctrl, which fades within 0.1 V of the rail it flows towards. The transistor pump is not yet as clean: a PFD pulse with en low still moves about -22 fC into vctrl at ss (pump bench, row pump_off_charge), which the model leaves out, so the model's align cycle is optimistic.
 
 At balance the error at the PFD pins is the offset plus the pump's share of the overlap:
 
@@ -93,7 +93,7 @@ The filter is one capacitor with a switch of `phemul_preset_resistance` to vpre,
 
 ## Parameters
 
-The defaults in `model/phemul.spice` are the figures that the model bench fitted at tt (1.8 V, 27 C) on the schematic netlists with the extracted counter: the ring curve from its runs of the delay line at 0.6, 0.8, 1.0 and 1.2 V in every band, the pump's currents, trim step and leakage, the PFD's overlap, window and offset, the loop capacitance and vpre. The pump's currents and trim step and the static offset were fitted again by the model bench at tt after the pump's enable and trim were redesigned. At ss and ff the bench fits its own. The counter's delays come from the loop bench at tt, N = 8 (see Counter); the model bench takes the defaults. Parameters marked as placeholders have no figure behind them yet, and the bench lists them as not measured.
+The defaults in `model/phemul.spice` are the figures that the model bench fitted at tt (1.8 V, 27 C) on the schematic netlists with the extracted counter: the ring curve from its runs of the delay line at 0.6, 0.8, 1.0 and 1.2 V in every band, the pump's currents, trim step and leakage, the PFD's overlap, window and offset, the loop capacitance and vpre. At ss and ff the bench fits its own. The counter's delays come from the loop bench at tt, N = 8 (see Counter); the model bench takes the defaults. Parameters marked as placeholders have no figure behind them yet, and the bench lists them as not measured.
 
 | Parameter | Unit | Meaning | Default |
 |---|---|---|---|
@@ -116,16 +116,16 @@ The defaults in `model/phemul.spice` are the figures that the model bench fitted
 | `phemul_counter_tc` | s | tc after the last count is decoded | 60.7p |
 | `phemul_counter_edge` | s | rise and fall time of sel, selb, gate and tc | 172p |
 | `phemul_pfd_input_delay` | s | mean delay of the PFD's input paths (placeholder) | 100p |
-| `phemul_offset` | s | t_fb - t_ref at the PFD pins with a balanced pump | 45.1p |
+| `phemul_offset` | s | t_fb - t_ref at the PFD pins with a balanced pump | 22.2p |
 | `phemul_pfd_clock_to_q` | s | clock to q and reset to q of the PFD flops (placeholder) | 20p |
 | `phemul_pfd_gate` | s | delay of each PFD gate (placeholder) | 5p |
 | `phemul_pfd_overlap` | s | time UP and DN are both high | 353p |
 | `phemul_pfd_window` | s | lock window half-width | 220p |
 | `phemul_pfd_output_delay` | s | flops to outputs (placeholder) | 330p |
 | `phemul_pfd_edge` | s | rise and fall time of the PFD outputs (placeholder) | 50p |
-| `phemul_pump_up` | A | UP current | 19.61u |
-| `phemul_pump_dn16` | A | DN current at trim code 16 | 19.73u |
-| `phemul_pump_trim_step` | 1 | DN change per trim code, share of `phemul_pump_dn16` | 0.0283 |
+| `phemul_pump_up` | A | UP current | 19.55u |
+| `phemul_pump_dn16` | A | DN current at trim code 16 | 19.61u |
+| `phemul_pump_trim_step` | 1 | DN change per trim code, share of `phemul_pump_dn16` | 0.0156 |
 | `phemul_pump_leakage` | A | into vctrl with en low | -0.92p |
 | `phemul_pump_headroom` | V | compliance of both currents near their rail (placeholder) | 0.15 |
 | `phemul_loop_capacitor` | F | loop capacitor | 0.599p |

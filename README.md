@@ -15,41 +15,49 @@ ref_in -- refrx --+--------------> injmux --> dstage --> dstage --> dstage --+--
 
 ## Results
 
-Figures as printed by `signoff run signoff/phemul.toml` in a run of `.ci/run` on a fresh clone (25 minutes and 173 CPU-minutes on 8 cores, verdicts SIGNOFF OPEN for `phemul`, every row below met except those marked, which stand in the pending list, and SIGNOFF PASS for `phemul_counter`). Each row gives its worst figure over tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C); the delay_line and counter benches run -40 and 125 C at each corner. The E-TSPC counter is drawn, and every bench that holds it simulates its extracted layout (wire capacitance only); the other ten cells are schematic netlists with estimated wire loads. "Schematic" in the source column means those ten cells with the extracted counter wherever the bench holds it. Model figures come from the behavioural model with its parameters measured by the same bench at the same corner.
+Figures as printed by `signoff run signoff/phemul.toml` in a run of `.ci/run` on a fresh clone (41 min 45 s and 249 CPU-minutes on 8 cores, over the project's aims of 30 minutes and 200 CPU-minutes, verdicts SIGNOFF OPEN for `phemul`, every row below met except those marked, which stand in the pending list, and SIGNOFF PASS for `phemul_counter`). Each row gives its worst figure over tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C); the delay_line and counter benches run -40 and 125 C at each corner. The E-TSPC counter is drawn, and every bench that holds it simulates its extracted layout (wire capacitance only); the other ten cells are schematic netlists with estimated wire loads. "Schematic" in the source column means those ten cells with the extracted counter wherever the bench holds it. Model figures come from the behavioural model with its parameters measured by the same bench at the same corner.
 
 | Row | Limit | Worst figure | Bench, corner | Source |
 |---|---|---|---|---|
-| band_low: lowest frequency of all bands in the window | at most 500 MHz | 473.9 MHz | delay_line, ff 125 C | schematic |
-| band_high: highest frequency of all bands in the window | at least 800 MHz | 847.9 MHz | delay_line, ss 125 C | schematic |
-| band_overlap: least overlap of adjacent bands | at least 10% | 12.3% | delay_line, ss 125 C | schematic |
+| band_low: lowest frequency of all bands in the window | at most 500 MHz | 473.8 MHz | delay_line, ff 125 C | schematic |
+| band_high: highest frequency of all bands in the window | at least 800 MHz | 850.0 MHz | delay_line, ss 125 C | schematic |
+| band_overlap: least overlap of adjacent bands | at least 10% | 12.2% | delay_line, ss 125 C | schematic |
 | band_hold (own): overlap left after the drift D over supply and temperature | at least 0% | -8.0%, **not met** | delay_line, ff 125 C | schematic |
-| duty: output duty error | at most 5% | 3.4% | buffer, ff | schematic |
-| duty_mismatch: 20 mismatch samples | at most 5% | 3.2% | buffer, tt | schematic |
-| gate_pulse (own): shortest clk_out pulse while en toggles at eight phases of the ring cycle | at least 45% | 49.4% | buffer, ss | schematic |
+| duty: output duty error | at most 5% | 0.74% | buffer, ff | schematic |
+| duty_mismatch: 20 mismatch samples | at most 5% | 3.45% | buffer, tt (sample 5) | schematic |
+| gate_pulse (own): shortest clk_out pulse while en toggles at eight phases of the ring cycle | at least 45% of the period | 49.4% | buffer, ss | schematic |
 | counter_1ghz: counter fmax | at least 1.0 GHz | 1.0 GHz (1.1 GHz fails) | counter, ss -40 and 125 C | extracted layout |
-| counter_1ghz_extracted (configuration phemul_counter): the same on the counter alone | at least 1.0 GHz | 1.0 GHz | counter, ss -40 and 125 C | extracted layout |
-| counter area (phemul_counter, etspc_counter.area_um2) | | 3164.7 um2, 619 fF of wiring | drc, lvs, pex | extracted layout |
-| injection_window: least sel window margin | at least 20 ps | 39.4 ps | inject, ff | schematic |
-| align_start (own): lead of the first selected edge after start | at least 20 ps | 730.2 ps | inject, ff | schematic |
+| counter_1ghz_extracted (configuration phemul_counter): the same on the counter alone | at least 1.0 GHz | 1.0 GHz (1.5 GHz at ff) | counter, ss -40 and 125 C | extracted layout |
+| counter area (phemul_counter, etspc_counter.area_um2) | | 3164.7 um2 (66.0 by 47.95 um) | drc, lvs, pex | extracted layout |
+| injection_window: least sel window margin | at least 20 ps | 39.6 ps | inject, ff | schematic |
+| align_start (own): lead of the first selected edge after start | at least 20 ps | 724.4 ps | inject, ff | schematic |
 | align_count (own): starts followed by a wrong count | 0 | 0 | inject, every corner | schematic |
-| lock_window: lock window over worst untrimmed offset | at least 2 | 3.63 | offset, ff | schematic |
-| trim_reach: trim reach over worst untrimmed offset | at least 1.2 | 2.38 | offset, ff | schematic |
+| lock_window: lock window over worst untrimmed offset | at least 2 | 2.49 | offset, ff | schematic |
+| trim_reach: trim reach over worst untrimmed offset | at least 1.2 | 1.85 | offset, ff | schematic |
 | pump_balance (own): UP against DN at the centre trim code, vctrl 0.6 to 1.2 V | at most 10% | 2.1% | pump, ss | schematic |
+| pump_off_charge (own): charge into vctrl with the pump disabled and the PFD pulsing as in the align wait | at most 1 fC | 27.3 fC, **not met** | pump, ff | schematic |
 | bandwidth: loop bandwidth, worst over N, band and window | at most 10 MHz | 9.32 MHz | loopgain, ff | measured gains of the schematic blocks |
-| lock_tt: phase error, last ten cycles, whole transistor loop | at most 20 ps | 2.98 ps | loop, tt | schematic |
-| lock_corners: the same at every corner | at most 20 ps | 8.53 ps | loop, ss (N = 8) | schematic |
-| lock_start: phase error of the first compare | at least 100 ps | 297.2 ps | loop, ss | schematic |
-| dj_injected: output period spread, last ten cycles | at most 30 ps | 12.7 ps | loop, tt | schematic |
-| power: analog IP locked at 800 MHz | at most 8 mW | 4.94 mW | loop, tt | schematic |
-| model_agreement: model against transistors over the compared cycles | at most 20% | 35.2% at ss, **not met** (5.8% at tt, 15.9% at ff) | loop, ss (N = 8) | model and schematic |
+| lock_tt: phase error, last ten cycles, whole transistor loop | at most 20 ps | 2.75 ps | loop, tt | schematic |
+| lock_corners: the same at every corner | at most 20 ps | 9.21 ps | loop, ff | schematic |
+| lock_start: phase error of the first compare | at least 100 ps | 359.2 ps | loop, ss | schematic |
+| dj_injected: output period spread, last ten cycles | at most 30 ps | 15.0 ps | loop, tt | schematic |
+| power: analog IP locked at 800 MHz | at most 8 mW | 5.09 mW | loop, tt | schematic |
+| model_agreement: model against transistors over the compared cycles | at most 20% | 14.2% | loop, ss | model and schematic |
 | loop_logic_lock (own): lock asserted by the logic at the end of the transistor run | 1 | 1 at N = 8 and 5 | loop, every corner | schematic with the RTL through d_cosim |
-| lock_time: cold start or change of N to lock | at most 5 us | 3.08 us | model, ss | model |
+| standby_power (own): whole core in standby, ring stopped, counter supply open, bias on | at most 1 mW | 0.522 mW | standby, tt | schematic |
+| standby_restart (own): lead of the first selected edge after a refresh and after the exit | at least 20 ps | 2015.5 ps | standby, tt | schematic |
+| standby_restart_count (own): refresh and exit starts followed by a wrong count | 0 | 0 | standby, tt | schematic |
+| standby_outputs (own): rises of sel, gate and tc while the counter's supply is open | 0 | 0 | standby, tt | schematic |
+| lock_time: cold start or change of N to lock | at most 5 us | 3.11 us | model, ss | model |
 | relock: cycles from the end of standby to lock | at most 20 | 14 | model, every corner | model |
 | model_cases (own): model cases that miss their outcome | 0 | 1 (25% pump mismatch), **not met** | model, every corner | model |
-| logic_bench: failed checks of the logic bench | 0 | 0 of 63 | logic | RTL and model |
+| logic_bench: failed checks of the logic bench | 0 | 0 | logic | RTL and model |
 | logic_reset: outputs unknown after reset | 0 | 0 | logic | RTL (Icarus) |
+| flow_violations: routing violations in the stock OpenROAD flow | 0 | 0 | flow | routed logic |
+| flow_setup: worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 0.212 ns | flow | routed logic |
+| flow_hold: worst hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.086 ns | flow | routed logic |
 
-The loop bench runs 40 reference cycles at N = 8 and N = 5 with every analog block as transistors. The band is preset by the logic's search rule and vctrl from that corner's own measurements; the trim is preset to the code whose charge zero lies where `early` clears in the offset deck, the code the logic's trim converges to. The logic runs in the transistor deck through d_cosim: it is given the band and trim under override through its register port, its acquire rules and lock count act on the transistors' early, win and tc, and it drives the codes, start, pump_en and clk_en and asserts lock (own row loop_logic_lock). The trim's own stepping runs in the model alone (pending, logic_transistor_trim). The model of the same run follows. The row random_jitter has no bench yet, and the flow's rows are given under Logic flow. The crossings of process, supply, temperature and passives are in `doc/corners.md`.
+The loop bench runs 40 reference cycles at N = 8 and N = 5 with every analog block as transistors. The band is preset by the logic's search rule and vctrl from that corner's own measurements; the trim is preset to the code whose charge zero lies where `early` clears in the offset deck, the code the logic's trim converges to. The logic runs in the transistor deck through d_cosim: it is given the band and trim under override through its register port, its acquire rules and lock count act on the transistors' early, win and tc, and it drives the codes, start, pump_en and clk_en and asserts lock (own row loop_logic_lock). The trim's own stepping runs in the model alone (pending, logic_transistor_trim). The model of the same run follows. The row random_jitter has no bench yet. The crossings of process, supply, temperature and passives are in `doc/corners.md`.
 
 Six faults, each a patch applied to a copy, are caught: a narrow pfet in the clock buffer (duty), the trim code left out of reset (logic_reset), the pump's UP source at twice its width (pump_balance), the loop capacitor cut to three units (bandwidth), the counter's supply switch wired with its stop pin on vss, so that it never opens (standby_power, 2.07 mW at tt) and, in the counter's layout, the clear flop's first-stage gate landed on the mux track beside d1 (LVS).
 
@@ -116,10 +124,10 @@ The bench prints `violations` (the detailed router's last count, which must agre
 | Row | Limit | Figure | Corner |
 |---|---|---|---|
 | flow_violations | 0 | 0 | |
-| flow_setup | at least 0 ns | 0.241 ns | slow |
-| flow_hold | at least 0 ns | 0.082 ns | fast |
+| flow_setup | at least 0 ns | 0.212 ns | slow |
+| flow_hold | at least 0 ns | 0.086 ns | fast |
 
-These figures come from `signoff sim signoff/phemul.toml flow --corner tt` on the RTL as of this note, routed and extracted, in 9.8 minutes of wall time and 9.8 CPU-minutes on one core. The worst setup path runs from the Gray count through the band-step rules of acquire to the sequencer's count of compares since the preset. The paths from the two samples keep 0.48 ns, timed on the same routed block at the slow corner. The flow's `make lvs` is not used. LVS of a drawn block goes through signoff.
+These figures come from the flow bench in the CI run of the Results section, at 25% core utilisation, which took about 9.5 CPU-minutes on one core (at 35% the detailed router began with about 1,400 violations and the run took 11.6). The worst setup path at 35% utilisation ran from the Gray count through the band-step rules of acquire to the sequencer's count of compares since the preset, and the paths from the two samples kept 0.48 ns (one-bench run before the utilisation change). The flow's `make lvs` is not used. LVS of a drawn block goes through signoff.
 
 ## Set-up and use
 

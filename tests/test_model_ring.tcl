@@ -102,30 +102,27 @@ test model_numbers_with_suffixes {
     expect_error {model::number 5e} {model::number: unknown suffix*}
 }
 
-# WAKE-UP
-
-# A band 1 line at 0.9 V held at the mux from 20 ns (sel high, ref low) and
-# released by ref at 24 ns, with a wake gain of 0.1. Returns its fb rises and
-# the end of the hold.
-proc test_model_ring::wake_rises {} {
+# WAKE-UP AND STOP DECKS
+# A band 1 model line at 0.9 V with its own parameters, sources and line
+# instance, run for stop seconds. Returns its fb rises.
+proc test_model_ring::fb_rises {name title parameters sources line stop} {
     variable folder
     if {[catch {exec sh -c "cd '$::repository' && make build/osdi/phemul.osdi" 2>@1} message]} {
         error "make build/osdi/phemul.osdi failed: $message"
     }
     file mkdir $folder
-    set deck [file join $folder model_ring_wake.spice]
-    spice::write_file $deck [string map [list {$ROOT} $::repository] {Model delay line released after a hold at the mux
+    set deck [file join $folder $name.spice]
+    spice::write_file $deck [string map [list {$ROOT} $::repository {$TITLE} $title {$PARAMETERS} $parameters \
+        {$SOURCES} $sources {$LINE} $line {$STOP} $stop {$NAME} $name] {$TITLE
 .include $ROOT/model/phemul.spice
-.param phemul_wake_gain=0.1 phemul_wake_run_time=1.5n phemul_wake_rest_time=2n
+$PARAMETERS
 Vdd vdd 0 1.8
 Vlow low 0 0
 Vhigh high 0 1.8
 Vctrl vctrl 0 0.9
 Iidl vdd idl 20u
-Vsel sel 0 pwl(0 0 20n 0 20.03n 1.8 24.15n 1.8 24.18n 0)
-Vselb selb 0 pwl(0 1.8 20.03n 1.8 20.06n 0 24.15n 0 24.18n 1.8)
-Vref ref 0 pwl(0 0 24n 0 24.03n 1.8)
-x1 ref sel selb vctrl idl low low low high mux d1 d2 fb vdd 0 phemul_delay_line
+$SOURCES
+$LINE
 .ic v(mux)=0
 .options method=trap
 .control
@@ -133,14 +130,27 @@ pre_osdi $ROOT/build/osdi/phemul.osdi
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 5p 50n 0 5p
-wrdata model_ring_wake.txt v(fb)
+tran 5p $STOP 0 5p
+wrdata $NAME.txt v(fb)
 .endc
 .end
 }]
     spice::run $deck
-    set table [measure::read_table [file join $folder model_ring_wake.txt]]
+    set table [measure::read_table [file join $folder $name.txt]]
     return [measure::crossings [measure::column $table time] [measure::column $table v(fb)] 0.9 rise]
+}
+
+# WAKE-UP
+
+# A band 1 line at 0.9 V held at the mux from 20 ns (sel high, ref low) and
+# released by ref at 24 ns, with a wake gain of 0.1. Returns its fb rises.
+proc test_model_ring::wake_rises {} {
+    return [fb_rises model_ring_wake "Model delay line released after a hold at the mux" \
+        ".param phemul_wake_gain=0.1 phemul_wake_run_time=1.5n phemul_wake_rest_time=2n" \
+        "Vsel sel 0 pwl(0 0 20n 0 20.03n 1.8 24.15n 1.8 24.18n 0)
+Vselb selb 0 pwl(0 1.8 20.03n 1.8 20.06n 0 24.15n 0 24.18n 1.8)
+Vref ref 0 pwl(0 0 24n 0 24.03n 1.8)" \
+        "x1 ref sel selb vctrl idl low low low high mux d1 d2 fb vdd 0 phemul_delay_line" 50n]
 }
 
 test model_ring_runs_fast_after_a_hold {
@@ -179,37 +189,10 @@ test model_ring_runs_fast_after_a_hold {
 # A band 1 line at 0.9 V, stopped from 20 to 60 ns with a stop time of 2 ns.
 # Returns its fb rises.
 proc test_model_ring::stop_rises {} {
-    variable folder
-    if {[catch {exec sh -c "cd '$::repository' && make build/osdi/phemul.osdi" 2>@1} message]} {
-        error "make build/osdi/phemul.osdi failed: $message"
-    }
-    file mkdir $folder
-    set deck [file join $folder model_ring_stop.spice]
-    spice::write_file $deck [string map [list {$ROOT} $::repository] {Model delay line stopped and released
-.include $ROOT/model/phemul.spice
-.param phemul_stop_time=2n
-Vdd vdd 0 1.8
-Vlow low 0 0
-Vhigh high 0 1.8
-Vctrl vctrl 0 0.9
-Iidl vdd idl 20u
-Vstop stop 0 pwl(0 0 20n 0 20.03n 1.8 60n 1.8 60.03n 0)
-x1 low low high vctrl idl stop low low high mux d1 d2 fb vdd 0 phemul_delay_line
-.ic v(mux)=0
-.options method=trap
-.control
-pre_osdi $ROOT/build/osdi/phemul.osdi
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-tran 5p 100n 0 5p
-wrdata model_ring_stop.txt v(fb)
-.endc
-.end
-}]
-    spice::run $deck
-    set table [measure::read_table [file join $folder model_ring_stop.txt]]
-    return [measure::crossings [measure::column $table time] [measure::column $table v(fb)] 0.9 rise]
+    return [fb_rises model_ring_stop "Model delay line stopped and released" \
+        ".param phemul_stop_time=2n" \
+        "Vstop stop 0 pwl(0 0 20n 0 20.03n 1.8 60n 1.8 60.03n 0)" \
+        "x1 low low high vctrl idl stop low low high mux d1 d2 fb vdd 0 phemul_delay_line" 100n]
 }
 
 test model_ring_stops_and_restarts {

@@ -89,15 +89,6 @@ proc buffer::runts {values low high} {
     return [list $rising $falling]
 }
 
-proc buffer::first_after {times after} {
-    foreach time $times {
-        if {$time > $after} {
-            return $time
-        }
-    }
-    return {}
-}
-
 # Shortest high and shortest low pulse of clk_out while en toggles, each in
 # percent of the ring period, measured at half the supply. A swing that
 # turns back between 20% and 80% of the supply is a runt and reads as a pulse
@@ -123,7 +114,7 @@ proc buffer::gate_pulses {table vdd} {
     set start [lindex $en_rises 0]
     set windows {}
     foreach rise $en_rises {
-        set fall [first_after $en_falls $rise]
+        set fall [measure::first_between $en_falls $rise {}]
         if {$fall eq {}} {
             error "buffer: en rises at $rise and never falls"
         }
@@ -176,16 +167,16 @@ proc buffer::gate_pulses {table vdd} {
     set falls [measure::crossings $times $output $level fall]
     foreach window $windows {
         lassign $window rise fall
-        set next [first_after $all_rises $fall]
+        set next [measure::first_between $all_rises $fall {}]
         if {$next eq {}} {
             set next [lindex $times end]
         }
         set latest [expr {$fall + $gate_latency * $period}]
-        set first [first_after $rises $rise]
+        set first [measure::first_between $rises $rise {}]
         if {$first eq {} || $first > $latest} {
             error "buffer: clk_out gives no pulse for en high from $rise to $fall"
         }
-        set stray [first_after $rises $latest]
+        set stray [measure::first_between $rises $latest {}]
         if {$stray ne {} && $stray < $next} {
             error "buffer: clk_out rises at $stray, after en fell at $fall"
         }
@@ -195,7 +186,7 @@ proc buffer::gate_pulses {table vdd} {
     set highs {}
     foreach rise $rises {
         if {$rise < $start} continue
-        set fall [first_after $falls $rise]
+        set fall [measure::first_between $falls $rise {}]
         if {$fall ne {}} {
             lappend highs [expr {$fall - $rise}]
         }
@@ -203,7 +194,7 @@ proc buffer::gate_pulses {table vdd} {
     set lows {}
     foreach fall $falls {
         if {$fall < $start} continue
-        set rise [first_after $rises $fall]
+        set rise [measure::first_between $rises $fall {}]
         if {$rise ne {}} {
             lappend lows [expr {$rise - $fall}]
         }

@@ -18,13 +18,13 @@ C {iopin.sym} -400 -530 0 0 {name=p11 lab=ipump}
 C {iopin.sym} -400 -560 0 0 {name=p12 lab=vctrl}
 C {iopin.sym} -400 -590 0 0 {name=p13 lab=vdd}
 C {iopin.sym} -400 -620 0 0 {name=p14 lab=vss}
-T {Enable inverter} 0 20 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 60 0 0 {name=MPEN L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {Enable inverter, sized for the eight switches on enb. en moves half a cycle from any compare, so its edge is not timed} 0 20 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 60 0 0 {name=MPEN L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 20 90 0 0 {name=l2 lab=enb}
 C {lab_pin.sym} -20 60 0 0 {name=l3 lab=en}
 C {lab_pin.sym} 20 60 0 0 {name=l4 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 160 60 0 0 {name=MNEN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 160 60 0 0 {name=MNEN L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 180 30 0 0 {name=l5 lab=enb}
 C {lab_pin.sym} 180 90 0 0 {name=l6 lab=vss}
 C {lab_pin.sym} 140 60 0 0 {name=l7 lab=en}
@@ -92,7 +92,7 @@ C {lab_pin.sym} 780 1100 0 0 {name=l50 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 960 1100 0 0 {name=CPO model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 960 1070 0 0 {name=l51 lab=poff}
 C {lab_pin.sym} 960 1130 0 0 {name=l52 lab=vdd}
-T {Enable switches in the paths that turn the main cascodes on. With en low a pulse from the PFD can only move the current between the dump and nowhere, and the main gates rest at the off level} 0 1320 0 0 0.25 0.25 {}
+T {Enable switches on the level nodes behind the PFD's pass gates. With en low the main cascodes' on levels (apm, ipm) are tied to their off levels and the dumps' off levels (poff_dump, noff_dump) to their on levels, so UP and DN pulses move no cascode gate and no charge reaches vctrl. The switches that act only with en low are small and of standard Vt, to keep their leakage out of the references. MNEN2 and MPEN2 copy MNED and MPED, since they sit in the DN dump's off path as those sit in the main's on path, and MPEP is twice the width of MPGD, which it feeds} 0 1320 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1360 0 0 {name=MNEU L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1330 0 0 {name=l53 lab=apm}
 C {lab_pin.sym} 20 1390 0 0 {name=l54 lab=ap}
@@ -108,6 +108,51 @@ C {lab_pin.sym} 340 1330 0 0 {name=l61 lab=ipump}
 C {lab_pin.sym} 340 1390 0 0 {name=l62 lab=ipm}
 C {lab_pin.sym} 300 1360 0 0 {name=l63 lab=enb}
 C {lab_pin.sym} 340 1360 0 0 {name=l64 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 480 1360 0 0 {name=MPEO L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 500 1330 0 0 {name=l301 lab=apm}
+C {lab_pin.sym} 500 1390 0 0 {name=l302 lab=poff}
+C {lab_pin.sym} 460 1360 0 0 {name=l303 lab=en}
+C {lab_pin.sym} 500 1360 0 0 {name=l304 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 640 1360 0 0 {name=MNEO L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 660 1330 0 0 {name=l305 lab=ipm}
+C {lab_pin.sym} 660 1390 0 0 {name=l306 lab=noff}
+C {lab_pin.sym} 620 1360 0 0 {name=l307 lab=enb}
+C {lab_pin.sym} 660 1360 0 0 {name=l308 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1360 0 0 {name=MPEP L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 1330 0 0 {name=l309 lab=poff_dump}
+C {lab_pin.sym} 820 1390 0 0 {name=l310 lab=poff}
+C {lab_pin.sym} 780 1360 0 0 {name=l311 lab=enb}
+C {lab_pin.sym} 820 1360 0 0 {name=l312 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 960 1360 0 0 {name=MNAP L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 1330 0 0 {name=l313 lab=poff_dump}
+C {lab_pin.sym} 980 1390 0 0 {name=l314 lab=ap}
+C {lab_pin.sym} 940 1360 0 0 {name=l315 lab=enb}
+C {lab_pin.sym} 980 1360 0 0 {name=l316 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1120 1360 0 0 {name=MPAP L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1140 1330 0 0 {name=l317 lab=poff_dump}
+C {lab_pin.sym} 1140 1390 0 0 {name=l318 lab=ap}
+C {lab_pin.sym} 1100 1360 0 0 {name=l319 lab=en}
+C {lab_pin.sym} 1140 1360 0 0 {name=l320 lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1280 1360 0 0 {name=MNEN2 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1300 1330 0 0 {name=l321 lab=noff_dump}
+C {lab_pin.sym} 1300 1390 0 0 {name=l322 lab=noff}
+C {lab_pin.sym} 1260 1360 0 0 {name=l323 lab=en}
+C {lab_pin.sym} 1300 1360 0 0 {name=l324 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 1360 0 0 {name=MPEN2 L=0.35 W=6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1460 1330 0 0 {name=l325 lab=noff_dump}
+C {lab_pin.sym} 1460 1390 0 0 {name=l326 lab=noff}
+C {lab_pin.sym} 1420 1360 0 0 {name=l327 lab=enb}
+C {lab_pin.sym} 1460 1360 0 0 {name=l328 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1360 0 0 {name=MNIN L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 1330 0 0 {name=l329 lab=noff_dump}
+C {lab_pin.sym} 1620 1390 0 0 {name=l330 lab=ipump}
+C {lab_pin.sym} 1580 1360 0 0 {name=l331 lab=enb}
+C {lab_pin.sym} 1620 1360 0 0 {name=l332 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1760 1360 0 0 {name=MPIN L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1780 1330 0 0 {name=l333 lab=noff_dump}
+C {lab_pin.sym} 1780 1390 0 0 {name=l334 lab=ipump}
+C {lab_pin.sym} 1740 1360 0 0 {name=l335 lab=en}
+C {lab_pin.sym} 1780 1360 0 0 {name=l336 lab=vdd}
 T {UP source L = 1 for matching. Its current is steered by the gates of two equal cascodes, so tp never floats and no switch charge reaches vctrl. upb alone times the pulse (dump off as it falls, main off as it rises)} 0 1580 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1620 0 0 {name=MPU L=1 W=40 nf=20 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1590 0 0 {name=l65 lab=vdd}
@@ -140,7 +185,7 @@ C {lab_pin.sym} 820 1650 0 0 {name=l86 lab=apm}
 C {lab_pin.sym} 780 1620 0 0 {name=l87 lab=up}
 C {lab_pin.sym} 820 1620 0 0 {name=l88 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 960 1620 0 0 {name=MPGD L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 1590 0 0 {name=l89 lab=poff}
+C {lab_pin.sym} 980 1590 0 0 {name=l89 lab=poff_dump}
 C {lab_pin.sym} 980 1650 0 0 {name=l90 lab=gup_dump}
 C {lab_pin.sym} 940 1620 0 0 {name=l91 lab=upb}
 C {lab_pin.sym} 980 1620 0 0 {name=l92 lab=vdd}
@@ -253,12 +298,12 @@ C {lab_pin.sym} 940 2340 0 0 {name=l175 lab=dn}
 C {lab_pin.sym} 980 2340 0 0 {name=l176 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1120 2340 0 0 {name=MNGDL L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1140 2310 0 0 {name=l177 lab=gdn_dump}
-C {lab_pin.sym} 1140 2370 0 0 {name=l178 lab=noff}
+C {lab_pin.sym} 1140 2370 0 0 {name=l178 lab=noff_dump}
 C {lab_pin.sym} 1100 2340 0 0 {name=l179 lab=dn}
 C {lab_pin.sym} 1140 2340 0 0 {name=l180 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 2340 0 0 {name=MPGDX L=0.35 W=1.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1300 2310 0 0 {name=l181 lab=gdn_dump}
-C {lab_pin.sym} 1300 2370 0 0 {name=l182 lab=noff}
+C {lab_pin.sym} 1300 2370 0 0 {name=l182 lab=noff_dump}
 C {lab_pin.sym} 1260 2340 0 0 {name=l183 lab=dnb}
 C {lab_pin.sym} 1300 2340 0 0 {name=l184 lab=vdd}
 T {wire estimate} 0 2560 0 0 0.25 0.25 {}
@@ -334,3 +379,9 @@ C {lab_pin.sym} 1600 2830 0 0 {name=l230 lab=vss}
 C {capa.sym} 1760 2800 0 0 {name=CW_nbh value=0.5f m=1}
 C {lab_pin.sym} 1760 2770 0 0 {name=l231 lab=nbh}
 C {lab_pin.sym} 1760 2830 0 0 {name=l232 lab=vss}
+C {capa.sym} 160 3000 0 0 {name=CW_poff_dump value=4f m=1}
+C {lab_pin.sym} 160 2970 0 0 {name=l338 lab=poff_dump}
+C {lab_pin.sym} 160 3030 0 0 {name=l339 lab=vss}
+C {capa.sym} 0 3000 0 0 {name=CW_noff_dump value=4f m=1}
+C {lab_pin.sym} 0 2970 0 0 {name=l341 lab=noff_dump}
+C {lab_pin.sym} 0 3030 0 0 {name=l342 lab=vss}

@@ -132,8 +132,8 @@ The last column names the run that covers each case. Where that run is not built
    * - V1
      - The pump was not off with ``en`` low. ``en`` only parted ipm from ipump, while ``dn`` still joined the DN main cascode's gate to ipm, which kept ipump's last voltage, so DN current reached vctrl through the align wait (2.8 ns at ss), and the UP side was built the same way. At ss, N = 8 vctrl fell 38 mV around the first pumped compare and model_agreement was 35.2%. Every align (band step, relock, standby refresh and exit) did the same, while the model's pump, which multiplies every current by ``en``, did not.
      - high
-     - ``pump_en`` rises on the falling reference edge after the align compare, so that compare never pumps (done). The pump's own fix, ``en`` low holding both main cascodes off and both dumps on whatever ``up`` and ``dn`` do, was built and then taken out again (see the design failures, Charge pump): with it the closed loop settled 15 to 20 ps from zero, which was later traced to the loop bench's trim preset rather than to the pump. Not fixed in the pump yet.
-     - ``pump`` bench case with ``en`` low and ``up`` and ``dn`` driven as in the align wait, own row pump_off_charge (at most 1 fC, every corner): the pump as it stands puts about -22 fC into vctrl at ss, and the redesign gave 0.0002 fC. Logic unit bench check that ``pump_en`` moves only on the falling edge. ``loop`` bench row model_agreement at every corner, N = 8 and 5: met with the retimed ``pump_en`` and the pump as it stands (7.1% at tt, 14.2% at ss, 6.5% at ff, schematic with the extracted counter, one-bench runs). pump_off_charge stands in the pending list.
+     - ``pump_en`` rises on the falling reference edge after the align compare, so that compare never pumps. In cpump, ``en`` low ties the main cascodes' on levels (apm, ipm) to their off levels and the dumps' off levels to their on levels, so a pulse from the PFD moves no cascode gate; the references and bias lines stay biased. A first run of this fix settled 15 to 20 ps from zero in the closed loop, which was traced to the loop bench's trim preset rather than to the pump (see the design failures, Charge pump). Done.
+     - ``pump`` bench case with ``en`` low and ``up`` and ``dn`` driven as in the align wait, own row pump_off_charge (at most 1 fC, every corner): 0.0002 fC at tt, ss and ff, where the earlier pump put -21.8 fC into vctrl at ss (pump bench, schematic). Logic unit bench check that ``pump_en`` moves only on the falling edge. ``loop`` bench row model_agreement at every corner, N = 8 and 5: 5.2% at tt, 14.2% at ss, 8.4% at ff (schematic with the extracted counter, one-bench runs).
    * - V2
      - Runt pulses on clk_out. ``clk_en`` is registered on the reference and changes about 0.35 ns after the compared ``fb`` edge, while ``fb`` is high for half a ring period, and clkbuf was NAND(in, en) then inverters. The first pulse at lock was 0.65 of 1 ns at N = 5 (0.275 of 0.625 ns at N = 8), the last before standby or a failure was cut, and ``enable`` low cleared ``clk_en`` at any phase. ``fb`` also drove the gate's NAND directly, so its load changed with ``en`` and the loop's phase error stepped by about 20 ps in the cycle where lock turned the buffer on.
      - high

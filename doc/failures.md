@@ -28,8 +28,8 @@ Each note gives what failed, why, and what fixed it. Figures are from the schema
 - **A net named gnd.** ngspice takes a net named gnd as ground. It was renamed.
 - **Bias lost with en low.** en low pulled the pump's reference nodes to the rails, so the first 65 to 350 ns after en carried little or no charge, which cost the closed loop its capture. The references and bias lines now stay biased while en is low; en switches only the paths that turn the two main cascodes on, so a pulse with en low moves the current between the dump and nowhere. The cascode gates return their charge through copies of the reference filters (poff, noff), which keeps the bias lines still from one compare to the next. A one-off run at tt outside the project's benches (schematic netlist, 1 ns pulses into 100 pF, not kept) gave 0.992 (DN) and 0.999 (UP) of the settled charge on the first compare after en, and 6.7 to 8.1 pA into vctrl with en low at 125 C.
 
-- **Pump on with en low (design review V1), not fixed.** en parts only ipm from ipump, so ipm holds the voltage it had when en fell, and a DN pulse with en low still joins the DN main cascode's gate to it. The pump bench's disabled case (one output high for 3 ns with the other over its last 0.4 ns, after the pump had run) puts -21.8 fC into vctrl at ss, against about -54 fC for the same pulse with the pump on. A redesign acted on the level nodes behind the PFD's pass gates: with en low the main cascodes' on levels (apm, ipm) were tied to their off levels and the dumps' off levels (poff_dump, noff_dump) to their on levels, with the references and bias lines still biased. The same case then gave 0.0002 fC at tt, ss and ff, and model_agreement fell to 6.1, 13.2 and 8.3% (pump and loop benches, schematic). It was not kept, because in the whole transistor loop with the clock gate and the ring stop it settled 15 to 20 ps from zero at the mux output at tt and ss: with the trim at the earlier 1.6% a code lock_tt read 20.6 ps and dj_injected 40.0 ps at tt, and lock_corners 23.5 ps and dj_injected 38.5 ps at ss (loop bench, schematic with the extracted counter). Those runs preset the trim through codes 0, 16 and 31 (see Trim preset on the chord of the end codes), and the earlier pump gave the same -13 ps with that preset and +1.5 ps with the chord of codes 0 and 31, so the offset most likely came from the preset rather than from the redesign. The redesign has not been run again with the chord preset, so this is not shown. The pump is the earlier one and the row pump_off_charge stands in the pending list. model_agreement is met without it (7.1% at tt, 14.2% at ss, 6.5% at ff, loop bench, schematic with the extracted counter), since pump_en now rises half a cycle after the align compare (see Logic, Align compare pumped).
-- **Trim short of a weak DN source (design review V6), not fixed.** Units of one finger against the reference's 62 give 1.6% a code and DN from 0.75x to 1.25x, which cannot cancel the model case of DN 25% weak. Attempt 1: units of 2 to 32 fingers against 80 in the reference (2.5% a code, 2.41% measured about code 16) still ran that case to code 31 and cal_fail (model bench, tt, schematic), because the trim overshoots its balance code by one or two codes before it reverses. The model bench's mismatch deck, run once with only the trim step changed, ended at code 29 with 2.65%, 28 with 2.8% and 26 with 3.0% a code. Attempt 2: a DN source of 37 fingers with units of 2 to 32 fingers against 68 in the reference (2.9% a code, 0.54x to 1.46x) met model_cases at tt, ss and ff (codes 28, 26 and 28), but a step of 15 ps at ss left the loop about -19 ps from zero (see Static offset at ss with the wider trim). Attempt 3: the earlier 1.6% step with the enable redesign of V1 gave code 10 at tt and about -20 ps, but that run used the three-code preset, which gave -13 ps with the earlier pump too, so attempts 2 and 3 were both judged on a preset that was itself off. The trim is back at 1.6% a code with the earlier pump, and model_cases stands in the pending list. A 5-bit trim with equal steps cannot give both the 33% reach and a step under about 10 ps at ss, so a further attempt needs unequal steps (finer about the centre code), or attempt 2 judged again with a preset that holds for a bowed trim.
+- **Pump on with en low (design review V1).** en parted only ipm from ipump, so ipm held the voltage it had when en fell, and a DN pulse with en low still joined the DN main cascode's gate to it. The pump bench's disabled case (one output high for 3 ns with the other over its last 0.4 ns, after the pump had run) put -21.8 fC into vctrl at ss, against about -54 fC for the same pulse with the pump on. Fix: switches on the level nodes behind the PFD's pass gates. With en low the main cascodes' on levels (apm, ipm) are tied to their off levels and the dumps' off levels (poff_dump, noff_dump) to their on levels, with the references and bias lines still biased. The same case then gives 0.0002 fC at tt, ss and ff (pump bench, schematic). The fix was first taken out again, because in the whole transistor loop with the clock gate and the ring stop it settled 15 to 20 ps from zero at tt and ss (lock_tt 20.6 ps, dj_injected 40.0 ps at tt; lock_corners 23.5 ps at ss; loop bench, schematic with the extracted counter). Those runs preset the trim through codes 0, 16 and 31, and the earlier pump gave the same -13 ps with that preset (see Trim preset on the chord of the end codes). Run again with the chord preset and the trim at 1.6% a code, the loop gives lock_tt 5.26 ps, lock_corners 7.12 ps at ss and 8.01 ps at ff, dj_injected 22.97 ps at tt (N = 5), 13.54 ps at ss and 11.67 ps at ff, and model_agreement 5.2, 14.2 and 8.4% at tt, ss and ff (loop bench, one-bench runs, schematic with the extracted counter), so the fix is kept.
+- **Trim short of a weak DN source (design review V6), not fixed.** Units of one finger against the reference's 62 give 1.6% a code and DN from 0.75x to 1.25x, which cannot cancel the model case of DN 25% weak. Attempt 1: units of 2 to 32 fingers against 80 in the reference (2.5% a code, 2.41% measured about code 16) still ran that case to code 31 and cal_fail (model bench, tt, schematic), because the trim overshoots its balance code by one or two codes before it reverses. The model bench's mismatch deck, run once with only the trim step changed, ended at code 29 with 2.65%, 28 with 2.8% and 26 with 3.0% a code. Attempt 2: a DN source of 37 fingers with units of 2 to 32 fingers against 68 in the reference (2.9% a code, 0.54x to 1.46x) met model_cases at tt, ss and ff (codes 28, 26 and 28), but a step of 15 ps at ss left the loop about -19 ps from zero (see Static offset at ss with the wider trim). Attempt 3: the earlier 1.6% step with the enable redesign of V1 gave code 10 at tt and about -20 ps, but that run used the three-code preset, which gave -13 ps with the earlier pump too, so attempts 2 and 3 were both judged on a preset that was itself off. The trim is back at 1.6% a code (with the pump's enable fix, see Pump on with en low), and model_cases stands in the pending list. A 5-bit trim with equal steps cannot give both the 33% reach and a step under about 10 ps at ss, so a further attempt needs unequal steps (finer about the centre code), or attempt 2 judged again with a preset that holds for a bowed trim.
 
 - **PFD input paths.** The fb edge from the ring is slow (about 300 ps), the reference edge from the receiver fast, and the PFD's plain inverters at its inputs delayed them differently from the mux. Each PFD input stage is now a one-fifth copy of the mux's input and output NANDs, so a slow fb edge is delayed in the PFD as it is in the mux.
 - **Copies that did not copy (design review P1).** With the one-fifth copies, the arrival difference of the PFD's edge flops still lay 11 to 31 ps from the error at the mux output in the closed loop (a one-off probe deck: the loop bench's transistor deck near lock with the pump off, tt, ss and ff, N = 8 and 5, schematic; not kept), so a trim on early would have left the output that far off. Two causes: the copies' 1 um fingers have a higher threshold than the mux's 5 um fingers (narrow-width effect), which delays the slow fb edge more than the sharp reference edge, and the edge flops loaded the copies' first stage (rckb, fckb) half again with their complement clock gates. The mux is now drawn in five fingers (1.2 um in the input NANDs, 6 um in all, since five 1 um fingers slowed its fb path by 10 to 20 ps) and the copies' input NANDs at 1.2 um, so every copy device is one finger of its mux device; the flops take their complement clock from an inverter of their own. The probe then gives -2.7 to +2.5 ps. The cost is the mux's speed: the ring runs about 1% slower at ss and 2% at ff at the same vctrl.

@@ -170,3 +170,9 @@ Each note gives what failed, why, and what fixed it. Figures are from the schema
 - **Ripple adders on the count path.** With the platform's adder map, Yosys built the tc window arithmetic from chains of full adders, and the path from the Gray synchroniser through the Gray decode and the subtraction to pump_en missed setup by 2.8 ns at the slow corner after the clock tree. The flow now leaves adders to ABC, and the worst full-cycle path of ref_clk then needs 9.8 ns of its 10 ns.
 - **Half-cycle path from the compare samples.** early and win are sampled on the falling reference edge, and the rising-edge registers of the sequencer and the trim used them through up to 5 ns of logic at the slow corner. About 50 endpoints missed setup, preset the worst, by 1.05 to 1.22 ns after routing (flow bench, ss 1.60 V 100 C Liberty, extracted). A trial copy of the RTL that registered both samples again on the rising edge met setup, but it put every compare decision one reference cycle later and failed 4 checks of the logic's unit bench, so it was not kept. The sequencer now works out its next state for each of the four values of the samples, the trim works out its step for both values of early, and the samples only select the result. The unit bench passes unchanged, and a scratch bench that ran the old and the new RTL side by side for 7 million random reference cycles (16 seeds of the unit bench's ring model with random settings, flipped compares, register writes and standby) saw no output differ in any cycle.
 - **Cases merged again by ABC.** With the four cases only marked `keep`, ABC still shared logic across them, and the worst path ran from early_sample through eight gates to state_n (-0.068 ns, flow bench). The select became a module of its own that synthesis keeps whole, and the next run missed by 0.984 ns on full-cycle paths instead: from the Gray count through the band-step rules and a mux4 cell (0.7 to 1.3 ns at the slow corner) into decodes placed after the select (the trim's active flag, preset and start). The outputs of the next state then moved into each case ahead of the select, and the next run missed by 0.27 ns, still through the mux4 cell and through the trim's active flag, which ABC had rebuilt from the shared next state (TRIM now and next) and so through the band-step rules. The flag is now taken from the TRIM state's own rules (no loss of lock, no standby). The trim steps exactly as before with it, because it drops its end, done and override cases by itself. The preset resets, resumed and cal_fail moved into the cases as well, and the select now comes one-hot, which ABC cannot see as a mux and builds as an AND-OR tree. Setup is then met with 0.241 ns, hold 0.082 ns and no routing violation (flow bench, routed and extracted).
+
+## CI time
+
+- **Over the CPU and wall-time aims.** The CI run on a fresh clone with the clock gate, the ring stop, the flow and the model-row fault took 41 min 45 s and 244.0 CPU-minutes of user time (8 cores), against 30 minutes and 200 CPU-minutes. By run folder, the longest parts are the loop bench (about 19 minutes of wall time at each corner, two ngspice runs side by side), the model bench (10 to 11), the flow (12), the offset bench at ff (10), and the fault runs after the spec (10 in all, 6.7 of them the loop-filter fault's loop gain at three corners). Measured here: one bench at tt alone takes 16.5 CPU-minutes for the loop (with 100 steps a ring cycle; 200 are used), 8.6 for the model, 9.3 for the delay line at both temperatures, 13.4 for the buffer with its 20 samples, 5.3 for the offset, 4.2 for the loop gain, 4.3 for standby, 2.9 each for inject and counter; `make unit` takes 0.3.
+- **Time step of the loop run.** Halving the closed loop's steps a ring cycle (200 to 100) cut its transient by about a fifth (n8 8.8 to 7.2 minutes, n5 6.5 to 5.0, tt) and moved lock_tt from 5.26 to 6.17 ps and dj_injected from 22.97 to 24.83 ps (loop bench, tt, schematic with the extracted counter). The gain is small against the loss of resolution, so the step stays at 200 a cycle.
+- **More runs than cores.** Sign-off runs one bench a core, and the loop, delay-line, model, loop-gain and counter benches each run two to four ngspice decks side by side, so the machine holds up to two or three runs a core. Sixteen copies of one deck on 8 cores took 27.6 to 30.9 CPU-seconds each, against 23.1 alone and 24.0 with 8 at once (one-off runs of the loop-gain bench's ring deck, four band runs, not kept), and the loop-gain bench at tt took 253 CPU-seconds beside other benches against 188 alone. A bound on the runs at once across all benches (a lock file a core, taken with flock around each ngspice run) was written, but its unit test hung on a held slot and it was taken out before it reached any bench; it is not built.

@@ -15,7 +15,7 @@ ref_in -- refrx --+--------------> injmux --> dstage --> dstage --> dstage --+--
 
 ## Results
 
-Figures as printed by `signoff run signoff/phemul.toml` in a run of `.ci/run` on a fresh clone (41 min 45 s and 249 CPU-minutes on 8 cores, over the project's aims of 30 minutes and 200 CPU-minutes, verdicts SIGNOFF OPEN for `phemul`, every row below met except those marked, which stand in the pending list, and SIGNOFF PASS for `phemul_counter`). Each row gives its worst figure over tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C); the delay_line and counter benches run -40 and 125 C at each corner. The E-TSPC counter is drawn, and every bench that holds it simulates its extracted layout (wire capacitance only); the other ten cells are schematic netlists with estimated wire loads. "Schematic" in the source column means those ten cells with the extracted counter wherever the bench holds it. Model figures come from the behavioural model with its parameters measured by the same bench at the same corner.
+Figures as printed by `signoff run signoff/phemul.toml` in a run of `.ci/run` on a fresh clone of commit 0fa4298 (40 min 50 s and 244.7 CPU-minutes, 239.8 user and 4.9 system, on 8 cores, over the project's aims of 30 minutes and 200 CPU-minutes, verdicts SIGNOFF OPEN for `phemul`, every row below met except those marked, which stand in the pending list, and SIGNOFF PASS for `phemul_counter`). Each row gives its worst figure over tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C); the delay_line and counter benches run -40 and 125 C at each corner. The E-TSPC counter is drawn, and every bench that holds it simulates its extracted layout (wire capacitance only); the other ten cells are schematic netlists with estimated wire loads. "Schematic" in the source column means those ten cells with the extracted counter wherever the bench holds it. Model figures come from the behavioural model with its parameters measured by the same bench at the same corner.
 
 | Row | Limit | Worst figure | Bench, corner | Source |
 |---|---|---|---|---|
@@ -32,15 +32,15 @@ Figures as printed by `signoff run signoff/phemul.toml` in a run of `.ci/run` on
 | injection_window: least sel window margin | at least 20 ps | 39.6 ps | inject, ff | schematic |
 | align_start (own): lead of the first selected edge after start | at least 20 ps | 724.4 ps | inject, ff | schematic |
 | align_count (own): starts followed by a wrong count | 0 | 0 | inject, every corner | schematic |
-| lock_window: lock window over worst untrimmed offset | at least 2 | 2.49 | offset, ff | schematic |
-| trim_reach: trim reach over worst untrimmed offset | at least 1.2 | 1.85 | offset, ff | schematic |
+| lock_window: lock window over worst untrimmed offset | at least 2 | 2.46 | offset, ff | schematic |
+| trim_reach: trim reach over worst untrimmed offset | at least 1.2 | 1.72 | offset, ff | schematic |
 | pump_balance (own): UP against DN at the centre trim code, vctrl 0.6 to 1.2 V | at most 10% | 2.1% | pump, ss | schematic |
-| pump_off_charge (own): charge into vctrl with the pump disabled and the PFD pulsing as in the align wait | at most 1 fC | 27.3 fC, **not met** | pump, ff | schematic |
+| pump_off_charge (own): charge into vctrl with the pump disabled and the PFD pulsing as in the align wait | at most 1 fC | 0.0002 fC | pump, every corner | schematic |
 | bandwidth: loop bandwidth, worst over N, band and window | at most 10 MHz | 9.32 MHz | loopgain, ff | measured gains of the schematic blocks |
-| lock_tt: phase error, last ten cycles, whole transistor loop | at most 20 ps | 2.75 ps | loop, tt | schematic |
-| lock_corners: the same at every corner | at most 20 ps | 9.21 ps | loop, ff | schematic |
-| lock_start: phase error of the first compare | at least 100 ps | 359.2 ps | loop, ss | schematic |
-| dj_injected: output period spread, last ten cycles | at most 30 ps | 15.0 ps | loop, tt | schematic |
+| lock_tt: phase error, last ten cycles, whole transistor loop | at most 20 ps | 5.26 ps | loop, tt | schematic |
+| lock_corners: the same at every corner | at most 20 ps | 8.01 ps | loop, ff | schematic |
+| lock_start: phase error of the first compare | at least 100 ps | 359.1 ps | loop, ss | schematic |
+| dj_injected: output period spread, last ten cycles | at most 30 ps | 22.97 ps | loop, tt | schematic |
 | power: analog IP locked at 800 MHz | at most 8 mW | 5.09 mW | loop, tt | schematic |
 | model_agreement: model against transistors over the compared cycles | at most 20% | 14.2% | loop, ss | model and schematic |
 | loop_logic_lock (own): lock asserted by the logic at the end of the transistor run | 1 | 1 at N = 8 and 5 | loop, every corner | schematic with the RTL through d_cosim |

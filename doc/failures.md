@@ -173,6 +173,6 @@ Each note gives what failed, why, and what fixed it. Figures are from the schema
 
 ## CI time
 
-- **Over the CPU and wall-time aims.** The CI run on a fresh clone with the clock gate, the ring stop, the flow and the model-row fault took 41 min 45 s and 244.0 CPU-minutes of user time (8 cores), against 30 minutes and 200 CPU-minutes. By run folder, the longest parts are the loop bench (about 19 minutes of wall time at each corner, two ngspice runs side by side), the model bench (10 to 11), the flow (12), the offset bench at ff (10), and the fault runs after the spec (10 in all, 6.7 of them the loop-filter fault's loop gain at three corners). Measured here with /usr/bin/time, one bench at tt while other benches ran beside it (signoff sim, schematic with the extracted counter): 16.5 CPU-minutes for the loop (with 100 steps a ring cycle; 200 are used), 8.6 for the model, 9.3 for the delay line at both temperatures, 13.4 for the buffer with its 20 samples, 5.3 for the offset, 4.2 for the loop gain, 4.3 for standby, 2.9 each for inject and counter; `make unit` takes 0.3.
+- **Over the CPU and wall-time aims.** The CI run on a fresh clone with the clock gate, the ring stop, the flow and the model-row fault took 41 min 45 s and 244.0 CPU-minutes of user time (8 cores), against 30 minutes and 200 CPU-minutes; the next, with the pump's enable fix, took 40 min 50 s and 239.8 + 4.9 CPU-minutes. By run folder, the longest parts are the loop bench (about 19 minutes of wall time at each corner, two ngspice runs side by side), the model bench (10 to 11), the flow (12), the offset bench at ff (10), and the fault runs after the spec (10 in all, 6.7 of them the loop-filter fault's loop gain at three corners). Measured here with /usr/bin/time, one bench at tt while other benches ran beside it (signoff sim, schematic with the extracted counter): 16.5 CPU-minutes for the loop (with 100 steps a ring cycle; 200 are used), 8.6 for the model, 9.3 for the delay line at both temperatures, 13.4 for the buffer with its 20 samples, 5.3 for the offset, 4.2 for the loop gain, 4.3 for standby, 2.9 each for inject and counter; `make unit` takes 0.3.
 - **Time step of the loop run.** Halving the closed loop's steps a ring cycle (200 to 100) cut its transient by about a fifth (n8 8.8 to 7.2 minutes, n5 6.5 to 5.0, tt) and moved lock_tt from 5.26 to 6.17 ps and dj_injected from 22.97 to 24.83 ps (loop bench, tt, schematic with the extracted counter). The gain is small against the loss of resolution, so the step stays at 200 a cycle.
 - **More runs than cores.** Sign-off runs one bench a core, and the loop, delay-line, model, loop-gain and counter benches each run two to four ngspice decks side by side, so the machine holds up to two or three runs a core. Sixteen copies of one deck on 8 cores took 27.6 to 30.9 CPU-seconds each, against 23.1 alone and 24.0 with 8 at once (one-off runs of the loop-gain bench's ring deck, four band runs, not kept), and the loop-gain bench at tt took 253 CPU-seconds beside other benches against 188 alone. A bound on the runs at once across all benches (a lock file a core, taken with flock around each ngspice run) was written, but its unit test hung on a held slot and it was taken out before it reached any bench; it is not built.

@@ -18,7 +18,7 @@ C {iopin.sym} -400 -530 0 0 {name=p11 lab=ipump}
 C {iopin.sym} -400 -560 0 0 {name=p12 lab=vctrl}
 C {iopin.sym} -400 -590 0 0 {name=p13 lab=vdd}
 C {iopin.sym} -400 -620 0 0 {name=p14 lab=vss}
-T {Enable inverter, sized for the eight switches on enb. en moves half a cycle from any compare, so its edge is not timed} 0 20 0 0 0.25 0.25 {}
+T {Enable inverter, sized for the six switch gates on enb (MPED, MNEO, MPEP, MNAP, MPEN2, MNIN). en moves half a cycle from any compare, so its edge is not timed} 0 20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 60 0 0 {name=MPEN L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 20 90 0 0 {name=l2 lab=enb}

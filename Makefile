@@ -41,9 +41,20 @@ unit:
 	tclsh tests/run.tcl
 
 # Every configuration in signoff/ is run whole; each prints its own verdict last.
+# The smaller ones run beside the main one, into a log each that is printed
+# once the main run has ended.
+OTHER_CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: netlists layout osdi build/cosim/phemul_ctrl_cosim.so
-	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-	    signoff run -j $(JOBS) $$config || status=1; \
+	@mkdir -p build/signoff; status=0; pids=; \
+	for config in $(OTHER_CONFIGS); do \
+	    signoff run -j $(JOBS) $$config > build/signoff/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	signoff run -j $(JOBS) $(CONFIG) || status=1; \
+	for config in $(OTHER_CONFIGS); do \
+	    set -- $$pids; pid=$$1; shift; pids="$$*"; \
+	    wait $$pid || status=1; \
+	    cat build/signoff/$$(basename $$config .toml).log; \
 	done; exit $$status
 
 test: unit signoff

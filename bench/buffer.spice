@@ -62,6 +62,11 @@ cwire_clk clk_out 0 2f
 .nodeset v(xbias.tail)=1.39 v(xbias.drain_a)=1.30 v(xbias.drain_b)=1.30 v(xbias.vbn)=0.68
 .nodeset v(xbias.vbp)=1.04 v(xbias.pbias)=0.59 v(xbias.tap_a)=0.66 v(xbias.tap_b)=0.66
 
+* SAVED VECTORS
+* Only what the runs read is kept. The list is a card rather than a save
+* command, because every reset below reloads the circuit and drops such a command.
+.save v(vdd) v(fb) v(clk_out) v(clk_en)
+
 .control
 set wr_singlescale
 set wr_vecnames

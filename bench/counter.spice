@@ -63,6 +63,7 @@ cload_tc tc 0 5f
 .control
 set wr_singlescale
 set wr_vecnames
+save v(fb) v(mux) v(d1) v(sel) v(selb) v(gate) v(tc) v(start) i(vcount)
 run
 let fb = v(fb)
 let mux = v(mux)

@@ -72,5 +72,8 @@ cwire_clk clk_out 0 2f
 
 * RUNS
 * The control block is written by bench/delay_line.tcl, one transient a run.
+* Only what it reads is saved. The list is a card rather than a save command,
+* because reset after alterparam reloads the circuit and drops such a command.
+.save v(fb) v(vdd) v(vpre) i(vring)
 
 .end

@@ -52,6 +52,7 @@ cload_tc tc 0 5f
 .control
 set wr_singlescale
 set wr_vecnames
+save v(ref) v(fb) v(mux) v(sel) v(selb) v(gate) v(start)
 let half = supply/2
 
 * The sources are altered in place, because a reset would read the models again.

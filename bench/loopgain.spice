@@ -81,5 +81,6 @@ vhold vctrl 0 dc 0.9 ac 1
 
 * RUNS
 * The control block is written by bench/loopgain.tcl.
+.save i(vhold)
 
 .end

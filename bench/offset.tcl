@@ -178,7 +178,8 @@ proc bench::deck {title level slots} {
         ".ic v(vctrl)=$level"
 
     set half [expr {$vdd / 2.0}]
-    lappend lines ".control" "tran 1p [format %.6e $stop] 0 $::bench::step"
+    lappend lines ".control" "save v(ref) v(fb) v(mux) v(vctrl) v(win) v(early) v(up) v(dn)" \
+        "tran 1p [format %.6e $stop] 0 $::bench::step"
     foreach compare $compares {
         lassign $compare index time skew
         set edge [expr {$time + $skew}]

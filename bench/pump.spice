@@ -76,5 +76,6 @@ vhold vctrl 0 dc 0.9
 
 * RUNS
 * The sources and the control block are written by bench/pump.tcl.
+.save i(vhold)
 
 .end

@@ -75,6 +75,13 @@ cwin win 0 5f
 
 .ic v(vctrl)={vctrl_set} v(xcore.mux)=0
 
+* SAVED VECTORS
+* Only what the runs read is kept. The list is a card rather than a save
+* command, because the reset before the standby run reloads the circuit and
+* drops such a command.
+.save v(xcore.fb) v(xcore.ref) v(xcore.sel) v(xcore.selb) v(xcore.gate)
++ v(start) v(stop) v(vctrl) v(tc) i(vcore)
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -99,6 +99,9 @@ Cwin win vss 5f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* Only the written vectors are kept: holding every node of the whole core
+* cost about a third of the run's time.
+save v(xcore.ref) v(xcore.fb) v(xcore.gate) v(pump_en) v(vctrl) v(xcore.sel) v(xcore.selb) v(xcore.mux) v(clk_out) v(xcore.d1) v(tc) i(vdd)
 run
 wrdata loop.txt v(xcore.ref) v(xcore.fb) v(xcore.gate) v(pump_en) v(vctrl) v(xcore.sel) v(xcore.selb) v(xcore.mux) v(clk_out) v(xcore.d1) v(tc) i(vdd)
 .endc

@@ -184,7 +184,7 @@ proc loop::write_deck {folder transistors params {setup {}}} {
             } elseif {$line eq ".control"} {
                 lappend output $line "pre_osdi [file join $root build osdi phemul.osdi]"
                 continue
-            } elseif {[string match "wrdata loop.txt *" $line]} {
+            } elseif {[string match "wrdata loop.txt *" $line] || [string match "save v(xcore.ref) *" $line]} {
                 append line " v(lock) v(lol) v(cal_fail) v(state2) v(state1) v(state0) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(start)"
             }
         }

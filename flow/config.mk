@@ -24,8 +24,11 @@ export PLACE_DENSITY = 0.45
 
 # RUN TIME
 # The IR drop analysis is left out of the final report, which only times
-# the block and counts routing violations.
-export NUM_CORES = 1
+# the block and counts routing violations. Sign-off starts the flow late,
+# after the loop's runs, so the router gets two threads to keep it off the
+# end of the run (about 7 of its 10 CPU-minutes are detailed routing; four
+# threads took 5.7 minutes and 13.5 CPU-minutes with the same figures).
+export NUM_CORES = 2
 export PWR_NETS_VOLTAGES =
 export GND_NETS_VOLTAGES =
 

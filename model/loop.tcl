@@ -1,5 +1,6 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl measure.tcl]
+source [file join $root tcl spice.tcl]
 
 namespace eval loop {
     variable root $::root
@@ -341,7 +342,7 @@ proc loop::simulate {folder} {
     set output [file join $folder loop.txt]
     file delete -force $output
     set status [catch {
-        exec sh -c "cd '$folder' && exec ngspice -b loop.spice" > $log 2>@1
+        exec {*}[spice::slotted "cd '$folder' && exec ngspice -b loop.spice"] > $log 2>@1
     } message]
     set channel [open $log r]
     set text [read $channel]

@@ -1611,7 +1611,7 @@ proc logic::start_next {} {
 
     # One thread: the folder's .spiceinit sets num_threads, and OMP_NUM_THREADS holds OpenMP.
     set command "cd '$folder' && OMP_NUM_THREADS=1 ngspice -b '[file tail $deck]' > run.log 2>&1; status=\$?; times > cpu.txt; exit \$status"
-    set channel [open |[spice::slotted $command] r]
+    set channel [open |[spice::shell_line $command] r]
     fconfigure $channel -blocking 0
     fileevent $channel readable [list logic::job_done $name $channel]
     incr running

@@ -5,6 +5,10 @@ source [file join $root bench loopgain.tcl]
 source [file join $root tcl rtl.tcl]
 source [file join $root tcl fit.tcl]
 
+# The loop starts late in sign-off and is its longest bench, so its runs go
+# ahead of the other benches' niced runs (tcl/spice.tcl, priority).
+set spice::first 1
+
 namespace eval mdll {
     variable root $::root
     variable tref 10e-9

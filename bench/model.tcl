@@ -553,7 +553,7 @@ proc model_bench::run_pool {decks} {
         while {[dict get $pool running] < $decks_at_once && [llength [dict get $pool waiting]]} {
             set deck [lindex [dict get $pool waiting] 0]
             dict set pool waiting [lrange [dict get $pool waiting] 1 end]
-            set channel [open |[spice::slotted [command $deck]] r]
+            set channel [open |[spice::shell_line [command $deck]] r]
             fconfigure $channel -blocking 0
             fileevent $channel readable [list model_bench::ended $channel $deck]
             dict incr pool running

@@ -342,7 +342,7 @@ proc loop::simulate {folder} {
     set output [file join $folder loop.txt]
     file delete -force $output
     set status [catch {
-        exec {*}[spice::slotted "cd '$folder' && exec ngspice -b loop.spice"] > $log 2>@1
+        exec {*}[spice::shell_line "cd '$folder' && exec ngspice -b loop.spice"] > $log 2>@1
     } message]
     set channel [open $log r]
     set text [read $channel]

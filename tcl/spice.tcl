@@ -3,40 +3,22 @@ namespace eval spice {
     variable fatal {(?mi)^\s*(error\b.*|.*fatal.*|.*timestep too small.*|.*simulation\(s\) aborted.*|.*singular matrix.*|.*could not find .*|.*unknown (subckt|model|parameter).*|.*no such vector.*|\S+\s*=\s*failed\s*$|.*measure.* failed!?)$}
 }
 
-# RUNS AT ONCE
-# Sign-off runs a bench a core, and many benches run several decks side by
-# side, so ngspice runs beyond the cores cost about a fifth more CPU each.
-# Every run therefore takes one of as many lock files as there are cores
-# (flock, polled) before it starts. The lock is the kernel's, so a killed run
-# leaves no slot taken. The count is the machine's, since nproc reads
-# OMP_NUM_THREADS, which sign-off sets to 1.
+# PRIORITY
+# Sign-off runs a bench a core, and several benches run decks side by side,
+# so the machine holds more runs than cores. Runs are niced, and a bench that
+# sets first (the closed loop, the longest of sign-off, which starts late in
+# its order) runs at normal priority, so that its runs keep their cores.
 namespace eval spice {
-    variable slot_wait {
-        mkdir -p "$2" || exit 1
-        while :; do
-            slot=0
-            while [ $slot -lt "$3" ]; do
-                flock -n -E 254 "$2/slot$slot" sh -c "$1"
-                status=$?
-                [ $status -eq 254 ] || exit $status
-                slot=$((slot + 1))
-            done
-            sleep 0.3
-        done
-    }
+    variable first 0
 }
 
-# The argument list that runs a shell command line in a slot.
-proc spice::slotted {command} {
-    variable slot_wait
-    global env
-    set count [expr {[info exists env(PHEMUL_SPICE_SLOTS)] ? $env(PHEMUL_SPICE_SLOTS) : [exec getconf _NPROCESSORS_ONLN]}]
-    if {![string is integer -strict $count] || $count < 1} {
-        return -code error "spice::slotted: PHEMUL_SPICE_SLOTS is not a positive count: \"$count\""
+# The argument list that runs a shell command line at the bench's priority.
+proc spice::shell_line {command} {
+    variable first
+    if {$first} {
+        return [list sh -c $command]
     }
-    set base [expr {[info exists env(TMPDIR)] && $env(TMPDIR) ne {} ? $env(TMPDIR) : "/tmp"}]
-    set folder [expr {[info exists env(PHEMUL_SPICE_SLOT_DIR)] ? $env(PHEMUL_SPICE_SLOT_DIR) : [file join $base phemul-spice-slots-[exec id -u]]}]
-    return [list sh -c $slot_wait sh $command $folder $count]
+    return [list nice -n 10 sh -c $command]
 }
 
 # RUN ONE DECK
@@ -47,7 +29,7 @@ proc spice::run {deck} {
     set folder [file dirname [file normalize $deck]]
     set log [file rootname $deck].log
     set status [catch {
-        exec -ignorestderr {*}[slotted "cd '$folder' && exec stdbuf -oL ngspice -b '[file tail $deck]' > '[file tail $log]' 2>&1"]
+        exec -ignorestderr {*}[shell_line "cd '$folder' && exec stdbuf -oL ngspice -b '[file tail $deck]' > '[file tail $log]' 2>&1"]
     } message]
     set text [read_file $log]
     if {$status} {
@@ -69,7 +51,7 @@ proc spice::run_all {decks} {
     foreach deck $decks {
         set folder [file dirname [file normalize $deck]]
         set log [file rootname $deck].log
-        lappend channels [open |[slotted "cd '$folder' && exec stdbuf -oL ngspice -b '[file tail $deck]' > '[file tail $log]' 2>&1"] r]
+        lappend channels [open |[shell_line "cd '$folder' && exec stdbuf -oL ngspice -b '[file tail $deck]' > '[file tail $log]' 2>&1"] r]
     }
     set texts {}
     set errors {}

@@ -43,101 +43,27 @@ test spice_run_missing_deck {
     expect_equal $failed 1
 }
 
-# RUNS AT ONCE
-# The slot folder and count come from the environment, so each test sets its
-# own and restores the runner's.
-proc test_spice::with_slots {folder count body} {
-    set saved {}
-    foreach name {PHEMUL_SPICE_SLOT_DIR PHEMUL_SPICE_SLOTS} {
-        if {[info exists ::env($name)]} {
-            dict set saved $name $::env($name)
-        }
-    }
-    set ::env(PHEMUL_SPICE_SLOT_DIR) $folder
-    set ::env(PHEMUL_SPICE_SLOTS) $count
-    set status [catch {uplevel 1 $body} result options]
-    foreach name {PHEMUL_SPICE_SLOT_DIR PHEMUL_SPICE_SLOTS} {
-        unset -nocomplain ::env($name)
-        if {[dict exists $saved $name]} {
-            set ::env($name) [dict get $saved $name]
-        }
-    }
-    return -options $options $result
+# PRIORITY
+proc test_spice::niceness {} {
+    return [string trim [exec nice]]
 }
 
-# Holds slot 0 of folder in a background flock for seconds, and returns once
-# it is held.
-proc test_spice::hold_slot {folder seconds} {
-    file mkdir $folder
-    exec flock [file join $folder slot0] sleep $seconds &
-    for {set tries 0} {$tries < 100} {incr tries} {
-        if {[catch {exec flock -n -E 9 [file join $folder slot0] true}]} {
-            return
-        }
-        after 20
-    }
-    error "test_spice::hold_slot: slot 0 was never held"
-}
-
-proc test_spice::seconds_of {body} {
-    set start [clock milliseconds]
-    uplevel 1 $body
-    return [expr {([clock milliseconds] - $start) / 1000.0}]
-}
-
-test spice_slotted_passes_output_and_status {
-    set folder [test_spice::folder]
-    test_spice::with_slots $folder 2 {
-        set output [exec {*}[spice::slotted "echo one; echo two"]]
-        set failed [catch {exec {*}[spice::slotted "exit 3"]} message options]
-    }
-    file delete -force $folder
+test spice_shell_line_passes_output_and_status {
+    set output [exec {*}[spice::shell_line "echo one; echo two"]]
+    set failed [catch {exec {*}[spice::shell_line "exit 3"]} message options]
     expect_equal $output "one\ntwo"
     expect_equal $failed 1
     expect_equal [lindex [dict get $options -errorcode] end] 3
 }
 
-test spice_slotted_waits_for_a_held_slot {
-    set folder [test_spice::folder]
-    test_spice::hold_slot $folder 1.5
-    set waited [test_spice::with_slots $folder 1 {
-        test_spice::seconds_of {exec {*}[spice::slotted true]}
-    }]
-    file delete -force $folder
-    expect_equal [expr {$waited > 1.0}] 1
-}
-
-test spice_slotted_takes_the_next_free_slot {
-    set folder [test_spice::folder]
-    test_spice::hold_slot $folder 1.5
-    set waited [test_spice::with_slots $folder 2 {
-        test_spice::seconds_of {exec {*}[spice::slotted true]}
-    }]
-    after 1600
-    file delete -force $folder
-    expect_equal [expr {$waited < 1.0}] 1
-}
-
-test spice_slotted_refuses_a_bad_count {
-    set folder [test_spice::folder]
-    test_spice::with_slots $folder 0 {
-        set failed [catch {spice::slotted true} message]
-    }
-    test_spice::with_slots $folder many {
-        set garbled [catch {spice::slotted true} garbled_message]
-    }
-    file delete -force $folder
-    expect_equal $failed 1
-    expect_equal $garbled 1
-    expect_equal [string match {*not a positive count*} $message] 1
-}
-
-test spice_slots_ignore_the_thread_limit {
-    set saved [array get ::env]
-    set ::env(OMP_NUM_THREADS) 1
-    unset -nocomplain ::env(PHEMUL_SPICE_SLOTS)
-    set count [lindex [spice::slotted true] end]
-    array unset ::env
-    array set ::env $saved
-    expect_equal $count [exec getconf _NPROCESSORS_ONLN]
+test spice_shell_line_nices_all_but_the_first {
+    set own [test_spice::niceness]
+    set saved $::spice::first
+    set ::spice::first 0
+    set niced [string trim [exec {*}[spice::shell_line nice]]]
+    set ::spice::first 1
+    set first [string trim [exec {*}[spice::shell_line nice]]]
+    set ::spice::first $saved
+    expect_equal $niced [expr {min($own + 10, 19)}]
+    expect_equal $first $own
 }

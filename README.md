@@ -133,6 +133,8 @@ These figures come from the flow bench in the CI run of the Results section, at 
 
 The project needs the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice, xschem, Magic, netgen, KLayout with its Python module, Tcl 8.6, Icarus Verilog, Verilator, OpenVAF, OpenROAD-flow-scripts with OpenROAD and Yosys (`$FLOW_HOME`, default /opt/orfs/flow) and `signoff`, the project's sign-off tool. `.ci/run` installs the Debian packages it uses and checks for the others.
 
+The command benches run ngspice at niceness 10, except the loop bench, which is sign-off's longest and starts late in its order, so its runs keep their cores while the machine holds more runs than cores. The deck benches (buffer, inject, standby) are run by signoff itself at normal priority.
+
 ```
 make            # netlists and the model library, then the transistor loop with the logic at tt, N = 8, and its model; exit 0 when locked and lock asserted
 make test       # unit tests of the measurements, then signoff run on every configuration

@@ -176,3 +176,8 @@ Each note gives what failed, why, and what fixed it. Figures are from the schema
 - **Over the CPU and wall-time aims.** The CI run on a fresh clone with the clock gate, the ring stop, the flow and the model-row fault took 41 min 45 s and 244.0 CPU-minutes of user time (8 cores), against 30 minutes and 200 CPU-minutes; the next, with the pump's enable fix, took 40 min 50 s and 239.8 + 4.9 CPU-minutes. By run folder, the longest parts are the loop bench (about 19 minutes of wall time at each corner, two ngspice runs side by side), the model bench (10 to 11), the flow (12), the offset bench at ff (10), and the fault runs after the spec (10 in all, 6.7 of them the loop-filter fault's loop gain at three corners). Measured here with /usr/bin/time, one bench at tt while other benches ran beside it (signoff sim, schematic with the extracted counter): 16.5 CPU-minutes for the loop (with 100 steps a ring cycle; 200 are used), 8.6 for the model, 9.3 for the delay line at both temperatures, 13.4 for the buffer with its 20 samples, 5.3 for the offset, 4.2 for the loop gain, 4.3 for standby, 2.9 each for inject and counter; `make unit` takes 0.3.
 - **Time step of the loop run.** Halving the closed loop's steps a ring cycle (200 to 100) cut its transient by about a fifth (n8 8.8 to 7.2 minutes, n5 6.5 to 5.0, tt) and moved lock_tt from 5.26 to 6.17 ps and dj_injected from 22.97 to 24.83 ps (loop bench, tt, schematic with the extracted counter). The gain is small against the loss of resolution, so the step stays at 200 a cycle.
 - **More runs than cores.** Sign-off runs one bench a core, and the loop, delay-line, model, loop-gain and counter benches each run two to four ngspice decks side by side, so the machine holds up to two or three runs a core. Sixteen copies of one deck on 8 cores took 27.6 to 30.9 CPU-seconds each, against 23.1 alone and 24.0 with 8 at once (one-off runs of the loop-gain bench's ring deck, four band runs, not kept), and the loop-gain bench at tt took 253 CPU-seconds beside other benches against 188 alone. A bound on the runs at once across all benches (a lock file a core, taken with flock around each ngspice run) was written, but its unit test hung on a held slot and it was taken out before it reached any bench; it is not built.
+- **Saved vectors.** ngspice keeps every node and branch at every time point unless the deck names what it keeps. On the closed-loop deck at tt (4 reference cycles, N = 8) a `save` of the written vectors cut the run from 154 to 95 CPU-seconds with the same output to the last digit. On the smaller decks the gain is 2 to 10% (offset 10%, counter 10%, buffer 7%, inject 4%, delay line 3%, standby within noise). A deck that runs `reset` (buffer, standby, delay line) keeps the list as a `.save` card, because `reset` reloads the circuit and drops a `save` command given before it. With the saves, the loop bench at tt took 25.8 CPU-minutes and 15.5 minutes of wall time alone (n8 transient 12.3 minutes, n5 7.7), with every figure as in the CI run before (lock_tt 5.264 ps, dj_injected 22.97 ps).
+- **KLU, tried and dropped.** ngspice's KLU solver ran the same 4-cycle deck in 120 CPU-seconds against 154 with the default sparse solver, and in 74 with the saves, with waveforms equal to 0.5 uV. In the CI run with KLU on for every sign-off run, the ff loop deck at N = 5 failed its operating point (singular matrix at the bias's buffer_zero node after gmin and source stepping), and the N = 8 deck at ff was still running after 33 minutes, where the whole ff loop bench had taken 20.4 minutes with the sparse solver. The delay-line and offset figures also moved in the last digit (drift_pct 5.004 to 5.020 at tt -40 C). That run was stopped, and the sparse solver stays.
+- **A bound on runs at once, built, run in CI and taken out.** The earlier version hung because it counted the cores with `nproc`, which reads OMP_NUM_THREADS, and sign-off sets that to 1 for every tool, so every run waited on a single slot. With the count from `getconf _NPROCESSORS_ONLN`, every ngspice run of the command benches took one of 8 lock files (`flock -n`, polled every 0.3 s). The CI run on a fresh clone with it (and the saves, the sparse solver and two router threads) took 47 min 25 s and 284.2 + 5.6 CPU-minutes, against 40 min 50 s and 239.8 + 4.9 before. Each waiting run spawned up to 8 flock processes every 0.3 s, with 20 to 30 runs waiting at a time, and the loop bench, which signoff starts after 41 runs of the benches before it, waited for slots too: it started at 13.6 minutes (10.1 without the bound) and ended at 28.1. In its place the command benches now run ngspice niced, and the loop bench's runs at normal priority.
+- **The flow's router threads.** The flow starts late in the sign-off run, behind the loop and model benches. With four router threads it took 5.7 minutes and 13.5 CPU-minutes (one-bench run, same violations and slacks) against about 12 minutes and 10 CPU-minutes on one thread in CI, so it now uses two.
+- **The counter's configuration** runs beside the main one, into its own log that is printed after the main run.

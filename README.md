@@ -15,7 +15,7 @@ ref_in -- refrx --+--------------> injmux --> dstage --> dstage --> dstage --+--
 
 ## Results
 
-Figures as printed by `signoff run signoff/phemul.toml` in a run of `.ci/run` on a fresh clone of commit 0fa4298 (40 min 50 s and 244.7 CPU-minutes, 239.8 user and 4.9 system, on 8 cores, over the project's aims of 30 minutes and 200 CPU-minutes, verdicts SIGNOFF OPEN for `phemul`, every row below met except those marked, which stand in the pending list, and SIGNOFF PASS for `phemul_counter`). Each row gives its worst figure over tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C); the delay_line and counter benches run -40 and 125 C at each corner. The E-TSPC counter is drawn, and every bench that holds it simulates its extracted layout (wire capacitance only); the other ten cells are schematic netlists with estimated wire loads. "Schematic" in the source column means those ten cells with the extracted counter wherever the bench holds it. Model figures come from the behavioural model with its parameters measured by the same bench at the same corner.
+Figures as printed by `signoff run signoff/phemul.toml` in a run of `.ci/run` on a fresh clone of commit 0fa4298 (40 min 50 s and 244.7 CPU-minutes, 239.8 user and 4.9 system, on 8 cores, over the project's aims of 30 minutes and 200 CPU-minutes; the CI run of commit 0e7070d, with the saved vectors and niced runs, printed the same figures for every row below in 44 min 52 s and 269.6 CPU-minutes, 264.2 user and 5.4 system; verdicts SIGNOFF OPEN for `phemul`, every row below met except those marked, which stand in the pending list, and SIGNOFF PASS for `phemul_counter`). Each row gives its worst figure over tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C); the delay_line and counter benches run -40 and 125 C at each corner. The E-TSPC counter is drawn, and every bench that holds it simulates its extracted layout (wire capacitance only); the other ten cells are schematic netlists with estimated wire loads. "Schematic" in the source column means those ten cells with the extracted counter wherever the bench holds it. Model figures come from the behavioural model with its parameters measured by the same bench at the same corner.
 
 | Row | Limit | Worst figure | Bench, corner | Source |
 |---|---|---|---|---|
@@ -127,7 +127,7 @@ The bench prints `violations` (the detailed router's last count, which must agre
 | flow_setup | at least 0 ns | 0.212 ns | slow |
 | flow_hold | at least 0 ns | 0.086 ns | fast |
 
-These figures come from the flow bench in the CI run of the Results section, at 25% core utilisation, which took about 9.5 CPU-minutes on one core (at 35% the detailed router began with about 1,400 violations and the run took 11.6). The worst setup path at 35% utilisation ran from the Gray count through the band-step rules of acquire to the sequencer's count of compares since the preset, and the paths from the two samples kept 0.48 ns (one-bench run before the utilisation change). The flow's `make lvs` is not used. LVS of a drawn block goes through signoff.
+These figures come from the flow bench in the CI run of the Results section, at 25% core utilisation, which took about 9.5 CPU-minutes on one core; the flow now gives the router two threads (at 35% the detailed router began with about 1,400 violations and the run took 11.6). The worst setup path at 35% utilisation ran from the Gray count through the band-step rules of acquire to the sequencer's count of compares since the preset, and the paths from the two samples kept 0.48 ns (one-bench run before the utilisation change). The flow's `make lvs` is not used. LVS of a drawn block goes through signoff.
 
 ## Set-up and use
 

@@ -181,4 +181,4 @@ Each note gives what failed, why, and what fixed it. Figures are from the schema
 - **A bound on runs at once, built, run in CI and taken out.** The earlier version hung because it counted the cores with `nproc`, which reads OMP_NUM_THREADS, and sign-off sets that to 1 for every tool, so every run waited on a single slot. With the count from `getconf _NPROCESSORS_ONLN`, every ngspice run of the command benches took one of 8 lock files (`flock -n`, polled every 0.3 s). The CI run on a fresh clone with it (and the saves, the sparse solver and two router threads) took 47 min 25 s and 284.2 + 5.6 CPU-minutes, against 40 min 50 s and 239.8 + 4.9 before. Each waiting run spawned up to 8 flock processes every 0.3 s, with 20 to 30 runs waiting at a time, and the loop bench, which signoff starts after 41 runs of the benches before it, waited for slots too: it started at 13.6 minutes (10.1 without the bound) and ended at 28.1. In its place the command benches now run ngspice niced, and the loop bench's runs at normal priority.
 - **The flow's router threads.** The flow starts late in the sign-off run, behind the loop and model benches. With four router threads it took 5.7 minutes and 13.5 CPU-minutes (one-bench run, same violations and slacks) against about 12 minutes and 10 CPU-minutes on one thread in CI, so it now uses two.
 - **The counter's configuration** runs beside the main one, into its own log that is printed after the main run.
-- **Niced runs, CI.** The CI run on a fresh clone of 0e7070d (saves, sparse solver, command benches' ngspice at niceness 10 and the loop bench's at 0, two router threads, the counter's configuration beside the main one) exited 0 in 44 min 52 s with 264.2 + 5.4 CPU-minutes, and printed the same figure for every row as the run of 0fa4298 (lock_tt 5.264 ps, dj_injected 22.97 ps, model_agreement 14.24% at ss, power 5.089 mW). The spec took 1943 s and the faults 709 s, the loop-filter fault's loop gain at three corners 9.2 minutes of it. The loop bench started 10.9 minutes into the spec, after 41 runs of the benches before it in signoff's order, and took 14.7, 13.5 and 16.3 minutes at tt, ss and ff. Alone at tt it takes 15.5 minutes and 25.8 CPU-minutes, so three loop corners are about 78 CPU-minutes of the run. The saves cut the loop run's own time, yet the whole run used about 24 CPU-minutes more than the run of 0fa4298. Which change took them was not measured: the niced runs, the router's second thread (about 1.5 CPU-minutes) and the counter's configuration run beside the main one are the candidates, and each needs a CI run of its own to tell.
+- **Niced runs, CI.** The CI run on a fresh clone of 0e7070d (saves, sparse solver, command benches' ngspice at niceness 10 and the loop bench's at 0, two router threads, the counter's configuration beside the main one) exited 0 in 44 min 52 s with 264.2 + 5.4 CPU-minutes, and printed the same figure for every row as the run of 0fa4298 (lock_tt 5.264 ps, dj_injected 22.97 ps, model_agreement 14.24% at ss, power 5.089 mW). The spec took 1943 s and the faults 709 s, the loop-filter fault's loop gain at three corners 9.2 minutes of it. The loop bench started 10.9 minutes into the spec, after 41 runs of the benches before it in signoff's order, and took 14.7, 13.5 and 16.3 minutes at tt, ss and ff. Alone at tt it takes 15.5 minutes and 25.8 CPU-minutes, so three loop corners are about 78 CPU-minutes of the run. The saves cut the loop run's own time, yet the whole run used about 24 CPU-minutes more than the run of 0fa4298. Which change took them was not measured: the niced runs, the router's second thread (four threads cost 3.5 CPU-minutes more than one in a one-bench run; two were not timed alone) and the counter's configuration run beside the main one are the candidates, and each needs a CI run of its own to tell.

@@ -7,7 +7,9 @@ namespace eval jitter_noise {
     variable stop 1e9
     variable reference_stop 10e9
     variable per_decade 10
-    variable band_top 50e6              ;# top of the jitter band
+    variable band_bottom 10e3           ;# the jitter band
+    variable band_top 50e6
+    variable resolution 1e-3            ;# smallest part of a spectrum the fit resolves
     variable step 0.01                  ;# vctrl step of the bias slopes, V
     variable rail_margin 0.05           ;# a free node this far outside the rails is a bad DC solution, V
     variable held {mux d1 d2 fb}        ;# ring nodes that are ports of the delay line
@@ -145,4 +147,364 @@ proc jitter_noise::bias_point {setup folder vdd band vctrl} {
         fail bias_point "vbn $vbn_mid V or vbp $vbp_mid V is at a rail, the bias is off"
     }
     return [dict create vbn $vbn_mid vbp $vbp_mid dvbn $dvbn dvbp $dvbp]
+}
+
+# NOISE PLOT
+# An ASCII raw file of one noise spectral density plot. Returns name -> values
+# over frequency, frequency included. Every value must be a finite number.
+proc jitter_noise::read_raw {path} {
+    if {![file isfile $path]} {
+        fail read_raw "no file $path"
+    }
+    set text [spice::read_file $path]
+    foreach {key pattern} {plot {^Plotname:\s*(.*)$} flags {^Flags:\s*(.*)$} count {^No\. Variables:\s*(\S+)$}
+        length {^No\. Points:\s*(\S+)$}} {
+        if {![regexp -line $pattern $text -> $key]} {
+            fail read_raw "$path has no [lindex [split $pattern :] 0] line"
+        }
+        set $key [string trim [set $key]]
+    }
+    if {![string match "Noise Spectral Density*" $plot]} {
+        fail read_raw "$path holds the plot \"$plot\", not a noise spectrum"
+    }
+    if {$flags ne "real"} {
+        fail read_raw "$path is not a real plot (flags $flags)"
+    }
+    if {![string is integer -strict $count] || $count < 2 || ![string is integer -strict $length] || $length < 1} {
+        fail read_raw "$path gives $count variables and $length points"
+    }
+    set start [string first "\nVariables:" $text]
+    set middle [string first "\nValues:" $text]
+    if {$start < 0 || $middle < $start} {
+        fail read_raw "$path has no variables and values sections"
+    }
+    set names {}
+    foreach line [split [string range $text [expr {$start + 11}] $middle] \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} continue
+        if {[llength $fields] < 3 || [lindex $fields 0] != [llength $names]} {
+            fail read_raw "$path has a garbled variable line \"[string trim $line]\""
+        }
+        lappend names [lindex $fields 1]
+    }
+    if {[llength $names] != $count} {
+        fail read_raw "$path lists [llength $names] variables, its header says $count"
+    }
+    if {[lindex $names 0] ne "frequency"} {
+        fail read_raw "$path does not begin with frequency"
+    }
+    set tokens [regexp -all -inline {\S+} [string range $text [expr {$middle + 8}] end]]
+    if {[llength $tokens] != $length * ($count + 1)} {
+        fail read_raw "$path holds [llength $tokens] values, expected $length points of [expr {$count + 1}]"
+    }
+    set columns [lrepeat $count {}]
+    for {set point 0} {$point < $length} {incr point} {
+        set base [expr {$point * ($count + 1)}]
+        if {[lindex $tokens $base] ne $point} {
+            fail read_raw "$path point $point is numbered \"[lindex $tokens $base]\""
+        }
+        for {set index 0} {$index < $count} {incr index} {
+            set value [measure::to_double read_raw "$path [lindex $names $index] at point $point" \
+                [lindex $tokens [expr {$base + 1 + $index}]]]
+            lset columns $index end+1 $value
+        }
+    }
+    set result {}
+    foreach name $names column $columns {
+        dict set result $name $column
+    }
+    return $result
+}
+
+proc jitter_noise::vector {caller plot name} {
+    if {![dict exists $plot $name]} {
+        fail $caller "no vector $name in the noise plot"
+    }
+    return [dict get $plot $name]
+}
+
+# No noise density may be negative. A kit device that gives negative thermal
+# noise (a fully-on nfet_g5v0d10v5) would otherwise lower the sum unseen.
+proc jitter_noise::check_plot {caller plot} {
+    dict for {name values} $plot {
+        if {$name eq "frequency"} continue
+        foreach value $values {
+            if {$value < 0} {
+                fail $caller "$name is negative ($value)"
+            }
+        }
+    }
+}
+
+# WHITE AND 1/F PARTS
+# The spectrum is taken as S = white + flicker / f over the jitter band. white
+# is the floor where the spectrum flattens: the mean over the band's top
+# decade less the 1/f part there. flicker is the mean of (S - white) f over
+# the rest of the band, from its bottom to its top decade. The two conditions
+# are solved together, so a + b/f gives exactly a and b. The kit's 1/f
+# exponents are not exactly 1, so the coefficient is taken over the band
+# where the loop passes ring noise rather than at the sweep's lowest point.
+proc jitter_noise::regions {caller frequencies} {
+    variable band_bottom
+    variable band_top
+    set frequencies [measure::numbers $caller frequencies $frequencies]
+    measure::at_least $caller frequencies $frequencies 4
+    measure::increasing $caller frequencies $frequencies
+    if {[lindex $frequencies 0] > $band_bottom * (1 + 1e-9) || [lindex $frequencies end] < $band_top * (1 - 1e-9)} {
+        fail $caller "the sweep [lindex $frequencies 0] to [lindex $frequencies end] Hz does not cover $band_bottom to $band_top Hz"
+    }
+    set low {}
+    set top {}
+    set index 0
+    foreach frequency $frequencies {
+        if {$frequency >= $band_bottom * (1 - 1e-9) && $frequency < $band_top / 10 * (1 - 1e-9)} {
+            lappend low $index
+        }
+        if {$frequency >= $band_top / 10 * (1 - 1e-9) && $frequency <= $band_top * (1 + 1e-9)} {
+            lappend top $index
+        }
+        incr index
+    }
+    foreach {what list} [list "band below its top decade" $low "band's top decade" $top] {
+        if {[llength $list] < 2} {
+            fail $caller "the $what holds [llength $list] sweep points, needs 2"
+        }
+    }
+    return [list $frequencies $low $top]
+}
+
+proc jitter_noise::fit {frequencies spectrum} {
+    variable resolution
+    lassign [regions fit $frequencies] frequencies low top
+    set spectrum [measure::numbers fit spectrum $spectrum]
+    measure::same_length fit frequencies $frequencies spectrum $spectrum
+    foreach value $spectrum frequency $frequencies {
+        if {$value < 0} {
+            fail fit "negative density $value at [format %.4g $frequency] Hz"
+        }
+    }
+
+    set a [mean [lmap index $low {expr {[lindex $spectrum $index] * [lindex $frequencies $index]}}]]
+    set b [mean [lmap index $low {lindex $frequencies $index}]]
+    set c [mean [lmap index $top {lindex $spectrum $index}]]
+    set d [mean [lmap index $top {expr {1.0 / [lindex $frequencies $index]}}]]
+    set white [expr {($c - $a * $d) / (1.0 - $b * $d)}]
+    set flicker [expr {$a - $white * $b}]
+
+    # A flat spectrum rises by a few parts in 10^5 toward the band's top, as
+    # the held node's capacitances pass more of the gate noise, so a part
+    # below the resolution of its region's mean is taken as none.
+    set floor [mean [lmap index $low {lindex $spectrum $index}]]
+    if {abs($flicker) / $b < $resolution * $floor} {
+        set flicker 0.0
+    }
+    if {abs($white) < $resolution * $c} {
+        set white 0.0
+    }
+    if {$flicker < 0} {
+        fail fit "the spectrum rises over the band (flicker [format %.4g $flicker])"
+    }
+    if {$white < 0} {
+        fail fit "the spectrum falls faster than 1/f (white [format %.4g $white])"
+    }
+    return [dict create white $white flicker $flicker]
+}
+
+proc jitter_noise::mean {values} {
+    return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+}
+
+# Integral over frequency, each segment a power law between its ends (a
+# straight line where either end is zero).
+proc jitter_noise::integrate {frequencies spectrum} {
+    set frequencies [measure::numbers integrate frequencies $frequencies]
+    set spectrum [measure::numbers integrate spectrum $spectrum]
+    measure::same_length integrate frequencies $frequencies spectrum $spectrum
+    measure::at_least integrate frequencies $frequencies 2
+    measure::increasing integrate frequencies $frequencies
+    if {!([lindex $frequencies 0] > 0)} {
+        fail integrate "frequency [lindex $frequencies 0] is not positive"
+    }
+    set total 0.0
+    foreach f1 [lrange $frequencies 0 end-1] f2 [lrange $frequencies 1 end] \
+        s1 [lrange $spectrum 0 end-1] s2 [lrange $spectrum 1 end] {
+        if {$s1 < 0 || $s2 < 0} {
+            fail integrate "negative density at [format %.4g $f1] to [format %.4g $f2] Hz"
+        }
+        if {$s1 == 0 || $s2 == 0} {
+            set total [expr {$total + 0.5 * ($s1 + $s2) * ($f2 - $f1)}]
+            continue
+        }
+        set exponent [expr {log($s2 / $s1) / log($f2 / $f1)}]
+        if {abs($exponent + 1) < 1e-9} {
+            set total [expr {$total + $s1 * $f1 * log($f2 / $f1)}]
+        } else {
+            set total [expr {$total + $s1 * $f1 / ($exponent + 1) * (pow($f2 / $f1, $exponent + 1) - 1)}]
+        }
+    }
+    return $total
+}
+
+# Fit of a plot's total output and of every MOSFET that adds to it. A
+# device's split comes from ngspice's own parts: flicker from its 1/f part
+# below the band's top decade, white from the rest in that decade. Devices
+# below the fit's resolution in both parts are left out.
+proc jitter_noise::spectra {caller plot} {
+    variable resolution
+    variable band_bottom
+    check_plot $caller $plot
+    lassign [regions $caller [vector $caller $plot frequency]] frequencies low top
+    if {[catch {fit $frequencies [vector $caller $plot onoise_spectrum]} total]} {
+        fail $caller $total
+    }
+    set floor [dict get $total white]
+    set bottom [expr {$floor + [dict get $total flicker] / $band_bottom}]
+    set devices {}
+    foreach name [lsort [dict keys $plot]] {
+        if {![regexp {^onoise\.m\.(.+)\.m(sky130_fd_pr__[np]fet[^.]*)$} $name -> device model]} continue
+        set all [dict get $plot $name]
+        set part [vector $caller $plot $name.1overf]
+        set flicker [mean [lmap index $low {expr {[lindex $part $index] * [lindex $frequencies $index]}}]]
+        set white [mean [lmap index $top {expr {[lindex $all $index] - [lindex $part $index]}}]]
+        if {$white <= $resolution * $floor && $flicker / $band_bottom <= $resolution * $bottom} {
+            continue
+        }
+        dict set devices $device [dict create white $white flicker $flicker type [string range $model 14 17]]
+    }
+    dict set total devices $devices
+    return $total
+}
+
+# RING NODES
+# One open ring, held at each point by ideal sources, re-run with alter: a
+# point costs one operating point and one .noise a held node, where a copy of
+# the ring a point would make every .noise solve every copy. The mux's inner
+# nodes become ports of a copy of the injmux made from the netlist.
+
+proc jitter_noise::subckt {caller netlist name} {
+    set text [spice::read_file $netlist]
+    if {![regexp -nocase -line "^\\.subckt\\s+$name\\s+(\[^\\n\]*)$" $text -> ports]} {
+        fail $caller "no subcircuit $name in $netlist"
+    }
+    regexp -nocase -line -indices "^\\.subckt\\s+$name\\s" $text range
+    set begin [expr {[string first \n $text [lindex $range 0]] + 1}]
+    set end [string first "\n.ends" [string tolower $text] [expr {$begin - 1}]]
+    if {$end < 0} {
+        fail $caller "subcircuit $name in $netlist has no .ends"
+    }
+    set body [string range $text $begin $end]
+    return [list [regexp -all -inline {\S+} $ports] $body]
+}
+
+proc jitter_noise::ring_nodes {setup folder vdd band vbn vbp points} {
+    variable held
+    variable rail_margin
+    set vdd [supply ring_nodes $vdd]
+    set vbn [measure::to_double ring_nodes vbn $vbn]
+    set vbp [measure::to_double ring_nodes vbp $vbp]
+    lassign [band_bits ring_nodes $band] b2 b1 b0
+    lassign [paths ring_nodes $setup] header netlist
+    if {[catch {llength $points} count] || $count == 0} {
+        fail ring_nodes "no points"
+    }
+
+    # nodes and their voltages
+    lassign [subckt ring_nodes $netlist injmux] mux_ports mux_body
+    set nodes {}
+    set inner {}
+    set index 0
+    foreach point $points {
+        if {[catch {dict keys $point} keys] || [llength $keys] == 0} {
+            fail ring_nodes "point $index is not a dictionary of node voltages"
+        }
+        if {$index == 0} {
+            set nodes $keys
+        } elseif {[lsort $keys] ne [lsort $nodes]} {
+            fail ring_nodes "point $index holds [lsort $keys], point 0 holds [lsort $nodes]"
+        }
+        dict for {node level} $point {
+            set level [measure::to_double ring_nodes "$node at point $index" $level]
+            if {$level < -$rail_margin || $level > $vdd + $rail_margin} {
+                fail ring_nodes "$node at point $index is $level V, outside the rails"
+            }
+        }
+        incr index
+    }
+    foreach node $nodes {
+        if {$node in $held} continue
+        if {![regexp {^xmux\.([A-Za-z_][A-Za-z0-9_]*)$} $node -> name] || $name in $mux_ports
+            || $name ni [regexp -all -inline {\S+} $mux_body]} {
+            fail ring_nodes "$node is neither a ring node ($held) nor an inner node of the injmux"
+        }
+        lappend inner $name
+    }
+
+    set lines [list "jitter noise: ring nodes held, band $band" ".include \"$header\"" ".include \"$netlist\"" \
+        "vdd vdd 0 $vdd" ".options sparse" \
+        ".subckt jitter_injmux [join $mux_ports] [join $inner]" [string trimright $mux_body] .ends \
+        "* RING" \
+        "vvbn vbn 0 $vbn" "vvbp vbp 0 $vbp" \
+        "vref ref 0 0" "vsel sel 0 0" "vselb selb 0 $vdd" \
+        "vband2 band2 0 [expr {$b2 * $vdd}]" "vband1 band1 0 [expr {$b1 * $vdd}]" "vband0 band0 0 [expr {$b0 * $vdd}]" \
+        "xmux ref fb sel selb mux vdd 0 [join [lmap name $inner {string cat inner_$name}]] jitter_injmux" \
+        "xstage1 mux d1 vbn vbp band2 band1 band0 vdd 0 dstage" \
+        "xstage2 d1 d2 vbn vbp band2 band1 band0 vdd 0 dstage" \
+        "xstage3 d2 fb vbn vbp band2 band1 band0 vdd 0 dstage" \
+        "* HELD NODES"]
+    set labels {}
+    set index 0
+    foreach node $nodes {
+        set net [expr {$node in $held ? $node : "inner_[lindex [split $node .] 1]"}]
+        lappend labels $node n$index
+        lappend lines "vsense_n$index $net hold_n$index 0" \
+            "vhold_n$index hold_n$index 0 dc [dict get [lindex $points 0] $node] ac 1" \
+            "hcurrent_n$index current_n$index 0 vsense_n$index 1"
+        incr index
+    }
+
+    # every point: the operating point with the free inner nodes, then a noise run a node
+    set free {}
+    foreach stage {1 2 3} {
+        lappend free xstage$stage.np xstage$stage.nn
+    }
+    lappend lines {*}[control]
+    set index 0
+    foreach point $points {
+        foreach {node label} $labels {
+            lappend lines "alter vhold_$label dc=[dict get $point $node]"
+        }
+        lappend lines op
+        foreach net $free {
+            set name free_${index}_[string map {. _} $net]
+            lappend lines "let $name = v($net)" "print $name"
+        }
+        lappend lines "destroy all"
+        foreach {node label} $labels {
+            lappend lines [sweep current_$label vhold_$label] "setplot noise1" \
+                "write ring_p${index}_$label.raw" "destroy all"
+        }
+        incr index
+    }
+    lappend lines .endc .end
+    set log [run ring_nodes $folder ring_nodes $lines]
+
+    set result {}
+    set index 0
+    foreach point $points {
+        foreach net $free {
+            set name free_${index}_[string map {. _} $net]
+            set level [dict get [values ring_nodes $log $name] $name]
+            if {$level < -$rail_margin || $level > $vdd + $rail_margin} {
+                fail ring_nodes "$net settles at $level V at point $index, outside the rails"
+            }
+        }
+        set entry {}
+        foreach {node label} $labels {
+            set plot [read_raw [file join $folder ring_p${index}_$label.raw]]
+            dict set entry $node [spectra ring_nodes $plot]
+        }
+        lappend result $entry
+        incr index
+    }
+    return $result
 }

@@ -345,8 +345,11 @@ proc jitter_noise::integrate {frequencies spectrum} {
     return $total
 }
 
-# Fit of a plot's total output and of every MOSFET that adds to it. A
-# device's split comes from ngspice's own parts: flicker from its 1/f part
+# Fit of a plot's total output, and the share of every device that adds to
+# it. ngspice names a device's density by its element inside the kit's model
+# (a MOSFET, a resistor's segments, a bipolar), so the elements are summed
+# under the first two levels of their path (block and device, as xstage1.xmn).
+# A device's split comes from ngspice's own parts: flicker from its 1/f part
 # below the band's top decade, white from the rest in that decade. Devices
 # below the fit's resolution in both parts are left out.
 proc jitter_noise::spectra {caller plot} {
@@ -359,17 +362,39 @@ proc jitter_noise::spectra {caller plot} {
     }
     set floor [dict get $total white]
     set bottom [expr {$floor + [dict get $total flicker] / $band_bottom}]
-    set devices {}
-    foreach name [lsort [dict keys $plot]] {
-        if {![regexp {^onoise\.m\.(.+)\.m(sky130_fd_pr__[np]fet[^.]*)$} $name -> device model]} continue
-        set all [dict get $plot $name]
-        set part [vector $caller $plot $name.1overf]
-        set flicker [mean [lmap index $low {expr {[lindex $part $index] * [lindex $frequencies $index]}}]]
-        set white [mean [lmap index $top {expr {[lindex $all $index] - [lindex $part $index]}}]]
-        if {$white <= $resolution * $floor && $flicker / $band_bottom <= $resolution * $bottom} {
+
+    set sums {}
+    foreach name [dict keys $plot] {
+        if {![regexp {^onoise[._]([a-z])\.(.+)\.([^.]+)$} $name -> letter path element]} continue
+        if {[dict exists $plot $name.1overf]} {
+            set part [dict get $plot $name.1overf]
+        } elseif {[dict exists $plot ${name}_1overf]} {
+            set part [dict get $plot ${name}_1overf]
+        } else {
             continue
         }
-        dict set devices $device [dict create white $white flicker $flicker type [string range $model 14 17]]
+        set device [join [lrange [split $path .] 0 1] .]
+        switch -regexp -matchvar match -- $letter$element {
+            {^m.*(nfet|pfet)} {set type [lindex $match 1]}
+            {^r} {set type resistor}
+            {^q} {set type bipolar}
+            default {set type other}
+        }
+        set all [dict get $plot $name]
+        set flicker [mean [lmap index $low {expr {[lindex $part $index] * [lindex $frequencies $index]}}]]
+        set white [mean [lmap index $top {expr {[lindex $all $index] - [lindex $part $index]}}]]
+        if {[dict exists $sums $device]} {
+            set white [expr {$white + [dict get $sums $device white]}]
+            set flicker [expr {$flicker + [dict get $sums $device flicker]}]
+        }
+        dict set sums $device [dict create white $white flicker $flicker type $type]
+    }
+    set devices {}
+    foreach device [lsort [dict keys $sums]] {
+        set white [dict get $sums $device white]
+        set flicker [dict get $sums $device flicker]
+        if {$white <= $resolution * $floor && $flicker / $band_bottom <= $resolution * $bottom} continue
+        dict set devices $device [dict get $sums $device]
     }
     dict set total devices $devices
     return $total
@@ -507,4 +532,21 @@ proc jitter_noise::ring_nodes {setup folder vdd band vbn vbp points} {
         incr index
     }
     return $result
+}
+
+# DELAY-LINE BIAS
+# S_y of the common-mode frequency error: the output kp v(vbp) + kn v(vbn)
+# keeps the correlation of the two bias lines.
+proc jitter_noise::bias {setup folder vdd band vctrl kp kn} {
+    set vdd [supply bias $vdd]
+    set vctrl [measure::to_double bias vctrl $vctrl]
+    set kp [measure::to_double bias kp $kp]
+    set kn [measure::to_double bias kn $kn]
+    if {$kp == 0 && $kn == 0} {
+        fail bias "kp and kn are both zero"
+    }
+    set lines [bias_deck bias $setup "delay-line bias noise at vctrl $vctrl V" $vdd $band $vctrl $kp $kn]
+    lappend lines {*}[control] [sweep y vvctrl] "setplot noise1" "write bias.raw" .endc .end
+    run bias $folder bias $lines
+    return [spectra bias [read_raw [file join $folder bias.raw]]]
 }

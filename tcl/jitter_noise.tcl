@@ -157,10 +157,9 @@ proc jitter_noise::read_raw {path} {
         fail read_raw "no file $path"
     }
     set text [spice::read_file $path]
-    foreach {key pattern} {plot {^Plotname:\s*(.*)$} flags {^Flags:\s*(.*)$} count {^No\. Variables:\s*(\S+)$}
-        length {^No\. Points:\s*(\S+)$}} {
-        if {![regexp -line $pattern $text -> $key]} {
-            fail read_raw "$path has no [lindex [split $pattern :] 0] line"
+    foreach {key label} {plot Plotname flags Flags count "No. Variables" length "No. Points"} {
+        if {![regexp -line "^[string map {. \\.} $label]:\\s*(.*)\$" $text -> $key]} {
+            fail read_raw "$path has no $label line"
         }
         set $key [string trim [set $key]]
     }
@@ -549,4 +548,220 @@ proc jitter_noise::bias {setup folder vdd band vctrl kp kn} {
     lappend lines {*}[control] [sweep y vvctrl] "setplot noise1" "write bias.raw" .endc .end
     run bias $folder bias $lines
     return [spectra bias [read_raw [file join $folder bias.raw]]]
+}
+
+# LOOP GAIN AND PUMP
+# The loop-gain bench's decks and readers take the corner from the signoff
+# variables, so these are set to the setup's files while its decks are written.
+
+proc jitter_noise::load_loopgain {} {
+    variable root
+    if {[info commands ::loopgain_bench::pump_deck] eq {}} {
+        uplevel #0 [list source [file join $root bench loopgain.tcl]]
+    }
+}
+
+proc jitter_noise::with_setup {caller setup script} {
+    global env
+    lassign [paths $caller $setup] header netlist
+    set saved {}
+    foreach {name value} [list SIGNOFF_HEADER $header SIGNOFF_NETLIST $netlist] {
+        if {[info exists env($name)]} {
+            dict set saved $name $env($name)
+        }
+        set env($name) $value
+    }
+    set code [catch {uplevel 1 $script} result options]
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {[dict exists $saved $name]} {
+            set env($name) [dict get $saved $name]
+        } else {
+            unset env($name)
+        }
+    }
+    if {$code == 1} {
+        fail $caller $result
+    }
+    return -options $options $result
+}
+
+# The pump's current in the loop at vctrl: DN at the code that balances it
+# against UP, as the loop-gain bench takes it.
+proc jitter_noise::pump_point {caller setup folder vdd vctrl} {
+    load_loopgain
+    file mkdir $folder
+    set path [file join $folder ${caller}_currents.sp]
+    with_setup $caller $setup {
+        loopgain_bench::pump_deck $path [list $vctrl] $vdd
+        set log [spice::run $path]
+        lassign [lindex [loopgain_bench::pump_entries $log [list $vctrl]] 0] level up down
+        set code [loopgain::balance_code $up $down]
+        set current [loopgain::pump_current $up [lindex $down $code]]
+    }
+    return [list $code $current]
+}
+
+proc jitter_noise::gain {setup folder vdd vctrl n kt} {
+    set vdd [supply gain $vdd]
+    set vctrl [measure::to_double gain vctrl $vctrl]
+    set kt [measure::to_double gain kt $kt]
+    lassign [pump_point gain $setup $folder $vdd $vctrl] code current
+    set path [file join $folder gain_capacitance.sp]
+    with_setup gain $setup {
+        loopgain_bench::capacitance_deck $path [list $vctrl] $vdd
+        set capacitance [lindex [loopgain_bench::capacitances [spice::run $path] [list $vctrl]] 0]
+        set value [loopgain::gain $n $kt $current $capacitance]
+    }
+    return [dict create gain $value current $current capacitance $capacitance code $code]
+}
+
+# Noise charge of one compare with UP and DN on for on_time: the white part
+# over the window and the 1/f part as a slowly moving current, both as time at
+# the pump's current.
+proc jitter_noise::pump_times {white flicker current on_time} {
+    foreach name {white flicker current on_time} {
+        set $name [measure::to_double pump_times $name [set $name]]
+    }
+    if {!($current > 0 && $on_time > 0)} {
+        fail pump_times "current $current A and on time $on_time s must be positive"
+    }
+    if {$white < 0 || $flicker < 0} {
+        fail pump_times "negative density (white $white, flicker $flicker)"
+    }
+    return [dict create white [expr {sqrt($white * $on_time / 2.0) / $current}] \
+        flicker [expr {$flicker * $on_time * $on_time / ($current * $current)}]]
+}
+
+# The PFD's overlap at lock: ref and fb rise together at its pins through
+# equal drivers, gate open, UP and DN into the pump at vctrl. The overlap
+# runs from the later rise of UP and DN to the earlier fall.
+proc jitter_noise::on_time {setup folder vdd vctrl code} {
+    set half [expr {$vdd / 2.0}]
+    set lines [head on_time $setup "PFD overlap at lock" $vdd]
+    foreach {net delay width} {ref 2n 5n fb 2n 0.6n gate 1n 2.25n} {
+        lappend lines "v_$net ${net}_src 0 pulse(0 $vdd $delay 100p 100p $width 20n)" \
+            "r_$net ${net}_src ${net}_in 100" \
+            "xn_${net}1 ${net}_mid ${net}_in 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1" \
+            "xp_${net}1 ${net}_mid ${net}_in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2" \
+            "xn_${net}2 $net ${net}_mid 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1" \
+            "xp_${net}2 $net ${net}_mid vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2" \
+            "cw_$net $net 0 5f"
+    }
+    lappend lines "ven en 0 $vdd" \
+        "xpfd ref fb gate up upb dn dnb early win vdd 0 pfd" \
+        "xcp up upb dn dnb en trim4 trim3 trim2 trim1 trim0 ipump vctrl vdd 0 cpump" \
+        "xbias en ipump idl vpre vdd 0 bias" \
+        "xn_idl idl idl 0 0 sky130_fd_pr__nfet_01v8 L=1 W=10" \
+        "vhold vctrl 0 $vctrl" \
+        "cw_early early 0 20f" "cw_win win 0 20f"
+    foreach net {up upb dn dnb} {
+        lappend lines "cw_$net $net 0 5f"
+    }
+    foreach bit {4 3 2 1 0} {
+        lappend lines "vtrim$bit trim$bit 0 [expr {(($code >> $bit) & 1) * $vdd}]"
+    }
+    lappend lines .control "set num_threads=1" "save v(up) v(dn)" "tran 1p 4n 0 2p" \
+        "meas tran up_rise when v(up)=$half rise=1" "meas tran up_fall when v(up)=$half fall=1" \
+        "meas tran dn_rise when v(dn)=$half rise=1" "meas tran dn_fall when v(dn)=$half fall=1" .endc .end
+    set log [run on_time $folder on_time $lines]
+    set found [values on_time $log {up_rise up_fall dn_rise dn_fall}]
+    dict with found {}
+    set overlap [expr {min($up_fall, $dn_fall) - max($up_rise, $dn_rise)}]
+    if {!($overlap > 0)} {
+        fail on_time "UP and DN do not overlap (UP $up_rise to $up_fall s, DN $dn_rise to $dn_fall s)"
+    }
+    return $overlap
+}
+
+# The pump's output current noise with UP and DN both on and vctrl held. The
+# template's .save card would leave the noise plot empty, so it is dropped.
+proc jitter_noise::pump {setup folder vdd vctrl} {
+    set vdd [supply pump $vdd]
+    set vctrl [measure::to_double pump vctrl $vctrl]
+    lassign [pump_point pump $setup $folder $vdd $vctrl] code current
+    set overlap [on_time $setup $folder $vdd $vctrl $code]
+    with_setup pump $setup {
+        set template [loopgain_bench::template]
+        set body [regsub -all -line {^\.save .*$} [lindex $template 0] {}]
+        set lines [list "jitter noise: pump with UP and DN on at vctrl $vctrl V" \
+            {*}[lrange [split $body \n] 1 end] {*}[lrange $template 1 end-1] \
+            "hpump pump_current 0 vhold 1" ".options sparse" {*}[control] \
+            "alter vhold dc=$vctrl" {*}[loopgain_bench::pump_inputs 1 1 $vdd] \
+            {*}[loopgain_bench::trim_alters $code $vdd] \
+            [sweep pump_current vhold] "setplot noise1" "write pump.raw" .endc .end]
+    }
+    run pump $folder pump $lines
+    set spectrum [spectra pump [read_raw [file join $folder pump.raw]]]
+    set times [pump_times [dict get $spectrum white] [dict get $spectrum flicker] $current $overlap]
+    return [dict create white [dict get $times white] flicker [dict get $times flicker] current $current \
+        on_time $overlap code $code density [dict get $spectrum white] density_flicker [dict get $spectrum flicker] \
+        devices [dict get $spectrum devices]]
+}
+
+# REFERENCE PATH
+# The receiver's output voltage noise at its switching point, as the time
+# error of an edge of the given slope: the white part integrated over the
+# node's bandwidth, and the 1/f coefficient.
+proc jitter_noise::reference_times {integral flicker slope} {
+    foreach name {integral flicker slope} {
+        set $name [measure::to_double reference_times $name [set $name]]
+    }
+    if {!($slope > 0)} {
+        fail reference_times "edge slope $slope V/s is not positive"
+    }
+    if {$integral < 0 || $flicker < 0} {
+        fail reference_times "negative noise (integral $integral, flicker $flicker)"
+    }
+    return [dict create white [expr {sqrt($integral) / $slope}] flicker [expr {$flicker / ($slope * $slope)}]]
+}
+
+# refrx from its 50 ohm source into the mux and the PFD, as the core wires it,
+# with the mux in its injected state. The input is held where the output
+# crosses half supply, found by two .dc sweeps. The rising output edge's
+# slope is taken between 45 and 55% of the supply in a transient with 200 ps
+# input edges (10 to 90%).
+proc jitter_noise::reference {setup folder vdd} {
+    variable reference_stop
+    set vdd [supply reference $vdd]
+    set half [expr {$vdd / 2.0}]
+    set lines [head reference $setup "reference receiver at its switching point" $vdd]
+    lappend lines "vref source 0 dc 0 ac 1 pulse(0 $vdd 1n 250p 250p 2n 5n)" \
+        "rsource source ref_in 50" \
+        "xrx ref_in ref vdd 0 refrx" \
+        "cw_ref ref 0 3f" \
+        "* LOADS" \
+        "vsel sel 0 $vdd" "vselb selb 0 0" "vfb fb 0 0" "vgate gate 0 $vdd" \
+        "xmux ref fb sel selb mux vdd 0 injmux" \
+        "xpfd ref fb gate up upb dn dnb early win vdd 0 pfd" \
+        "cw_mux mux 0 3f"
+    lappend lines {*}[control] \
+        "tran 1p 2.5n 0 1p" \
+        "meas tran early when v(ref)=[expr {0.45 * $vdd}] rise=1" \
+        "meas tran late when v(ref)=[expr {0.55 * $vdd}] rise=1" \
+        "let slope = [expr {0.1 * $vdd}]/(late - early)" "print slope" "destroy all" \
+        "dc vref 0 $vdd 0.01" \
+        "meas dc coarse when v(ref)=$half rise=1" \
+        "let low = coarse - 0.01" "let high = coarse + 0.01" \
+        "set low = \"\$&low\"" "set high = \"\$&high\"" "destroy all" \
+        "dc vref \$low \$high 0.0001" \
+        "meas dc level when v(ref)=$half rise=1" "print level" "set level = \"\$&level\"" "destroy all" \
+        "alter vref dc=\$level" "op" "let crossing = v(ref)" "print crossing" "destroy all" \
+        [sweep ref vref $reference_stop] "setplot noise1" "write reference.raw" .endc .end
+    set log [run reference $folder reference $lines]
+    set found [values reference $log {slope level crossing}]
+    dict with found {}
+    if {abs($crossing - $half) > 0.05 * $vdd} {
+        fail reference "the held output sits at $crossing V, not at half supply"
+    }
+    set plot [read_raw [file join $folder reference.raw]]
+    set spectrum [spectra reference $plot]
+    set flicker [dict get $spectrum flicker]
+    set white {}
+    foreach frequency [vector reference $plot frequency] value [vector reference $plot onoise_spectrum] {
+        lappend white [expr {max(0.0, $value - $flicker / $frequency)}]
+    }
+    set integral [integrate [vector reference $plot frequency] $white]
+    set times [reference_times $integral $flicker $slope]
+    return [dict create white [dict get $times white] flicker [dict get $times flicker] slope $slope \
+        level $level voltage [expr {sqrt($integral)}] density_flicker $flicker devices [dict get $spectrum devices]]
 }

@@ -6,12 +6,12 @@ namespace eval jitter_noise {
     variable start 1e3                  ;# noise sweeps, Hz
     variable stop 1e9
     variable reference_stop 10e9
-    variable per_decade 10
+    variable per_decade 5
     variable band_bottom 10e3           ;# the jitter band
     variable band_top 50e6
     variable resolution 1e-3            ;# smallest part of a spectrum the fit resolves
     variable step 0.01                  ;# vctrl step of the bias slopes, V
-    variable rail_margin 0.05           ;# a free node this far outside the rails is a bad DC solution, V
+    variable rail_margin 0.3            ;# a ring node overshoots its rails by up to 0.1 V, V
     variable held {mux d1 d2 fb}        ;# ring nodes that are ports of the delay line
 }
 
@@ -192,25 +192,30 @@ proc jitter_noise::read_raw {path} {
     if {[lindex $names 0] ne "frequency"} {
         fail read_raw "$path does not begin with frequency"
     }
-    set tokens [regexp -all -inline {\S+} [string range $text [expr {$middle + 8}] end]]
-    if {[llength $tokens] != $length * ($count + 1)} {
-        fail read_raw "$path holds [llength $tokens] values, expected $length points of [expr {$count + 1}]"
+    set tokens [string range $text [expr {$middle + 8}] end]
+    if {[catch {llength $tokens}] || [llength $tokens] != $length * ($count + 1)} {
+        fail read_raw "$path does not hold $length points of [expr {$count + 1}] values"
     }
-    set columns [lrepeat $count {}]
+    set values {}
     for {set point 0} {$point < $length} {incr point} {
         set base [expr {$point * ($count + 1)}]
         if {[lindex $tokens $base] ne $point} {
             fail read_raw "$path point $point is numbered \"[lindex $tokens $base]\""
         }
-        for {set index 0} {$index < $count} {incr index} {
-            set value [measure::to_double read_raw "$path [lindex $names $index] at point $point" \
-                [lindex $tokens [expr {$base + 1 + $index}]]]
-            lset columns $index end+1 $value
-        }
+        lappend values {*}[lrange $tokens [expr {$base + 1}] [expr {$base + $count}]]
+    }
+    if {[catch {measure::numbers read_raw values $values} values]} {
+        set index [lindex [regexp -inline {element (\d+)} $values] 1]
+        fail read_raw "$path: [lindex $names [expr {$index % $count}]] at point [expr {$index / $count}]\
+            is not a number"
     }
     set result {}
-    foreach name $names column $columns {
-        dict set result $name $column
+    for {set index 0} {$index < $count} {incr index} {
+        set column {}
+        for {set at $index} {$at < [llength $values]} {incr at $count} {
+            lappend column [lindex $values $at]
+        }
+        dict set result [lindex $names $index] $column
     }
     return $result
 }

@@ -134,7 +134,7 @@ test jitter_noise_plot_reads_and_splits_by_device {
 test jitter_noise_plot_refuses_bad_files {
     expect_error {jitter_noise::read_raw [test_jitter_noise::case jitter_noise_plot_missing.raw]} {*no file*}
     expect_error {jitter_noise::read_raw [test_jitter_noise::case jitter_noise_plot_nan.raw]} {*not a number*}
-    expect_error {jitter_noise::read_raw [test_jitter_noise::case jitter_noise_plot_short.raw]} {*holds * values*}
+    expect_error {jitter_noise::read_raw [test_jitter_noise::case jitter_noise_plot_short.raw]} {*does not hold 9 points*}
     expect_error {jitter_noise::read_raw [test_jitter_noise::case jitter_noise_plot_garbled.raw]} {*garbled*}
     expect_error {jitter_noise::read_raw [test_jitter_noise::case jitter_noise_plot_ac.raw]} {*not a noise spectrum*}
     expect_error {jitter_noise::read_raw [test_jitter_noise::case empty.txt]} {*no Plotname*}

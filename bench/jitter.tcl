@@ -16,9 +16,9 @@ namespace eval jitter_bench {
     variable settle 1.2                     ;# periods after a kick before its shift is read
     variable guard 10e-12                   ;# crossings this close before the next kick are not read
     # Time steps a ring period in the kick and sensitivity decks. A kick at
-    # the start of the mux's inner fall read 5% low at 200 and 2.5% low at 300
-    # against 1600 (tt), and 400 would take the bench past its CPU budget.
-    variable kick_steps 300
+    # the start of the mux's inner fall read 5% low at 200, 2.5% at 300 and
+    # 1.3% at 400 against 1600 (tt).
+    variable kick_steps 400
     variable sense_rises {4 8}              ;# rises dropped, then rises measured, in the sensitivity deck
     variable bias_step 5e-3                 ;# move of vbp or vbn for the sensitivities
     variable ring_rises {2 8}               ;# rises dropped, then rises measured, in a ring run

@@ -671,11 +671,18 @@ proc jitter_noise::on_time {setup folder vdd vctrl code} {
     set log [run on_time $folder on_time $lines]
     set found [values on_time $log {up_rise up_fall dn_rise dn_fall}]
     dict with found {}
-    set overlap [expr {min($up_fall, $dn_fall) - max($up_rise, $dn_rise)}]
-    if {!($overlap > 0)} {
-        fail on_time "UP and DN do not overlap (UP $up_rise to $up_fall s, DN $dn_rise to $dn_fall s)"
+    return [overlap $up_rise $up_fall $dn_rise $dn_fall]
+}
+
+proc jitter_noise::overlap {up_rise up_fall dn_rise dn_fall} {
+    foreach name {up_rise up_fall dn_rise dn_fall} {
+        set $name [measure::to_double overlap $name [set $name]]
     }
-    return $overlap
+    set result [expr {min($up_fall, $dn_fall) - max($up_rise, $dn_rise)}]
+    if {!($result > 0)} {
+        fail overlap "UP and DN do not overlap (UP $up_rise to $up_fall s, DN $dn_rise to $dn_fall s)"
+    }
+    return $result
 }
 
 # The pump's output current noise with UP and DN both on and vctrl held. The

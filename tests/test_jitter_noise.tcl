@@ -104,6 +104,17 @@ test jitter_noise_pump_times_known_answers {
     expect_error {jitter_noise::pump_times nan 1e-18 20e-6 0.4e-9} {*not a number*}
 }
 
+test jitter_noise_overlap_in_both_orders {
+    # from the later rise to the earlier fall, whichever pulse leads
+    expect_close [jitter_noise::overlap 1.00e-9 1.40e-9 1.05e-9 1.42e-9] 0.35e-9 1e-18
+    expect_close [jitter_noise::overlap 1.05e-9 1.42e-9 1.00e-9 1.40e-9] 0.35e-9 1e-18
+    expect_close [jitter_noise::overlap 1.00e-9 1.45e-9 1.05e-9 1.30e-9] 0.25e-9 1e-18
+    expect_close [jitter_noise::overlap 1.05e-9 1.30e-9 1.00e-9 1.45e-9] 0.25e-9 1e-18
+    expect_error {jitter_noise::overlap 1.0e-9 1.2e-9 1.3e-9 1.5e-9} {*do not overlap*}
+    expect_error {jitter_noise::overlap 1.3e-9 1.5e-9 1.0e-9 1.2e-9} {*do not overlap*}
+    expect_error {jitter_noise::overlap 1.0e-9 nan 1.3e-9 1.5e-9} {*not a number*}
+}
+
 test jitter_noise_reference_times_known_answers {
     # 1 mV rms on a 10 V/ns edge is 0.1 ps
     set times [jitter_noise::reference_times 1e-6 1e-6 1e10]

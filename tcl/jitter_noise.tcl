@@ -622,7 +622,8 @@ proc jitter_noise::gain {setup folder vdd vctrl n kt} {
 
 # Noise charge of one compare with UP and DN on for on_time: the white part
 # over the window and the 1/f part as a slowly moving current, both as time at
-# the pump's current.
+# the pump's current. The white density is the band's, and the mirrors' poles
+# lower it above about 100 MHz, so a window of a few 100 ps is overstated.
 proc jitter_noise::pump_times {white flicker current on_time} {
     foreach name {white flicker current on_time} {
         set $name [measure::to_double pump_times $name [set $name]]

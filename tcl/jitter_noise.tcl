@@ -729,8 +729,10 @@ proc jitter_noise::reference_times {integral flicker slope} {
 }
 
 # refrx from its 50 ohm source into the mux and the PFD, as the core wires it,
-# with the mux in its injected state. The input is held where the output
-# crosses half supply, found by two .dc sweeps. The rising output edge's
+# with the mux in its injected state. The PFD's latches need gmin stepping at
+# every .dc point at ff and -40 C, so ref carries the PFD's input gate pair in
+# its place. The input is held where the output crosses half supply, found by
+# two .dc sweeps. The rising output edge's
 # slope is taken between 45 and 55% of the supply in a transient with 200 ps
 # input edges (10 to 90%).
 proc jitter_noise::reference {setup folder vdd} {
@@ -743,9 +745,11 @@ proc jitter_noise::reference {setup folder vdd} {
         "xrx ref_in ref vdd 0 refrx" \
         "cw_ref ref 0 3f" \
         "* LOADS" \
-        "vsel sel 0 $vdd" "vselb selb 0 0" "vfb fb 0 0" "vgate gate 0 $vdd" \
+        "vsel sel 0 $vdd" "vselb selb 0 0" "vfb fb 0 0" \
         "xmux ref fb sel selb mux vdd 0 injmux" \
-        "xpfd ref fb gate up upb dn dnb early win vdd 0 pfd" \
+        "xp_pfd pfd_input ref vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1.2" \
+        "xn_pfd pfd_input ref pfd_stack 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1.2" \
+        "xn_pfd_stack pfd_stack vdd 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1.2" \
         "cw_mux mux 0 3f"
     lappend lines {*}[control] \
         "tran 1p 2.5n 0 1p" \

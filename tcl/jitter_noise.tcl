@@ -63,8 +63,13 @@ proc jitter_noise::control {} {
     return [list .control "set num_threads=1" "set sqrnoise" "set filetype=ascii"]
 }
 
+# Noise plots of an earlier run are removed first, so that a plot the run
+# failed to write is never read from an old file.
 proc jitter_noise::run {caller folder name lines} {
     file mkdir $folder
+    foreach old [glob -nocomplain -directory $folder $name*.raw] {
+        file delete $old
+    }
     set path [file join $folder $name.sp]
     spice::write_file $path [join $lines \n]\n
     if {[catch {spice::run $path} log]} {
@@ -510,7 +515,7 @@ proc jitter_noise::ring_nodes {setup folder vdd band vbn vbp points} {
         lappend lines "destroy all"
         foreach {node label} $labels {
             lappend lines [sweep current_$label vhold_$label] "setplot noise1" \
-                "write ring_p${index}_$label.raw" "destroy all"
+                "write ring_nodes_p${index}_$label.raw" "destroy all"
         }
         incr index
     }
@@ -529,7 +534,7 @@ proc jitter_noise::ring_nodes {setup folder vdd band vbn vbp points} {
         }
         set entry {}
         foreach {node label} $labels {
-            set plot [read_raw [file join $folder ring_p${index}_$label.raw]]
+            set plot [read_raw [file join $folder ring_nodes_p${index}_$label.raw]]
             dict set entry $node [spectra ring_nodes $plot]
         }
         lappend result $entry

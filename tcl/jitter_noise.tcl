@@ -63,8 +63,13 @@ proc jitter_noise::control {} {
     return [list .control "set num_threads=1" "set sqrnoise" "set filetype=ascii"]
 }
 
+# Noise plots of an earlier run are removed first, so that a plot the run
+# failed to write is never read from an old file.
 proc jitter_noise::run {caller folder name lines} {
     file mkdir $folder
+    foreach old [glob -nocomplain -directory $folder $name*.raw] {
+        file delete $old
+    }
     set path [file join $folder $name.sp]
     spice::write_file $path [join $lines \n]\n
     if {[catch {spice::run $path} log]} {
@@ -510,7 +515,7 @@ proc jitter_noise::ring_nodes {setup folder vdd band vbn vbp points} {
         lappend lines "destroy all"
         foreach {node label} $labels {
             lappend lines [sweep current_$label vhold_$label] "setplot noise1" \
-                "write ring_p${index}_$label.raw" "destroy all"
+                "write ring_nodes_p${index}_$label.raw" "destroy all"
         }
         incr index
     }
@@ -529,7 +534,7 @@ proc jitter_noise::ring_nodes {setup folder vdd band vbn vbp points} {
         }
         set entry {}
         foreach {node label} $labels {
-            set plot [read_raw [file join $folder ring_p${index}_$label.raw]]
+            set plot [read_raw [file join $folder ring_nodes_p${index}_$label.raw]]
             dict set entry $node [spectra ring_nodes $plot]
         }
         lappend result $entry
@@ -622,7 +627,8 @@ proc jitter_noise::gain {setup folder vdd vctrl n kt} {
 
 # Noise charge of one compare with UP and DN on for on_time: the white part
 # over the window and the 1/f part as a slowly moving current, both as time at
-# the pump's current.
+# the pump's current. The white density is the band's, and the mirrors' poles
+# lower it above about 100 MHz, so a window of a few 100 ps is overstated.
 proc jitter_noise::pump_times {white flicker current on_time} {
     foreach name {white flicker current on_time} {
         set $name [measure::to_double pump_times $name [set $name]]
@@ -671,11 +677,18 @@ proc jitter_noise::on_time {setup folder vdd vctrl code} {
     set log [run on_time $folder on_time $lines]
     set found [values on_time $log {up_rise up_fall dn_rise dn_fall}]
     dict with found {}
-    set overlap [expr {min($up_fall, $dn_fall) - max($up_rise, $dn_rise)}]
-    if {!($overlap > 0)} {
-        fail on_time "UP and DN do not overlap (UP $up_rise to $up_fall s, DN $dn_rise to $dn_fall s)"
+    return [overlap $up_rise $up_fall $dn_rise $dn_fall]
+}
+
+proc jitter_noise::overlap {up_rise up_fall dn_rise dn_fall} {
+    foreach name {up_rise up_fall dn_rise dn_fall} {
+        set $name [measure::to_double overlap $name [set $name]]
     }
-    return $overlap
+    set result [expr {min($up_fall, $dn_fall) - max($up_rise, $dn_rise)}]
+    if {!($result > 0)} {
+        fail overlap "UP and DN do not overlap (UP $up_rise to $up_fall s, DN $dn_rise to $dn_fall s)"
+    }
+    return $result
 }
 
 # The pump's output current noise with UP and DN both on and vctrl held. The
@@ -721,8 +734,10 @@ proc jitter_noise::reference_times {integral flicker slope} {
 }
 
 # refrx from its 50 ohm source into the mux and the PFD, as the core wires it,
-# with the mux in its injected state. The input is held where the output
-# crosses half supply, found by two .dc sweeps. The rising output edge's
+# with the mux in its injected state. The PFD's latches need gmin stepping at
+# every .dc point at ff and -40 C, so ref carries the PFD's input gate pair in
+# its place. The input is held where the output crosses half supply, found by
+# two .dc sweeps. The rising output edge's
 # slope is taken between 45 and 55% of the supply in a transient with 200 ps
 # input edges (10 to 90%).
 proc jitter_noise::reference {setup folder vdd} {
@@ -735,9 +750,11 @@ proc jitter_noise::reference {setup folder vdd} {
         "xrx ref_in ref vdd 0 refrx" \
         "cw_ref ref 0 3f" \
         "* LOADS" \
-        "vsel sel 0 $vdd" "vselb selb 0 0" "vfb fb 0 0" "vgate gate 0 $vdd" \
+        "vsel sel 0 $vdd" "vselb selb 0 0" "vfb fb 0 0" \
         "xmux ref fb sel selb mux vdd 0 injmux" \
-        "xpfd ref fb gate up upb dn dnb early win vdd 0 pfd" \
+        "xp_pfd pfd_input ref vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1.2" \
+        "xn_pfd pfd_input ref pfd_stack 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1.2" \
+        "xn_pfd_stack pfd_stack vdd 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1.2" \
         "cw_mux mux 0 3f"
     lappend lines {*}[control] \
         "tran 1p 2.5n 0 1p" \

@@ -961,7 +961,8 @@ proc jitter_bench::main {} {
     puts [format "band search at vpre %.4f V: %s MHz, band %d for N = %d" $vpre \
         [join [lmap value [dict values $tops] {format %.1f [expr {$value / 1e6}]}] " "] $band $ratio]
     puts [format "band %d: %s MHz at %s V, vctrl %.4f V for %.0f MHz" $band \
-        [join [lmap value $frequencies {format %.1f [expr {$value / 1e6}]}] " "] [join $levels " "] $vlock [expr {$target / 1e6}]]
+        [join [lmap value $frequencies {format %.1f [expr {$value / 1e6}]}] " "] \
+        [join [lmap level $levels {format %.4f $level}] " "] $vlock [expr {$target / 1e6}]]
 
     # The ring on its cells at the lock point, which also gives the loads of
     # the kick and sensitivity decks there.
@@ -991,6 +992,8 @@ proc jitter_bench::main {} {
     set kp [sensitivity $period [dict get $periods vbp_up] [dict get $periods vbp_down] $bias_step]
     set kn [sensitivity $period [dict get $periods vbn_up] [dict get $periods vbn_down] $bias_step]
     set kt [expr {-$period * ($kp * $dvbp + $kn * $dvbn)}]
+    puts [format "ring on ideal vbn %.4f V and vbp %.4f V: period %.2f ps, %+.2f%% against the ring on dlbias" \
+        $vbn $vbp [expr {$period * 1e12}] [expr {100.0 * ($period * $loaded - 1.0)}]]
 
     # PHASES
     # The nominal copy's nodes at each kick phase of one settled cycle, and

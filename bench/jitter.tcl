@@ -792,7 +792,9 @@ proc jitter_bench::run_budget {path} {
     if {![file isfile $script]} {
         fail run_budget "no budget script $script"
     }
-    if {[catch {exec python3 $script $path 2>@1} text]} {
+    # The phase noise table by source goes beside the budget file, for the plot.
+    set table [file join [file dirname $path] phase_noise.txt]
+    if {[catch {exec python3 $script $path --psd $table 2>@1} text]} {
         fail run_budget "the budget script failed on $path: $text"
     }
     return [list $text [budget_figures $text]]

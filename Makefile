@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 JOBS ?= $(shell nproc)
 export TMPDIR := /tmp
 
-.PHONY: all netlists layout layout-plot unit test signoff model swap clean flow
+.PHONY: all netlists layout layout-plot unit test signoff model swap clean flow loop-ratios
 
 # MAIN JOB
 # The whole transistor loop at the typical corner, N = 8, from the presets
@@ -58,6 +58,11 @@ signoff: netlists layout osdi build/cosim/phemul_ctrl_cosim.so
 	done; exit $$status
 
 test: unit signoff
+
+# The loop bench's N = 5, 6 and 7 at ss and ff, which sign-off leaves out. Logs go
+# to build/loop-ratios, and the exit status is 0 when every run locks.
+loop-ratios: netlists layout osdi build/cosim/phemul_ctrl_cosim.so
+	tclsh tcl/loop_ratios.tcl
 
 clean:
 	rm -rf build

@@ -24,7 +24,8 @@ namespace eval mdll {
     variable cycles 40                   ;# reference cycles of the closed loop after start (G is about 0.13 at ss)
     variable ring_steps 50               ;# time steps a ring cycle while measuring frequency
     variable loop_steps 200              ;# and in the closed loop
-    variable ratios {8 5}
+    variable ratios {8 5}                ;# at tt
+    variable other_ratios {8}            ;# at every other corner
     variable tbegin 21.5e-9              ;# start, as the loop deck launches it
     variable model_step 5e-12            ;# largest time step of the model's run
     variable model_levels {0.6 0.8 1.0 1.2}    ;# the model's curve points
@@ -691,14 +692,75 @@ proc mdll::one {n {compare 0}} {
     }
 }
 
+# RATIOS OF A RUN
+# PHEMUL_LOOP_RATIOS replaces the corner's list. Only make loop-ratios sets
+# it, to run the ratios that sign-off leaves out.
+
+proc mdll::run_ratios {corner args} {
+    variable ratios
+    variable other_ratios
+    if {[llength $args] == 0} {
+        return [expr {$corner eq "tt" ? $ratios : $other_ratios}]
+    }
+    set requested [lindex $args 0]
+    if {[catch {llength $requested} count] || $count == 0} {
+        error "loop bench: PHEMUL_LOOP_RATIOS \"$requested\" is not a list of ratios"
+    }
+    set chosen {}
+    foreach n $requested {
+        if {![regexp {^[5-8]$} $n]} {
+            error "loop bench: ratio \"$n\" in PHEMUL_LOOP_RATIOS is not 5, 6, 7 or 8"
+        }
+        if {$n in $chosen} {
+            error "loop bench: ratio $n is repeated in PHEMUL_LOOP_RATIOS"
+        }
+        lappend chosen $n
+    }
+    return $chosen
+}
+
+# Each row's figure over the ratios run, from each ratio's figures. The power
+# row reads the power at N = 8 (800 MHz), so a run without N = 8 has none.
+proc mdll::worst {figures ratios} {
+    if {[llength $ratios] == 0} {
+        error "loop bench: no ratios"
+    }
+    foreach n $ratios {
+        foreach name {lock_error_ps start_error_ps dj_pp_ps power_mw agreement_pct logic_lock lock_compares} {
+            if {![dict exists $figures $n $name] || ![regexp $measure::number_pattern [dict get $figures $n $name]]} {
+                error "loop bench: no $name for N = $n"
+            }
+        }
+    }
+    set values {}
+    foreach name {lock_error_ps start_error_ps dj_pp_ps agreement_pct logic_lock lock_compares} {
+        dict set values $name [lmap n $ratios {dict get $figures $n $name}]
+    }
+    set result [dict create \
+        lock_error_ps [tcl::mathfunc::max {*}[dict get $values lock_error_ps]] \
+        start_error_ps [tcl::mathfunc::min {*}[dict get $values start_error_ps]] \
+        dj_pp_ps [tcl::mathfunc::max {*}[dict get $values dj_pp_ps]]]
+    if {8 in $ratios} {
+        dict set result power_mw [dict get $figures 8 power_mw]
+    }
+    dict set result logic_lock [tcl::mathfunc::min {*}[dict get $values logic_lock]]
+    dict set result lock_compares [tcl::mathfunc::max {*}[dict get $values lock_compares]]
+    dict set result agreement_pct [tcl::mathfunc::max {*}[dict get $values agreement_pct]]
+    return $result
+}
+
 # MAIN
 # Each ratio runs in a process of its own, each in a folder of its own, so
-# the two loops run side by side. Each also runs the model of its loop, which
+# the loops run side by side. Each also runs the model of its loop, which
 # needs the model's OSDI library.
 
 proc mdll::main {} {
-    variable ratios
     variable root
+    if {[info exists ::env(PHEMUL_LOOP_RATIOS)]} {
+        set ratios [run_ratios [setting CORNER] $::env(PHEMUL_LOOP_RATIOS)]
+    } else {
+        set ratios [run_ratios [setting CORNER]]
+    }
     if {![file isfile [file join $root build osdi phemul.osdi]]} {
         error "loop bench: no build/osdi/phemul.osdi for the model (make osdi builds it)"
     }
@@ -733,27 +795,20 @@ proc mdll::main {} {
         error [join $failed \n]
     }
 
-    foreach n $ratios {
-        foreach name {lock_error_ps start_error_ps dj_pp_ps power_mw agreement_pct logic_lock lock_compares} {
-            if {![dict exists $figures $n $name] || ![string is double -strict [dict get $figures $n $name]]} {
-                error "loop bench: no $name for N = $n"
-            }
-        }
+    set worst [worst $figures $ratios]
+    puts [format "lock_error_ps = %.3f" [dict get $worst lock_error_ps]]
+    puts [format "start_error_ps = %.3f" [dict get $worst start_error_ps]]
+    puts [format "dj_pp_ps = %.3f" [dict get $worst dj_pp_ps]]
+    if {[dict exists $worst power_mw]} {
+        puts [format "power_mw = %.4f" [dict get $worst power_mw]]
     }
-    set lock [tcl::mathfunc::max {*}[lmap n $ratios {dict get $figures $n lock_error_ps}]]
-    set start [tcl::mathfunc::min {*}[lmap n $ratios {dict get $figures $n start_error_ps}]]
-    set spread [tcl::mathfunc::max {*}[lmap n $ratios {dict get $figures $n dj_pp_ps}]]
-    puts [format "lock_error_ps = %.3f" $lock]
-    puts [format "start_error_ps = %.3f" $start]
-    puts [format "dj_pp_ps = %.3f" $spread]
-    puts [format "power_mw = %.4f" [dict get $figures 8 power_mw]]
-    # lock asserted by the logic at the end of both runs, and the most compares it took
-    puts [format "logic_lock = %d" [tcl::mathfunc::min {*}[lmap n $ratios {dict get $figures $n logic_lock}]]]
-    puts [format "lock_compares = %d" [tcl::mathfunc::max {*}[lmap n $ratios {dict get $figures $n lock_compares}]]]
+    # lock asserted by the logic at the end of every run, and the most compares it took
+    puts [format "logic_lock = %d" [dict get $worst logic_lock]]
+    puts [format "lock_compares = %d" [dict get $worst lock_compares]]
     foreach n $ratios {
         puts [format "agreement_n%d_pct = %.3f" $n [dict get $figures $n agreement_pct]]
     }
-    puts [format "agreement_pct = %.3f" [tcl::mathfunc::max {*}[lmap n $ratios {dict get $figures $n agreement_pct}]]]
+    puts [format "agreement_pct = %.3f" [dict get $worst agreement_pct]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -369,3 +369,73 @@ test wake_table_rises_by_column {
     expect_error {test_mdll::with_supply {mdll::table_rises $path {first c}}} {*no column c*}
     expect_error {test_mdll::with_supply {mdll::table_rises [file join $folder missing.txt] {first a}}} {*no such file*}
 }
+
+# RATIOS OF A RUN
+
+test loop_ratios_by_corner {
+    expect_equal [mdll::run_ratios tt] {8 5}
+    expect_equal [mdll::run_ratios ss] {8}
+    expect_equal [mdll::run_ratios ff] {8}
+}
+
+test loop_ratios_requested {
+    expect_equal [mdll::run_ratios ss "5 6 7"] {5 6 7}
+    expect_equal [mdll::run_ratios tt " 7  5 "] {7 5}
+    expect_equal [mdll::run_ratios ff 8] {8}
+}
+
+test loop_ratios_requested_refuse_bad_lists {
+    expect_error {mdll::run_ratios ss ""} {*not a list of ratios*}
+    expect_error {mdll::run_ratios ss "5 \{6"} {*not a list of ratios*}
+    expect_error {mdll::run_ratios ss "4 5"} {*ratio "4"*}
+    expect_error {mdll::run_ratios ss "5 9"} {*ratio "9"*}
+    expect_error {mdll::run_ratios ss "5,6"} {*ratio "5,6"*}
+    expect_error {mdll::run_ratios ss "05"} {*ratio "05"*}
+    expect_error {mdll::run_ratios ss "6.0"} {*ratio "6.0"*}
+    expect_error {mdll::run_ratios ss "5 6 5"} {*5 is repeated*}
+}
+
+# WORST OVER THE RATIOS
+
+namespace eval test_mdll {}
+
+proc test_mdll::ratio {lock start spread power agreement logic compares} {
+    return [dict create lock_error_ps $lock start_error_ps $start dj_pp_ps $spread power_mw $power \
+        agreement_pct $agreement logic_lock $logic lock_compares $compares]
+}
+
+test loop_worst_over_both_ratios {
+    # N = 8 worse in lock, start and compares, N = 5 in spread, agreement and logic lock
+    set first [test_mdll::ratio 8.01 359.1 19.2 5.09 10.4 1 14]
+    set second [test_mdll::ratio 5.26 412.0 22.97 3.81 14.2 0 9]
+    set expected {lock_error_ps 8.01 start_error_ps 359.1 dj_pp_ps 22.97 power_mw 5.09 logic_lock 0 lock_compares 14 agreement_pct 14.2}
+    expect_equal [mdll::worst [dict create 8 $first 5 $second] {8 5}] $expected
+    expect_equal [mdll::worst [dict create 5 $second 8 $first] {5 8}] $expected
+
+    # the same values swapped between the ratios: only power stays with N = 8
+    set expected {lock_error_ps 8.01 start_error_ps 359.1 dj_pp_ps 22.97 power_mw 3.81 logic_lock 0 lock_compares 14 agreement_pct 14.2}
+    expect_equal [mdll::worst [dict create 8 $second 5 $first] {8 5}] $expected
+}
+
+test loop_worst_of_one_ratio {
+    set alone [test_mdll::ratio 7.5 380.0 21.0 5.02 11.0 1 12]
+    expect_equal [mdll::worst [dict create 8 $alone] {8}] \
+        {lock_error_ps 7.5 start_error_ps 380.0 dj_pp_ps 21.0 power_mw 5.02 logic_lock 1 lock_compares 12 agreement_pct 11.0}
+}
+
+test loop_worst_without_n8_has_no_power {
+    set figures [dict create 5 [test_mdll::ratio 6.2 402.5 24.3 3.95 12.75 1 11] \
+        6 [test_mdll::ratio 9.87 355.0 18.6 4.41 8.5 1 14] 7 [test_mdll::ratio 4.02 310.7 27.9 4.88 17.1 1 40]]
+    set worst [mdll::worst $figures {5 6 7}]
+    expect_equal [dict exists $worst power_mw] 0
+    expect_equal $worst {lock_error_ps 9.87 start_error_ps 310.7 dj_pp_ps 27.9 logic_lock 1 lock_compares 40 agreement_pct 17.1}
+}
+
+test loop_worst_refuses_missing_or_garbled {
+    set good [test_mdll::ratio 7.5 380.0 21.0 5.02 11.0 1 12]
+    expect_error {mdll::worst [dict create 8 $good] {8 5}} {*no lock_error_ps for N = 5*}
+    expect_error {mdll::worst [dict create 8 [dict remove $good agreement_pct]] {8}} {*no agreement_pct for N = 8*}
+    expect_error {mdll::worst [dict create 8 [dict replace $good dj_pp_ps --]] {8}} {*no dj_pp_ps for N = 8*}
+    expect_error {mdll::worst [dict create 8 [dict replace $good lock_error_ps nan]] {8}} {*no lock_error_ps for N = 8*}
+    expect_error {mdll::worst [dict create 8 $good] {}} {*no ratios*}
+}

@@ -78,7 +78,7 @@ proc loop_ratios::summary {results ratios} {
         }
         foreach n $ratios {
             set figures [dict get $result figures $n]
-            lappend lines [format "%-6s %-3s %14.3f %15.3f %9.3f %14.3f %11d %14d %7d" $corner $n \
+            lappend lines [format "%-6s %-3s %14s %15s %9s %14s %11s %14s %7s" $corner $n \
                 {*}[lmap name $names {dict get $figures $name}]]
             if {![locked $figures]} {
                 set passed 0

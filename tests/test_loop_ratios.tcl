@@ -53,7 +53,7 @@ test loop_ratios_summary_passes_when_every_run_locked {
         ff [dict create figures [dict create 5 $good 6 $good] rows {}]]
     lassign [loop_ratios::summary $results {5 6}] passed text
     expect_equal $passed 1
-    expect_equal [regexp -all -line {^ss +5 +6\.210 +402\.500 +24\.300 +12\.750 +1 +11 +1$} $text] 1
+    expect_equal [regexp -all -line {^ss +5 +6\.21 +402\.5 +24\.3 +12\.75 +1 +11 +1$} $text] 1
     expect_equal [regexp -all -line {^ff +6 } $text] 1
     expect_equal [regexp -line {^ss: 31\.0 CPU-minutes, 12\.4 minutes wall$} $text] 1
     expect_equal [regexp -line {^ss: row power, not measured$} $text] 1

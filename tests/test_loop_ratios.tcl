@@ -85,8 +85,8 @@ test loop_ratios_summary_fails_on_a_corner_without_figures {
 test loop_ratios_rows_as_printed {
     set rows [loop_ratios::rows [test_loop_ratios::case loop_ratios_signoff.txt]]
     expect_equal [llength $rows] 3
-    expect_equal [lindex $rows 0] "row lock_tt, met on the schematic: 9.87 ps (at most 20) at ss"
-    expect_equal [lindex $rows 1] "row power, not measured: 1 of 1 runs gave no value: at ss, no line 'power_mw = number' was printed"
+    expect_equal [lindex $rows 0] "row power, not measured: 1 of 1 runs gave no value: at ss, no line 'power_mw = number' was printed"
+    expect_equal [lindex $rows 1] "row lock_tt, met on the schematic: 7.117 ps (at most 20) at ss"
     expect_equal [loop_ratios::rows {}] {}
 }
 

@@ -3,6 +3,7 @@ buffer bench: free-running delay line into clkbuf and the 100 fF serializer cloc
 .include $ROOT/spice/delay_line.spice
 
 .param vctrl_set=0.9 b2=0 b1=0 b0=0
+.csparam mismatch_sample={MC_MM_SWITCH}
 .param gate_start=0 gate_high=1 gate_period=2
 
 * SUPPLY
@@ -101,8 +102,24 @@ meas tran estimate_last when v(fb)=$&half rise=8
 let period = (estimate_last - estimate_first)/4
 
 * BANDS AT MID WINDOW
+* A mismatch sample runs band 0 and band 7 alone, the ends of the tuning
+* range, and stops there. Its band 7 takes the step from an estimate of band 6,
+* because a step from its own period moves the duty by up to 0.2 point.
 let band = 0
 while band < 8
+  if mismatch_sample > 0
+    if band = 1
+      let band = 7
+      alterparam b2 = 1
+      alterparam b1 = 1
+      alterparam b0 = 0
+      reset
+      tran 20p 40n 0 20p
+      meas tran band6_estimate_first when v(fb)=$&half rise=4
+      meas tran band6_estimate_last when v(fb)=$&half rise=8
+      let period = (band6_estimate_last - band6_estimate_first)/4
+    end
+  end
   let bit2 = floor(band/4)
   let bit1 = floor(band/2) - 2*bit2
   let bit0 = band - 2*floor(band/2)
@@ -123,6 +140,8 @@ while band < 8
   let freq[band] = 1/period
   let band = band + 1
 end
+
+if mismatch_sample = 0
 
 * NEAREST 800 MHZ
 * The band nearest the target at mid window is run once more at the window end
@@ -193,6 +212,7 @@ let tstep = period/50
 let tstop = gate_delay + 16*gate_time
 tran $&tstep $&tstop 0 $&tstep
 wrdata clk_gate.txt v(clk_out) v(fb) v(clk_en)
+end
 .endc
 
 .end

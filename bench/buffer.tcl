@@ -2,6 +2,7 @@ source [file join [file dirname [info script]] .. tcl measure.tcl]
 
 namespace eval buffer {
     variable runs {clk_b0 clk_b1 clk_b2 clk_b3 clk_b4 clk_b5 clk_b6 clk_b7 clk_f800}
+    variable sample_runs {clk_b0 clk_b7}    ;# the ends of the tuning range, in a mismatch sample
     variable least_cycles 10
     variable gate_run clk_gate
     variable gate_windows 8     ;# en high windows in the gate run
@@ -34,11 +35,24 @@ proc buffer::duty_of {table name level} {
     return [measure::duty $rises $falls]
 }
 
-# Returns the largest |duty - 50| of clk_out and the largest change of duty
-# from fb to clk_out, over every run, each in percent, then the duties of
-# each run.
-proc buffer::duty_errors {folder vdd} {
+# A mismatch sample has a seed and the nominal run has none. The deck tells
+# them apart by its mismatch switch and runs the same bands.
+proc buffer::runs_of {seed} {
     variable runs
+    variable sample_runs
+    if {$seed eq {}} {
+        return $runs
+    }
+    if {![string is integer -strict $seed]} {
+        error "buffer: seed \"$seed\" is not an integer"
+    }
+    return $sample_runs
+}
+
+# Returns the largest |duty - 50| of clk_out and the largest change of duty
+# from fb to clk_out, over the given runs, each in percent, then the duties
+# of each run.
+proc buffer::duty_errors {folder vdd runs} {
     set level [expr {$vdd / 2.0}]
     set worst_output {}
     set worst_added {}
@@ -223,19 +237,23 @@ proc buffer::gate_pulses {table vdd} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    foreach name {SIGNOFF_DIR SIGNOFF_VDD} {
+    foreach name {SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_SEED} {
         if {![info exists env($name)]} {
             puts stderr "buffer: $name is not set"
             exit 1
         }
     }
     set vdd [measure::to_double buffer vdd $env(SIGNOFF_VDD)]
-    lassign [buffer::duty_errors $env(SIGNOFF_DIR) $vdd] output added duties
+    set runs [buffer::runs_of $env(SIGNOFF_SEED)]
+    lassign [buffer::duty_errors $env(SIGNOFF_DIR) $vdd $runs] output added duties
     dict for {run pair} $duties {
         puts [format "%s: fb duty %.2f %%, clk_out duty %.2f %%" $run {*}$pair]
     }
     puts [format "duty_error_pct = %.3f" $output]
     puts [format "buffer_duty_added_pct = %.3f" $added]
+    if {$env(SIGNOFF_SEED) ne {}} {
+        exit 0
+    }
 
     set gate_table [measure::read_table [file join $env(SIGNOFF_DIR) $buffer::gate_run.txt]]
     lassign [buffer::gate_pulses $gate_table $vdd] high low

@@ -33,12 +33,15 @@ proc test_buffer::write_clock {path output_duty input_duty {cycles 40}} {
 }
 
 # One run file per band and one at 800 MHz, with the given clk_out and fb duties.
-proc test_buffer::folder_with {duties {input_duties {}}} {
+proc test_buffer::folder_with {duties {input_duties {}} {runs {}}} {
+    if {$runs eq {}} {
+        set runs $::buffer::runs
+    }
     variable count
     set folder [file join $::repository build tests buffer [pid]_[incr count]]
     file delete -force $folder
     file mkdir $folder
-    foreach run $::buffer::runs duty $duties input $input_duties {
+    foreach run $runs duty $duties input $input_duties {
         if {$input eq {}} {
             set input $duty
         }
@@ -49,21 +52,21 @@ proc test_buffer::folder_with {duties {input_duties {}}} {
 
 test buffer_duty_known_answer {
     set folder [test_buffer::folder_with {50 50 50 50 40 50 50 50 50}]
-    lassign [buffer::duty_errors $folder 1.8] output added
+    lassign [buffer::duty_errors $folder 1.8 $::buffer::runs] output added
     expect_close $output 10.0 0.2
     set table [measure::read_table [file join $folder clk_b4.txt]]
     expect_close [buffer::duty_of $table v(clk_out) 0.9] 40.0 0.2
 }
 
 test buffer_duty_added_by_buffer {
-    lassign [buffer::duty_errors [test_buffer::folder_with {50 50 50 50 50 50 50 50 50} {50 50 50 50 50 50 47 50 50}] 1.8] output added
+    lassign [buffer::duty_errors [test_buffer::folder_with {50 50 50 50 50 50 50 50 50} {50 50 50 50 50 50 47 50 50}] 1.8 $::buffer::runs] output added
     expect_close $added 3.0 0.2
     expect_close $output 0.0 0.2
 }
 
 test buffer_duty_worst_last_and_first {
-    lassign [buffer::duty_errors [test_buffer::folder_with {47 50 50 50 50 50 50 50 56}] 1.8] first
-    lassign [buffer::duty_errors [test_buffer::folder_with {56 50 50 50 50 50 50 50 47}] 1.8] second
+    lassign [buffer::duty_errors [test_buffer::folder_with {47 50 50 50 50 50 50 50 56}] 1.8 $::buffer::runs] first
+    lassign [buffer::duty_errors [test_buffer::folder_with {56 50 50 50 50 50 50 50 47}] 1.8 $::buffer::runs] second
     expect_close $first 6.0 0.2
     expect_close $second 6.0 0.2
 }
@@ -71,7 +74,7 @@ test buffer_duty_worst_last_and_first {
 test buffer_missing_run_fails {
     set folder [test_buffer::folder_with {50 50 50 50 50 50 50 50 50}]
     file delete [file join $folder clk_b3.txt]
-    expect_error {buffer::duty_errors $folder 1.8} {measure::read_table:*}
+    expect_error {buffer::duty_errors $folder 1.8 $::buffer::runs} {measure::read_table:*}
 }
 
 test buffer_garbled_line_fails {
@@ -79,13 +82,41 @@ test buffer_garbled_line_fails {
     set channel [open [file join $folder clk_b5.txt] a]
     puts $channel "1e-7 garbled 0"
     close $channel
-    expect_error {buffer::duty_errors $folder 1.8} {measure::*}
+    expect_error {buffer::duty_errors $folder 1.8 $::buffer::runs} {measure::*}
 }
 
 test buffer_too_few_cycles_fails {
     set folder [test_buffer::folder_with {50 50 50 50 50 50 50 50 50}]
     test_buffer::write_clock [file join $folder clk_f800.txt] 50 50 12
-    expect_error {buffer::duty_errors $folder 1.8} {buffer:*}
+    expect_error {buffer::duty_errors $folder 1.8 $::buffer::runs} {buffer:*}
+}
+
+# MISMATCH SAMPLES
+
+test buffer_runs_by_seed {
+    expect_equal [buffer::runs_of {}] $::buffer::runs
+    expect_equal [buffer::runs_of 5] {clk_b0 clk_b7}
+    expect_error {buffer::runs_of x5} {buffer: seed*}
+}
+
+# Only the end bands are written, as in a sample, so the nominal list fails.
+test buffer_sample_reads_end_bands {
+    set folder [test_buffer::folder_with {53 46.5} {} {clk_b0 clk_b7}]
+    lassign [buffer::duty_errors $folder 1.8 [buffer::runs_of 3]] output
+    expect_close $output 3.5 0.2
+    expect_error {buffer::duty_errors $folder 1.8 [buffer::runs_of {}]} {measure::read_table:*}
+}
+
+test buffer_sample_worst_band_either_end {
+    lassign [buffer::duty_errors [test_buffer::folder_with {47 54} {} {clk_b0 clk_b7}] 1.8 [buffer::runs_of 1]] first
+    lassign [buffer::duty_errors [test_buffer::folder_with {54 47} {} {clk_b0 clk_b7}] 1.8 [buffer::runs_of 1]] second
+    expect_close $first 4.0 0.2
+    expect_close $second 4.0 0.2
+}
+
+test buffer_sample_missing_band_fails {
+    set folder [test_buffer::folder_with {50} {} {clk_b0}]
+    expect_error {buffer::duty_errors $folder 1.8 [buffer::runs_of 2]} {measure::read_table:*}
 }
 
 # GATE

@@ -55,6 +55,11 @@ set wr_vecnames
 save v(ref) v(fb) v(mux) v(sel) v(selb) v(gate) v(start)
 let half = supply/2
 
+* The search runs read the fifth fb rise. In the slowest trial (band 4 at
+* 1.2 V, N = 8, ss) it comes 6.8 target periods into the run, and two of that
+* ring's cycles later is 10.
+let search_cycles = 10
+
 * The sources are altered in place, because a reset would read the models again.
 foreach count 8 5
 
@@ -85,7 +90,7 @@ foreach count 8 5
     let level = bit0*supply
     alter vb0 dc = $&level
     alter vvctrl dc = 1.2
-    let tstop = 14/target
+    let tstop = search_cycles/target
     tran 20p $&tstop 0 20p
     meas tran early when v(fb)=$&half rise=3
     meas tran late when v(fb)=$&half rise=5
@@ -103,7 +108,7 @@ foreach count 8 5
     alter vb2 dc = $&level
     alter vb1 dc = $&level
     alter vb0 dc = $&level
-    let tstop = 14/target
+    let tstop = search_cycles/target
     tran 20p $&tstop 0 20p
     meas tran early when v(fb)=$&half rise=3
     meas tran late when v(fb)=$&half rise=5
@@ -137,7 +142,7 @@ foreach count 8 5
     while step < 5
       let middle = (low + high)/2
       alter vvctrl dc = $&middle
-      let tstop = 14/target
+      let tstop = search_cycles/target
       tran 20p $&tstop 0 20p
       meas tran early when v(fb)=$&half rise=3
       meas tran late when v(fb)=$&half rise=5

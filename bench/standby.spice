@@ -88,6 +88,11 @@ set wr_vecnames
 let half = supply/2
 let target = 800e6
 
+* The search runs read the fifth fb rise. In the slowest trial (band 4 at
+* 1.2 V) it comes 7.1 target periods into the run, and two of that ring's
+* cycles later is 9.5.
+let search_cycles = 10
+
 * BAND
 * Binary search for the slowest band whose top of window still reaches
 * N x 100 MHz, with the ring free and nothing injected.
@@ -104,7 +109,7 @@ foreach bit 4 2 1
   let level = bit0*supply
   alter vb0 dc = $&level
   alter vvctrl dc = 1.2
-  let tstop = 14/target
+  let tstop = search_cycles/target
   tran 20p $&tstop 0 20p
   meas tran early when v(xcore.fb)=$&half rise=3
   meas tran late when v(xcore.fb)=$&half rise=5
@@ -134,7 +139,7 @@ let step = 0
 while step < 5
   let middle = (low + high)/2
   alter vvctrl dc = $&middle
-  let tstop = 14/target
+  let tstop = search_cycles/target
   tran 20p $&tstop 0 20p
   meas tran early when v(xcore.fb)=$&half rise=3
   meas tran late when v(xcore.fb)=$&half rise=5
@@ -171,8 +176,11 @@ alterparam vctrl_set = $&high
 alterparam vctrl_hold = 1e12
 alterparam sequence = 1
 reset
+* The last edge read is the ring's selected edge at the second reference edge
+* after the exit's start (251 ns), and the run stops two ring cycles later.
 let tstep = period/50
-tran $&tstep 265n 0 $&tstep
+let tstop = 251.2e-9 + 2*period
+tran $&tstep $&tstop 0 $&tstep
 let ref = v(xcore.ref)
 let fb = v(xcore.fb)
 let sel = v(xcore.sel)

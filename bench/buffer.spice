@@ -104,7 +104,8 @@ let period = (estimate_last - estimate_first)/4
 * BANDS AT MID WINDOW
 * A mismatch sample runs band 0 and band 7 alone, the ends of the tuning
 * range, and stops there. Its band 7 takes the step from an estimate of band 6,
-* because a step from its own period moves the duty by up to 0.2 point.
+* near the nominal run's step, because the duty moves with the step (by 0.17
+* point in sample 1 with a step from band 7's own period).
 let band = 0
 while band < 8
   if mismatch_sample > 0
@@ -141,6 +142,7 @@ while band < 8
   let band = band + 1
 end
 
+* Only the nominal run goes on to the point nearest 800 MHz and the gate run.
 if mismatch_sample = 0
 
 * NEAREST 800 MHZ

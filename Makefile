@@ -62,6 +62,17 @@ test: unit signoff
 clean:
 	rm -rf build
 
+# SUPPLY RIPPLE
+# The whole transistor loop at N = 8, started in lock, with 20 mV peak to peak
+# at 1 MHz on its supply (about 35 CPU-minutes a corner, outside CI). The
+# corners run side by side, and their logs stay in build/ripple.
+RIPPLE_CORNERS ?= tt ff
+
+.PHONY: ripple
+
+ripple: netlists layout osdi build/cosim/phemul_ctrl_cosim.so
+	tclsh bench/ripple.tcl -corners "$(RIPPLE_CORNERS)"
+
 # LOGIC
 # The .so is built in its own folder because vlnggen stops when an inputs.h
 # from an earlier build sits in the current folder.

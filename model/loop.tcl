@@ -115,6 +115,8 @@ proc loop::ring_settle {fb_rises t_start tolerance} {
 # transistors comes from its schematic netlist, the rest from model/cells, and
 # the kit's models of the setup's corner are added when a cell is a transistor
 # one.
+# A setup key supply replaces the value of the deck's Vdd source (for
+# example a sin() around {vdd}); without it the deck keeps its DC supply.
 proc loop::write_deck {folder transistors params {setup {}}} {
     variable root
     variable cells
@@ -171,8 +173,17 @@ proc loop::write_deck {folder transistors params {setup {}}} {
         }
         lappend output ".temp [dict get $setup temperature]"
     }
+    set supply [expr {[dict exists $setup supply] ? [string trim [dict get $setup supply]] : {}}]
+    if {[dict exists $setup supply] && $supply eq {}} {
+        error "loop::write_deck: the supply is empty"
+    }
+    set supplied 0
     set seen {}
     foreach line [lrange $lines 1 end] {
+        if {$supply ne {} && [regexp {^Vdd\s+vdd\s+0\s} $line]} {
+            set line "Vdd vdd 0 $supply"
+            incr supplied
+        }
         if {$logic ne {}} {
             # The logic drives the codes, start, pump_en, clk_en and stop in place
             # of the deck's sources, and its vectors go into the written data.
@@ -206,6 +217,9 @@ proc loop::write_deck {folder transistors params {setup {}}} {
         if {$name ni $seen} {
             error "loop::write_deck: the deck has no parameter $name"
         }
+    }
+    if {$supply ne {} && $supplied != 1} {
+        error "loop::write_deck: the deck has $supplied Vdd sources for the supply, expected one"
     }
 
     file mkdir $folder

@@ -215,6 +215,9 @@ proc ripple::one {settle cycles} {
     for {set k 0} {$k <= $tcycles + 3} {incr k} {
         lappend refs [expr {$ref_first + $k * $tref}]
     }
+    # The clk_out rises are read, as the serializer sees them, so the clock
+    # buffer's own supply sensitivity is counted with the ring's. The grid is
+    # the ideal reference source's, not the received reference.
     lassign [window_bounds $refs $start $cycles] k0 begin stop
     set window [window_table [file join $run loop.txt] $vdd $begin $stop]
     set edges [dict get $window edges]

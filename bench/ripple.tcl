@@ -252,7 +252,7 @@ proc ripple::one {settle cycles} {
 
 # ALL CORNERS
 # Each corner runs as signoff sim of the bench in a folder of its own under
-# build/ripple, side by side. signoff's own output goes to the corner's log.
+# build/BENCH, side by side. signoff's own output goes to the corner's log.
 # The bench's output stays in the run's command.log, whose stage lines are
 # echoed as they appear and whose figures make the summary.
 
@@ -303,7 +303,7 @@ proc ripple::main {corners bench} {
     if {[llength $corners] == 0} {
         error "ripple: no corners given"
     }
-    set folder [file join $root build ripple]
+    set folder [file join $root build $bench]
     file mkdir $folder
     variable progress {}
     variable echoed {}
@@ -329,8 +329,8 @@ proc ripple::main {corners bench} {
     echo_stages
 
     # summary
-    set names {ripple_mhz sj_pp_ps raw_pp_ps pattern_pp_ps edges ring_dev_pp_pct vctrl_pp_mv band trim vlock stayed_locked}
-    set layout "%-6s %10s %8s %9s %13s %5s %15s %11s %4s %4s %6s %13s"
+    set names {ripple_mv_pp ripple_mhz sj_pp_ps raw_pp_ps pattern_pp_ps edges ring_dev_pp_pct vctrl_pp_mv band trim vlock stayed_locked}
+    set layout "%-6s %12s %10s %8s %9s %13s %5s %15s %11s %4s %4s %6s %13s"
     set failed 0
     set rows [list [format $layout corner {*}$names]]
     foreach corner $corners {
@@ -362,7 +362,7 @@ proc ripple::main {corners bench} {
         }
         lappend rows [format $layout $corner {*}[lmap name $names {dict get $figures $name}]]
     }
-    puts "ripple summary, N = $::ripple::n, [format %g [expr {$::ripple::ripple_pp * 1e3}]] mV peak to peak on the supply:"
+    puts "ripple summary, N = $::ripple::n, bench $bench:"
     puts [join $rows \n]
     return $failed
 }
@@ -376,10 +376,11 @@ if {[info exists argv0] && [file normalize $argv0] eq $ripple_script} {
         switch -- $option {
             -settle { set settle $value }
             -cycles { set cycles $value }
+            -ripple_mv { set ripple::ripple_pp [expr {$value * 1e-3}] }
             -corners { set corners $value }
             -bench { set bench $value }
             default {
-                puts stderr "ripple: unknown option $option (-settle, -cycles, -corners, -bench)"
+                puts stderr "ripple: unknown option $option (-settle, -cycles, -ripple_mv, -corners, -bench)"
                 exit 2
             }
         }

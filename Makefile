@@ -65,8 +65,10 @@ clean:
 # SUPPLY RIPPLE
 # The whole transistor loop at N = 8, started in lock, with 20 mV peak to peak
 # at 1 MHz on its supply (about 35 CPU-minutes a corner, outside CI). The
-# corners run side by side, and their logs stay in build/ripple.
-RIPPLE_CORNERS ?= tt ff
+# corners run side by side, and their logs stay in build/ripple. ff has the
+# ring's largest supply drift, but ss has the lowest loop gain and the most
+# jitter, so every corner is run.
+RIPPLE_CORNERS ?= tt ss ff
 
 .PHONY: ripple
 

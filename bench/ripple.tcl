@@ -184,8 +184,8 @@ proc ripple::one {settle cycles} {
     lassign [mdll::preset $folder $n $band $vpre_period $vpre] vfast vcurve levels periods
 
     # The window runs take four times the loop's time step, which leaves
-    # their ring a few tenths of a percent slow, so the curve is scaled by
-    # the ring at its lock voltage on the loop's own step.
+    # their ring about 1% slow at the lock voltage, so the curve is scaled by
+    # the ring there on the loop's own step.
     stage [format "ring at %.3f V on the loop's time step" $vcurve]
     set step [expr {$tref / $n / $mdll::loop_steps}]
     set ring [dict merge [mdll::ratio_params $n] [mdll::band_params $band] [list vdd $vdd tstep $step]]

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read before any design work by reviewers who had no part in it and who had only the requirements and the plan. Each worked concrete cases through it by hand: headroom, range, stability and start-up at the worst corner, the logic's sequences, and the CPU time of the longest run. Every finding below came with a failing case, and the plan was changed before the first schematic. A second reading of the plan and the specification added the cases S1 and S2. The first closed loop's figures, five crossing runs and a reading of the revised plan added T1 to T3 and F1 to F5, and the logic bench around the model found L1 to L3. A third reading, of the calibrated loop and of what happens at each change of mode (enable, band step, lock and loss of lock, standby, overrides, a change of N), added V1 to V7 and the low findings gathered under V8.
+The plan was read before any design work by reviewers who had no part in it and who had only the requirements and the plan. Each worked concrete cases through it by hand: headroom, range, stability and start-up at the worst corner, the logic's sequences, and the CPU time of the longest run. Every finding below came with a failing case, and the plan was changed before the first schematic. A second reading of the plan and the specification added the cases S1 and S2. The first closed loop's figures, five crossing runs and a reading of the revised plan added T1 to T3 and F1 to F5, and the logic bench around the model found L1 to L3. A third reading, of the calibrated loop and of what happens at each change of mode (enable, band step, lock and loss of lock, standby, overrides, a change of N), added V1 to V7 and the low findings gathered under V8. A fourth reading, of the random jitter method as first planned and of CI's CPU time, added J1 to J5.
 
 The last column names the run that covers each case. Where that run is not built yet, the column says so, and the case stands in the project's pending list until it is.
 
@@ -169,3 +169,28 @@ The last column names the run that covers each case. Where that run is not built
      - low
      - The loop capacitor cut to three units is a planted fault. The README gives the cell's size from its layout (66.0 by 47.95 um). The plan now follows the code on the faster step, since a late compare with vctrl at the window's top means the band is slow. ``clk_en`` falls with a loss of lock and rises again with lock. The lost CTRL write is an integration note, since ``enable`` low resets the logic.
      - Fault lpf_three_units, caught by row bandwidth (``loopgain`` bench, 50 MHz at ff). Logic bench runs tc_watchdog (band step exactly at the 8th compare), lock_watchdog (a false lock at half the reference rate caught) and loss_of_lock (no clock at clk_out until lock returns).
+   * - J1
+     - The delay line's bias moves every stage at once. The headers mirror dlbias's diode 13.5 to 1 and the footers 7.4 to 1, and vbp and vbn carry only their wire and the stages' gates, so the diode's noise is a common-mode frequency noise of about 2.6 ps rms in the band by hand at tt. Summed per node from the kicks it would count 3 units of variance for 9, and a ``.noise`` of the ring nodes that holds dlbias would count it twice.
+     - high
+     - The bias is a source of its own: ``.noise`` of the bias cell's idl path and dlbias at the lock vctrl, with vbn and vbp loaded by the stages, read through a VCVS that forms the ring's fractional frequency change (kp v(vbp) + kn v(vbn), both sensitivities measured on the ring). The kicked rings run on ideal vbn and vbp, so the per-node sum holds the ring's own devices only.
+     - ``jitter`` bench at every corner, row random_jitter with the share of each source printed. The bias is the largest source: 2.10, 1.81 and 2.02 ps at tt, ss and ff (80, 60 and 86% of the variance), against the plan's 3 ps line (one-bench runs, schematic).
+   * - J2
+     - Injection clears the ring's phase, not its frequency, so "ring noise cleared at each injection" overstates what the loop leaves of 1/f ring noise by 1.6 to 1.8, and the eighth edge's accumulation (2.83 sigma for white noise) is not what the band holds (about 1.4 sigma). The reference edge is the injected edge and reaches the output at about unity, not through a low-pass.
+     - medium
+     - ``model/jitter_budget.py`` is a per-edge model of the loop over 2^17 reference cycles: each ring period's error from the ring and the bias, the reference edge as the injected edge, the PFD's compare of the replaced edge, the pump's charge as time at the PFD, and e[k+1] = (1 - G) e[k] with the corner's G, integrated over the output edges' spectrum from 10 kHz to 50 MHz.
+     - Known-answer tests of the budget: white ring noise gives 1.388 sigma open and 1.436 sigma at G = 0.22 (plan 1.39 and 1.43), the 1/f ratios are 1.58, 1.69 and 1.83 at G = 0.13, 0.22 and 0.42 (plan 1.61, 1.72 and 1.87, one Gaussian draw; the design failures give the scatter), a white reference passes at 1.057 and 1.19 of its loop-open figure at G = 0.13 and 0.42, and missing or garbled inputs fail.
+   * - J3
+     - A 1% kick moves a crossing by at most 3.75 ps, while the integration error at 200 steps a cycle is about 0.2 ps a period and always slow, and ngspice cuts its step around each kick, so an unpaired reading shows an advance of the size of the ISF's mean, which sets the flicker term.
+     - medium
+     - Each kick is read against an unkicked copy in the same deck, and each +q kick is followed by -q at the same phase (Gamma from their difference). Kicks beside each crossing run at 2q too. The decks take 400 steps a period.
+     - ``jitter`` bench, every corner: isf_sign 1 (every -q kick moved its edge the other way), isf_linearity_pct 4.5, 3.6 and 6.1% at tt, ss and ff, and the ISF's mean, spread and peak of every node printed (one-bench runs, schematic).
+   * - J4
+     - CI took 267 CPU-minutes with no jitter bench, the loop bench about 77 of them, and the jitter bench as first planned (on the whole loop) would have added 36 to 130.
+     - high
+     - A CPU budget per bench in the plan. The jitter bench works on the bare delay line with its loads as capacitance (2.6 to 2.9 CPU-minutes a corner). The loop bench runs N = 8 at every corner and N = 5 at tt, and ``make loop-ratios`` runs N = 5, 6 and 7 at ss and ff. The buffer's mismatch samples run bands 0 and 7 alone, and the inject and standby searches stop two ring cycles after the edge they read.
+     - CI's time and CPU, printed by ``.ci/run``, and the README's table of each bench's CPU at tt. The ``loop-ratios`` record in the README.
+   * - J5
+     - The ripple run as planned could not read its row. 20 mV moves the ring 0.06 to 0.5% in frequency and the loop leaves 0.15 to 0.44 of it at 1 MHz, while the noiseless loop already spreads its periods by 12 to 23 ps, and the last ten cycles hold 36 degrees of the 1 us ripple.
+     - medium
+     - supply_jitter is each output edge's time error less the mean of its edge index, over one whole ripple period after 22 settling cycles, on a run started in lock. It is a make target, ``make ripple``, whose figures are recorded. A run with no ripple (``ripple_none``) shows what is left of the loop's own pattern.
+     - ``make ripple`` at tt, ss and ff (ripple bench, schematic with the extracted counter): supply_jitter 7.41, 25.66 and 9.41 ps against 15 ps, so ss misses. The stretch row stays in the pending list with these figures.

@@ -1,40 +1,13 @@
 source [file join $::repository model loop.tcl]
+source [file join $::repository tests loop_edges.tcl]
 
 namespace eval test_loop {}
 
-# One reference cycle a 10 ns, gate 0.3 ns ahead of the earlier of the two
-# compared edges, and eight fb rises 1.25 ns apart starting at the reference
-# edge plus its error. The mux output follows fb and the reference by the
-# same 50 ps, so the error at the mux equals the error at the PFD, and the
-# output clock follows fb by 100 ps.
-proc test_loop::waveform {errors} {
-    set gates {}
-    set refs {}
-    set fbs {}
-    set muxes {}
-    set index 0
-    foreach error $errors {
-        set ref [expr {5e-9 + $index * 10e-9}]
-        lappend gates [expr {$ref + min($error, 0) - 0.3e-9}]
-        lappend refs $ref
-        lappend muxes [expr {$ref + 50e-12}]
-        for {set j 0} {$j < 8} {incr j} {
-            set fb [expr {$ref + $error + $j * 1.25e-9}]
-            lappend fbs $fb
-            if {$j > 0} {
-                lappend muxes [expr {$fb + 50e-12}]
-            }
-        }
-        incr index
-    }
-    set clks [lmap fb $fbs {expr {$fb + 100e-12}}]
-    return [dict create gate $gates ref $refs fb $fbs mux [lsort -real $muxes] clk $clks]
-}
 
 # The first cycle is the aligning compare, the pump is on from the second.
 proc test_loop::figures {errors} {
     set t_end [expr {5e-9 + [llength $errors] * 10e-9}]
-    return [loop::summarise [waveform $errors] 0.1e-9 8e-9 $t_end 10e-9]
+    return [loop::summarise [loop_edges::waveform $errors] 0.1e-9 8e-9 $t_end 10e-9]
 }
 
 test loop_errors_in_order_with_sign {
@@ -106,23 +79,23 @@ test loop_too_few_cycles_fails {
 }
 
 test loop_no_gate_after_pump_fails {
-    set edges [test_loop::waveform {-1e-9 -300e-12}]
+    set edges [loop_edges::waveform {-1e-9 -300e-12}]
     expect_error {loop::summarise $edges 0.1e-9 100e-9 120e-9 10e-9} {*no gate opens after*}
 }
 
 test loop_no_aligning_compare_fails {
-    set edges [test_loop::waveform {0 0 0 0 0 0 0 0 0 0 0 0}]
+    set edges [loop_edges::waveform {0 0 0 0 0 0 0 0 0 0 0 0}]
     expect_error {loop::summarise $edges 3e-9 4e-9 125e-9 10e-9} {*between start*}
 }
 
 test loop_garbled_edges_fail {
-    set edges [test_loop::waveform {-1e-9 -300e-12 0 0 0 0 0 0 0 0 0 0}]
+    set edges [loop_edges::waveform {-1e-9 -300e-12 0 0 0 0 0 0 0 0 0 0}]
     dict set edges ref [lreplace [dict get $edges ref] 3 3 x]
     expect_error {loop::summarise $edges 0.1e-9 8e-9 125e-9 10e-9}
 }
 
 test loop_missing_edges_fail {
-    set edges [dict remove [test_loop::waveform {-1e-9 -300e-12 0 0 0 0 0 0 0 0 0 0}] mux]
+    set edges [dict remove [loop_edges::waveform {-1e-9 -300e-12 0 0 0 0 0 0 0 0 0 0}] mux]
     expect_error {loop::summarise $edges 0.1e-9 8e-9 125e-9 10e-9} {*no mux edges*}
 }
 

@@ -1,4 +1,5 @@
 source [file join $::repository bench ripple.tcl]
+source [file join $::repository tests loop_edges.tcl]
 
 namespace eval test_ripple {
     variable pattern {0 3e-12 -2e-12 5e-12 1e-12 -4e-12 2e-12 -6e-12}    ;# 11 ps peak to peak
@@ -127,37 +128,12 @@ test ripple_garbled_edges_fail {
     expect_error {ripple::edge_errors $rises $refs 8 late 100} {*not a number*}
 }
 
-# Compares a 10 ns from 5 ns, each with its error: the ring's fb rises start
-# at the reference edge plus the error, and the mux follows fb (free cycles)
-# or the reference (injected) by 50 ps.
-proc test_ripple::compares {errors} {
-    set gates {}
-    set refs {}
-    set fbs {}
-    set muxes {}
-    set index 0
-    foreach error $errors {
-        set ref [expr {5e-9 + $index * 10e-9}]
-        lappend gates [expr {$ref + min($error, 0) - 0.3e-9}]
-        lappend refs $ref
-        lappend muxes [expr {$ref + 50e-12}]
-        for {set j 0} {$j < 8} {incr j} {
-            set fb [expr {$ref + $error + $j * 1.25e-9}]
-            lappend fbs $fb
-            if {$j > 0} {
-                lappend muxes [expr {$fb + 50e-12}]
-            }
-        }
-        incr index
-    }
-    return [dict create gate $gates ref $refs fb $fbs mux [lsort -real $muxes]]
-}
 
 test ripple_window_lock_error_worst_in_window {
     # the window from 14 to 44 ns holds the gates of cycles 1 to 3
-    set edges [test_ripple::compares {-90e-12 12e-12 -3e-12 5e-12 40e-12 0}]
+    set edges [loop_edges::waveform {-90e-12 12e-12 -3e-12 5e-12 40e-12 0}]
     expect_close [expr {[ripple::window_lock_error $edges 14e-9 44e-9] * 1e12}] 12 1e-6
-    set edges [test_ripple::compares {-90e-12 5e-12 -3e-12 -12e-12 40e-12 0}]
+    set edges [loop_edges::waveform {-90e-12 5e-12 -3e-12 -12e-12 40e-12 0}]
     expect_close [expr {[ripple::window_lock_error $edges 14e-9 44e-9] * 1e12}] 12 1e-6
     expect_error {ripple::window_lock_error $edges 70e-9 80e-9} {*no compare in the window*}
 }

@@ -171,6 +171,19 @@ Each note gives what failed, why, and what fixed it. Figures are from the schema
 - **Half-cycle path from the compare samples.** early and win are sampled on the falling reference edge, and the rising-edge registers of the sequencer and the trim used them through up to 5 ns of logic at the slow corner. About 50 endpoints missed setup, preset the worst, by 1.05 to 1.22 ns after routing (flow bench, ss 1.60 V 100 C Liberty, extracted). A trial copy of the RTL that registered both samples again on the rising edge met setup, but it put every compare decision one reference cycle later and failed 4 checks of the logic's unit bench, so it was not kept. The sequencer now works out its next state for each of the four values of the samples, the trim works out its step for both values of early, and the samples only select the result. The unit bench passes unchanged, and a scratch bench that ran the old and the new RTL side by side for 7 million random reference cycles (16 seeds of the unit bench's ring model with random settings, flipped compares, register writes and standby) saw no output differ in any cycle.
 - **Cases merged again by ABC.** With the four cases only marked `keep`, ABC still shared logic across them, and the worst path ran from early_sample through eight gates to state_n (-0.068 ns, flow bench). The select became a module of its own that synthesis keeps whole, and the next run missed by 0.984 ns on full-cycle paths instead: from the Gray count through the band-step rules and a mux4 cell (0.7 to 1.3 ns at the slow corner) into decodes placed after the select (the trim's active flag, preset and start). The outputs of the next state then moved into each case ahead of the select, and the next run missed by 0.27 ns, still through the mux4 cell and through the trim's active flag, which ABC had rebuilt from the shared next state (TRIM now and next) and so through the band-step rules. The flag is now taken from the TRIM state's own rules (no loss of lock, no standby). The trim steps exactly as before with it, because it drops its end, done and override cases by itself. The preset resets, resumed and cal_fail moved into the cases as well, and the select now comes one-hot, which ABC cannot see as a mux and builds as an AND-OR tree. Setup is then met with 0.241 ns, hold 0.082 ns and no routing violation (flow bench, routed and extracted).
 
+## Jitter estimate
+
+- **Flicker figure scattered from seed to seed.** The budget's first per-edge runs drew Gaussian noise in every frequency bin, and the loop-open 1/f figure over the closed one scattered from 1.52 to 1.61 at G = 0.13 over four seeds (2^17 reference cycles), because the few bins at the bottom of the band hold most of the 1/f power. Each bin now gets the PSD's own magnitude and a random phase, which gives 1.58, 1.69 and 1.83 at G = 0.13, 0.22 and 0.42 within about 1% over seeds. The plan's Model section gives 1.61, 1.72 and 1.87 from one Gaussian draw, inside the scatter above, so the known-answer test allows 3%.
+- **KLU refuses .noise.** ngspice-45 takes KLU by default and prints "Noise simulation is not (yet) supported with 'option KLU'". Every noise deck carries `.options sparse`.
+- **A save card empties the noise plot.** With `.save v(d)` ngspice made no noise plot and `write` wrote the constants plot without a word. The pump's noise deck leaves out the loop-gain template's save line.
+- **The reference deck with the whole PFD.** Its latches needed gmin stepping at every `.dc` point and the deck took 91 CPU-seconds at ff -40 C. The PFD's input gate pair now loads ref in its place, and the deck takes 3 CPU-seconds at ff (the edge's slope moved by 3%).
+- **Creep of the kicked ring.** A kicked copy left a few ps from the unkicked one drifted by a further 0.005 ps a period for each ps of offset (200 steps a period, tt), since the shared time steps stop cancelling once the two copies' edges sit at different points. With +q alone the offset reached 13 ps. Each +q kick is now followed by -q at the same phase, so the offset stays within one shift, and Gamma is (shift(+q) - shift(-q)) / 2q.
+- **Kick phases drifting.** The kick deck's breakpoints made its ring run ahead of the sensitivity deck's prediction, by 17 ps after 60 periods with seven copies a node (tt). The kicks now run on three copies a node (about 35 periods each), and the bench fails if a kick lands more than a quarter of a phase step from its phase (worst 6.9 ps, ss).
+- **ISF and the time step.** At 200 steps a period the kick at the start of the mux's inner fall read 5% low against 1600 steps, and its 2q kick read 8% off twice its q kick, because the other copies' kick breakpoints change the steps near each kick. The kick and sensitivity decks use 400 steps a period (1.3% against 1600), and the 3.6 to 6.1% left in isf_linearity_pct comes from that phase. The same kicks alone in a small deck agree within 0.2%.
+- **A B source as vctrl.** After `alterparam` and `reset` a B source mixing vpre and a parameter gave band 0 the same 923 MHz at 0.6, 0.8 and 1.0 V. vctrl is now a VCVS from vpre in series with a DC source, each scaled by a parameter.
+- **Flicker lumped by node.** Summing a node's 1/f noise as one modulated source lets its nfet and pfet terms cancel, and the lumped ring_flicker came out 2.1 to 2.3 times below the sum by device. The bench sums by device from `.noise`'s own contributions and prints the lumped figure beside it.
+- **Copies of the load cells.** Two ring copies with the counter, the PFD and the clock buffer took 63.5 CPU-seconds for 20 periods against 2.7 for two bare copies (tt, scratch decks, not kept). The kicked rings carry the charge-equivalent capacitance of each load, measured at the corner on a ring with the real cells (fb 13.95, mux 9.88 and d1 7.89 fF at tt), and that ring runs within 0.6% of the ring on the real cells (1006.3 against 1012.1 MHz, band 0 at vpre, tt).
+
 ## CI time
 
 - **Over the CPU and wall-time aims.** The CI run on a fresh clone with the clock gate, the ring stop, the flow and the model-row fault took 41 min 45 s and 244.0 CPU-minutes of user time (8 cores), against 30 minutes and 200 CPU-minutes; the next, with the pump's enable fix, took 40 min 50 s and 239.8 + 4.9 CPU-minutes. By run folder, the longest parts are the loop bench (about 19 minutes of wall time at each corner, two ngspice runs side by side), the model bench (10 to 11), the flow (12), the offset bench at ff (10), and the fault runs after the spec (10 in all, 6.7 of them the loop-filter fault's loop gain at three corners). Measured here with /usr/bin/time, one bench at tt while other benches ran beside it (signoff sim, schematic with the extracted counter): 16.5 CPU-minutes for the loop (with 100 steps a ring cycle; 200 are used), 8.6 for the model, 9.3 for the delay line at both temperatures, 13.4 for the buffer with its 20 samples, 5.3 for the offset, 4.2 for the loop gain, 4.3 for standby, 2.9 each for inject and counter; `make unit` takes 0.3.

@@ -80,6 +80,17 @@ RIPPLE_CORNERS ?= tt ss ff
 ripple: netlists layout osdi build/cosim/phemul_ctrl_cosim.so
 	tclsh bench/ripple.tcl -corners "$(RIPPLE_CORNERS)"
 
+# PHASE NOISE PLOT
+# doc/phase_noise.png from the jitter bench's table of a sign-off run (tt by
+# default), which the bench writes beside its budget file.
+JITTER_TABLE ?= build/signoff/phemul/spec/jitter/tt/phase_noise.txt
+JITTER_TITLE ?= jitter bench, tt, N = 8, schematic (model estimate)
+
+.PHONY: phase-noise-plot
+
+phase-noise-plot:
+	python3 doc/plot_phase_noise.py $(JITTER_TABLE) --title "$(JITTER_TITLE)" --out doc/phase_noise.png
+
 # LOGIC
 # The .so is built in its own folder because vlnggen stops when an inputs.h
 # from an earlier build sits in the current folder.

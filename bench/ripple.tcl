@@ -204,7 +204,7 @@ proc ripple::one {settle cycles} {
     stage [format "closed loop with the logic, %d cycles, trim %d, vctrl from %.3f V, supply %s" \
         $tcycles $trim $vlock $supply]
     set params [dict merge [mdll::ratio_params $n] [mdll::band_params $band] [mdll::trim_params $trim] \
-        [list vdd $vdd vstart [format %.5f $vlock] tstep [expr {$tref / $n / $mdll::loop_steps}] tcycles $tcycles]]
+        [list vdd $vdd vstart [format %.5f $vlock] tstep $step tcycles $tcycles]]
     set run [file join $folder loop]
     set figures [loop::run $run {} $params \
         [dict merge [mdll::setup] [list logic [list n $n band $band trim $trim] supply $supply]]]

@@ -5,6 +5,7 @@ namespace eval model {
     variable root $::root
     variable suffixes {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
     variable compares 10                ;# compares and reference cycles in the demo's figures
+    variable steps {bias search align acquire trim frozen}   ;# in the order the logic takes them
 }
 
 proc model::fail {caller message} {
@@ -140,10 +141,31 @@ proc model::codes {levels vdd} {
     return [dict create band [expr {$value & 7}] trim [expr {$value >> 3}]]
 }
 
+# The logic's state from its three levels, state2 first. The state nodes
+# swing from 0 to 1 V whatever the supply.
+proc model::state {levels} {
+    set levels [measure::numbers state levels $levels]
+    if {[llength $levels] != 3} {
+        fail state "[llength $levels] state levels, needs 3"
+    }
+    set value 0
+    foreach level $levels {
+        if {$level > 0.8} {
+            set bit 1
+        } elseif {$level < 0.2} {
+            set bit 0
+        } else {
+            fail state "state level $level is neither low nor high"
+        }
+        set value [expr {2 * $value + $bit}]
+    }
+    return $value
+}
+
 # Figures of the demonstration from the table of its last cycles: the output
 # frequency over the last reference cycles before the end, the phase error at
-# the mux output of the last compares (negative: ring fast), and the mean of
-# the same compares at the PFD pins.
+# the mux output of the last compares (negative: ring fast) with their spread
+# from least to greatest, and the mean of the same compares at the PFD pins.
 proc model::demo_figures {table t_enable t_lock vdd tref} {
     variable compares
     foreach name {time ref fb mux gate clk_out} {
@@ -193,21 +215,125 @@ proc model::demo_figures {table t_enable t_lock vdd tref} {
         frequency_mhz [expr {$frequency * 1e-6}] \
         phase_errors_ps [lmap error $last {expr {$error * 1e12}}] \
         phase_error_mean_ps [expr {[tcl::mathop::+ {*}$last] / $compares * 1e12}] \
+        phase_error_spread_ps [expr {([tcl::mathfunc::max {*}$last] - [tcl::mathfunc::min {*}$last]) * 1e12}] \
         phase_error_worst_ps [expr {$worst * 1e12}] \
         pfd_error_mean_ps [expr {[tcl::mathop::+ {*}$last_at_pfd] / $compares * 1e12}]]]
 }
 
-# The demonstration's log: enable and lock times as the deck prints them.
-# The lock measure fails when the run reaches its end unlocked.
+# Every compare of a table as three lists: the reference rise, the error at
+# the mux output and the error at the PFD pins. A gate window counts when it
+# holds a ref rise, an fb rise and a later mux rise, as in the mux error.
+proc model::demo_compares {table vdd} {
+    foreach name {time ref fb mux gate} {
+        set $name [measure::column $table $name]
+    }
+    set half [expr {[measure::to_double demo_compares vdd $vdd] / 2.0}]
+    set gate_rises [measure::crossings $time $gate $half rise]
+    set ref_rises [measure::crossings $time $ref $half rise]
+    set fb_rises [measure::crossings $time $fb $half rise]
+    set mux_rises [measure::crossings $time $mux $half rise]
+    set errors [measure::injection_errors $gate_rises $ref_rises $fb_rises $mux_rises]
+
+    set refs {}
+    set at_pfd {}
+    foreach window [measure::gate_windows $gate_rises $ref_rises $fb_rises] {
+        lassign $window next_gate ref fb
+        if {$ref ne {} && $fb ne {} && [measure::first_between $mux_rises $ref $next_gate] ne {}} {
+            lappend refs $ref
+            lappend at_pfd [expr {$fb - $ref}]
+        }
+    }
+    if {[llength $refs] != [llength $errors]} {
+        fail demo_compares "[llength $refs] compare windows against [llength $errors] errors"
+    }
+    return [dict create times $refs errors $errors pfd_errors $at_pfd]
+}
+
+# One row a reference cycle from the deck's samples: time, vctrl, state,
+# band, trim, lock, and the errors of the compare whose reference rise lies
+# within one reference period before the sample, nan where there is none.
+# A compare after the last sample has no row.
+proc model::demo_cycles {samples compares vdd tref} {
+    set vdd [measure::to_double demo_cycles vdd $vdd]
+    set tref [measure::to_double demo_cycles tref $tref]
+    set names {time vctrl lock state2 state1 state0 rd_data7 rd_data6 rd_data5 rd_data4 rd_data3 rd_data2 rd_data1 rd_data0}
+    foreach name $names {
+        dict set columns $name [measure::numbers demo_cycles $name [measure::column $samples $name]]
+        measure::same_length demo_cycles time [dict get $columns time] $name [dict get $columns $name]
+    }
+    measure::at_least demo_cycles "sample times" [dict get $columns time] 1
+    measure::increasing demo_cycles "sample times" [dict get $columns time]
+
+    foreach name {times errors pfd_errors} {
+        if {[catch {dict get $compares $name} values]} {
+            fail demo_cycles "the compares hold no $name"
+        }
+        set $name [measure::numbers demo_cycles "compare $name" $values]
+    }
+    measure::same_length demo_cycles "compare times" $times errors $errors
+    measure::same_length demo_cycles "compare times" $times pfd_errors $pfd_errors
+    measure::increasing demo_cycles "compare times" $times
+
+    set rows {}
+    set next 0
+    set index 0
+    foreach time [dict get $columns time] {
+        set row [list $time [lindex [dict get $columns vctrl] $index]]
+        lappend row [state [lmap name {state2 state1 state0} {lindex [dict get $columns $name] $index}]]
+        set codes [codes [lmap bit {7 6 5 4 3 2 1 0} {lindex [dict get $columns rd_data$bit] $index}] $vdd]
+        lappend row [dict get $codes band] [dict get $codes trim]
+        lappend row [expr {[lindex [dict get $columns lock] $index] > $vdd / 2.0 ? 1 : 0}]
+
+        while {$next < [llength $times] && [lindex $times $next] <= $time - $tref} {
+            incr next
+        }
+        if {$next < [llength $times] && [lindex $times $next] <= $time} {
+            lappend row [lindex $errors $next] [lindex $pfd_errors $next]
+            incr next
+            if {$next < [llength $times] && [lindex $times $next] <= $time} {
+                fail demo_cycles "two compares in the cycle before the sample at $time"
+            }
+        } else {
+            lappend row nan nan
+        }
+        lappend rows $row
+        incr index
+    }
+    return $rows
+}
+
+# The demonstration's log: the moments that the deck prints. Lock is the
+# lock pin's rise, measured after the run, and each step is printed as the
+# logic's state enters it. Lock must be asserted and the trim frozen.
 proc model::demo_times {text} {
+    variable steps
     if {![regexp -line {^\s*t_lock\s*=\s*([-+0-9.eE]+)\s*$} $text -> t_lock]} {
         fail demo_times "lock was not asserted within the run"
     }
-    if {![regexp -line {^\s*t_enable\s*=\s*([-+0-9.eE]+)\s*$} $text -> t_enable]} {
-        fail demo_times "no t_enable in the log"
+    set result [dict create t_lock [measure::to_double demo_times t_lock $t_lock]]
+    foreach name [list enable end {*}$steps] {
+        if {![regexp -line "^\\s*t_$name\\s*=\\s*(\\S+)\\s*\$" $text -> value]} {
+            if {$name eq "frozen"} {
+                fail demo_times "the trim did not freeze within the run"
+            }
+            fail demo_times "no t_$name in the log"
+        }
+        dict set result t_$name [measure::to_double demo_times t_$name $value]
     }
-    return [dict create t_enable [measure::to_double demo_times t_enable $t_enable] \
-        t_lock [measure::to_double demo_times t_lock $t_lock]]
+
+    set previous enable
+    foreach name [concat $steps end] {
+        set earlier [dict get $result t_$previous]
+        set later [dict get $result t_$name]
+        if {!($later > $earlier) && !($name eq "end" && $later == $earlier)} {
+            fail demo_times "t_$name ($later) does not come after t_$previous ($earlier)"
+        }
+        set previous $name
+    }
+    if {!([dict get $result t_lock] > [dict get $result t_acquire])} {
+        fail demo_times "lock at [dict get $result t_lock] comes before acquire at [dict get $result t_acquire]"
+    }
+    return $result
 }
 
 # CPU TIME

@@ -157,6 +157,16 @@ build/osdi:
 model-demo: build/osdi/phemul.osdi build/cosim/phemul_ctrl_cosim.so
 	tclsh model/demo.tcl
 
+# COLD-START PLOT
+# doc/cold_start.png from the cycle table that make model-demo writes.
+COLD_START_TABLE ?= build/model-demo/cycles.txt
+COLD_START_TITLE ?= make model-demo: model, tt parameters, 1.8 V, N = 8
+
+.PHONY: cold-start-plot
+
+cold-start-plot:
+	python3 doc/plot_cold_start.py $(COLD_START_TABLE) --title "$(COLD_START_TITLE)" --out doc/cold_start.png
+
 # LOGIC BENCH
 # The logic's bench around the model, run outside signoff in its own folder.
 .PHONY: logic-bench

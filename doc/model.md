@@ -150,27 +150,54 @@ Every adc_bridge in the model turns a crossing into an event at the next accepte
 
 ## Demonstration
 
-`make model-demo` builds the OSDI library and the logic and runs `model/demo.tcl`, which runs `model/demo.spice` from the repository root. The deck drives `phemul` with a 100 MHz reference through 50 Ω with 250 ps ramps (200 ps from 10% to 90%), raises enable at 100 ns and holds rd_addr at 4, so rd_data shows the codes in use. N is 8, the logic's reset value. The run stops when lock is asserted, or at 6 µs, and goes on for eleven reference cycles after lock because clk_out starts with lock. The figures are taken from the last 200 ns.
+`make model-demo` builds the OSDI library and the logic and runs `model/demo.tcl`, which runs `model/demo.spice` from the repository root. The deck drives `phemul` with a 100 MHz reference through 50 Ω with 250 ps ramps (200 ps from 10% to 90%), raises enable at 100 ns and holds rd_addr at 4, so rd_data shows the codes in use. N is 8, the logic's reset value.
+
+The run breaks when bias_en rises and when the logic's state enters search, align, acquire, trim and locked, and the script prints the start of each step as the run reaches it. Lock is asserted as the state enters trim, and the trim is frozen as it enters locked. The run ends 30 reference cycles after the freeze (`settle`) or 600 reference cycles after enable (`cycles`), whichever comes first. The script exits 0 when lock was asserted and the trim froze at least 30 cycles before the end, so the figures below, taken from the last ten reference cycles, come from 20 cycles or more after the last trim step.
+
+| File in `build/model-demo` | Contents |
+|---|---|
+| `demo.log` | ngspice's output, with the moment of each step |
+| `tail.txt` | every time point of the last 200 ns, for the figures |
+| `edges.txt` | ref, fb, mux and gate at every time point from align on, for the error of every compare |
+| `samples.txt` | vctrl, state, lock and rd_data once a reference cycle, about 4.8 ns after each reference rise |
+| `cycles.txt` | one row a reference cycle: time, vctrl, state, band, trim, lock, and the error of that cycle's compare at the mux and at the PFD pins (nan without a compare), headed by the moments of enable and of each step |
 
 | Figure | Meaning |
 |---|---|
-| lock_time_us | from enable rising to lock rising |
+| step, begins_us, cycles | start of each step after enable rises: bias (bias_en), search, align, acquire, lock (state trim) and trim frozen (state locked) |
+| lock_time_us | from enable rising to the lock pin rising |
+| trim_frozen_us | from enable rising to the freeze |
 | band, trim | read back through rd_data |
 | frequency_mhz | clk_out over the last 10 reference cycles |
 | phase_errors_ps | error of each of the last 10 compares at the mux output (negative: ring fast) |
-| phase_error_mean_ps, phase_error_worst_ps | their mean and the one of largest magnitude |
+| phase_error_mean_ps, phase_error_spread_ps, phase_error_worst_ps | their mean, greatest less least, and the one of largest magnitude |
 | pfd_error_mean_ps | the same compares at the PFD pins |
 | cpu_seconds | CPU time of ngspice |
 
 The run at the default parameters (model, tt parameters, 1.8 V) gave:
 
-| lock_time_us | band | trim | frequency_mhz | phase_error_mean_ps | phase_error_worst_ps | pfd_error_mean_ps | cpu_seconds |
-|---|---|---|---|---|---|---|---|
-| 3.036 | 1 | 17 | 800.08 | -25.5 | -40.4 | -40.8 | 27.9 |
+| Step | Begins after enable | Reference cycles |
+|---|---|---|
+| bias | 0.026 us | 2.6 |
+| search | 0.186 us | 18.6 |
+| align | 2.826 us | 282.6 |
+| acquire | 2.846 us | 284.6 |
+| lock | 3.036 us | 303.6 |
+| trim frozen | 3.766 us | 376.6 |
 
-The band search picked band 1, whose ring runs 866.8 MHz at vpre. The errors were still settling at the end of the run (-40.4 ps to -15.6 ps over the last ten compares), and the trim had taken its first step. The error at the mux output is smaller than at the PFD pins by the model's mux path skew.
+| lock_time_us | band | trim | frequency_mhz | phase_error_mean_ps | phase_error_spread_ps | phase_error_worst_ps | pfd_error_mean_ps | cpu_seconds |
+|---|---|---|---|---|---|---|---|---|
+| 3.036 | 1 | 17 | 799.74 | 36.3 | 1.6 | 37.1 | 20.8 | 48.4 |
 
-The tests of the figures are in `tests/test_model_demo.tcl`, on waveforms made in Tcl with known errors, codes and frequency.
+The search tried bands 4, 2 and 1 and confirmed band 1. Lock came 19 compares after acquire began, the first pumped compare being 1021 ps early. The trim then stepped through codes 17, 18, 17, 16, 15, 16, 17, 16 and 17 and froze at its fourth reversal, nine steps and 73 reference cycles after lock.
+
+The settled error is 36.3 ps at the mux output (35.5 to 37.1 ps over the last ten compares) and 20.8 ps at the PFD pins. The trim converges where early is high as often as low, which in the model is where its PFD's own compare is balanced, with fb about `phemul_offset` (22.2 ps) after ref at the pins. The mux output adds the model's mux skew of about 15 ps. The loop bench finds the transistors' mux skew some 30 ps away from the model's and places the model's PFD zero for it, which the default parameters do not do. The settled figure at the mux is therefore the model's own and not an estimate for the transistors.
+
+![Cold start of the model](cold_start.png)
+
+The plot is made by `make cold-start-plot` (`doc/plot_cold_start.py`) from `build/model-demo/cycles.txt` of the run above. The error axis is logarithmic beyond 20 ps.
+
+The tests of the figures, the compares, the cycle table, the state and the log are in `tests/test_model_demo.tcl`, on waveforms and logs made in Tcl with known errors, codes, states and moments.
 
 ## Older behavioural cells
 

@@ -169,3 +169,35 @@ logic-bench:
 # corners in one run, in build/flow.
 flow:
 	tclsh flow/flow.tcl
+
+# DATASHEET
+# Runs for the datasheet outside CI, in the configuration bench/datasheet.toml.
+# tuning-curves sweeps every band's vctrl at tt, ss and ff (two corners at a
+# time, about 11 CPU-minutes each) and redraws doc/tuning_curves.png from the
+# table it leaves in build/tuning-curves. tuning-plot redraws the plot alone.
+TUNING_CORNERS ?= tt ss ff
+TUNING_TITLE ?= tuning bench, schematic with the extracted counter
+
+.PHONY: tuning-curves tuning-plot
+
+tuning-curves: netlists layout
+	tclsh bench/tuning.tcl -corners "$(TUNING_CORNERS)"
+	$(MAKE) tuning-plot
+
+tuning-plot:
+	python3 doc/plot_tuning_curves.py build/tuning-curves/tuning_table.txt build/tuning-curves/lock_points.txt \
+	    --title "$(TUNING_TITLE)" --out doc/tuning_curves.png
+
+# power-blocks runs the whole transistor loop at tt, N = 8, started in lock,
+# with each block's supply current read apart, in build/power-blocks (about
+# 8 CPU-minutes). area prints the area by block from the schematic
+# netlists, the drawn counter and, where it has been run, the flow.
+FLOW_WORK ?= build/flow
+
+.PHONY: power-blocks area
+
+power-blocks: netlists layout osdi build/cosim/phemul_ctrl_cosim.so
+	signoff sim bench/datasheet.toml power --corner tt -j 1 --out build/power-blocks
+
+area: netlists layout
+	tclsh doc/area.tcl -flow $(FLOW_WORK)

@@ -29,6 +29,11 @@ namespace eval mdll {
     variable tbegin 21.5e-9              ;# start, as the loop deck launches it
     variable model_step 5e-12            ;# largest time step of the model's run
     variable model_levels {0.6 0.8 1.0 1.2}    ;# the model's curve points
+    variable powerup_corners {tt}        ;# with N = 8
+    variable powerup_ramp 200e-9         ;# supply ramp from zero
+    variable powerup_settle 20e-9        ;# enable follows the ramp's end by at least this
+    variable powerup_steps 50            ;# time steps a ring cycle in the power-up case
+    variable powerup_cycles 80           ;# reference cycles after enable that bound the run
 }
 
 proc mdll::setting {name} {
@@ -623,6 +628,45 @@ proc mdll::compare {folder n band trim vstart vlock vpre levels periods measured
         $notes $shortfalls]
 }
 
+# POWER-UP CASE
+# The supply ramps from zero with enable low, then enable rises and the logic
+# runs its own start-up to lock: bias step, preset of vctrl to vpre, align and
+# acquire. Band and trim are written under override at this ratio's presets,
+# as in the loop run, because the band search on transistors would add 264
+# reference cycles, about an hour of CPU. The run stops a few cycles after
+# lock. The ring starts by itself at about 0.86 V of the ramp, with the bias
+# still off, so the ramp costs as much CPU as any other part of the run. It is
+# kept to 200 ns, still slow against every gate's delay once its devices
+# conduct, and the case takes the frequency runs' 50 steps a ring cycle.
+
+proc mdll::powerup {folder n band trim} {
+    variable tref
+    variable powerup_ramp
+    variable powerup_settle
+    variable powerup_steps
+    variable powerup_cycles
+    set first $loop::reference_first
+    set enable [expr {$first + (ceil(($powerup_ramp + $powerup_settle - $first) / $tref) + 0.5) * $tref}]
+    set params [list vdd [setting VDD] tstep [expr {$tref / $n / $powerup_steps}] \
+        tbegin [format %.6g $enable] tcycles $powerup_cycles]
+    set setup [dict merge [setup] [list logic [list n $n band $band trim $trim] \
+        powerup [list ramp $powerup_ramp enable [format %.6g $enable]]]]
+    return [loop::powerup_run $folder $params $setup]
+}
+
+proc mdll::print_powerup {figures} {
+    foreach name {powerup_pulses powerup_runts} {
+        puts [format "%s = %d" $name [dict get $figures $name]]
+    }
+    set widths [dict get $figures powerup_widths_ps]
+    if {[llength $widths]} {
+        puts "powerup_widths_ps = [join [lmap value $widths {format %.1f $value}] { }]"
+    }
+    foreach name {powerup_enable_ns powerup_bias_ns powerup_lock_ns powerup_first_clock_ns powerup_vctrl_end powerup_supply_ma} {
+        puts [format "%s = %.4g" $name [dict get $figures $name]]
+    }
+}
+
 # ONE RATIO
 # Band search, preset, trim, the closed loop and its model for one N, printed
 # as name = value lines for the parent.
@@ -637,7 +681,7 @@ proc mdll::stage {n name} {
     puts stderr [format "loop N = %d: %s (at %.0f s)" $n $name [expr {([clock milliseconds] - $started) / 1000.0}]]
 }
 
-proc mdll::one {n {compare 0}} {
+proc mdll::one {n {compare 0} {powerup 0}} {
     variable tref
     variable loop_steps
     set folder [setting DIR]
@@ -656,6 +700,11 @@ proc mdll::one {n {compare 0}} {
         [list vdd [setting VDD] vstart [format %.5f $vstart] tstep [expr {$tref / $n / $loop_steps}] tcycles $::mdll::cycles]]
     set figures [loop::run [file join $folder loop] {} $params \
         [dict merge [setup] [list logic [list n $n band $band trim $trim]]]]
+
+    if {$powerup} {
+        stage $n "power-up case"
+        set case [powerup [file join $folder powerup] $n $band $trim]
+    }
 
     if {$compare} {
         stage $n "model of the same run"
@@ -689,6 +738,9 @@ proc mdll::one {n {compare 0}} {
         puts [format "model_errors_ps = %s" [join [lmap value [dict get $model errors_ps] {format %.1f $value}] " "]]
         puts [format "model_lock_error_ps = %.4g" [dict get $model lock_error_ps]]
         puts [format "agreement_pct = %.3f" $agreement]
+    }
+    if {$powerup} {
+        print_powerup $case
     }
 }
 
@@ -756,6 +808,7 @@ proc mdll::worst {figures ratios} {
 
 proc mdll::main {} {
     variable root
+    variable powerup_corners
     if {[info exists ::env(PHEMUL_LOOP_RATIOS)]} {
         set ratios [run_ratios [setting CORNER] $::env(PHEMUL_LOOP_RATIOS)]
     } else {
@@ -770,7 +823,11 @@ proc mdll::main {} {
         set dir [file join $folder n$n]
         file mkdir $dir
         set ::env(SIGNOFF_DIR) $dir
-        dict set channels $n [open |[list [info nameofexecutable] [info script] -n $n -compare 2>@1] r]
+        set options [list -compare]
+        if {$n == 8 && [setting CORNER] in $powerup_corners} {
+            lappend options -powerup
+        }
+        dict set channels $n [open |[list [info nameofexecutable] [info script] -n $n {*}$options 2>@1] r]
     }
     set ::env(SIGNOFF_DIR) $folder
 
@@ -809,11 +866,14 @@ proc mdll::main {} {
         puts [format "agreement_n%d_pct = %.3f" $n [dict get $figures $n agreement_pct]]
     }
     puts [format "agreement_pct = %.3f" [dict get $worst agreement_pct]]
+    if {[dict exists $figures 8 powerup_pulses]} {
+        puts "powerup_pulses = [dict get $figures 8 powerup_pulses]"
+    }
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[lindex $argv 0] eq "-n"} {
-        set status [catch {mdll::one [lindex $argv 1] [expr {[lindex $argv 2] eq "-compare"}]} message]
+        set status [catch {mdll::one [lindex $argv 1] [expr {"-compare" in $argv}] [expr {"-powerup" in $argv}]} message]
     } else {
         set status [catch mdll::main message]
     }

@@ -9,6 +9,7 @@ namespace eval loop {
     variable lock_limit_ps 20.0
     variable ring_run 16e-9         ;# length of a free-running ring run
     variable ring_skip 6e-9         ;# rises before this are dropped
+    variable reference_first 1.125e-9    ;# middle of the deck's first reference rise
 }
 
 # FIGURES
@@ -117,6 +118,7 @@ proc loop::ring_settle {fb_rises t_start tolerance} {
 # one.
 # A setup key supply replaces the value of the deck's Vdd source (for
 # example a sin() around {vdd}); without it the deck keeps its DC supply.
+# A setup key powerup makes the deck the power-up case (loop::powerup_lines).
 proc loop::write_deck {folder transistors params {setup {}}} {
     variable root
     variable cells
@@ -161,6 +163,11 @@ proc loop::write_deck {folder transistors params {setup {}}} {
                 error "loop::write_deck: no $needed for the logic (make osdi build/cosim/phemul_ctrl_cosim.so)"
             }
         }
+    }
+
+    set powerup [expr {[dict exists $setup powerup] ? [dict get $setup powerup] : {}}]
+    if {$powerup ne {} && ($logic eq {} || [dict exists $setup supply])} {
+        error "loop::write_deck: the power-up case needs the logic and ramps its own supply"
     }
 
     set output [list [lindex $lines 0]]
@@ -220,6 +227,10 @@ proc loop::write_deck {folder transistors params {setup {}}} {
     }
     if {$supply ne {} && $supplied != 1} {
         error "loop::write_deck: the deck has $supplied Vdd sources for the supply, expected one"
+    }
+
+    if {$powerup ne {}} {
+        set output [powerup_lines $output [dict get $logic n] [dict get $logic band] [dict get $logic trim] $powerup]
     }
 
     file mkdir $folder
@@ -349,6 +360,210 @@ proc loop::logic_lines {n band trim} {
     lappend lines "Nring_stop lring_stop stop vdd vss driver"
     lappend lines ".model driver phemul_driver output_resistance=10"
     return $lines
+}
+
+# POWER-UP CASE
+# The supply ramps from zero with enable low, so every node starts at zero and
+# the deck keeps no initial condition. The reference runs throughout, its swing
+# following the supply as from a source on the same rail. enable rises
+# mid-cycle, the reset synchroniser lets go on the second received edge after
+# it, and BAND, TRIM and CTRL (this ratio, both overrides) are written on the
+# next three. The logic drives bias_en and preset here as well, and the run
+# stops a set number of reference cycles after lock rises.
+# powerup holds ramp and enable (s) and may hold after (cycles) and tref (s).
+proc loop::powerup_lines {lines n band trim powerup} {
+    variable reference_first
+    set settings [dict merge {after 3 tref 10e-9} $powerup]
+    foreach name {ramp enable tref} {
+        if {![dict exists $settings $name] || ![string is double -strict [dict get $settings $name]]} {
+            error "loop::powerup_lines: $name is not a time"
+        }
+        set $name [dict get $settings $name]
+    }
+    set after [dict get $settings after]
+    if {![string is integer -strict $after] || $after < 1 || $after > 20} {
+        error "loop::powerup_lines: after \"$after\" is not a count of cycles from 1 to 20"
+    }
+    if {!($ramp > 0 && $tref > 0 && $enable >= $ramp)} {
+        error "loop::powerup_lines: enable at $enable s must follow a ramp of $ramp s"
+    }
+    set phase [expr {fmod($enable - $reference_first, $tref)}]
+    if {$phase < 0 || $phase < 1e-9 || $phase > $tref - 1e-9} {
+        error "loop::powerup_lines: enable at $enable s lies within 1 ns of a reference edge"
+    }
+
+    # writes on edges counted from the first reference edge
+    set first [expr {int(ceil(($enable - $reference_first) / $tref))}]
+    set nsel [expr {$n - 5}]
+    set slots [dict create]
+    foreach {number address data} [list [expr {$first + 2}] 1 $band [expr {$first + 3}] 2 $trim \
+            [expr {$first + 4}] 0 [expr {0xC | $nsel}]] {
+        dict set slots $number wr_en 1
+        foreach bit {2 1 0} {
+            dict set slots $number wr_addr$bit [expr {($address >> $bit) & 1}]
+        }
+        foreach bit {7 6 5 4 3 2 1 0} {
+            dict set slots $number wr_data$bit [expr {($data >> $bit) & 1}]
+        }
+    }
+    set edge 20e-12
+    set replace [dict create]
+    foreach pin [list wr_en wr_addr2 wr_addr1 wr_addr0 {*}[lmap bit {7 6 5 4 3 2 1 0} {string cat wr_data $bit}]] {
+        set points {0 0}
+        set level 0
+        for {set number $first} {$number <= $first + 5} {incr number} {
+            set value [expr {[dict exists $slots $number] ? [dict get $slots $number $pin] : 0}]
+            if {$value != $level} {
+                set change [expr {$reference_first + ($number - 0.5) * $tref}]
+                lappend points $change $level [expr {$change + $edge}] $value
+                set level $value
+            }
+        }
+        dict set replace V$pin [list "V$pin ${pin}_level 0 pwl([join [lmap value $points {format %.6g $value}] { }])"]
+    }
+    dict set replace Vdd [list [format "Vdd vdd 0 pwl(0 0 %.6g {vdd})" $ramp]]
+    dict set replace Blclk [list "Blclk lclk 0 v = v(xcore.ref)"]
+    dict set replace Venable [list [format "Venable enable_level 0 pwl(0 0 %.6g 0 %.6g 1)" $enable [expr {$enable + $edge}]]]
+    foreach name {Vbias_en Rbias_en Vpreset Rpreset .ic} {
+        dict set replace $name {}
+    }
+    # lock delayed by a digital buffer ends the run
+    dict set replace Nring_stop [list "Nring_stop lring_stop stop vdd vss driver" \
+        "Nbias_en lbias_en bias_en vdd vss driver" "Npreset lpreset preset vdd vss driver" \
+        "Alock_late qlock qlock_late lock_late" \
+        [format ".model lock_late d_buffer rise_delay=%.6g fall_delay=1e-12" [expr {$after * $tref}]] \
+        "Alock_level \[qlock_late\] \[llock_late\] drive"]
+    set extra " v(vdd) v(enable_level) v(bias_en) v(preset) v(clk_en)"
+
+    set result {}
+    set found [dict create]
+    foreach line $lines {
+        set first_word [lindex [split [string trim $line]] 0]
+        if {[regexp {^Vref\s+ref_source\s+0\s+pulse\(0 \{vdd\} (.*)$} $line -> rest]} {
+            lappend result "Vref ref_unit 0 pulse(0 1 $rest" "Bref ref_source 0 v = v(ref_unit) * v(vdd)"
+            dict incr found Vref
+        } elseif {[dict exists $replace $first_word]} {
+            lappend result {*}[dict get $replace $first_word]
+            dict incr found $first_word
+        } elseif {[string match "save v(xcore.ref) *" $line]} {
+            # stop reads saved vectors only
+            lappend result "$line$extra v(llock_late)"
+            dict incr found save
+        } elseif {[string match "wrdata loop.txt *" $line]} {
+            lappend result $line$extra
+            dict incr found wrdata
+        } elseif {$line eq "run"} {
+            lappend result "stop when v(llock_late) > 0.5" $line
+            dict incr found run
+        } else {
+            lappend result $line
+        }
+    }
+    foreach name [list Vref {*}[dict keys $replace] save wrdata run] {
+        set count [expr {[dict exists $found $name] ? [dict get $found $name] : 0}]
+        if {$count != 1} {
+            error "loop::powerup_lines: the deck has $count lines of $name, expected one"
+        }
+    }
+    return $result
+}
+
+# Excursions of a waveform above level that begin before stop, each as
+# {start end peak}, so a runt that turns back counts as one as well as a
+# whole pulse. A waveform above level at its first sample begins one there,
+# and end is empty for one still above level at the last sample.
+proc loop::excursions {times values level stop} {
+    set times [measure::numbers excursions times $times]
+    set values [measure::numbers excursions values $values]
+    measure::same_length excursions times $times values $values
+    measure::at_least excursions times $times 2
+    set level [measure::to_double excursions level $level]
+    set stop [measure::to_double excursions stop $stop]
+
+    set result {}
+    set start {}
+    set peak {}
+    set previous_time {}
+    set previous_value {}
+    foreach time $times value $values {
+        if {$previous_time eq {}} {
+            if {$value >= $level} {
+                set start $time
+                set peak $value
+            }
+        } elseif {$start eq {} && $value >= $level} {
+            set crossing [expr {$previous_time + ($level - $previous_value) * ($time - $previous_time) / ($value - $previous_value)}]
+            if {$crossing >= $stop} break
+            set start $crossing
+            set peak $value
+        } elseif {$start ne {}} {
+            if {$value < $level} {
+                set crossing [expr {$previous_time + ($level - $previous_value) * ($time - $previous_time) / ($value - $previous_value)}]
+                lappend result [list $start $crossing $peak]
+                set start {}
+            } else {
+                set peak [expr {max($peak, $value)}]
+            }
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    if {$start ne {}} {
+        lappend result [list $start {} $peak]
+    }
+    return $result
+}
+
+# Figures of a power-up run. Every swing of clk_out above 20% of the corner's
+# supply from the start of the ramp to the rise of lock is a pulse, and one
+# that turns back before 80% is also a runt. Times run from the rise of
+# enable, and the supply current is the mean over the last reference cycle.
+proc loop::powerup_figures {table vdd tref} {
+    set vdd [measure::to_double powerup_figures vdd $vdd]
+    set tref [measure::to_double powerup_figures tref $tref]
+    set times [measure::column $table time]
+    set enable [measure::crossings $times [measure::column $table v(enable_level)] 0.5 rise]
+    if {[llength $enable] != 1} {
+        error "loop::powerup_figures: enable rises [llength $enable] times, expected once"
+    }
+    set enable [lindex $enable 0]
+    set half [expr {$vdd / 2.0}]
+    set lock [measure::first_between [measure::crossings $times [measure::column $table v(lock)] $half rise] $enable {}]
+    if {$lock eq {}} {
+        error "loop::powerup_figures: lock never rises after enable"
+    }
+    set bias [measure::first_between [measure::crossings $times [measure::column $table v(bias_en)] $half rise] $enable {}]
+    if {$bias eq {}} {
+        error "loop::powerup_figures: bias_en never rises after enable"
+    }
+    set clock [measure::first_between [measure::crossings $times [measure::column $table v(clk_out)] $half rise] $lock {}]
+    if {$clock eq {}} {
+        error "loop::powerup_figures: clk_out never rises after lock"
+    }
+
+    set pulses [excursions $times [measure::column $table v(clk_out)] [expr {0.2 * $vdd}] $lock]
+    set runts 0
+    set widths {}
+    foreach pulse $pulses {
+        lassign $pulse start end peak
+        if {$peak < 0.8 * $vdd} {
+            incr runts
+        }
+        lappend widths [expr {(($end eq {} ? [lindex $times end] : $end) - $start) * 1e12}]
+    }
+    set t_end [lindex $times end]
+    set supply [measure::mean_between $times [measure::column $table i(vdd)] [expr {$t_end - $tref}] $t_end]
+    return [dict create powerup_pulses [llength $pulses] powerup_runts $runts powerup_widths_ps $widths \
+        powerup_enable_ns [expr {$enable * 1e9}] powerup_bias_ns [expr {($bias - $enable) * 1e9}] \
+        powerup_lock_ns [expr {($lock - $enable) * 1e9}] powerup_first_clock_ns [expr {($clock - $lock) * 1e9}] \
+        powerup_vctrl_end [lindex [measure::column $table v(vctrl)] end] \
+        powerup_supply_ma [expr {-$supply * 1e3}]]
+}
+
+proc loop::powerup_run {folder params setup} {
+    set settings [dict merge {vdd 1.8 tref 10e-9} $params]
+    write_deck $folder {} $params $setup
+    return [powerup_figures [simulate $folder] [dict get $settings vdd] [dict get $settings tref]]
 }
 
 proc loop::simulate {folder} {

@@ -169,3 +169,15 @@ logic-bench:
 # corners in one run, in build/flow.
 flow:
 	tclsh flow/flow.tcl
+
+# TRIM RUN
+# The whole transistor loop at tt, N = 8, started at the lock voltage with the
+# band under override and the trim stepping from its centre code (about 40
+# CPU-minutes, outside CI). Logs and the per-cycle table stay in
+# build/trim-run. TRIM_BENCH=trim_run_check runs a short check of the deck.
+TRIM_BENCH ?= trim_run
+
+.PHONY: trim-run
+
+trim-run: netlists layout osdi build/cosim/phemul_ctrl_cosim.so
+	tclsh bench/trim_run.tcl -bench $(TRIM_BENCH)

@@ -170,6 +170,18 @@ proc ripple::stage {name} {
         [expr {([clock milliseconds] - $started) / 1000.0}]]
 }
 
+# The window runs take four times the loop's time step, which leaves their
+# ring about 1% slow at the lock voltage, so the curve is scaled by the ring
+# at vcurve on the loop's own step. Returns vlock and that ring's period.
+proc ripple::lock_voltage {folder n band vcurve levels periods} {
+    set tref $mdll::tref
+    set step [expr {$tref / $n / $mdll::loop_steps}]
+    set ring [dict merge [mdll::ratio_params $n] [mdll::band_params $band] [list vdd [mdll::setting VDD] tstep $step]]
+    set period [lindex [loop::ring_periods [file join $folder lock] {} $ring [list $vcurve] [mdll::setup]] 0]
+    set scale [expr {$period * $n / $tref}]
+    return [list [loop::preset_voltage $levels [lmap value $periods {expr {$value * $scale}}] $n $tref 0] $period]
+}
+
 proc ripple::one {settle cycles} {
     variable n
     variable ripple_pp
@@ -183,15 +195,9 @@ proc ripple::one {settle cycles} {
     stage "lock voltage of band $band"
     lassign [mdll::preset $folder $n $band $vpre_period $vpre] vfast vcurve levels periods
 
-    # The window runs take four times the loop's time step, which leaves
-    # their ring about 1% slow at the lock voltage, so the curve is scaled by
-    # the ring there on the loop's own step.
     stage [format "ring at %.3f V on the loop's time step" $vcurve]
     set step [expr {$tref / $n / $mdll::loop_steps}]
-    set ring [dict merge [mdll::ratio_params $n] [mdll::band_params $band] [list vdd $vdd tstep $step]]
-    set period [lindex [loop::ring_periods [file join $folder lock] {} $ring [list $vcurve] [mdll::setup]] 0]
-    set scale [expr {$period * $n / $tref}]
-    set vlock [loop::preset_voltage $levels [lmap value $periods {expr {$value * $scale}}] $n $tref 0]
+    lassign [lock_voltage $folder $n $band $vcurve $levels $periods] vlock period
 
     stage [format "trim at vlock %.3f V" $vlock]
     set measured [mdll::offsets_at $vlock]

@@ -117,6 +117,10 @@ proc loop::ring_settle {fb_rises t_start tolerance} {
 # one.
 # A setup key supply replaces the value of the deck's Vdd source (for
 # example a sin() around {vdd}); without it the deck keeps its DC supply.
+# A setup key core names a file included in place of spice/mdll_core.spice
+# (a bench's own copy of the core), and a key vectors lists vectors added to
+# the deck's save and wrdata lines. A logic key trim_override of 0 leaves the
+# trim to the logic's own steps.
 proc loop::write_deck {folder transistors params {setup {}}} {
     variable root
     variable cells
@@ -148,6 +152,12 @@ proc loop::write_deck {folder transistors params {setup {}}} {
     set channel [open [file join $root model loop.spice] r]
     set lines [split [read $channel] \n]
     close $channel
+
+    set core [expr {[dict exists $setup core] ? [dict get $setup core] : {}}]
+    if {[dict exists $setup core] && ![file isfile $core]} {
+        error "loop::write_deck: no core file \"$core\""
+    }
+    set vectors [expr {[dict exists $setup vectors] ? [dict get $setup vectors] : {}}]
 
     set logic [expr {[dict exists $setup logic] ? [dict get $setup logic] : {}}]
     if {$logic ne {}} {
@@ -192,13 +202,21 @@ proc loop::write_deck {folder transistors params {setup {}}} {
                 continue
             }
             if {$line eq "* CORE"} {
-                lappend output {*}[logic_lines [dict get $logic n] [dict get $logic band] [dict get $logic trim]] ""
+                set extra [expr {[dict exists $logic trim_override] ? [list [dict get $logic trim_override]] : {}}]
+                lappend output {*}[logic_lines [dict get $logic n] [dict get $logic band] [dict get $logic trim] {*}$extra] ""
             } elseif {$line eq ".control"} {
                 lappend output $line "pre_osdi [file join $root build osdi phemul.osdi]"
                 continue
             } elseif {[string match "wrdata loop.txt *" $line] || [string match "save v(xcore.ref) *" $line]} {
                 append line " v(lock) v(lol) v(cal_fail) v(state2) v(state1) v(state0) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(start)"
             }
+        }
+        if {$vectors ne {} && ([string match "wrdata loop.txt *" $line] || [string match "save v(xcore.ref) *" $line])} {
+            append line " [join $vectors { }]"
+        }
+        if {$core ne {} && $line eq ".include spice/mdll_core.spice"} {
+            lappend output ".include [file normalize $core]"
+            continue
         }
         if {[regexp {^\.include\s+(\S+)} $line -> path]} {
             set cell [file rootname [file tail $path]]
@@ -252,13 +270,16 @@ proc loop::write_deck {folder transistors params {setup {}}} {
 #                   to align, which starts the ring at 21.15 ns
 # The trim stays under override at the written code, as a finished trim
 # leaves it, so the logic that acts in the compared cycles is the acquire
-# rules, the lock count, loss of lock and clk_en. The burst runs the bias step
+# rules, the lock count, loss of lock and clk_en. With trim_override 0 both
+# CTRL writes leave the trim override clear, so the trim restarts at its
+# centre code with the change of N and steps from early once lock is
+# asserted. The burst runs the bias step
 # short: the transistor bias is on from the operating point. bias_en and
 # preset stay with the deck, so vctrl starts from its initial condition, the
 # loop run's preset point, in place of the logic's preset to vpre; the pull-in
 # from vpre is the model's.
-proc loop::logic_lines {n band trim} {
-    foreach {name value low high} [list n $n 5 8 band $band 0 7 trim $trim 0 31] {
+proc loop::logic_lines {n band trim {trim_override 1}} {
+    foreach {name value low high} [list n $n 5 8 band $band 0 7 trim $trim 0 31 trim_override $trim_override 0 1] {
         if {![string is integer -strict $value] || $value < $low || $value > $high} {
             error "loop::logic_lines: $name \"$value\" is not an integer from $low to $high"
         }
@@ -269,7 +290,8 @@ proc loop::logic_lines {n band trim} {
     set nsel [expr {$n - 5}]
     set other [expr {$nsel ^ 1}]
     # edge number, address, data
-    set writes [list 3 0 [expr {0xC | $other}] 4 1 $band 5 2 $trim 6 0 [expr {0xC | $nsel}]]
+    set overrides [expr {$trim_override ? 0xC : 0x4}]
+    set writes [list 3 0 [expr {$overrides | $other}] 4 1 $band 5 2 $trim 6 0 [expr {$overrides | $nsel}]]
     set burst {0 0}
     for {set index 0} {$index < 22} {incr index} {
         set rise [expr {$first + $index * $period}]

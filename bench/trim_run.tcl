@@ -12,7 +12,6 @@ namespace eval trim_run {
     variable locked_state 5
     variable sense Vpump_sense           ;# 0 V source from the pump output to vctrl in the bench's core
     variable config bench/trim_run.toml
-    variable bench trim_run
 }
 
 # BENCH CORE
@@ -439,13 +438,22 @@ proc trim_run::one {cycles} {
     puts [format "capacitance_pf = %.4f" [expr {$capacitance * 1e12}]]
     puts "cycles = [llength [dict get $rows code]]"
     puts "table = [file join $run trim_cycles.txt]"
-    set summary [summary $rows $capacitance $lock_rises $lock_falls $lol_rises]
+    puts "lock_rises = $lock_rises"
+    puts "lock_falls = $lock_falls"
+    puts "lol_rises = $lol_rises"
+
+    # Each change is printed before the summary, which can fail.
     set codes [dict get $rows code]
-    foreach cycle [dict get $summary changes] {
+    foreach cycle [changes $codes] {
         set excess [lindex [dict get $rows excess] $cycle]
+        if {$excess eq {}} {
+            puts [format "change_c%d = %d %d - -" $cycle [lindex $codes $cycle-1] [lindex $codes $cycle]]
+            continue
+        }
         puts [format "change_c%d = %d %d %.3f %.3f" $cycle [lindex $codes $cycle-1] [lindex $codes $cycle] \
             [expr {$excess * 1e15}] [expr {$excess / $capacitance * 1e3}]]
     }
+    set summary [summary $rows $capacitance $lock_rises $lock_falls $lol_rises]
     puts "frozen_code = [dict get $summary frozen_code]"
     puts "frozen_cycle = [dict get $summary frozen_cycle]"
     puts "frozen_held = [dict get $summary frozen_held]"
@@ -545,7 +553,7 @@ proc trim_run::main {bench} {
     puts "trim-run summary, tt, N = $::trim_run::n, bench $bench:"
     foreach name {band vlock preset cycles frozen_code frozen_cycle frozen_held settled_error_mean_ps
             settled_error_spread_ps at_change_cycle at_change_fc at_change_mv without_change_cycle
-            without_change_fc without_change_mv lock_held logic_lol table} {
+            without_change_fc without_change_mv lock_rises lock_falls lol_rises lock_held table} {
         puts [format "  %-24s %s" $name [expr {[dict exists $figures $name] ? [dict get $figures $name] : "missing"}]]
     }
     dict for {name value} $figures {

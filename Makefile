@@ -172,7 +172,7 @@ flow:
 
 # TRIM RUN
 # The whole transistor loop at tt, N = 8, started at the lock voltage with the
-# band under override and the trim stepping from its centre code (about 40
+# band under override and the trim stepping from its centre code (about 54
 # CPU-minutes, outside CI). Logs and the per-cycle table stay in
 # build/trim-run. TRIM_BENCH=trim_run_check runs a short check of the deck.
 TRIM_BENCH ?= trim_run

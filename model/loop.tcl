@@ -270,14 +270,14 @@ proc loop::write_deck {folder transistors params {setup {}}} {
 #                   to align, which starts the ring at 21.15 ns
 # The trim stays under override at the written code, as a finished trim
 # leaves it, so the logic that acts in the compared cycles is the acquire
-# rules, the lock count, loss of lock and clk_en. With trim_override 0 both
-# CTRL writes leave the trim override clear, so the trim restarts at its
-# centre code with the change of N and steps from early once lock is
-# asserted. The burst runs the bias step
+# rules, the lock count, loss of lock and clk_en. The burst runs the bias step
 # short: the transistor bias is on from the operating point. bias_en and
 # preset stay with the deck, so vctrl starts from its initial condition, the
 # loop run's preset point, in place of the logic's preset to vpre; the pull-in
 # from vpre is the model's.
+# With trim_override 0 both CTRL writes leave the trim override clear, so the
+# trim restarts at its centre code with the change of N and steps from early
+# once lock is asserted.
 proc loop::logic_lines {n band trim {trim_override 1}} {
     foreach {name value low high} [list n $n 5 8 band $band 0 7 trim $trim 0 31 trim_override $trim_override 0 1] {
         if {![string is integer -strict $value] || $value < $low || $value > $high} {

@@ -215,8 +215,8 @@ proc mdll::offsets_at {vlock} {
 # at vpre, which give the curve's shape. anchors: {level period} pairs where
 # the loop run's own ring was measured, through which the curve is scaled.
 # offsets: the result of offsets_at, at two codes or more, whose ends give
-# the pump's slopes. skew: the model's own mux skew (fb path less ref path),
-# in seconds.
+# the pump's slopes, with its early and mux for the early point. skew: the
+# model's own mux skew (fb path less ref path), in seconds.
 proc mdll::model_parameters {band trim levels periods anchors offsets capacitance vpre vstart skew} {
     variable model_levels
     set parameters {}
@@ -249,11 +249,20 @@ proc mdll::model_parameters {band trim levels periods anchors offsets capacitanc
     set zero [expr {$at_mux - $skew}]
     set offset [fit::offset $zero $overlap $up [expr {$dn_low + $slope * ($trim - $low)}]]
 
+    # early point, placed at the mux output in the same way
+    foreach name {early mux} {
+        if {![dict exists $offsets $name]} {
+            error "loop bench: the model's early point needs the offset run's $name"
+        }
+    }
+    set early [fit::early_offset [dict get $offsets early] [dict get $offsets mux] $skew]
+
     dict set parameters phemul_pump_up [format %.5e $up]
     dict set parameters phemul_pump_dn16 [format %.5e $dn16]
     dict set parameters phemul_pump_trim_step [format %.5e [expr {$slope / $dn16}]]
     dict set parameters phemul_pfd_overlap [format %.5e $overlap]
     dict set parameters phemul_offset [format %.5e $offset]
+    dict set parameters phemul_early_offset [format %.5e $early]
     dict set parameters phemul_loop_capacitor [format %.5e $capacitance]
     dict set parameters phemul_vpre [format %.5f $vpre]
     dict set parameters phemul_vctrl_start [format %.5f $vstart]

@@ -319,6 +319,12 @@ namespace eval model_bench {
     for {set skew 440} {$skew <= 600} {incr skew 40} {
         lappend pfd_skews [expr {-$skew * 1e-12}]
     }
+    # early clears between these at every corner, so they come after the
+    # sweep and give its point to 10 ps
+    variable pfd_early_skews {}
+    for {set skew 100} {$skew <= 260} {incr skew 10} {
+        lappend pfd_early_skews [expr {-$skew * 1e-12}]
+    }
 }
 
 proc model_bench::leakage_deck {path volts vdd} {
@@ -363,15 +369,18 @@ proc model_bench::curves {ring} {
     return $result
 }
 
-# The PFD with the pump at code 16: the window sweep's compares. Returns
-# {overlap edges zero up down}, zero at the PFD pins and up and down the
-# charge slopes.
+# The PFD with the pump at code 16: the window sweep's compares, then the fine
+# steps for early. Returns {overlap edges zero up down early}, zero and early
+# at the PFD pins and up and down the charge slopes.
 proc model_bench::pfd {level} {
     variable pfd_warm
     variable pfd_skews
+    variable pfd_early_skews
     set slots [lrepeat $pfd_warm {0 16 warm}]
     lappend slots {*}[lmap skew $pfd_skews {list $skew 16}]
-    set compares [bench::used [bench::run pfd "PFD window, vctrl $level V, code 16" $level $slots]]
+    lappend slots {*}[lmap skew $pfd_early_skews {list $skew 16}]
+    set all [bench::used [bench::run pfd "PFD window, vctrl $level V, code 16" $level $slots]]
+    set compares [lrange $all 0 [llength $pfd_skews]-1]
     set added [bench::added $compares]
     set skews [lmap compare $compares {expr {[dict get $compare programmed] + $added}}]
     # the charge line from the inner sweep alone, where it is linear in the skew
@@ -384,9 +393,11 @@ proc model_bench::pfd {level} {
         }
     }
     set slopes [fit::charge_slopes $inner $charges]
+    set early [offset::clears_at [lmap compare $all {expr {[dict get $compare programmed] + $added}}] \
+        [lmap compare $all {dict get $compare early}]]
     return [dict create overlap [bench::pulse $compares] \
         edges [offset::window $skews [lmap compare $compares {dict get $compare win}]] \
-        zero [offset::zero_skew $inner $charges] up [dict get $slopes up] down [dict get $slopes down]]
+        zero [offset::zero_skew $inner $charges] up [dict get $slopes up] down [dict get $slopes down] early $early]
 }
 
 proc model_bench::blocks {folder vdd temperature} {
@@ -430,8 +441,12 @@ proc model_bench::blocks {folder vdd temperature} {
     dict set parameters phemul_loop_capacitor [format %.5e [loopgain::interpolate $levels [dict get $ring capacitances] $middle]]
     dict set parameters phemul_pfd_overlap [format %.5e $overlap]
     dict set parameters phemul_pfd_window [format %.5e [fit::window_half [dict get $pfd edges]]]
+    # The model's charge zero must lie where the transistors' does at code 16,
+    # so the pump's share comes off with the currents the model is given, not
+    # with the charge slopes (21.3 and 17.9 uA against 19.55 and 19.61 uA at tt).
     dict set parameters phemul_offset [format %.5e [fit::offset [dict get $pfd zero] $overlap \
-        [dict get $pfd up] [dict get $pfd down]]]
+        $up [dict get $trim dn16]]]
+    dict set parameters phemul_early_offset [format %.5e [dict get $pfd early]]
     return [dict create parameters $parameters ring $ring locks $locks middle $middle leakages $leakages pfd $pfd up $up down $down]
 }
 

@@ -35,11 +35,13 @@
 .param phemul_counter_tc=60.7p phemul_counter_edge=172p
 
 * PFD
-* The overlap, window and offset are fitted, the delays and the edge are
-* placeholders.
+* The overlap, window, offset and early point are fitted, the delays and the
+* edge are placeholders. The offset and the early point come from a one-bench
+* run of the model bench at tt, schematic with the extracted counter, once
+* the early point had its own fit.
 .param phemul_pfd_clock_to_q=20p phemul_pfd_gate=5p phemul_pfd_overlap=353p
 .param phemul_pfd_window=220p phemul_pfd_output_delay=330p phemul_pfd_edge=50p
-.param phemul_offset=22.2p
+.param phemul_offset=-23.4p phemul_early_offset=-54.8p
 
 * Pump and filter
 * The headroom, preset resistance, filter leakage and start are placeholders.
@@ -195,7 +197,6 @@ Adnff one dfb_late null reset ddn ddnb flop
 .model flop d_dff clk_delay={phemul_pfd_clock_to_q} set_delay={phemul_pfd_clock_to_q}
 + reset_delay={phemul_pfd_clock_to_q} ic=0 rise_delay=1p fall_delay=1p
 + data_load=0 clk_load=0 set_load=0 reset_load=0
-Aboth [dup ddn] both fast_and
 Adelayed [dup ddn] delayed reset_and
 Aclosed dgate closed fast_inv
 Areset [delayed closed] reset fast_or
@@ -206,15 +207,28 @@ Areset [delayed closed] reset fast_or
 .model fast_inv d_inverter rise_delay={phemul_pfd_gate} fall_delay={phemul_pfd_gate} input_load=0
 
 * EARLY AND WINDOW FLAGS
-* early samples upb when dn rises, and win samples whether the first edge is
-* younger than the window when the second arrives. Both hold to the next compare.
-Aearlyff dupb ddn null null dearly dearlyb flop
-Aany [dup ddn] any fast_or
+* The flags come from their own copies of the inputs, which meet when fb is
+* phemul_early_offset after ref at the pins, because the transistor PFD
+* decides early and win on its edge flops and not where the pump balances.
+* The copies' flops clear only while gate is low. early is set when the fb
+* copy arrives before the ref copy, and win when the second copy arrives
+* within the window of the first. Both hold to the next compare.
+Aref_flag dref dref_flag ref_flag_path
+Afb_flag dfb dfb_flag fb_flag_path
+.model ref_flag_path d_buffer rise_delay={phemul_pfd_input_delay+phemul_early_offset/2}
++ fall_delay={phemul_pfd_input_delay+phemul_early_offset/2} input_load=0
+.model fb_flag_path d_buffer rise_delay={phemul_pfd_input_delay-phemul_early_offset/2}
++ fall_delay={phemul_pfd_input_delay-phemul_early_offset/2} input_load=0
+Aref_seen one dref_flag null closed dref_seen dref_seenb flop
+Afb_seen one dfb_flag null closed dfb_seen dfb_seenb flop
+Aearlyff dref_seenb dfb_seen null null dearly dearlyb flop
+Aany [dref_seen dfb_seen] any fast_or
+Aseen [dref_seen dfb_seen] seen fast_and
 Aaged any aged window_delay
 .model window_delay d_buffer rise_delay={phemul_pfd_window-phemul_pfd_gate}
 + fall_delay={phemul_pfd_gate} input_load=0
 Ayoung aged young fast_inv
-Awinff young both null null dwin dwinb flop
+Awinff young seen null null dwin dwinb flop
 
 * OUTPUTS
 Aup_out dup dup_out out_delay

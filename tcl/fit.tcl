@@ -141,8 +141,19 @@ proc fit::offset {zero overlap up down} {
     return [expr {$zero - [pump_share $overlap $up $down]}]
 }
 
-# The model's window is centred on its offset, so it takes the half-width
-# of the measured one.
+# The model's early point at the PFD pins, from the skew at the pins where the
+# transistors' early clears. The model's mux path skew is not the
+# transistors', so a point that must hold at the mux output is moved by the
+# difference of the two (mux the transistors' skew, skew the model's).
+proc fit::early_offset {early mux skew} {
+    set early [measure::to_double early_offset early $early]
+    set mux [measure::to_double early_offset mux $mux]
+    set skew [measure::to_double early_offset skew $skew]
+    return [expr {$early + $mux - $skew}]
+}
+
+# The model's window is centred on its early point, so it takes the
+# half-width of the measured one.
 proc fit::window_half {edges} {
     if {[catch {llength $edges} count] || $count != 2} {
         fail window_half "edges must be a {low high} pair: \"$edges\""

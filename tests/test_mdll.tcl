@@ -35,7 +35,7 @@ test trim_code_missing_or_garbled {
 
 namespace eval test_mdll {
     variable offsets {slopes {0 {intercept 0 up 20e-6 down 16e-6} 31 {intercept 0 up 21e-6 down 24e-6}}
-        zeros {0 -40e-12 31 10e-12} pulse 330e-12 offsets {0 -20e-12 31 30e-12}}
+        zeros {0 -40e-12 31 10e-12} pulse 330e-12 offsets {0 -20e-12 31 30e-12} early -60e-12 mux 55e-12}
     variable levels {0.6 0.9 1.2}
     variable periods [list 2e-9 [expr {1 / 650e6}] [expr {1 / 780e6}]]
 }
@@ -89,6 +89,22 @@ test loop_model_offset_at_the_mux_output {
     expect_close [dict get [test_mdll::parameters $test_mdll::offsets 0 -15e-12] phemul_offset] 87.8125e-12 1e-16
     # code 16: 16/31 of the way from -20 to 30 ps, DN 20.129 uA
     expect_close [dict get [test_mdll::parameters $test_mdll::offsets 16 0] phemul_offset] 11.8882e-12 1e-16
+}
+
+test loop_model_early_point_at_the_mux_output {
+    # -60 ps at the pins is -5 ps at the mux, less a 15 ps model skew
+    expect_close [dict get [test_mdll::parameters $test_mdll::offsets 31 15e-12] phemul_early_offset] -20e-12 1e-16
+    # the skew's sign counts, and the code does not
+    expect_close [dict get [test_mdll::parameters $test_mdll::offsets 0 -15e-12] phemul_early_offset] 10e-12 1e-16
+    set offsets $test_mdll::offsets
+    dict unset offsets early
+    expect_error {test_mdll::parameters $offsets 16 0} {*needs the offset run's early*}
+    set offsets $test_mdll::offsets
+    dict unset offsets mux
+    expect_error {test_mdll::parameters $offsets 16 0} {*needs the offset run's mux*}
+    set offsets $test_mdll::offsets
+    dict set offsets early abc
+    expect_error {test_mdll::parameters $offsets 16 0} {*early is not a number*}
 }
 
 test loop_model_offset_through_a_middle_code {

@@ -539,6 +539,18 @@ test fit_counter_delays_missing_or_garbled {
     expect_error {fit::counter_delays $edges} {*events after a cause*}
 }
 
+test fit_early_offset_moved_by_the_mux_skews {
+    # at the pins, with no mux skews
+    expect_close [fit::early_offset -57.1e-12 0 0] -57.1e-12 1e-18
+    # transistors' mux skew 59.5 ps, the model's 15.6 ps
+    expect_close [fit::early_offset -57.1e-12 59.5e-12 15.6e-12] -13.2e-12 1e-18
+    # the two skews the other way round
+    expect_close [fit::early_offset -57.1e-12 15.6e-12 59.5e-12] -101.0e-12 1e-18
+    expect_error {fit::early_offset {} 0 0} {*early is not a number*}
+    expect_error {fit::early_offset -57.1e-12 abc 0} {*mux is not a number*}
+    expect_error {fit::early_offset -57.1e-12 0 nan} {*skew is not a number*}
+}
+
 test fit_window_half_width {
     expect_close [fit::window_half {-250e-12 130e-12}] 190e-12 1e-18
     expect_error {fit::window_half {130e-12 -250e-12}} {*empty*}

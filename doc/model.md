@@ -77,7 +77,21 @@ The loop bench fits the counter's delays to the transistor counter in its own lo
 
 ## PFD and pump
 
-The PFD is a tri-state detector of two flops held reset while gate is low. Its ref and fb paths differ by the static offset, so that a balanced pump settles with fb `phemul_offset` after ref at the pins. The reset path makes UP and DN overlap by `phemul_pfd_overlap`. early is upb sampled when DN rises, so it is high when fb led. win is high when the second edge reached the flops within `phemul_pfd_window` of the first, so the window is centred on the offset. early and win hold until the next compare.
+The PFD is a tri-state detector of two flops held reset while gate is low. Its ref and fb paths differ by the static offset, so that a balanced pump settles with fb `phemul_offset` after ref at the pins. The reset path makes UP and DN overlap by `phemul_pfd_overlap`.
+
+early and win are decided by a second pair of flops on copies of the two inputs, whose paths differ by `phemul_early_offset`. early is high when the fb copy arrives first, so it clears where fb is `phemul_early_offset` after ref at the pins. win is high when the second copy arrives within `phemul_pfd_window` of the first, so the window is centred on the same point. The copies' flops clear only while gate is low, and early and win hold until the next compare.
+
+The transistor PFD takes both flags from arbiters on its edge flops, and they do not change where its pump balances. The model bench finds the three points at code 16 in the PFD sweep of the offset deck, at the pins (one-bench runs at each corner, schematic with the extracted counter):
+
+| Corner | Charge zero | early clears | Window centre |
+|---|---|---|---|
+| tt | -22.3 ps | -54.8 ps | -59.8 ps |
+| ss | -44.9 ps | -67.2 ps | -82.2 ps |
+| ff | -2.5 ps | -35.4 ps | -40.4 ps |
+
+The window's edges come from the sweep's 40 ps steps, and early from 17 more compares 10 ps apart, so the window's centre is known to about 20 ps. The logic's trim steps the pump until early is high as often as low, so a trimmed loop settles at the early point, with the code whose charge zero lies there. With its flags on the pump's own flops, the model's trim could only balance UP against DN, and the model settled at `phemul_offset` whatever the transistors' early did.
+
+The model bench fits `phemul_offset` so that the model's charge zero at code 16 lies on the transistors'. It takes the pump's share of the overlap off with the currents that the model's pump is given. The sweep's charge slopes are not those currents (21.3 and 17.9 uA at tt, against 19.55 and 19.61 uA from the pump deck), and a share taken with them put the model's zero 70 ps late at tt, 9 ps late at ss and 14 ps early at ff. The loop bench places `phemul_early_offset` as it places the offset, at the transistors' early point at the mux output less the model's own mux skew.
 
 The pump gives `phemul_pump_up` when UP is on and `phemul_pump_dn16 · (1 + phemul_pump_trim_step · (code - 16))` when DN is on, both scaled by the current drawn from ipump over `phemul_bias_current`. Each switch pair conducts by the mean of its true and complement inputs. Both currents fade within `phemul_pump_headroom` of their rail. With en low the pump carries only `phemul_pump_leakage` into vctrl, which fades within 0.1 V of the rail it flows towards. The transistor pump is not yet as clean: a PFD pulse with en low still moves about -22 fC into vctrl at ss (pump bench, row pump_off_charge), which the model leaves out, so the model's align cycle is optimistic.
 
@@ -85,7 +99,9 @@ At balance the error at the PFD pins is the offset plus the pump's share of the 
 
 t_fb - t_ref = phemul_offset + phemul_pfd_overlap · (I_dn - I_up) / I_dn
 
-A one-off check of the blocks at the default parameters (PFD and pump into 100 pF, 2 ps steps) gave an overlap of 331 ps, a delay of 0.45 ns from ref to UP and 0.50 ns from fb to DN, win for skews of -100, 0 and +100 ps and not for -200 and +200 ps, and 0.89 fC a compare at zero skew (378 ps of UP against 331 ps of DN).
+A one-off check of the blocks at the default parameters of the time (PFD and pump into 100 pF, 2 ps steps) gave an overlap of 331 ps, a delay of 0.45 ns from ref to UP and 0.50 ns from fb to DN, and 0.89 fC a compare at zero skew (378 ps of UP against 331 ps of DN).
+
+The test `tests/test_model_pfd.tcl` runs the model's PFD and pump at code 16 with the offset at 22.2 ps and the early point at -40 ps and then at +70 ps. In both runs early clears, and the window's edges lie, within 5 ps of where the parameters put them, and the charge still changes sign between skews of 15 and 35 ps.
 
 ## Filter and bias
 
@@ -93,7 +109,7 @@ The filter is one capacitor with a switch of `phemul_preset_resistance` to vpre,
 
 ## Parameters
 
-The defaults in `model/phemul.spice` are the figures that the model bench fitted at tt (1.8 V, 27 C) on the schematic netlists with the extracted counter: the ring curve from its runs of the delay line at 0.6, 0.8, 1.0 and 1.2 V in every band, the pump's currents, trim step and leakage, the PFD's overlap, window and offset, the loop capacitance and vpre. At ss and ff the bench fits its own. The counter's delays come from the loop bench at tt, N = 8 (see Counter); the model bench takes the defaults. Parameters marked as placeholders have no figure behind them yet, and the bench lists them as not measured.
+The defaults in `model/phemul.spice` are the figures that the model bench fitted at tt (1.8 V, 27 C) on the schematic netlists with the extracted counter: the ring curve from its runs of the delay line at 0.6, 0.8, 1.0 and 1.2 V in every band, the pump's currents, trim step and leakage, the PFD's overlap, window, offset and early point, the loop capacitance and vpre. At ss and ff the bench fits its own. The counter's delays come from the loop bench at tt, N = 8 (see Counter); the model bench takes the defaults. Parameters marked as placeholders have no figure behind them yet, and the bench lists them as not measured.
 
 | Parameter | Unit | Meaning | Default |
 |---|---|---|---|
@@ -116,7 +132,8 @@ The defaults in `model/phemul.spice` are the figures that the model bench fitted
 | `phemul_counter_tc` | s | tc after the last count is decoded | 60.7p |
 | `phemul_counter_edge` | s | rise and fall time of sel, selb, gate and tc | 172p |
 | `phemul_pfd_input_delay` | s | mean delay of the PFD's input paths (placeholder) | 100p |
-| `phemul_offset` | s | t_fb - t_ref at the PFD pins with a balanced pump | 22.2p |
+| `phemul_offset` | s | t_fb - t_ref at the PFD pins with a balanced pump | -23.4p |
+| `phemul_early_offset` | s | t_fb - t_ref at the PFD pins where early clears, the window's centre | -54.8p |
 | `phemul_pfd_clock_to_q` | s | clock to q and reset to q of the PFD flops (placeholder) | 20p |
 | `phemul_pfd_gate` | s | delay of each PFD gate (placeholder) | 5p |
 | `phemul_pfd_overlap` | s | time UP and DN are both high | 353p |
@@ -182,16 +199,16 @@ The run at the default parameters (model, tt parameters, 1.8 V) gave:
 | search | 0.186 us | 18.6 |
 | align | 2.826 us | 282.6 |
 | acquire | 2.846 us | 284.6 |
-| lock | 3.036 us | 303.6 |
-| trim frozen | 3.766 us | 376.6 |
+| lock | 3.026 us | 302.6 |
+| trim frozen | 4.396 us | 439.6 |
 
 | lock_time_us | band | trim | frequency_mhz | phase_error_mean_ps | phase_error_spread_ps | phase_error_worst_ps | pfd_error_mean_ps | cpu_seconds |
 |---|---|---|---|---|---|---|---|---|
-| 3.036 | 1 | 17 | 799.74 | 36.3 | 1.6 | 37.1 | 20.8 | 48.4 |
+| 3.026 | 1 | 11 | 800.26 | -36.9 | 0.2 | -37.0 | -52.2 | 57.5 |
 
-The search tried bands 4, 2 and 1 and confirmed band 1. Lock came 19 compares after acquire began, the first pumped compare being 1021 ps early. The trim then stepped through codes 17, 18, 17, 16, 15, 16, 17, 16 and 17 and froze at its fourth reversal, nine steps and 73 reference cycles after lock.
+The search tried bands 4, 2 and 1 and confirmed band 1. Lock came 18 compares after acquire began, the first pumped compare being 1022 ps early. The trim then stepped from code 16 down to 9, up to 12, down to 9 and up to 12 again, and froze at 11 at its fourth reversal, 17 steps and 137 reference cycles after lock.
 
-The settled error is 36.3 ps at the mux output (35.5 to 37.1 ps over the last ten compares) and 20.8 ps at the PFD pins. The trim converges where early is high as often as low, which in the model is where its PFD's own compare is balanced, with fb about `phemul_offset` (22.2 ps) after ref at the pins. The mux output adds the model's mux skew of about 15 ps. The loop bench finds the transistors' mux skew some 30 ps away from the model's and places the model's PFD zero for it, which the default parameters do not do. The settled figure at the mux is therefore the model's own and not an estimate for the transistors.
+The settled error is -36.9 ps at the mux output (-37.0 to -36.8 ps over the last ten compares) and -52.2 ps at the PFD pins. The trim converges where early is high as often as low, which is the PFD's early point (`phemul_early_offset`, -54.8 ps at the pins). The mux output adds the model's mux skew of about 15 ps. The transistors' mux skew is some 30 ps larger (47.8 ps in the closed loop of the loop bench at tt, N = 8, CI run of 693dd12), and there the loop settled 0.45 ps from zero at the mux and -47.3 ps at the pins, with the trim preset to code 14. The loop bench places the model's PFD zero and early point for the model's own mux skew, which the default parameters do not do. The settled figure at the pins is therefore the one to compare with the transistors, and the figure at the mux is the model's own.
 
 ![Cold start of the model](cold_start.png)
 

@@ -169,3 +169,18 @@ logic-bench:
 # corners in one run, in build/flow.
 flow:
 	tclsh flow/flow.tcl
+
+# CORNER CROSSINGS
+# Each block's short bench once at each crossing of process, supply,
+# temperature and passives in bench/crossings.toml (about 30 CPU-minutes a
+# crossing, outside CI). Every run keeps its own folder and log in
+# build/crossings/CROSSING, and the exit status is 0 when every run gave its
+# figures, a missed row included.
+CROSSINGS ?= cross_a cross_b cross_c cross_d cross_e
+CROSSINGS_BENCHES ?= delay_line offset loopgain inject counter pump buffer
+CROSSINGS_JOBS ?= 3
+
+.PHONY: crossings
+
+crossings: netlists layout osdi build/cosim/phemul_ctrl_cosim.so
+	tclsh tcl/crossings.tcl -crossings "$(CROSSINGS)" -benches "$(CROSSINGS_BENCHES)" -jobs $(CROSSINGS_JOBS)

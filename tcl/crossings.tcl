@@ -21,16 +21,17 @@ proc crossings::read_file {path} {
 
 # CORNER TEMPERATURES
 # The temperature of every [[corner]] in a configuration and the files it
-# includes. Each run sets --at temp to it, because the rows that sweep both
-# temperature ends would otherwise run at those ends and not at the crossing's.
+# includes, whose paths are relative to the project's root. Each run sets
+# --at temp to it, because the rows that sweep both temperature ends would
+# otherwise run at those ends and not at the crossing's.
 
-proc crossings::temperatures {path} {
+proc crossings::temperatures {path root} {
     set found {}
     set name {}
     foreach line [split [read_file $path] \n] {
         set line [string trim [regsub {#.*$} $line {}]]
         if {[regexp {^include\s*=\s*"([^"]+)"$} $line -> included]} {
-            set found [dict merge $found [temperatures [file join [file dirname $path] .. $included]]]
+            set found [dict merge $found [temperatures [file join $root $included] $root]]
         } elseif {[regexp {^\[\[?} $line]} {
             set name [expr {$line eq {[[corner]]} ? {?} : {}}]
         } elseif {$name ne {} && [regexp {^name\s*=\s*"([^"]+)"$} $line -> value]} {
@@ -81,27 +82,44 @@ proc crossings::rows {text} {
     return $rows
 }
 
-# GNU time's "%U %S %e" as CPU and wall seconds.
+# GNU time's "%U %S %e" as CPU seconds, wall seconds and the command's exit
+# status, which GNU time writes on a line of its own when it is not 0.
 proc crossings::times {text} {
-    set fields [regexp -all -inline {\S+} [lindex [split [string trim $text] \n] end]]
+    set lines [split [string trim $text] \n]
+    set fields [regexp -all -inline {\S+} [lindex $lines end]]
     if {[llength $fields] != 3 || [lsearch -not -regexp $fields $measure::number_pattern] >= 0} {
         error "crossings: no CPU and wall time in \"$text\""
     }
     lassign $fields user system wall
-    return [list [expr {$user + $system}] $wall]
-}
-
-# A run gave its figures when signoff exited 0 and every row it printed has one.
-proc crossings::complete {result} {
-    if {[dict get $result exit] != 0 || [dict size [dict get $result rows]] == 0} {
-        return 0
-    }
-    dict for {name row} [dict get $result rows] {
-        if {[dict get $row status] eq "none"} {
-            return 0
+    set exit 0
+    foreach line [lrange $lines 0 end-1] {
+        if {[regexp {^Command exited with non-zero status (\d+)$} $line -> status]} {
+            set exit $status
+        } elseif {[regexp {^Command terminated by signal (\d+)$} $line -> signal]} {
+            set exit [expr {128 + $signal}]
+        } else {
+            error "crossings: unread line \"$line\" in the run's time"
         }
     }
-    return 1
+    return [list [expr {$user + $system}] $wall $exit]
+}
+
+# A run gave its figures when it printed a verdict for at least one row and
+# every row has a figure. signoff exits 1 on a missed row as well, so a
+# non-zero exit counts only when no row missed.
+proc crossings::complete {result} {
+    set rows [dict get $result rows]
+    if {[dict size $rows] == 0} {
+        return 0
+    }
+    set missed 0
+    dict for {name row} $rows {
+        switch -- [dict get $row status] {
+            none {return 0}
+            missed {set missed 1}
+        }
+    }
+    return [expr {[dict get $result exit] == 0 || $missed}]
 }
 
 # SUMMARY
@@ -128,13 +146,12 @@ proc crossings::worst {limit values} {
 proc crossings::summary {results corners benches} {
     set lines {}
     set passed 1
-    set width [expr {max(10, [tcl::mathfunc::max {*}[lmap corner $corners {string length $corner}]])}]
+    set width [expr {max(14, [tcl::mathfunc::max {*}[lmap corner $corners {string length $corner}]])}]
     set header [format "%-18s %-16s" row limit]
     foreach corner $corners {
         append header [format " %-${width}s" $corner]
     }
     lappend lines "$header worst"
-    set failures {}
     foreach bench $benches {
         # rows of the bench, in the order first printed
         set names {}
@@ -158,8 +175,12 @@ proc crossings::summary {results corners benches} {
             set cells {}
             foreach corner $corners {
                 set result [dict get $results $corner,$bench]
+                if {[dict exists $result error]} {
+                    lappend cells "NO FIGURE"
+                    continue
+                }
                 if {![dict exists $result rows $name]} {
-                    lappend cells "no run"
+                    lappend cells "-"
                     continue
                 }
                 set row [dict get $result rows $name]
@@ -231,7 +252,7 @@ proc crossings::start {corner bench temperature} {
         --out [file join $base $bench] 2>@1]
     set channel [open |$command r]
     fconfigure $channel -blocking 0
-    dict set running $channel [dict create corner $corner bench $bench log $log timing $timing]
+    dict set running $channel [dict create corner $corner bench $bench log $log]
     fileevent $channel readable [list crossings::output $channel]
     puts [format "crossings: %s at %s (temp %s) started at %s UTC, log build/crossings/%s/%s.log" $bench $corner \
         $temperature [clock format [clock seconds] -format %H:%M:%S -gmt 1] $corner $bench]
@@ -246,31 +267,33 @@ proc crossings::output {channel} {
     if {![eof $channel]} {
         return
     }
+
+    # the exit status is read back from GNU time's file
     fconfigure $channel -blocking 1
-    set exit 0
-    if {[catch {close $channel} message options]} {
-        set code [lindex [dict get $options -errorcode] 0]
-        set exit [expr {$code eq "CHILDSTATUS" ? [lindex [dict get $options -errorcode] 2] : 1}]
-    }
+    catch {close $channel}
     close [dict get $run log]
     dict unset running $channel
     set corner [dict get $run corner]
     set bench [dict get $run bench]
-    if {[catch {finish $corner $bench $exit [dict get $run timing]} result]} {
-        set result [dict create error $result]
-    }
-    dict set results $corner,$bench $result
+    dict set results $corner,$bench [finish $corner $bench]
 }
 
-proc crossings::finish {corner bench exit timing} {
+# A run's result from its log and time in build/crossings/CORNER.
+proc crossings::finish {corner bench} {
     variable folder
     set log [file join $folder $corner $bench.log]
-    set result [dict create exit $exit rows [rows [read_file $log]]]
-    if {[file isfile $timing]} {
-        dict set result times [times [read_file $timing]]
-    }
-    if {[dict size [dict get $result rows]] == 0} {
-        error "exit $exit and no verdict lines, see build/crossings/$corner/$bench.log"
+    set timing [file join $folder $corner $bench.time]
+    if {[catch {
+        if {![file isfile $log] || ![file isfile $timing]} {
+            error "no log or no time of the run in build/crossings/$corner"
+        }
+        lassign [times [read_file $timing]] cpu wall exit
+        set result [dict create exit $exit rows [rows [read_file $log]] times [list $cpu $wall]]
+        if {[dict size [dict get $result rows]] == 0} {
+            error "exit $exit and no verdict lines, see build/crossings/$corner/$bench.log"
+        }
+    } message]} {
+        return [dict create error $message]
     }
     return $result
 }
@@ -283,11 +306,13 @@ proc crossings::main {arguments} {
     variable jobs
     variable running
     variable results
+    set summary_only 0
     foreach {option value} $arguments {
         switch -- $option {
             -crossings {set corners $value}
             -benches {set benches $value}
             -jobs {set jobs $value}
+            -summary {set summary_only $value}
             default {error "crossings: unknown option $option"}
         }
     }
@@ -300,7 +325,7 @@ proc crossings::main {arguments} {
     if {![file executable /usr/bin/time]} {
         error "crossings: no /usr/bin/time (GNU time) to time the runs"
     }
-    set temperatures [temperatures [file join $root $config]]
+    set temperatures [temperatures [file join $root $config] $root]
 
     # longest benches first, so the short ones fill in at the end
     set queue {}
@@ -309,7 +334,13 @@ proc crossings::main {arguments} {
             lappend queue [list $corner $bench [temperature $temperatures $corner]]
         }
     }
-    while {[llength $queue] > 0 || [dict size $running] > 0} {
+    if {$summary_only} {
+        foreach entry $queue {
+            lassign $entry corner bench
+            dict set results $corner,$bench [finish $corner $bench]
+        }
+    }
+    while {!$summary_only && ([llength $queue] > 0 || [dict size $running] > 0)} {
         while {[llength $queue] > 0 && [dict size $running] < $jobs} {
             start {*}[lindex $queue 0]
             set queue [lrange $queue 1 end]

@@ -1,0 +1,4 @@
+[[corner]]
+name = "cross_a"
+process = "ss"
+temp = cold

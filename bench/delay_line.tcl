@@ -12,7 +12,10 @@ namespace eval delay_line {
     variable search_cycles 64
     variable pass_count [rtl::parameter PASS_COUNT]     ;# the logic's search threshold, 64 (1 + D) rounded up
     variable band0_count [rtl::parameter BAND0_COUNT]
-    variable settle_rises 2             ;# rises dropped while the ring settles
+    # Drift runs at 1.71 V on ff with high passives take about four rises to
+    # settle from the operating point, and with two dropped they moved 0.54%
+    # between the halves of the run.
+    variable settle_rises 4             ;# rises dropped while the ring settles
     variable least_rises 8              ;# rises that must remain after settling
     variable most_drift 0.005           ;# change of the mean period from the first to the second half of a run
     variable supply_ends {1.71 1.89}

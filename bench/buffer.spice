@@ -58,7 +58,10 @@ cwire_clk clk_out 0 2f
 * Guesses for the bandgap's nodes at tt. Without them a Newton step of the
 * operating point can overflow the body expression of one of its xhigh_po
 * resistors (tt, and mismatch sample 10), and ngspice reports an error.
-.nodeset v(vpre)=1.2 v(xbias.vref)=1.2 v(xbias.buffer_out)=1.16 v(xbias.buffer_zero)=1.16
+* vpre and vref get none, because mismatch moves vpre from 1.08 to 1.56 V at
+* ss, 1.71 V, -40 C, and a guess of 1.2 V led sample 5 there to a false point
+* with buffer_zero at 1e15 V.
+.nodeset v(xbias.buffer_out)=1.16 v(xbias.buffer_zero)=1.16
 .nodeset v(xbias.amp_out)=0.64 v(xbias.node_a)=0.75 v(xbias.node_b)=0.75 v(xbias.emitter_b)=0.70
 .nodeset v(xbias.tail)=1.39 v(xbias.drain_a)=1.30 v(xbias.drain_b)=1.30 v(xbias.vbn)=0.68
 .nodeset v(xbias.vbp)=1.04 v(xbias.pbias)=0.59 v(xbias.tap_a)=0.66 v(xbias.tap_b)=0.66

@@ -29,6 +29,13 @@ test crossings_rows_read_every_verdict {
     expect_equal [dict get $rows lock_window unit] x
 }
 
+test crossings_rows_read_a_row_with_samples {
+    set rows [crossings::rows "row duty_mismatch, missed on the schematic: 5.567 % (at most 5) at cross_a temp=-40.0 sample 8; 20 values from 0.814 to 5.567, 2 outside"]
+    expect_equal [dict get $rows duty_mismatch status] missed
+    expect_equal [dict get $rows duty_mismatch value] 5.567
+    expect_equal [dict get $rows duty_mismatch where] "cross_a temp=-40.0 sample 8; 20 values from 0.814 to 5.567, 2 outside"
+}
+
 test crossings_rows_refuse_garbled_lines {
     set text [test_crossings::case crossings_signoff.txt]
     expect_error {crossings::rows [string map {"494.01 MHz" "nan MHz"} $text]} {*row band_low has no number*}

@@ -34,7 +34,7 @@ Notes on the runs below:
 - The buffer runs the crossing's nominal devices and then the 20 mismatch samples of the duty_mismatch row (fixed seeds).
 - The loop, model, jitter and standby benches were not run at the crossings.
 
-The sign-off column gives the worst figure of the CI run of commit 693dd12 over tt, ss and ff, with the corner where it fell, as the README's results table records it. The pump figures there are one-bench runs at tt, ss and ff on commit cfabb74, and the buffer's mismatch figures at ss and ff are one-bench runs on commit e6ad525.
+The sign-off column gives the worst figure of the CI run of commit 693dd12 over tt, ss and ff, with the corner where it fell, as recorded in PHEMUL, Results. The pump figures there are one-bench runs at tt, ss and ff on commit cfabb74, and the buffer's mismatch figures at ss and ff are one-bench runs on commit e6ad525.
 
 A crossing takes 27 to 29 CPU-minutes, and E takes 39, since its offset and loop gain runs are the longest. The whole set took 150 CPU-minutes.
 
@@ -149,7 +149,7 @@ Four runs gave no figure at these crossings before the counter was drawn, and tw
 
 - **delay_line at D.** ngspice reported a singular matrix in the drift runs at 1.89 V and -40 C, which the bench counts as fatal. The deck now starts every operating point with gmin stepping (`.options noopiter`, design failures, Singular matrices in the first Newton step), and the run at D completes without the warning. Run without that option, the same point (N = 5, band 7, vctrl 0.924 V, at 1.89 V and -40 C) reports a singular matrix at xbias.buffer_zero and xbias.tap_b in the first Newton step, and dynamic gmin stepping then converges. Both operating points and a power-up transient (supply ramped from 0 to 1.89 V in 200 ns, no initial solution, bias read over 600 to 800 ns) agree within 1 uV: vpre 1.1980 V, vbn 0.7403 V, vbp 0.9654 V and the bandgap's node_a 0.8566 V. So the gmin-stepped point is the one the circuit powers up into. These were scratch decks made from the bench's deck at D and are not kept.
 - **offset at A.** The window sweep now goes on to -600 ps of programmed skew on the early side (design failures, Offset bench, Window beyond the sweep at ss), and at A it finds both edges of the window, at -315.8 and +174.2 ps. The figures miss (see Misses).
-- **delay_line at E.** On the final design the drift runs at 1.71 V on ff with high passives moved 0.52% (N = 8, -40 C) and 0.54% (N = 8, 125 C) from the first half of the run to the second, over the bench's 0.5%. The ring had not settled. Its periods after the operating point at 1.71 V and -40 C were 1076.7, 1135.5, 1148.3, 1157.1, 1161.7 and 1164.0 ps, and then within 0.1% of 1166.5 ps. The bench dropped two rises. It now drops four, which leaves at most 0.22% in the first runs' 160 waveforms of the five crossings and lengthens every delay-line run from 12 to 14 ring periods. The delay-line CPU time at the crossings rose from 5.8 to 6.3 minutes a run to 6.6 to 7.0 (8.8 at E). The figures moved by at most 0.2 points (band_hold -15.55 to -15.36% at B, -0.58 to -0.48% at C, -2.18 to -2.26% at D, +1.52 to +1.56% at A). The sign-off figures in the tables come from the bench that dropped two rises. At tt the bench with four rises meets every row (band_hold +2.56% at 125 C and +10.68% at -40 C) in 14.2 CPU-minutes, where the README gives 12.0 (delay_line, tt, one-bench run on commit cfabb74).
+- **delay_line at E.** On the final design the drift runs at 1.71 V on ff with high passives moved 0.52% (N = 8, -40 C) and 0.54% (N = 8, 125 C) from the first half of the run to the second, over the bench's 0.5%. The ring had not settled. Its periods after the operating point at 1.71 V and -40 C were 1076.7, 1135.5, 1148.3, 1157.1, 1161.7 and 1164.0 ps, and then within 0.1% of 1166.5 ps. The bench dropped two rises. It now drops four, which leaves at most 0.22% in the first runs' 160 waveforms of the five crossings and lengthens every delay-line run from 12 to 14 ring periods. The delay-line CPU time at the crossings rose from 5.8 to 6.3 minutes a run to 6.6 to 7.0 (8.8 at E). The figures moved by at most 0.2 points (band_hold -15.55 to -15.36% at B, -0.58 to -0.48% at C, -2.18 to -2.26% at D, +1.52 to +1.56% at A). The sign-off figures in the tables come from the bench that dropped two rises. At tt the bench with four rises meets every row (band_hold +2.56% at 125 C and +10.68% at -40 C) in 14.2 CPU-minutes, against the 12.0 recorded in PHEMUL, CI time (delay_line, tt, one-bench run on commit cfabb74).
 - **buffer, sample 15 at A and sample 7 at E.** Both give figures now. Sample 15's overflow in a bias resistor was cured by the bandgap's nodesets in the bench (design failures, Clock buffer, Operating point overflow at tt). A mismatch sample now runs bands 0 and 7 alone, band 7 with its step from an estimate of band 6, and every sample at every crossing has at least 26 fb rises in each run against the 24 the bench measures.
 - **buffer, sample 5 at A.** On the final design this sample gave no figure. Its operating point put vpre at 1.682 V, buffer_out at -1.32 V and buffer_zero at 1.17e15 V, and the transient then stopped with a time step too small at 21 ps. The bench's nodesets had set vpre and vref to 1.2 V, their values at tt, but mismatch moves vpre from 1.08 to 1.56 V over the samples at A, and ngspice's direct Newton step failed from that guess. Dynamic gmin stepping then converged to the false point. Without the nodesets of vpre and vref the direct step converges to vpre 1.081 V and buffer_out 0.876 V, and a power-up transient of the same sample (supply ramped from 0 to 1.71 V in 200 ns, no initial solution, 1 us) settles to the same values. Source stepping finds a third solution (vpre 0.664 V, vref 0.666 V), which the power-up does not reach. The bench now gives no nodeset to vpre and vref, and every other sample at A keeps the operating point it had.
 

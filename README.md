@@ -58,60 +58,13 @@ Figures as printed by `signoff run signoff/phemul.toml` in a run of `.ci/run` on
 | flow_setup: worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 0.212 ns | flow | routed logic |
 | flow_hold: worst hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.086 ns | flow | routed logic |
 
-The loop bench runs 40 reference cycles at N = 8 at every corner and at N = 5 at tt, with every analog block as transistors. The band is preset by the logic's search rule and vctrl from that corner's own measurements; the trim is preset to the code whose charge zero lies where `early` clears in the offset deck, the code the logic's trim converges to. The logic runs in the transistor deck through d_cosim: it is given the band and trim under override through its register port, its acquire rules and lock count act on the transistors' early, win and tc, and it drives the codes, start, pump_en and clk_en and asserts lock (own row loop_logic_lock). The trim's own stepping runs in the model alone (pending, logic_transistor_trim). The model of the same run follows. The crossings of process, supply, temperature and passives are in `doc/corners.md`.
+The loop bench runs 40 reference cycles at N = 8 at every corner and at N = 5 at tt, with every analog block as transistors. The band is preset by the logic's search rule and vctrl from that corner's own measurements; the trim is preset to the code whose charge zero lies where `early` clears in the offset deck, the code the logic's trim converges to. The logic runs in the transistor deck through d_cosim: it is given the band and trim under override through its register port, its acquire rules and lock count act on the transistors' early, win and tc, and it drives the codes, start, pump_en and clk_en and asserts lock (own row loop_logic_lock). The model of the same run follows. At tt the bench also runs a power-up case: the supply ramps from zero in 200 ns with enable low, then the logic runs its own start-up, driving bias_en and preset as well, to lock (own row powerup_pulses).
 
-`make loop-ratios` runs the loop bench's other ratios, N = 5, 6 and 7, at ss and ff, outside CI. It keeps each corner's logs in `build/loop-ratios` and exits 0 when every run locks. The power row reads the power at N = 8 alone, so these runs give it no figure and the target prints that row as not measured. The run of commit b341900 (loop bench, schematic with the extracted counter, the logic through d_cosim) locked every ratio, and the logic asserted lock in each:
-
-| Corner | N | Band, trim | lock_error_ps | start_error_ps | dj_pp_ps | agreement_pct | Compares to lock |
-|---|---|---|---|---|---|---|---|
-| ss | 5 | 3, 16 | 7.117 | 361.4 | 13.54 | 14.24 | 10 |
-| ss | 6 | 2, 15 | 5.088 | 387.2 | 12.96 | 3.73 | 11 |
-| ss | 7 | 0, 17 | 4.183 | 386.2 | 14.51 | 5.36 | 11 |
-| ff | 5 | 7, 9 | 8.011 | 442.9 | 11.67 | 8.40 | 11 |
-| ff | 6 | 7, 7 | 7.933 | 437.5 | 9.22 | 5.19 | 13 |
-| ff | 7 | 4, 8 | 8.401 | 469.1 | 9.848 | 5.43 | 13 |
-
-Every ratio is within its row's limit. Several are worse than N = 8 at their corner, which CI still runs: the worst lock error is 8.40 ps (ff, N = 7) and the worst model agreement 14.2% (ss, N = 5), against 7.98 ps and 5.28% for N = 8 at ff. The ss corner took 31.7 CPU-minutes and ff 34.4, with the three ratios side by side. The N = 8 figures at ss are the same to the last digit with and without N = 5 beside them (one-bench runs of commits 106c61f and e057a10).
+The datasheet, `doc/datasheet.md`, is what a chip team integrates from: pins, registers, start-up and modes, every row with its run and source, the other ratios at ss and ff (`make loop-ratios`), the trim's own steps on transistors (`make trim-run`), random jitter by source, the supply ripple run (`make ripple`), tuning curves, power by block and area. The crossings of process, supply, temperature and passives are in `doc/corners.md` (`make crossings`).
 
 Six faults, each a patch applied to a copy, are caught: a narrow pfet in the clock buffer (duty), the trim code left out of reset (logic_reset), the pump's UP source at twice its width (pump_balance), the loop capacitor cut to three units (bandwidth), the counter's supply switch wired with its stop pin on vss, so that it never opens (standby_power, 2.07 mW at tt) and, in the counter's layout, the clear flop's first-stage gate landed on the mux track beside d1 (LVS).
 
 Rows not met, and parts of the specification not built yet, are listed in `signoff/pending` with their best figure and reason. CI prints that list after every run.
-
-## Random jitter
-
-Random jitter is an estimate. ngspice's devices are silent in transient and it has no periodic noise analysis, so the figure comes from simulated sensitivities and device noise, put through a model of the loop. The jitter bench (`bench/jitter.tcl`, with the noise decks of `tcl/jitter_noise.tcl`) works at each corner's 800 MHz lock point: the band that the logic's search picks for N = 8, and the vctrl at which that band runs at 800 MHz.
-
-- **Ring devices.** The impulse sensitivity function of the six ring nodes (the mux's two inner nodes, mux, d1, d2 and fb) comes from 20 kicks a node over one cycle. Each kick is a 0.5 fC pulse of 4 ps, read against an unkicked copy in the same deck, so that both share every time step. Every +q kick is followed by -q at the same phase, and the phases beside each crossing also take 2q. The kicked rings run on ideal vbn and vbp at dlbias's output, with their loads as the charge-equivalent capacitance that the counter, the PFD and the clock buffer draw at the corner. `.noise` gives the short-circuit noise current of every device into each held ring node at the 20 phases, white and 1/f. The sum through the ISF gives the ring's white and 1/f frequency noise, the 1/f part summed device by device.
-- **Delay-line bias.** The bias cell's idl path and dlbias move every stage at once, so their noise is a source of its own. `.noise` at the lock vctrl reads kp v(vbp) + kn v(vbn), where kp and kn are the ring's measured frequency sensitivities to each bias line.
-- **Reference path.** The 50 ohm source and refrx, as voltage noise at the receiver's switching point over its edge's slope.
-- **Pump.** The pump's noise current with UP and DN on, over the PFD's measured overlap at lock, as time at the pump current.
-- **Loop.** G = N K_T I_cp / C at the lock point, with K_T from kp, kn and dlbias's slopes, and I_cp and C as the loopgain bench measures them.
-
-`model/jitter_budget.py` turns these into jitter. It is a per-edge model of the loop over 2^17 reference cycles: each ring period carries its ring and bias error, the injected edge is the reference edge, the PFD compares the replaced ring edge with the next reference edge, and the pump moves the period by e[k+1] = (1 - G) e[k]. Injection therefore clears the ring's phase but not its frequency, which only the loop removes. The output edges' spectrum is integrated from 10 kHz to 50 MHz, each source alone, and the sources add in power. Its known-answer tests are in the design review (J2).
-
-| Corner | rj_ps | Ring | Bias | Reference | Pump | G | Band, vctrl | isf_linearity_pct |
-|---|---|---|---|---|---|---|---|---|
-| tt | **2.348** | 0.714 ps (9.2%) | 2.104 ps (80.3%) | 0.603 ps (6.6%) | 0.463 ps (3.9%) | 0.179 | 1, 0.975 V | 4.5 |
-| ss | 2.336 | 0.733 ps (9.8%) | 1.812 ps (60.2%) | 1.204 ps (26.6%) | 0.431 ps (3.4%) | 0.109 | 0, 1.037 V | 3.6 |
-| ff | 2.177 | 0.629 ps (8.4%) | 2.016 ps (85.7%) | 0.280 ps (1.7%) | 0.449 ps (4.3%) | 0.258 | 3, 1.041 V | 6.1 |
-
-These are the jitter bench's figures in the CI run of commit 693dd12 (schematic, each share a share of the variance). The row random_jitter allows 10 ps at the worst corner, here tt. The delay line's bias is the largest source at every corner, its white part from the vbn diode and its 1/f part from the vbp diode of dlbias. The ring's white jitter is about 0.5 ps a period, mostly from each stage's footer. The reference path is largest at ss (1.2 ps, against the plan's 0.5 ps line), mostly from refrx's first nfet (55 to 63% of its white part and nearly all of its 1/f part). Three simplifications are known and lean towards a larger figure: the reference's time noise takes the receiver's whole DC gain at a held point, the pump's white noise takes the band's density over the whole overlap (about 1.4 times too much at tt), and the bias's white noise is taken as white up to half the output rate. The kicked rings run on ideal vbn and vbp, without the lines' switching ripple, and run 2.6 to 3.4% slower than on dlbias (1285 against 1246 ps at tt), so the ISF is that of a ring near 778 MHz. The bench takes 2.6 to 2.9 CPU-minutes a corner.
-
-![Phase noise by source](doc/phase_noise.png)
-
-The plot is made by `make phase-noise-plot` (`doc/plot_phase_noise.py`) from the table that the jitter bench writes beside its budget file (here the tt run of the CI run above, the worst corner).
-
-## Supply ripple
-
-The stretch row supply_jitter is a make target outside CI, since its run is about three times the loop bench's. `make ripple` runs the whole transistor loop at N = 8 with the logic through d_cosim, started at the lock voltage, with 20 mV peak to peak at 1 MHz on vdd from the start. Band, vctrl and trim come from the loop bench's own procedure. After 22 settling cycles, every clk_out rise over one ripple period (800 rises) is compared with the ideal grid, reference edge k plus j T_ref / 8. Injection gives every edge index a fixed error of its own, so each index's mean over the window is removed, and supply_jitter is the peak-to-peak of what remains. `make ripple` runs tt, ss and ff side by side (about 35 CPU-minutes a corner) and keeps its logs in `build/ripple`. The configuration `bench/ripple.toml` also holds `ripple_none`, the same run with no ripple.
-
-| Corner | supply_jitter | Before the index mean | G at lock | Ring movement in the loop | Same run without ripple |
-|---|---|---|---|---|---|
-| tt | 7.41 ps | 15.8 ps | 0.174 | 0.049% pp | 1.59 ps |
-| ss | 25.66 ps, **not met** | 34.4 ps | 0.109 | 0.201% pp | 3.46 ps |
-| ff | 9.41 ps | 22.0 ps | 0.257 | 0.117% pp | 0.47 ps |
-
-These figures come from the ripple bench, schematic with the extracted counter, at commits 1737b49 (tt, ff) and a505f80 (ss), which run the same deck and measurement as the landed bench. The row allows 15 ps and, as a stretch row, gates nothing. It stays in the pending list. ss misses because its loop gain is the lowest and the ripple moves its ring the most. The edge-by-edge difference of the ripple and no-ripple runs gives 24.5 ps at ss, so the miss does not come from settling.
 
 ## Drawn counter
 
@@ -130,25 +83,6 @@ The picture is made by `make layout-plot` (`doc/plot_layout.py`, KLayout's Pytho
 Extraction costs the counter about 40% of its speed: the wires carry 4 to 8 fF on each flop's inner nodes and 13 to 40 fF on the clock, tc and arm_z, mostly as coupling between neighbouring tracks and columns. The counter was sized on its extracted layout (clock buffer in three stages, the tc register on an earlier clock phase) without adding load to fb, mux or d1, which the ring cannot spare.
 
 The counter takes its supply (count_vdd) through `counter_switch`, a leaf cell with an 800 um header pfet that opens while the ring is stopped. Every bench that holds the counter runs it through the switch, and the benches without a standby hold it closed. At 1 GHz and ss -40 C count_vdd sits 5 mV below the supply on average and 15 mV at the clock edges (counter bench, extracted counter), and counter_1ghz stays at 1.0 GHz. A narrower header cost the counter its 1.0 GHz (design failures, Standby power).
-
-## Integration
-
-The IP's pins are ref_in, enable, standby, wr_en, wr_addr[2:0], wr_data[7:0], rd_addr[2:0], rd_data[7:0], clk_out, lock, lol, vdd and vss. The control logic `phemul_ctrl` (`rtl/`) runs on the received reference. enable and standby are synchronised to it, and the register port is synchronous to it.
-
-Raising enable starts the bias (16 cycles), the band search (four windows of 64 reference cycles), the align step and acquire. lock rises after 8 consecutive compares inside the lock window, and the trim then runs from `early`, one code a step. A write of CTRL with a new N reruns the search. lol is set after 4 compares outside the window once locked, and the logic then presets vctrl and acquires again, with band steps allowed. clk_out is held low from lol until lock returns, since acquire starts at the top of the window where the ring can run up to 12% fast. cal_fail is set when no band reaches the search count, when acquire needs more than two band steps, or when the trim reaches an end code. In standby the clock buffer is gated, band and trim are kept, and the logic's ring_stop stops the ring, since the delay line's bias takes vbn and vbp to the rails. The same signal opens the counter's supply switch (`counter_switch`), because the E-TSPC flops are ratioed and draw current at any stopped count. The switch holds sel, selb, gate and tc low while it is open, so the mux output is held low and the PFD and the logic's tc domain see no edge. The standby bench counts rises of sel, gate and tc while the supply is open (own row standby_outputs, 0 at tt). At a release tc can come up high with the counter's supply, which gives the logic one extra tc pulse (design failures, Standby power). Every 256 reference cycles the ring is released 4 cycles before a refresh, which runs the loop for 4 injected cycles, and at the exit it is released one cycle before start. Standby power is 0.522 mW at tt against the 1 mW of row standby_power (`signoff sim signoff/phemul.toml standby --corner tt`, schematic with the extracted counter), and the refresh and the exit start the ring with at least 2021 ps of lead. After a standby exit, 4 compares in a row outside the window count as a loss of lock, so a ring that drifted in standby is preset and may change band.
-
-The pump takes the TRIM register's code only while trim_override is set. Clearing the override returns the calibrated code. A trim step that reaches code 0 or 31 stops there and sets cal_fail, and the code never wraps.
-
-| Address | Register | Fields |
-|---|---|---|
-| 0 | CTRL | nsel[1:0] (N - 5), band_override, trim_override |
-| 1 | BAND | band[2:0], used under override |
-| 2 | TRIM | trim[4:0], used under override |
-| 3 | STATUS | lock, lol (sticky, cleared by a write), cal_fail, state[2:0] |
-| 4 | CODES | band[2:0] and trim[4:0] in use |
-| 5 | COUNT | count of the last search window |
-
-`model/phemul.spice` holds the behavioural model as one subcircuit `phemul` with the IP's pins and typical parameters, for an integrator's ngspice deck. The logic runs inside it through d_cosim. `doc/model.md` gives its equations and use.
 
 ## Logic flow
 
@@ -211,11 +145,18 @@ The command benches run ngspice at niceness 10, except the loop bench, which is 
 make            # netlists and the model library, then the transistor loop with the logic at tt, N = 8, and its model; exit 0 when locked and lock asserted
 make test       # unit tests of the measurements, then signoff run on every configuration
 make layout      # the counter's layout in build/layout (Magic); make layout-plot redraws doc/etspc_counter_layout.png
-make logic-bench model-demo rtl-lint logic-reset logic-unit
+make model-demo  # the model's cold start at N = 8 until the trim freezes, about 1 CPU-minute
+make logic-bench rtl-lint logic-reset logic-unit
 make flow       # phemul_ctrl through OpenROAD at slow and fast corners in build/flow
 make loop-ratios # the loop bench at N = 5, 6 and 7, ss and ff, in build/loop-ratios (about 66 CPU-minutes)
 make ripple     # the supply ripple run at tt, ss and ff in build/ripple (about 35 CPU-minutes a corner)
 make phase-noise-plot   # doc/phase_noise.png from a sign-off run's jitter table
+make trim-run   # the trim's own steps on the transistor loop at tt, N = 8, in build/trim-run (about 54 CPU-minutes)
+make crossings  # each block's short bench at the five crossings of bench/crossings.toml, in build/crossings (about 150 CPU-minutes)
+make tuning-curves      # every band's tuning curve at tt, ss and ff, and doc/tuning_curves.png (about 11 CPU-minutes a corner)
+make power-blocks       # the locked loop at tt, N = 8, with each block's supply read apart (about 8 CPU-minutes)
+make area       # area by block: the drawn counter and estimates for the rest
+make cold-start-plot    # doc/cold_start.png from the cycle table of make model-demo
 ```
 
 The main job simulates every cell from its schematic netlist, the counter included, where sign-off's loop bench simulates the counter's extracted layout. Its figures therefore differ a little from the table above (at tt, N = 8, the schematic counter draws about 0.5 mW less), and the summary line says which netlist it ran.
@@ -229,11 +170,11 @@ The main job simulates every cell from its schematic netlist, the counter includ
 | `xschem/` | the eleven leaf cells, one xschem schematic each |
 | `layout/` | the Magic script that draws the E-TSPC counter |
 | `spice/` | the levels above the leaf cells: `delay_line.spice` and `mdll_core.spice` |
-| `bench/` | the benches: ngspice decks with their Tcl post scripts, and the command benches (`mdll.tcl` is the loop, `model.tcl` the model, `logic.tcl` the logic, `jitter.tcl` the random jitter, `ripple.tcl` the supply ripple run with its own configuration `ripple.toml`) |
+| `bench/` | the benches: ngspice decks with their Tcl post scripts, and the command benches (`mdll.tcl` is the loop, `model.tcl` the model, `logic.tcl` the logic, `jitter.tcl` the random jitter, `ripple.tcl` the supply ripple run with its own configuration `ripple.toml`, `trim_run.tcl` the trim on transistors with `trim_run.toml`, `tuning.tcl` and `power.tcl` the datasheet's runs in `datasheet.toml`, and `crossings.toml` the corner crossings) |
 | `model/` | the behavioural model: Verilog-A and XSPICE blocks, `phemul.spice` with the IP's subcircuit, the logic's d_cosim wrapper, and the random jitter budget `jitter_budget.py` |
 | `rtl/` | the control logic `phemul_ctrl`, one module a file |
 | `flow/` | the logic's OpenROAD flow: its configuration, constraints and driver |
 | `tcl/` | measurement procedures shared by the benches |
 | `tests/` | unit tests of every measurement the project writes, with their inputs in `tests/cases/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review, design failures, the model, the corner crossings, and the plots with their scripts |
+| `doc/` | the datasheet, the design review, design failures, the model, the corner crossings, the area script, and the plots with their scripts |

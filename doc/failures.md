@@ -118,6 +118,7 @@ Each note gives what failed, why, and what fixed it. Figures are from the schema
 - **Ring load moved with en.** fb drove the gate NAND directly. With en low the NAND's output stays high and its nfet stack is open, so fb saw a different load before and after lock turned the buffer on, and the phase error stepped by about 20 ps in that cycle (loop bench, tt, N = 8: -29.1 then -4.8 ps, where the loop's own decay gives about -24 ps). fb now drives one inverter of fixed load, and the latches and the NAND sit behind it. The phase error then decays evenly through that cycle (loop bench, tt, schematic: -33.5, -27.4, -22.4 ps at N = 8 and -29.3, -23.9, -20.1 ps at N = 5).
 - **Duty of the input inverter over temperature.** With a pfet_01v8 input inverter the duty ran 46.6% at ss (125 C) and 52.0% at ff (-40 C), 2.4 points under and 2.3 over the input's, because the pfet's threshold moves faster with temperature than the nfet's and fb's slow edges turn that into time. The input pfet is now pfet_01v8_lvt at L = 0.35 um, as in the ring's stages, with the same gate area as before, and the buffer adds at most 0.6 points at tt, ss and ff (buffer bench, schematic).
 - **Slow latches.** With minimum devices in the latches and the local wire estimates, an en edge that reached the latch just as it shut left its output near mid-supply for about 250 ps at ss, and the next latch then shut on a half-made transition. One mismatch sample at ss gave a first pulse 37 ps late and 45.3% long (buffer bench, ss, sample 5, schematic). A one-off sweep outside the project's benches (clkbuf alone at ss, 450 ps input edges, en moved by bisection onto the latch's close, schematic netlist, not kept) found a 12% pulse, and 42.8% with the latches at 2 and 1 um. A front latch, open while the clock input is low, now takes en ahead of the master, so a value caught at a close has half a period to settle before the next latch shuts. The same sweep then gives 51.5% at the worst point.
+- **False operating point under mismatch at ss cold.** At ss, 1.71 V and -40 C with high passives (crossing A), mismatch sample 5 reached an operating point with vpre at 1.682 V and buffer_zero at 1.17e15 V, and the transient stopped at 21 ps. The tt nodesets on vpre and vref (1.2 V) made the direct Newton step fail, and gmin stepping then converged to the false point. Over the 20 samples there, mismatch moves vpre from 1.08 to 1.56 V. Without those two nodesets the direct step and a power-up transient both give vpre 1.081 V, while source stepping finds a third state (0.664 V) that the power-up does not reach. The nodesets on vpre and vref are removed (buffer bench, crossing A, and tt, ss and ff one-bench runs with every figure as before).
 
 ## Logic
 
@@ -147,6 +148,8 @@ Each note gives what failed, why, and what fixed it. Figures are from the schema
 
 - **Agreement with the transistor loop (model_agreement).** The first fit took the ring's curve from the window runs and the offset at the PFD pins, and missed by 23.7 to 48.5% of the step over tt, ss and ff at N = 8 and 5 (loop bench, model against schematic). The curve is now scaled through the loop run's own ring before start and once settled, and the offset is placed for the measured zero at the mux output, which brings the settled errors within a few ps (ff excepted, where the transistors settle at +20.9 ps) and every compare after the first within 4.7 to 8.3%. The first compare still misses by 22.6 to 42.0%, because the transistor ring, after waiting at the mux for the injected edge, runs fast for about five periods (37, 24, 11, 5 and 2.6 ps short at tt, N = 8). The Verilog-A ring had no such memory. It now has one (a state that charges while the ring is held at the mux and relaxes while it runs, raising the stage currents), whose gain and run time the loop bench fits from the transistor run's own align step, before the pump is enabled. With it the agreement is 5.1% at tt and 11.3% at ff (loop bench with the 13-unit filter, model against schematic). The rest of the gap at N = 5 comes from the model's aligning gate, which closes about 0.45 ns later than the transistors' and leaves 3 to 7 mV of extra DN charge on vctrl.
 - **Random early case outside the window.** The logic bench's random-early case locked N = 8 in band 2 under override, which tops out at 760 MHz at the top of the window on the earlier defaults, so the model's loop sat at about 1.34 V, beyond the window. After the defaults were refitted with the extracted counter and the faster ring (band 2 now 792 MHz at 1.2 V, counter delays from the loop bench) it no longer locked at all, with either the new ring curve or the new counter delays alone; vctrl stayed at vpre. The case now uses band 1, where N = 8 locks inside the window, and passes (trim codes 14 to 17, lock held). Why band 2 stopped moving vctrl was not traced.
+- **Demo stopped at lock.** `make model-demo` ended 110 ns after lock was asserted, so it reported the end of the pull-in and the first trim step as the settled error (3.1 to 30.8 ps over its last ten compares, trim at code 17). The deck stopped on the lock pin, not on the trim's freeze. It now breaks on the logic's state outputs, runs 30 reference cycles past the freeze (bounded at 600 cycles from enable), and the script fails without a freeze. The trim froze after nine steps, 376.6 reference cycles after enable (model, tt parameters).
+- **Model trim settled away from the transistors'.** The model PFD's early and win came from the flops that drive its pump, so its trim could only balance UP against DN, and the demo settled at phemul_offset: code 17, +36.3 ps at the mux and +20.8 ps at the PFD pins (make model-demo, tt parameters). The transistor PFD decides early on its edge flops 22 to 33 ps before its charge zero at code 16 (-54.8 against -22.3 ps at tt, -67.2 against -44.9 ps at ss, -35.4 against -2.5 ps at ff; model bench, schematic with the extracted counter), and its window is centred on the same point. The model bench also took the pump's share off the offset with the sweep's charge slopes (21.3 and 17.9 uA at tt) while the model's pump runs on the pump deck's 19.55 and 19.61 uA, which put the model's charge zero 70 ps late at tt. The model PFD now decides early and win at phemul_early_offset on copies of its inputs, the model bench fits that point from 17 compares 10 ps apart and takes the share with the model's own currents, and the loop bench places the point for the model's mux skew. The demo then froze at code 11 and settled at -52.2 ps at the pins (transistors -47.3 ps) and -36.9 ps at the mux. The gap at the mux is the model's mux skew, about 30 ps short of the transistors' (15.6 against 47.8 ps at tt, N = 8), which is not fixed, and the code is 3 below the transistors' 14 (make trim-run). The 25% mismatch case of model_cases now freezes at code 26 with lock held at ff, and still runs to code 31 with cal_fail at tt and ss.
 
 ## Standby power
 
@@ -164,6 +167,7 @@ Each note gives what failed, why, and what fixed it. Figures are from the schema
 ## Delay line bench
 
 - **Drift runs at one temperature.** The drift runs set each run's temperature with `option temp` before `reset`, and reset brought back the header's .temp, so every run stayed at the corner's own temperature and D came out at 2% where the ring drifts by about 8.5% (ss 125 C, first ring redesign). The temperature is now set after reset, and a test checks the order in the deck.
+- **Settling at ff with high passives.** At ff, 1.89 V and -40 C with high passives (crossing E), the drift runs at 1.71 V moved 0.52 to 0.54% between the halves of the run, over the bench's 0.5% check. The ring takes about four rises to settle from the operating point (periods 1076.7, 1135.5, 1148.3, 1157.1, 1161.7 and 1164.0 ps, then within 0.1% of 1166.5 ps). The bench now drops four rises, which leaves at most 0.22% at the five crossings and costs about 18% more delay-line CPU (delay_line, crossing E, schematic with the extracted counter; 14.2 against 12.0 CPU-minutes at tt).
 
 ## Logic flow
 
@@ -206,3 +210,17 @@ Each note gives what failed, why, and what fixed it. Figures are from the schema
 - **Delay line reloads, tried and dropped.** Setting each point's sources with `alter` in place of `alterparam` and `reset` left every figure unchanged but took 14.95 CPU-minutes against 12.03 at tt, because the later runs of one session slow down. A reload costs 0.42 CPU-seconds, about 16 s a temperature.
 - **Loop ratios.** The loop bench runs N = 8 at every corner and N = 5 at tt, and `make loop-ratios` runs N = 5, 6 and 7 at ss and ff. At ss the bench took 13.6 CPU-minutes against 24.8 with N = 5 beside N = 8, with every N = 8 line the same.
 - **CI inside its CPU aim.** With the cuts above and the jitter bench added, the CI run of 693dd12 on a fresh clone exited 0 in 37 min 49 s and 214.0 CPU-minutes (209.7 user, 4.4 system), against 44 min 52 s and 269.6 before. The spec took 1587 s and the faults 638 s, set by the loop-filter fault's loop gain at three corners (637 s; the other four ended within 152 s). The wall time stays over the 30-minute aim.
+
+## Power-up
+
+- **Power-up run past lock.** The power-up case ends through `stop when` on a copy of lock delayed by three reference cycles. ngspice tests a stop condition only on saved vectors, and that copy was not saved, so the first run went on to its bound of 80 cycles (1026 ns, 15.4 CPU-minutes at tt). The delayed lock is now saved, and the run stops at 631.6 ns.
+- **Pulse at the start of the loop run.** In the loop deck bias_en is the deck's own source at full supply from t = 0, so the gate's clear is released at the operating point, which holds its front, master and slave latches at 1.8 V with clk_en at 0. clk_out is then high for 2.35 ns and pulses once more (2.78 to 3.34 ns) before the latches take clk_en (loop deck, tt, N = 8, first 6 ns). The same deck with the three latches started at 0 V gives no pulse, and the power-up case, where bias_en comes from the logic, gives none. The loop figures do not read clk_out that early, so the deck is left as it is.
+
+## Power by block
+
+- **Counter and small blocks over their budgets (not fixed).** In the locked loop at tt, N = 8 (power bench, schematic with the extracted counter), the counter with its supply switch and retiming draws 2.415 mW against the plan's 1.5 mW, and refrx, pfd, pump and bias together 0.567 mW against 0.5. The ring with the mux (1.374 mW against 1.5) and the clock buffer (0.716 against 0.8) are within their budgets, and the total of 5.07 mW is within the 8 mW of the power row. The cause of the counter's share was not analysed. The ratioed E-TSPC flops and the wire capacitance of its extracted layout are the likely candidates.
+
+
+## Trim on transistors
+
+- **The trim hunts (not changed).** In `make trim-run` (tt, N = 8, schematic with the extracted counter) the trim ran from 16 down to 12, back up to 15, then between 13 and 15, and froze at 14 on its fourth reversal, 97 cycles after lock. After each step the loop's phase keeps moving for more than the 8 compares of a step (0.5 to 1 ps a cycle), so a step's majority of early still reflects the codes before it and overshoots by about two codes. The frozen code is where the fourth reversal falls, which here is the right code (the loop bench's preset, and +2.87 ps at the mux), but it could be one code off elsewhere. A step that waits for the loop to settle before it counts would cure it, at about twice the trim's time.

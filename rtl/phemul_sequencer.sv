@@ -460,7 +460,9 @@ module phemul_sequencer #(
             lock           <= 1'b0;
             cal_fail       <= 1'b0;
             clk_en         <= 1'b0;
-            ring_stop      <= 1'b0;
+            // dlbias has a share of its own that runs the ring with bias_en
+            // low, so the ring is held stopped in reset and let go with bias_en.
+            ring_stop      <= 1'b1;
         end else begin
             state_q        <= state_n;
             timer_q        <= timer_n;

@@ -121,8 +121,10 @@ module unit_test;
     always @(posedge ref_clk) begin
         #1;
         // start rises only after a cycle with preset low
-        // The ring is stopped only in standby, and never while it is compared
-        if (ring_stop && (state != STANDBY || start || pump_en))
+        // The ring is stopped while the bias is off and in standby, and never
+        // while it is compared
+        if (bias_en !== 1'b1 ? ring_stop !== 1'b1
+                             : ring_stop && (state != STANDBY || start || pump_en))
             stop_errors++;
 
         if (start && !last_start_seen) begin
@@ -648,7 +650,7 @@ module unit_test;
         check(sequence_errors == 0, $sformatf("preset, start and pump_en in order (%0d errors)", sequence_errors));
         check(clk_en_errors == 0, $sformatf("clk_en follows lock (%0d cycles apart)", clk_en_errors));
         check(trim_wraps == 0, $sformatf("trim never wraps between 0 and 31 (%0d wraps)", trim_wraps));
-        check(stop_errors == 0, $sformatf("ring_stop only in standby, apart from start and pump_en (%0d errors)", stop_errors));
+        check(stop_errors == 0, $sformatf("ring_stop with the bias off, and otherwise only in standby apart from start and pump_en (%0d errors)", stop_errors));
         check(pump_edges_high == 0, $sformatf("pump_en moves only on the falling reference edge (%0d edges)", pump_edges_high));
         $display("failures = %0d", failures);
         $display("checks = %0d", checks);

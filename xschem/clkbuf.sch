@@ -120,7 +120,7 @@ C {lab_pin.sym} 820 800 0 0 {name=l76 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 800 900 0 0 {name=MNG1 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 870 0 0 {name=l77 lab=front_ng}
 C {lab_pin.sym} 780 900 0 0 {name=l78 lab=front}
-C {lab_pin.sym} 820 930 0 0 {name=l79 lab=vss}
+C {lab_pin.sym} 820 930 0 0 {name=l79 lab=front_nc}
 C {lab_pin.sym} 820 900 0 0 {name=l80 lab=vss}
 C {capa.sym} 300 1100 0 0 {name=CW_front_b value=4f m=1}
 C {lab_pin.sym} 300 1070 0 0 {name=l81 lab=front_b}
@@ -350,3 +350,17 @@ C {lab_pin.sym} 2220 230 0 0 {name=l246 lab=vss}
 C {capa.sym} 2470 200 0 0 {name=CW_n3 value=8f m=1}
 C {lab_pin.sym} 2470 170 0 0 {name=l247 lab=n3}
 C {lab_pin.sym} 2470 230 0 0 {name=l248 lab=vss}
+T {FRONT LATCH CLEAR} 1000 470 0 0 0.2 0.2 {}
+T {clearb low holds front_b high, so a front latch that powers up at one with in high cannot pass a pulse once clearb rises} 940 1000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 600 0 0 {name=MPFC L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 630 0 0 {name=l249 lab=front_b}
+C {lab_pin.sym} 980 600 0 0 {name=l250 lab=clearb}
+C {lab_pin.sym} 1020 570 0 0 {name=l251 lab=vdd}
+C {lab_pin.sym} 1020 600 0 0 {name=l252 lab=vdd}
+T {minimum: en is low and the keeper cut while clearb is low, so it fights nothing} 1060 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 900 0 0 {name=MNFC L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 870 0 0 {name=l253 lab=front_nc}
+C {lab_pin.sym} 980 900 0 0 {name=l254 lab=clearb}
+C {lab_pin.sym} 1020 930 0 0 {name=l255 lab=vss}
+C {lab_pin.sym} 1020 900 0 0 {name=l256 lab=vss}
+T {cuts the keeper's pull-down; twice the keeper's width so the keeper holds much as before} 1060 940 0 0 0.2 0.2 {}

@@ -634,10 +634,10 @@ proc mdll::compare {folder n band trim vstart vlock vpre levels periods measured
 # acquire. Band and trim are written under override at this ratio's presets,
 # as in the loop run, because the band search on transistors would add 264
 # reference cycles, about an hour of CPU. The run stops a few cycles after
-# lock. The ring starts by itself at about 0.86 V of the ramp, with the bias
-# still off, so the ramp costs as much CPU as any other part of the run. It is
-# kept to 200 ns, still slow against every gate's delay once its devices
-# conduct, and the case takes the frequency runs' 50 steps a ring cycle.
+# lock. The ramp is kept to 200 ns, still slow against every gate's delay once
+# its devices conduct, and the case takes the frequency runs' 50 steps a ring
+# cycle. The last reference cycle before enable gives the disabled core's
+# supply.
 
 proc mdll::powerup {folder n band trim} {
     variable tref
@@ -662,7 +662,7 @@ proc mdll::print_powerup {figures} {
     if {[llength $widths]} {
         puts "powerup_widths_ps = [join [lmap value $widths {format %.1f $value}] { }]"
     }
-    foreach name {powerup_enable_ns powerup_bias_ns powerup_lock_ns powerup_first_clock_ns powerup_vctrl_end powerup_supply_ma} {
+    foreach name {powerup_enable_ns powerup_bias_ns powerup_lock_ns powerup_first_clock_ns powerup_vctrl_end powerup_supply_ma disabled_ma disabled_power_mw} {
         puts [format "%s = %.4g" $name [dict get $figures $name]]
     }
 }
@@ -868,6 +868,7 @@ proc mdll::main {} {
     puts [format "agreement_pct = %.3f" [dict get $worst agreement_pct]]
     if {[dict exists $figures 8 powerup_pulses]} {
         puts "powerup_pulses = [dict get $figures 8 powerup_pulses]"
+        puts "disabled_power_mw = [dict get $figures 8 disabled_power_mw]"
     }
 }
 

@@ -264,7 +264,9 @@ proc loop::write_deck {folder transistors params {setup {}}} {
 # The trim stays under override at the written code, as a finished trim
 # leaves it, so the logic that acts in the compared cycles is the acquire
 # rules, the lock count, loss of lock and clk_en. The burst runs the bias step
-# short: the transistor bias is on from the operating point. bias_en and
+# short: the transistor bias is on from the operating point. ring_stop is high
+# in reset, so the ring is let go on edge 3 and gives its first fb rise about
+# 7 ns into the run, within about 0.1% of its settled period by start. bias_en and
 # preset stay with the deck, so vctrl starts from its initial condition, the
 # loop run's preset point, in place of the logic's preset to vpre; the pull-in
 # from vpre is the model's.
@@ -560,10 +562,50 @@ proc loop::powerup_figures {table vdd tref} {
         powerup_supply_ma [expr {-$supply * 1e3}]]
 }
 
+# Supply of the disabled core, as the mean over the last reference cycle
+# before enable rises (mA, and mW at vdd). Over that cycle the supply must be
+# within 1% of vdd and bias_en low, so that the ramp's charge and the bias
+# step stay out of the figure.
+proc loop::disabled_supply {table vdd tref} {
+    set vdd [measure::to_double disabled_supply vdd $vdd]
+    set tref [measure::to_double disabled_supply tref $tref]
+    if {!($vdd > 0 && $tref > 0)} {
+        error "loop::disabled_supply: vdd $vdd V and tref $tref s must be positive"
+    }
+    set times [measure::column $table time]
+    set enable [measure::crossings $times [measure::column $table v(enable_level)] 0.5 rise]
+    if {[llength $enable] != 1} {
+        error "loop::disabled_supply: enable rises [llength $enable] times, expected once"
+    }
+    set stop [lindex $enable 0]
+    set start [expr {$stop - $tref}]
+    if {$start < [lindex $times 0]} {
+        error "loop::disabled_supply: enable at $stop s leaves no whole reference cycle before it"
+    }
+
+    # samples of the cycle, with the one before it
+    set first [lsearch -sorted -real -bisect $times $start]
+    set last [lsearch -sorted -real -bisect $times $stop]
+    set supply [lrange [measure::column $table v(vdd)] $first $last]
+    set bias [lrange [measure::column $table v(bias_en)] $first $last]
+    set lowest [tcl::mathfunc::min {*}$supply]
+    if {$lowest < 0.99 * $vdd} {
+        error "loop::disabled_supply: the supply falls to $lowest V in the cycle before enable, below 0.99 of $vdd V"
+    }
+    if {[tcl::mathfunc::max {*}$bias] > $vdd / 2.0} {
+        error "loop::disabled_supply: bias_en is high in the cycle before enable"
+    }
+
+    set current [expr {-1e3 * [measure::mean_between $times [measure::column $table i(vdd)] $start $stop]}]
+    return [dict create disabled_ma $current disabled_power_mw [expr {$vdd * $current}]]
+}
+
 proc loop::powerup_run {folder params setup} {
     set settings [dict merge {vdd 1.8 tref 10e-9} $params]
     write_deck $folder {} $params $setup
-    return [powerup_figures [simulate $folder] [dict get $settings vdd] [dict get $settings tref]]
+    set table [simulate $folder]
+    return [dict merge [powerup_figures $table [dict get $settings vdd] [dict get $settings tref]] \
+        [disabled_supply $table [dict get $settings vdd] [dict get $settings tref]]]
 }
 
 proc loop::simulate {folder} {

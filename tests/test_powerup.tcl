@@ -176,3 +176,37 @@ test powerup_deck_rejects_bad_timing_and_template {
     set folder [file join $::repository build work test_powerup]
     expect_error {loop::write_deck $folder {} {} {powerup {ramp 200e-9 enable 206e-9}}} {*needs the logic*}
 }
+
+# DISABLED SUPPLY
+
+# 10 uA with spikes of 0.1 and 0.2 pC in the cycle before enable at 45.01 ns,
+# one of 0.1 pC before that cycle, 1 mA on the ramp and 3 mA after the bias step
+test powerup_disabled_supply_over_the_cycle_before_enable {
+    set table [measure::read_table [file join $::cases powerup_disabled.txt]]
+    set figures [loop::disabled_supply $table 1.8 10e-9]
+    expect_close [dict get $figures disabled_ma] 0.04 1e-9
+    expect_close [dict get $figures disabled_power_mw] 0.072 1e-9
+    # half a cycle holds the larger spike alone
+    expect_close [dict get [loop::disabled_supply $table 1.8 5e-9] disabled_ma] 0.05 1e-9
+}
+
+test powerup_disabled_supply_needs_a_settled_supply_and_bias_off {
+    set table [measure::read_table [file join $::cases powerup_disabled.txt]]
+    expect_error {loop::disabled_supply $table 1.8 30e-9} {*supply falls to 0*}
+    expect_error {loop::disabled_supply $table 1.8 50e-9} {*no whole reference cycle*}
+    expect_error {loop::disabled_supply $table 1.9 10e-9} {*below 0.99*}
+    set biased [dict replace $table v(bias_en) [lmap value [dict get $table v(bias_en)] {expr {1.8}}]]
+    expect_error {loop::disabled_supply $biased 1.8 10e-9} {*bias_en is high*}
+}
+
+test powerup_disabled_supply_rejects_bad_input {
+    set table [measure::read_table [file join $::cases powerup_disabled.txt]]
+    expect_error {loop::disabled_supply [dict remove $table i(vdd)] 1.8 10e-9} {*no column i(vdd)*}
+    expect_error {loop::disabled_supply [dict remove $table v(vdd)] 1.8 10e-9} {*no column v(vdd)*}
+    set twice [dict replace $table v(enable_level) [lreplace [dict get $table v(enable_level)] 8 8 1]]
+    expect_error {loop::disabled_supply $twice 1.8 10e-9} {*rises 2 times*}
+    set never [dict replace $table v(enable_level) [lmap value [dict get $table v(enable_level)] {expr {0}}]]
+    expect_error {loop::disabled_supply $never 1.8 10e-9} {*rises 0 times*}
+    expect_error {loop::disabled_supply $table high 10e-9} {*vdd*}
+    expect_error {loop::disabled_supply $table 1.8 -10e-9} {*positive*}
+}

@@ -707,12 +707,19 @@ proc mdll::one {n {compare 0} {powerup 0}} {
     stage $n [format "closed loop with the logic, trim %d, vctrl from %.3f V" $trim $vstart]
     set params [dict merge [ratio_params $n] [band_params $band] [trim_params $trim] \
         [list vdd [setting VDD] vstart [format %.5f $vstart] tstep [expr {$tref / $n / $loop_steps}] tcycles $::mdll::cycles]]
+    # The power-up case needs only the band and the trim, so it runs in a
+    # process of its own beside the closed loop.
+    if {$powerup} {
+        stage $n "power-up case, beside the closed loop"
+        set child [open |[list [info nameofexecutable] [info script] -powerup $n $band $trim 2>@stderr] r]
+    }
     set figures [loop::run [file join $folder loop] {} $params \
         [dict merge [setup] [list logic [list n $n band $band trim $trim]]]]
-
     if {$powerup} {
-        stage $n "power-up case"
-        set case [powerup [file join $folder powerup] $n $band $trim]
+        set case [read $child]
+        if {[catch {close $child} message]} {
+            error "power-up case: $message"
+        }
     }
 
     if {$compare} {
@@ -749,8 +756,13 @@ proc mdll::one {n {compare 0} {powerup 0}} {
         puts [format "agreement_pct = %.3f" $agreement]
     }
     if {$powerup} {
-        print_powerup $case
+        puts -nonewline $case
     }
+}
+
+# The power-up case alone, for mdll::one.
+proc mdll::powerup_case {n band trim} {
+    print_powerup [powerup [file join [setting DIR] powerup] $n $band $trim]
 }
 
 # RATIOS OF A RUN
@@ -882,7 +894,9 @@ proc mdll::main {} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[lindex $argv 0] eq "-n"} {
+    if {[lindex $argv 0] eq "-powerup"} {
+        set status [catch {mdll::powerup_case {*}[lrange $argv 1 3]} message]
+    } elseif {[lindex $argv 0] eq "-n"} {
         set status [catch {mdll::one [lindex $argv 1] [expr {"-compare" in $argv}] [expr {"-powerup" in $argv}]} message]
     } else {
         set status [catch mdll::main message]

@@ -215,6 +215,8 @@ Each note gives what failed, why, and what fixed it. Figures are from the schema
 
 - **Power-up run past lock.** The power-up case ends through `stop when` on a copy of lock delayed by three reference cycles. ngspice tests a stop condition only on saved vectors, and that copy was not saved, so the first run went on to its bound of 80 cycles (1026 ns, 15.4 CPU-minutes at tt). The delayed lock is now saved, and the run stops at 631.6 ns.
 - **Pulse at the start of the loop run.** In the loop deck bias_en is the deck's own source at full supply from t = 0, so the gate's clear is released at the operating point, which holds its front, master and slave latches at 1.8 V with clk_en at 0. clk_out is then high for 2.35 ns and pulses once more (2.78 to 3.34 ns) before the latches take clk_en (loop deck, tt, N = 8, first 6 ns). The same deck with the three latches started at 0 V gives no pulse, and the power-up case, where bias_en comes from the logic, gives none. The loop figures do not read clk_out that early, so the deck is left as it is.
+- **Ring ran with enable low.** dlbias has a share of its own that runs the ring with the bias off, and ring_stop reset low, so with enable low the ring ran at 170 to 330 MHz and the core drew 0.75, 1.04 and 1.37 mA at ss, tt and ff (power-up case of the loop bench, mean over the cycle before enable). ring_stop now resets high and falls with bias_en, and the logic's unit test checks that the ring is stopped whenever the bias is off. The loop bench's row disabled_power reads the disabled core at tt.
+- **Front latch outside the clear.** The clock buffer's clear reset its master and slave latches but not the front latch. With the ring stopped in reset, a front latch that powered up at one with its input high passed one whole pulse to clk_out when the clear rose and the ring started (power-up deck at ff). The clear now holds front_b high through a minimum pfet and cuts the front keeper's pull-down through a series nfet, both gated by the clear alone, so the load on fb is unchanged; With it the buffer bench gave duty 0.45, 0.62 and 0.67%, duty_mismatch 3.42, 3.96 and 2.75% and gate_pulse 49.8, 49.4 and 49.5% at tt, ss and ff (schematic, one-bench runs), against a worst of 0.74%, 3.45% and 49.4% in the CI run of 693dd12.
 
 ## Power by block
 

@@ -35,14 +35,7 @@ namespace eval power {
 # current is the switch's.
 
 proc power::split_supplies {text} {
-    set lines {}
-    foreach line [split $text \n] {
-        if {[string match +* $line] && [llength $lines]} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
+    set lines [spice::joined_lines $text]
 
     set output {}
     set instances {}

@@ -1,5 +1,6 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl measure.tcl]
+source [file join $root tcl spice.tcl]
 
 namespace eval area {
     variable root $::root
@@ -315,14 +316,7 @@ proc area::number {cell line name {default {}}} {
 }
 
 proc area::device_areas {cell text pnp_area} {
-    set lines {}
-    foreach line [split $text \n] {
-        if {[string match +* $line] && [llength $lines]} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
+    set lines [spice::joined_lines $text]
     set mos 0.0
     set passive 0.0
     set count 0

@@ -91,6 +91,20 @@ proc spice::write_file {path text} {
     close $channel
 }
 
+# The lines of a netlist with each continuation line (+) joined to the line
+# before it.
+proc spice::joined_lines {text} {
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string match +* $line] && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
 # VALUES PRINTED BY MEAS OR ECHO
 # Every name asked for must appear once as "name = number".
 proc spice::values {text names} {

@@ -32,6 +32,38 @@ proc test {name body} {
     dict set tests $name $body
 }
 
+# DECK SOURCES
+# Readers of the pwl sources a deck writer puts in its lines.
+
+# The level of source V<name> at a time, from its pwl points.
+proc pwl_at {lines name time} {
+    foreach line $lines {
+        if {[regexp "^V$name \\S+ 0 pwl\\((.*)\\)\$" $line -> points]} {
+            set level 0
+            foreach {t v} $points {
+                if {$t <= $time} {
+                    set level $v
+                }
+            }
+            return $level
+        }
+    }
+    error "no source V$name"
+}
+
+# wr_en, the address and the data of the register port at a time.
+proc port_written {lines time} {
+    set address 0
+    foreach bit {2 1 0} {
+        set address [expr {$address | ([pwl_at $lines wr_addr$bit $time] << $bit)}]
+    }
+    set data 0
+    foreach bit {7 6 5 4 3 2 1 0} {
+        set data [expr {$data | ([pwl_at $lines wr_data$bit $time] << $bit)}]
+    }
+    return [list [pwl_at $lines wr_en $time] $address $data]
+}
+
 # EXPECTATIONS
 
 proc expect_close {actual expected tolerance} {

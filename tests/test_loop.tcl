@@ -126,33 +126,9 @@ test loop_deck_rejects_unknown_cell_and_parameter {
 # THE LOGIC IN THE LOOP RUN
 
 # Level of a PWL source of logic_lines at a time, from its points.
-proc test_loop::pwl_at {lines name time} {
-    foreach line $lines {
-        if {[regexp "^V$name \\S+ 0 pwl\\((.*)\\)\$" $line -> points]} {
-            set level 0
-            foreach {t v} $points {
-                if {$t <= $time} {
-                    set level $v
-                }
-            }
-            return $level
-        }
-    }
-    error "no source V$name"
-}
-
 # A write is held around its edge, 0.2 ns + (edge - 1) 0.4 ns.
 proc test_loop::written {lines edge} {
-    set time [expr {0.2e-9 + ($edge - 1) * 0.4e-9}]
-    set address 0
-    foreach bit {2 1 0} {
-        set address [expr {$address | ([pwl_at $lines wr_addr$bit $time] << $bit)}]
-    }
-    set data 0
-    foreach bit {7 6 5 4 3 2 1 0} {
-        set data [expr {$data | ([pwl_at $lines wr_data$bit $time] << $bit)}]
-    }
-    return [list [pwl_at $lines wr_en $time] $address $data]
+    return [port_written $lines [expr {0.2e-9 + ($edge - 1) * 0.4e-9}]]
 }
 
 test loop_logic_writes_codes_in_bit_order {

@@ -111,45 +111,19 @@ proc test_powerup::deck {} {
     return [concat $lines [loop::logic_lines 8 1 17]]
 }
 
-proc test_powerup::pwl_at {lines name time} {
-    foreach line $lines {
-        if {[regexp "^V$name \\S+ 0 pwl\\((.*)\\)\$" $line -> points]} {
-            set level 0
-            foreach {t v} $points {
-                if {$t <= $time} {
-                    set level $v
-                }
-            }
-            return $level
-        }
-    }
-    error "no source V$name"
-}
-
-proc test_powerup::written {lines time} {
-    set address 0
-    foreach bit {2 1 0} {
-        set address [expr {$address | ([pwl_at $lines wr_addr$bit $time] << $bit)}]
-    }
-    set data 0
-    foreach bit {7 6 5 4 3 2 1 0} {
-        set data [expr {$data | ([pwl_at $lines wr_data$bit $time] << $bit)}]
-    }
-    return [list [pwl_at $lines wr_en $time] $address $data]
-}
 
 # enable at 206 ns, first reference edge after it at 211.125 ns, reset
 # released at 221.125 ns, then BAND, TRIM and CTRL
 test powerup_deck_writes_after_reset_release {
     set lines [loop::powerup_lines [test_powerup::deck] 8 1 17 {ramp 200e-9 enable 206e-9}]
-    expect_equal [test_powerup::written $lines 231.125e-9] {1 1 1}
-    expect_equal [test_powerup::written $lines 241.125e-9] {1 2 17}
-    expect_equal [test_powerup::written $lines 251.125e-9] {1 0 15}
+    expect_equal [port_written $lines 231.125e-9] {1 1 1}
+    expect_equal [port_written $lines 241.125e-9] {1 2 17}
+    expect_equal [port_written $lines 251.125e-9] {1 0 15}
     foreach time {211.125e-9 221.125e-9 261.125e-9} {
-        expect_equal [lindex [test_powerup::written $lines $time] 0] 0
+        expect_equal [lindex [port_written $lines $time] 0] 0
     }
-    expect_equal [test_powerup::pwl_at $lines enable 205.9e-9] 0
-    expect_equal [test_powerup::pwl_at $lines enable 206.1e-9] 1
+    expect_equal [pwl_at $lines enable 205.9e-9] 0
+    expect_equal [pwl_at $lines enable 206.1e-9] 1
 }
 
 test powerup_deck_hands_bias_and_preset_to_the_logic {

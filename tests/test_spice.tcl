@@ -67,3 +67,12 @@ test spice_shell_line_nices_all_but_the_first {
     expect_equal $niced [expr {min($own + 10, 19)}]
     expect_equal $first $own
 }
+
+test spice_joined_lines_joins_continuations_in_order {
+    set lines [spice::joined_lines "* title\nX1 a b\n+ c d\n+ e\nR1 a 0 1k\n+ tc=1"]
+    expect_equal [llength $lines] 3
+    expect_equal [lindex $lines 1] "X1 a b  c d  e"
+    expect_equal [lindex $lines 2] "R1 a 0 1k  tc=1"
+    # a continuation with nothing before it stays a line of its own
+    expect_equal [spice::joined_lines "+ c"] [list "+ c"]
+}

@@ -15,48 +15,50 @@ ref_in -- refrx --+--------------> injmux --> dstage --> dstage --> dstage --+--
 
 ## Results
 
-Figures as printed by `signoff run signoff/phemul.toml` in a run of `.ci/run` on a fresh clone of commit 693dd12 with an empty HOME (37 min 49 s and 214.0 CPU-minutes, 209.7 user and 4.4 system, on 8 cores; verdicts SIGNOFF OPEN for `phemul`, every row below met except those marked, which stand in the pending list, and SIGNOFF PASS for `phemul_counter`). Each row gives its worst figure over tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C); the delay_line and counter benches run -40 and 125 C at each corner. The E-TSPC counter is drawn, and every bench that holds it simulates its extracted layout (wire capacitance only); the other ten cells are schematic netlists with estimated wire loads. Since this run the loop bench runs N = 5 at tt alone, so lock_corners and model_agreement are N = 8's at ss and ff; the other ratios at ss and ff are recorded below (`make loop-ratios`), where N = 5 at ss gives 14.2% of model agreement. "Schematic" in the source column means those ten cells with the extracted counter wherever the bench holds it. Model figures come from the behavioural model with its parameters measured by the same bench at the same corner.
+Figures as printed by the whole sign-off run of commit cd328f7 on a fresh clone with an empty HOME (`signoff run signoff/phemul.toml --release`, the release check of the datasheet), which gave every row below as in CI but lock_window and trim_reach, whose offset bench passed its time-out of 30 minutes at ff; those two come from the CI run of 693dd12, on the same cells. Every row below is met except those marked, which stand in the pending list. Each row gives its worst figure over tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C); the delay_line and counter benches run -40 and 125 C at each corner. The E-TSPC counter is drawn, and every bench that holds it simulates its extracted layout (wire capacitance only); the other ten cells are schematic netlists with estimated wire loads. The loop bench runs N = 8 at every corner and N = 5 at tt; the other ratios at ss and ff are in the datasheet (`make loop-ratios`), where N = 5 at ss gives 14.2% of model agreement. "Schematic" in the source column means those ten cells with the extracted counter wherever the bench holds it. Model figures come from the behavioural model with its parameters measured by the same bench at the same corner.
 
 | Row | Limit | Worst figure | Bench, corner | Source |
 |---|---|---|---|---|
 | band_low: lowest frequency of all bands in the window | at most 500 MHz | 473.8 MHz | delay_line, ff 125 C | schematic |
 | band_high: highest frequency of all bands in the window | at least 800 MHz | 850.0 MHz | delay_line, ss 125 C | schematic |
-| band_overlap: least overlap of adjacent bands | at least 10% | 12.2% | delay_line, ss 125 C | schematic |
-| band_hold (own): overlap left after the drift D over supply and temperature | at least 0% | -8.0%, **not met** | delay_line, ff 125 C | schematic |
-| duty: output duty error | at most 5% | 0.74% | buffer, ff | schematic |
-| duty_mismatch: 20 mismatch samples, bands 0 and 7 | at most 5% | 3.45% | buffer, tt (sample 5) | schematic |
+| band_overlap: least overlap of adjacent bands | at least 10% | 12.3% | delay_line, ss 125 C | schematic |
+| band_hold (own): overlap left after the drift D over supply and temperature | at least 0% | -7.7%, **not met** | delay_line, ff 125 C | schematic |
+| duty: output duty error | at most 5% | 0.67% | buffer, ff | schematic |
+| duty_mismatch: 20 mismatch samples, bands 0 and 7 | at most 5% | 3.42% | buffer, tt (sample 5) | schematic |
 | gate_pulse (own): shortest clk_out pulse while en toggles at eight phases of the ring cycle | at least 45% of the period | 49.4% | buffer, ss | schematic |
-| counter_1ghz: counter fmax | at least 1.0 GHz | 1.0 GHz (1.1 GHz fails) | counter, ss -40 and 125 C | extracted layout |
+| counter_1ghz: counter fmax | at least 1.0 GHz | 1.0 GHz (1.1 GHz fails) | counter, ss -40 C | extracted layout |
 | counter_1ghz_extracted (configuration phemul_counter): the same on the counter alone | at least 1.0 GHz | 1.0 GHz (1.5 GHz at ff) | counter, ss -40 and 125 C | extracted layout |
 | counter area (phemul_counter, etspc_counter.area_um2) | | 3164.7 um2 (66.0 by 47.95 um) | drc, lvs, pex | extracted layout |
 | injection_window: least sel window margin | at least 20 ps | 39.6 ps | inject, ff | schematic |
 | align_start (own): lead of the first selected edge after start | at least 20 ps | 724.4 ps | inject, ff | schematic |
 | align_count (own): starts followed by a wrong count | 0 | 0 | inject, every corner | schematic |
-| lock_window: lock window over worst untrimmed offset | at least 2 | 2.46 | offset, ff | schematic |
-| trim_reach: trim reach over worst untrimmed offset | at least 1.2 | 1.72 | offset, ff | schematic |
+| lock_window: lock window over worst untrimmed offset | at least 2 | 2.46 (CI run of 693dd12) | offset, ff | schematic |
+| trim_reach: trim reach over worst untrimmed offset | at least 1.2 | 1.72 (CI run of 693dd12) | offset, ff | schematic |
 | pump_balance (own): UP against DN at the centre trim code, vctrl 0.6 to 1.2 V | at most 10% | 2.1% | pump, ss | schematic |
 | pump_off_charge (own): charge into vctrl with the pump disabled and the PFD pulsing as in the align wait | at most 1 fC | 0.0002 fC | pump, every corner | schematic |
-| bandwidth: loop bandwidth, worst over N, band and window | at most 10 MHz | 9.32 MHz | loopgain, ff | measured gains of the schematic blocks |
-| lock_tt: phase error, last ten cycles, whole transistor loop | at most 20 ps | 5.26 ps | loop, tt | schematic |
+| bandwidth: loop bandwidth, worst over N, band and window | at most 10 MHz | 9.34 MHz | loopgain, ff | measured gains of the schematic blocks |
+| lock_tt: phase error, last ten cycles, whole transistor loop | at most 20 ps | 5.25 ps | loop, tt (N = 5) | schematic |
 | lock_corners: the same at every corner | at most 20 ps | 7.98 ps | loop, ff (N = 8) | schematic |
-| lock_start: phase error of the first compare | at least 100 ps | 359.1 ps | loop, ss | schematic |
-| dj_injected: output period spread, last ten cycles | at most 30 ps | 22.97 ps | loop, tt | schematic |
+| lock_start: phase error of the first compare | at least 100 ps | 349.6 ps | loop, ss | schematic |
+| dj_injected: output period spread, last ten cycles | at most 30 ps | 23.09 ps | loop, tt (N = 5) | schematic |
 | random_jitter: integrated 10 kHz to 50 MHz at 800 MHz | at most 10 ps | 2.35 ps (largest source the delay line's bias) | jitter, tt | model estimate from schematic sensitivities and .noise |
 | power: analog IP locked at 800 MHz | at most 8 mW | 5.09 mW | loop, tt | schematic |
-| model_agreement: model against transistors over the compared cycles | at most 20% | 5.28% | loop, ff (N = 8) | model and schematic |
+| model_agreement: model against transistors over the compared cycles | at most 20% | 5.76% | loop, ff (N = 8) | model and schematic |
 | loop_logic_lock (own): lock asserted by the logic at the end of the transistor run | 1 | 1 at N = 8, and N = 5 at tt | loop, every corner | schematic with the RTL through d_cosim |
 | standby_power (own): whole core in standby, ring stopped, counter supply open, bias on | at most 1 mW | 0.522 mW | standby, tt | schematic |
 | standby_restart (own): lead of the first selected edge after a refresh and after the exit | at least 20 ps | 2015.5 ps | standby, tt | schematic |
 | standby_restart_count (own): refresh and exit starts followed by a wrong count | 0 | 0 | standby, tt | schematic |
 | standby_outputs (own): rises of sel, gate and tc while the counter's supply is open | 0 | 0 | standby, tt | schematic |
-| lock_time: cold start or change of N to lock | at most 5 us | 3.11 us | model, ss | model |
+| lock_time: cold start or change of N to lock | at most 5 us | 3.07 us | model, ss | model |
 | relock: cycles from the end of standby to lock | at most 20 | 14 | model, every corner | model |
-| model_cases (own): model cases that miss their outcome | 0 | 1 (25% pump mismatch), **not met** | model, every corner | model |
+| model_cases (own): model cases that miss their outcome | 0 | 1 (25% pump mismatch), **not met** | model, tt and ss (0 at ff) | model |
 | logic_bench: failed checks of the logic bench | 0 | 0 | logic | RTL and model |
 | logic_reset: outputs unknown after reset | 0 | 0 | logic | RTL (Icarus) |
 | flow_violations: routing violations in the stock OpenROAD flow | 0 | 0 | flow | routed logic |
-| flow_setup: worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 0.212 ns | flow | routed logic |
-| flow_hold: worst hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.086 ns | flow | routed logic |
+| flow_setup: worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 0.186 ns | flow | routed logic |
+| flow_hold: worst hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.091 ns | flow | routed logic |
+| powerup_pulses (own): clk_out pulses from a 200 ns supply ramp with enable low until lock | 0 | 0 | loop, tt | schematic with the RTL through d_cosim |
+| disabled_power (own): whole core with enable low at full supply | at most 0.2 mW | 0.100 mW | loop, tt | schematic with the RTL through d_cosim |
 
 The loop bench runs 40 reference cycles at N = 8 at every corner and at N = 5 at tt, with every analog block as transistors. The band is preset by the logic's search rule and vctrl from that corner's own measurements; the trim is preset to the code whose charge zero lies where `early` clears in the offset deck, the code the logic's trim converges to. The logic runs in the transistor deck through d_cosim: it is given the band and trim under override through its register port, its acquire rules and lock count act on the transistors' early, win and tc, and it drives the codes, start, pump_en and clk_en and asserts lock (own row loop_logic_lock). The model of the same run follows. At tt the bench also runs a power-up case: the supply ramps from zero in 200 ns with enable low, then the logic runs its own start-up, driving bias_en and preset as well, to lock (own row powerup_pulses).
 
@@ -108,14 +110,16 @@ The bench prints `violations` (the detailed router's last count, which must agre
 | Row | Limit | Figure | Corner |
 |---|---|---|---|
 | flow_violations | 0 | 0 | |
-| flow_setup | at least 0 ns | 0.212 ns | slow |
-| flow_hold | at least 0 ns | 0.086 ns | fast |
+| flow_setup | at least 0 ns | 0.186 ns | worst of slow and fast |
+| flow_hold | at least 0 ns | 0.091 ns | worst of slow and fast |
 
-These figures come from the flow bench in the CI run of the Results section, at 25% core utilisation, which took about 9.5 CPU-minutes on one core; the flow now gives the router two threads (at 35% the detailed router began with about 1,400 violations and the run took 11.6). The worst setup path at 35% utilisation ran from the Gray count through the band-step rules of acquire to the sequencer's count of compares since the preset, and the paths from the two samples kept 0.48 ns (one-bench run before the utilisation change). The flow's `make lvs` is not used. LVS of a drawn block goes through signoff.
+These figures come from the flow bench in the run of the Results section (in the CI run of 693dd12 they were 0.212 ns at the slow corner and 0.086 ns at the fast one, before the ring's stop in reset), at 25% core utilisation, which took about 9.5 CPU-minutes on one core; the flow now gives the router two threads (at 35% the detailed router began with about 1,400 violations and the run took 11.6). The worst setup path at 35% utilisation ran from the Gray count through the band-step rules of acquire to the sequencer's count of compares since the preset, and the paths from the two samples kept 0.48 ns (one-bench run before the utilisation change). The flow's `make lvs` is not used. LVS of a drawn block goes through signoff.
 
 ## CI time
 
 `.ci/run` prints its wall time and, from bash's `times`, the CPU time of everything it ran. The aim is 30 minutes on 8 cores, about 240 CPU-minutes. The CI run of commit 693dd12 on a fresh clone with an empty HOME exited 0 in 37 min 49 s and 214.0 CPU-minutes (209.7 user, 4.4 system): the main configuration's spec took 1587 s and its five faults 638 s after it, and the counter's configuration ran beside it. So the CPU is inside the aim and the wall time is not, because the faults start only after the whole spec and the longest of them, the loop-filter fault, reruns the loop gain bench at three corners (637 s, against at most 152 s for each of the other four).
+
+On the host of the last runs, whose 2.0 GHz cores run the same decks about 1.6 to 1.8 times slower (design failures, A slower host), the same work no longer fits the aim. The release check of commit cd328f7 (`signoff run --release` on both configurations, which runs what CI's sign-off runs) took 7172 s of wall time and 552.6 CPU-minutes of user time: the main configuration's spec 4098 s and its faults 3055 s, the CI run of the next commit beside it over the last 20 minutes. The CPU aim is not met on that host, and the cut it needs (about half of the simulation) is not made.
 
 Each bench alone at tt, timed with `/usr/bin/time` around `signoff sim signoff/phemul.toml BENCH --corner tt` (schematic with the extracted counter). Other runs shared the machine during most of these, so the figures carry about 15% of noise.
 

@@ -210,6 +210,8 @@ Each note gives what failed, why, and what fixed it. Figures are from the schema
 - **Delay line reloads, tried and dropped.** Setting each point's sources with `alter` in place of `alterparam` and `reset` left every figure unchanged but took 14.95 CPU-minutes against 12.03 at tt, because the later runs of one session slow down. A reload costs 0.42 CPU-seconds, about 16 s a temperature.
 - **Loop ratios.** The loop bench runs N = 8 at every corner and N = 5 at tt, and `make loop-ratios` runs N = 5, 6 and 7 at ss and ff. At ss the bench took 13.6 CPU-minutes against 24.8 with N = 5 beside N = 8, with every N = 8 line the same.
 - **CI inside its CPU aim.** With the cuts above and the jitter bench added, the CI run of 693dd12 on a fresh clone exited 0 in 37 min 49 s and 214.0 CPU-minutes (209.7 user, 4.4 system), against 44 min 52 s and 269.6 before. The spec took 1587 s and the faults 638 s, set by the loop-filter fault's loop gain at three corners (637 s; the other four ended within 152 s). The wall time stays over the 30-minute aim.
+- **A slower host.** On the host of the last runs (2.0 GHz cores) the loop bench's closed loop at tt, N = 8, took 21.6 minutes of wall time with a few other runs beside it, against 12.3 alone before, and the model bench at ss 917 CPU-seconds with the machine loaded, against 565 alone before (one-bench runs). A 4-cycle copy of the closed-loop deck took 167 CPU-seconds with the cells of this release and 177 with the clock buffer and logic before the disabled-core changes, so the cells did not cause it. The power-up case, run after the closed loop in the same process, took the loop bench at tt past its 40-minute time-out. It now runs in a process of its own beside the closed loop, and the loop bench's time-out is 60 minutes.
+- **Offset bench time-out at ff.** In the whole sign-off run of cd328f7 (the release check) the offset bench at ff, whose four decks run one after another at niceness 10 beside the loop bench's runs at normal priority, took 7, 10 and 12 minutes for its first three decks and passed its default 30-minute time-out in the fourth, so lock_window and trim_reach were not measured. Its time-out is now 80 minutes. Running its three offset decks side by side would cut its wall time, and was not done.
 
 ## Power-up
 

@@ -29,7 +29,7 @@ The exit status is 0 when every run gave its figures, whether or not a row misse
 Notes on the runs below:
 
 - Every cell is simulated from its schematic netlist with estimated wire loads, except the E-TSPC counter, whose extracted layout is simulated in every bench that holds it (delay_line, loopgain, inject, counter).
-- The delay_line runs are those of commit cfabb74, the buffer run at A that of commit e6ad525, and the other runs those of commit 40f0fc7. These differ only in the benches. The delay-line bench now drops four settling rises where it dropped two, and the buffer bench gives no nodeset to vpre and vref (see Runs without a figure). The cells are those of the CI run of commit 693dd12. Since these runs the clock buffer's front latch is cleared with its master and slave (two minimum devices gated by the clear alone), so the buffer's crossing figures predate that change; at tt, ss and ff its duty moved by at most 0.1 point and duty_mismatch at ss rose to 3.96% (one-bench runs on commit 94d481a), and the crossings were not rerun.
+- The delay_line runs are those of commit cfabb74, the buffer run at A that of commit e6ad525, and the other runs those of commit 40f0fc7. These differ only in the benches. The delay-line bench now drops four settling rises where it dropped two, and the buffer bench gives no nodeset to vpre and vref (see Runs without a figure). The cells are those of the CI run of commit 693dd12. Since these runs the clock buffer's front latch is cleared with its master and slave (two minimum devices gated by the clear alone), so the buffer's crossing figures predate that change; with it the buffer bench gave duty 0.45, 0.62 and 0.67% and duty_mismatch 3.42, 3.96 and 2.75% at tt, ss and ff (one-bench runs on commit 94d481a), and the crossings were not rerun.
 - The delay-line bench adds its own drift runs at the other three corners of the supply and temperature ranges, at the crossing's process and passives, and band_hold is taken from them.
 - The buffer runs the crossing's nominal devices and then the 20 mismatch samples of the duty_mismatch row (fixed seeds).
 - The loop, model, jitter and standby benches were not run at the crossings.

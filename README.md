@@ -15,7 +15,7 @@ ref_in -- refrx --+--------------> injmux --> dstage --> dstage --> dstage --+--
 
 ## Results
 
-Figures as printed by the whole sign-off run of commit cd328f7 on a fresh clone with an empty HOME (`signoff run signoff/phemul.toml --release`, the release check of the datasheet), which gave every row below as in CI but lock_window and trim_reach, whose offset bench passed its time-out of 30 minutes at ff; those two come from the CI run of 693dd12, on the same cells. Every row below is met except those marked, which stand in the pending list. Each row gives its worst figure over tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C); the delay_line and counter benches run -40 and 125 C at each corner. The E-TSPC counter is drawn, and every bench that holds it simulates its extracted layout (wire capacitance only); the other ten cells are schematic netlists with estimated wire loads. The loop bench runs N = 8 at every corner and N = 5 at tt; the other ratios at ss and ff are in the datasheet (`make loop-ratios`), where N = 5 at ss gives 14.2% of model agreement. "Schematic" in the source column means those ten cells with the extracted counter wherever the bench holds it. Model figures come from the behavioural model with its parameters measured by the same bench at the same corner.
+Figures as printed by the whole sign-off run of commit cd328f7 on a fresh clone with an empty HOME (`signoff run signoff/phemul.toml --release`, the release check of the datasheet), which gave every row below as in CI but lock_window and trim_reach, whose offset bench passed its time-out of 30 minutes at ff; those two are the offset bench's printed figures in the CI run of dfe1ddb, read before that run had ended, and equal those of the CI run of 693dd12. Every row below is met except those marked, which stand in the pending list. Each row gives its worst figure over tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C); the delay_line and counter benches run -40 and 125 C at each corner. The E-TSPC counter is drawn, and every bench that holds it simulates its extracted layout (wire capacitance only); the other ten cells are schematic netlists with estimated wire loads. The loop bench runs N = 8 at every corner and N = 5 at tt; the other ratios at ss and ff are in the datasheet (`make loop-ratios`), where N = 5 at ss gives 14.2% of model agreement. "Schematic" in the source column means those ten cells with the extracted counter wherever the bench holds it. Model figures come from the behavioural model with its parameters measured by the same bench at the same corner.
 
 | Row | Limit | Worst figure | Bench, corner | Source |
 |---|---|---|---|---|
@@ -32,8 +32,8 @@ Figures as printed by the whole sign-off run of commit cd328f7 on a fresh clone 
 | injection_window: least sel window margin | at least 20 ps | 39.6 ps | inject, ff | schematic |
 | align_start (own): lead of the first selected edge after start | at least 20 ps | 724.4 ps | inject, ff | schematic |
 | align_count (own): starts followed by a wrong count | 0 | 0 | inject, every corner | schematic |
-| lock_window: lock window over worst untrimmed offset | at least 2 | 2.46 (CI run of 693dd12) | offset, ff | schematic |
-| trim_reach: trim reach over worst untrimmed offset | at least 1.2 | 1.72 (CI run of 693dd12) | offset, ff | schematic |
+| lock_window: lock window over worst untrimmed offset | at least 2 | 2.46 (CI run of dfe1ddb) | offset, ff | schematic |
+| trim_reach: trim reach over worst untrimmed offset | at least 1.2 | 1.72 (CI run of dfe1ddb) | offset, ff | schematic |
 | pump_balance (own): UP against DN at the centre trim code, vctrl 0.6 to 1.2 V | at most 10% | 2.1% | pump, ss | schematic |
 | pump_off_charge (own): charge into vctrl with the pump disabled and the PFD pulsing as in the align wait | at most 1 fC | 0.0002 fC | pump, every corner | schematic |
 | bandwidth: loop bandwidth, worst over N, band and window | at most 10 MHz | 9.34 MHz | loopgain, ff | measured gains of the schematic blocks |

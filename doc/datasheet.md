@@ -123,7 +123,7 @@ enable low resets the logic at once: the bias is turned off, the pump is disable
 
 ### Rows of the specification
 
-Figures from the whole sign-off run of commit cd328f7 on a fresh clone with an empty HOME (`signoff run signoff/phemul.toml --release`, the release check below), except lock_window and trim_reach, whose offset bench passed its time-out at ff in that run and which come from the CI run of 693dd12 (the offset bench's cells are the same). Each row gives its worst figure over the sign-off corners and the range over the corners it ran at.
+Figures from the whole sign-off run of commit cd328f7 on a fresh clone with an empty HOME (`signoff run signoff/phemul.toml --release`, the release check below), except lock_window and trim_reach, whose offset bench passed its time-out at ff in that run. Those two are the offset bench's own printed figures at tt, ss and ff in the CI run of commit dfe1ddb, read from its run folders before that run had ended (its verdict was not seen), and they equal the CI run of 693dd12's. Each row gives its worst figure over the sign-off corners and the range over the corners it ran at.
 
 | Row | Limit | Worst figure | Worst at | Range | Bench | Source |
 |---|---|---|---|---|---|---|
@@ -140,8 +140,8 @@ Figures from the whole sign-off run of commit cd328f7 on a fresh clone with an e
 | power: analog IP locked at 800 MHz | at most 8 mW | 5.09 mW | tt | | loop | schematic |
 | bandwidth: loop bandwidth over N, band and window | at most 10 MHz | 9.34 MHz | ff | 3.10 to 9.34 | loopgain | measured gains of the schematic blocks |
 | injection_window: least sel window margin | at least 20 ps | 39.6 ps | ff | 39.6 to 53.8 | inject | schematic |
-| lock_window: lock window over the worst untrimmed offset | at least 2 | 2.46 | ff | 2.46 to 4.46 | offset (CI run of 693dd12) | schematic |
-| trim_reach: trim reach over the worst untrimmed offset | at least 1.2 | 1.72 | ff | 1.72 to 2.63 | offset (CI run of 693dd12) | schematic |
+| lock_window: lock window over the worst untrimmed offset | at least 2 | 2.46 | ff | 2.46 to 4.46 | offset (CI run of dfe1ddb) | schematic |
+| trim_reach: trim reach over the worst untrimmed offset | at least 1.2 | 1.72 | ff | 1.72 to 2.63 | offset (CI run of dfe1ddb) | schematic |
 | lock_tt: phase error over the last ten cycles, whole transistor loop | at most 20 ps | 5.25 ps | tt (N = 5) | | loop | schematic |
 | lock_corners: the same at every corner | at most 20 ps | 7.98 ps | ff | 4.25 to 7.98 | loop | schematic |
 | lock_start: phase error of the first compare | at least 100 ps | 349.6 ps | ss | 349.6 to 442.5 | loop | schematic |

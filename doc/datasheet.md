@@ -325,7 +325,7 @@ Every other row holds at every crossing, among them the bandwidth (at most 6.18 
 - `phemul_counter`: SIGNOFF PASS (lock, pex, lvs, drc, spec with counter_1ghz_extracted 1 GHz at ss -40 C, faults 1 of 1).
 - `phemul`: SIGNOFF FAIL, spec 34 of 38 items passed in 4098 s, faults 5 of 5 caught in 3055 s. The four that failed: band_hold (-7.70%) and model_cases (1), both open rows of the pending list, and lock_window and trim_reach, which were not measured because the offset bench passed its 30-minute time-out at ff. The offset bench's time-out is now 80 minutes (design failures, Offset bench time-out at ff).
 
-In the CI run of dfe1ddb, with the new time-out, the offset bench at ff ended in about 41 minutes of wall time with lock_window 2.46 and trim_reach 1.72. So a release still holds band_hold and model_cases open, with every other pending row; a release check with the new time-out was not run.
+In the CI run of dfe1ddb, with the new time-out, the offset bench at ff ended in about 38 minutes of wall time with lock_window 2.46 and trim_reach 1.72. So a release still holds band_hold and model_cases open, with every other pending row; a release check with the new time-out was not run.
 
 ## What was simulated and what was not
 

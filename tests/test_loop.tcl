@@ -125,7 +125,6 @@ test loop_deck_rejects_unknown_cell_and_parameter {
 
 # THE LOGIC IN THE LOOP RUN
 
-# Level of a PWL source of logic_lines at a time, from its points.
 # A write is held around its edge, 0.2 ns + (edge - 1) 0.4 ns.
 proc test_loop::written {lines edge} {
     return [port_written $lines [expr {0.2e-9 + ($edge - 1) * 0.4e-9}]]

@@ -111,7 +111,6 @@ proc test_powerup::deck {} {
     return [concat $lines [loop::logic_lines 8 1 17]]
 }
 
-
 # enable at 206 ns, first reference edge after it at 211.125 ns, reset
 # released at 221.125 ns, then BAND, TRIM and CTRL
 test powerup_deck_writes_after_reset_release {

@@ -39,6 +39,16 @@ proc counter::stays {table name low high threshold side} {
     return 1
 }
 
+# 1 when fb has every cycle of the source, before and after start.
+proc counter::follows {fb_rises start n} {
+    if {![string is double -strict $start] || ![regexp {^[1-9][0-9]*$} $n]} {
+        error "counter::follows: start \"$start\" and n \"$n\" must be a time and a positive count"
+    }
+    set before [llength [within $fb_rises 0 $start]]
+    set after [llength [within $fb_rises $start Inf]]
+    return [expr {$before >= 4 * $n && $after >= 3 * $n + 2}]
+}
+
 # 1 when the counter divides by n and keeps sel, selb and gate idle before start,
 # then divides by n with sel and gate in the cycle of every tc pulse after it.
 proc counter::run_passes {path n vdd} {
@@ -52,10 +62,8 @@ proc counter::run_passes {path n vdd} {
         error "$path: start rises [llength $starts] times, once expected"
     }
     set start [lindex $starts 0]
-    set before [llength [within $fb_rises 0 $start]]
-    set after [llength [within $fb_rises $start Inf]]
-    if {$before < 4 * $n || $after < 3 * $n + 2} {
-        error "$path: fb rises $before times before start and $after after, the source is broken"
+    if {![follows $fb_rises $start $n]} {
+        error "$path: fb rises [llength [within $fb_rises 0 $start]] times before start and [llength [within $fb_rises $start Inf]] after, the source is broken"
     }
     set tc_rises [edges_of $table tc $half rise]
     set sel_rises [edges_of $table sel $half rise]
@@ -223,10 +231,27 @@ proc counter::run {folder nsel step} {
     return [file join $run counter.txt]
 }
 
+# fb comes from the ring's own third stage, which stops swinging rail to rail
+# well above the ring's own range (about 1.7 GHz at ss -40 C). A step where it
+# loses cycles is taken as a fail, so fmax is never above the highest input
+# the stage passes. At or below the first step it is an error. Returns 1 or 0.
+proc counter::verdict {path n vdd step} {
+    variable first_step
+    set table [measure::read_table $path]
+    set half [expr {$vdd / 2.0}]
+    set starts [edges_of $table start $half rise]
+    if {[llength $starts] == 1 && $step > $first_step
+            && ![follows [edges_of $table fb $half rise] [lindex $starts 0] $n]} {
+        puts "counter: N = $n: fb loses cycles of the source at [expr {$step / 10.0}] GHz, taken as a fail"
+        return 0
+    }
+    return [run_passes $path $n $vdd]
+}
+
 proc counter::run_step {folder nsel vdd step} {
-    set path [run $folder $nsel $step]
-    set pass [run_passes $path [expr {5 + $nsel}] $vdd]
-    puts "counter: N = [expr {5 + $nsel}] [expr {$pass ? {counts} : {fails}}] at [expr {$step / 10.0}] GHz"
+    set n [expr {5 + $nsel}]
+    set pass [verdict [run $folder $nsel $step] $n $vdd $step]
+    puts "counter: N = $n [expr {$pass ? {counts} : {fails}}] at [expr {$step / 10.0}] GHz"
     return $pass
 }
 

@@ -167,7 +167,7 @@ The last column names the run that covers each case. Where that run is not built
    * - V8
      - Low findings of the same reading. No circuit fault moved a row of the model since the pump fault moved to the pump bench. The README's layout section held unfilled placeholders for the cell's size. The code stepped a band faster after two late compares following a preset, where the plan said 8. The logic bench never exercised the tc and lock watchdogs. ``clk_en`` stayed high while the loop reacquired after a loss of lock, so the output ran at the window's top (up to 12% fast) through band steps. A CTRL write while ``enable`` is low is lost.
      - low
-     - The loop capacitor cut to three units is a planted fault. The README gives the cell's size from its layout (66.0 by 47.95 um). The plan now follows the code on the faster step, since a late compare with vctrl at the window's top means the band is slow. ``clk_en`` falls with a loss of lock and rises again with lock. The lost CTRL write is an integration note, since ``enable`` low resets the logic.
+     - The loop capacitor cut to three units is a planted fault. The README gives the cell's size from its layout. The plan now follows the code on the faster step, since a late compare with vctrl at the window's top means the band is slow. ``clk_en`` falls with a loss of lock and rises again with lock. The lost CTRL write is an integration note, since ``enable`` low resets the logic.
      - Fault lpf_three_units, caught by row bandwidth (``loopgain`` bench, 50 MHz at ff). Logic bench runs tc_watchdog (band step exactly at the 8th compare), lock_watchdog (a false lock at half the reference rate caught) and loss_of_lock (no clock at clk_out until lock returns).
    * - J1
      - The delay line's bias moves every stage at once. The headers mirror dlbias's diode 13.5 to 1 and the footers 7.4 to 1, and vbp and vbn carry only their wire and the stages' gates, so the diode's noise is a common-mode frequency noise of about 2.6 ps rms in the band by hand at tt. Summed per node from the kicks it would count 3 units of variance for 9, and a ``.noise`` of the ring nodes that holds dlbias would count it twice.
@@ -194,3 +194,8 @@ The last column names the run that covers each case. Where that run is not built
      - medium
      - supply_jitter is each output edge's time error less the mean of its edge index, over one whole ripple period after 22 settling cycles, on a run started in lock. It is a make target, ``make ripple``, whose figures are recorded. A run with no ripple (``ripple_none``) shows what is left of the loop's own pattern.
      - ``make ripple`` at tt, ss and ff (ripple bench, schematic with the extracted counter): supply_jitter 7.41, 25.66 and 9.41 ps against 15 ps, so ss misses. The stretch row stays in the pending list with these figures.
+   * - C1
+     - N = 7 divided by 8 at 1.0 GHz, ss, on the ring's own fb edges.
+     - medium
+     - match0 through a transmission gate, tc_b with a fast rise.
+     - ``counter`` bench, fb from the ring's third stage.

@@ -19,7 +19,7 @@ set out build/layout
 # start and ratio logic that feed them.
 set rows {
     {tcreg arm arminv clear clearinv selnand selnor comparenor delay1 delay2 delay3 delay4 gatenor}
-    {matchaoi bit0inv bit0 clockbuf1 clockbuf2 clock tcinv toggleaoi bit1inv bit1}
+    {matchtg bit0inv bit0 clockbuf1 clockbuf2 clock tcinv toggleaoi bit1inv bit1}
     {nsel1inv nsel0inv oddaoi firstnor bit2 loadinv loadnand sync2inv sync2 sync1}
 }
 

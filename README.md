@@ -26,9 +26,9 @@ Figures as printed by the whole sign-off run of commit cd328f7 on a fresh clone 
 | duty: output duty error | at most 5% | 0.67% | buffer, ff | schematic |
 | duty_mismatch: 20 mismatch samples, bands 0 and 7 | at most 5% | 3.42% | buffer, tt (sample 5) | schematic |
 | gate_pulse (own): shortest clk_out pulse while en toggles at eight phases of the ring cycle | at least 45% of the period | 49.4% | buffer, ss | schematic |
-| counter_1ghz: counter fmax | at least 1.0 GHz | 1.0 GHz (1.1 GHz fails) | counter, ss -40 C | extracted layout |
-| counter_1ghz_extracted (configuration phemul_counter): the same on the counter alone | at least 1.0 GHz | 1.0 GHz (1.5 GHz at ff) | counter, ss -40 and 125 C | extracted layout |
-| counter area (phemul_counter, etspc_counter.area_um2) | | 3164.7 um2 (66.0 by 47.95 um) | drc, lvs, pex | extracted layout |
+| counter_1ghz: counter fmax | at least 1.0 GHz | 1.0 GHz (N = 8 fails at 1.1 GHz), counter bench run alone | counter, ss 125 C | extracted layout |
+| counter_1ghz_extracted (configuration phemul_counter): the same on the counter alone | at least 1.0 GHz | 1.0 GHz (1.2 GHz at ss -40 C, 1.6 GHz at ff), counter bench run alone | counter, ss 125 C | extracted layout |
+| counter area (phemul_counter, etspc_counter.area_um2) | | 3135.7 um2 (66.0 by 47.51 um) | drc, lvs, pex | extracted layout |
 | injection_window: least sel window margin | at least 20 ps | 39.6 ps | inject, ff | schematic |
 | align_start (own): lead of the first selected edge after start | at least 20 ps | 724.4 ps | inject, ff | schematic |
 | align_count (own): starts followed by a wrong count | 0 | 0 | inject, every corner | schematic |
@@ -76,7 +76,7 @@ The E-TSPC counter and its retiming flops are the one drawn cell. `layout/etspc_
 - Sources and drains drop in metal1 to metal2 tracks in the channel outside their row, and gates to the channel between the nfets and the pfets. Nets that do not overlap share a track. A net in more than one channel has one metal3 column through them.
 - nfets sit on a half-micron grid and pfets on the whole micron, so no two gate drops meet in the middle channel.
 - Signal pins are labelled on their metal3 columns inside the cell, to be reached from metal4 above. vdd and vss are metal2 straps at the left and right edges, joined to every rail.
-- The cell is 66.0 by 47.95 um, 3164.7 um2 (signoff figure etspc_counter.area_um2, the bounding box of the drawn cell).
+- The cell is 66.0 by 47.51 um, 3135.7 um2 (signoff figure etspc_counter.area_um2, the bounding box of the drawn cell).
 
 ![Counter layout](doc/etspc_counter_layout.png)
 
@@ -84,7 +84,9 @@ The picture is made by `make layout-plot` (`doc/plot_layout.py`, KLayout's Pytho
 
 Extraction costs the counter about 40% of its speed: the wires carry 4 to 8 fF on each flop's inner nodes and 13 to 40 fF on the clock, tc and arm_z, mostly as coupling between neighbouring tracks and columns. The counter was sized on its extracted layout (clock buffer in three stages, the tc register on an earlier clock phase) without adding load to fb, mux or d1, which the ring cannot spare.
 
-The counter takes its supply (count_vdd) through `counter_switch`, a leaf cell with an 800 um header pfet that opens while the ring is stopped. Every bench that holds the counter runs it through the switch, and the benches without a standby hold it closed. At 1 GHz and ss -40 C count_vdd sits 5 mV below the supply on average and 15 mV at the clock edges (counter bench, extracted counter), and counter_1ghz stays at 1.0 GHz. A narrower header cost the counter its 1.0 GHz (design failures, Standby power).
+The counter bench drives fb from a copy of the ring's third stage in band 0 at the top of the control window, so the counter sees the ring's own edges at each corner and temperature (309 ps rise and 283 ps fall at ss 125 C), and fb carries the mux, the counter, the input stages of the PFD and the clock buffer, and the core's wire. Run alone at each corner (`signoff sim signoff/phemul.toml counter`) on the drawn counter of this release, it gives 1.2 and 1.0 GHz at ss, 1.5 and 1.3 GHz at tt and 1.8 and 1.6 GHz at ff, at -40 and 125 C. At ss 125 C N = 8 misses its first window at 1.1 GHz.
+
+The counter takes its supply (count_vdd) through `counter_switch`, a leaf cell with an 800 um header pfet that opens while the ring is stopped. Every bench that holds the counter runs it through the switch, and the benches without a standby hold it closed. At 1 GHz and ss -40 C count_vdd sits 6 mV below the supply on average and 17 mV at the clock edges (a probed copy of the counter bench's deck, N = 8, extracted counter), and the counter reaches 1.2 GHz there. A narrower header cost the counter its 1.0 GHz (design failures, Standby power).
 
 ## Logic flow
 

@@ -30,6 +30,7 @@ Notes on the runs below:
 
 - Every cell is simulated from its schematic netlist with estimated wire loads, except the E-TSPC counter, whose extracted layout is simulated in every bench that holds it (delay_line, loopgain, inject, counter).
 - The delay_line runs are those of commit cfabb74, the buffer run at A that of commit e6ad525, and the other runs those of commit 40f0fc7. These differ only in the benches. The delay-line bench now drops four settling rises where it dropped two, and the buffer bench gives no nodeset to vpre and vref (see Runs without a figure). The cells are those of the CI run of commit 693dd12. Since these runs the clock buffer's front latch is cleared with its master and slave (two minimum devices gated by the clear alone), so the buffer's crossing figures predate that change; with it the buffer bench gave duty 0.45, 0.62 and 0.67% and duty_mismatch 3.42, 3.96 and 2.75% at tt, ss and ff (one-bench runs on commit 94d481a), and the crossings were not rerun.
+- The counter rows are those of `make crossings CROSSINGS_BENCHES=counter` on the counter of this release, whose bench drives fb from the ring's own third stage (counter bench, extracted counter, 4.0 to 5.7 CPU-minutes a crossing). The injection rows at the crossings come from the earlier counter and were not rerun.
 - The delay-line bench adds its own drift runs at the other three corners of the supply and temperature ranges, at the crossing's process and passives, and band_hold is taken from them.
 - The buffer runs the crossing's nominal devices and then the 20 mismatch samples of the duty_mismatch row (fixed seeds).
 - The loop, model, jitter and standby benches were not run at the crossings.
@@ -104,9 +105,9 @@ The largest G falls at N = 6 and 0.6 V at every crossing. The least G is 0.088 a
 | injection_window (ps) | at least 20 | 51.4 | 58.9 | 65.2 | 54.7 | 39.5 | 39.6 (ff) |
 | align_start (ps) | at least 20 | 741.7 | 780.6 | 719.5 | 798.4 | 702.8 | 724.4 (ff) |
 | align_count | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| counter_1ghz (GHz) | at least 1.0 | 1.0 | 1.3 | 1.1 | 1.0 | 1.5 | 1.0 (ss) |
+| counter_1ghz (GHz) | at least 1.0 | 1.2 | 1.4 | 1.2 | 1.0 | 1.7 | 1.0 (ss, 125 C) |
 
-At A and D the counter counts N = 5 at 1.0 GHz and fails at 1.1 GHz, as it does at the ss sign-off corner. The search steps by 0.1 GHz.
+At D N = 8 misses its first window at 1.1 GHz, as it does at the ss sign-off corner at 125 C, and counts at 1.0 GHz. The search steps by 0.1 GHz.
 
 | Row | Limit | A | B | C | D | E | Sign-off corners |
 |---|---|---|---|---|---|---|---|

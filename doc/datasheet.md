@@ -134,7 +134,7 @@ Figures from the whole sign-off run of commit cd328f7 on a fresh clone with an e
 | relock: reference cycles from the end of standby to lock | at most 20 | 14 | every corner | 14 | model | model |
 | random_jitter: integrated 10 kHz to 50 MHz at 800 MHz | at most 10 ps rms | 2.35 ps | tt | 2.18 to 2.35 | jitter | estimate from schematic sensitivities and .noise |
 | dj_injected: output period spread at the injected cycle after trim | at most 30 ps pp | 23.09 ps | tt (N = 5) | 9.53 to 23.09 | loop | schematic |
-| counter_1ghz: counter at a 1.0 GHz input | at least 1.0 GHz | 1.0 GHz (1.1 GHz fails) | ss, -40 C | 1.0 to 1.5 | counter | extracted layout |
+| counter_1ghz: counter at a 1.0 GHz input | at least 1.0 GHz | 1.0 GHz (N = 8 fails at 1.1 GHz), counter bench run alone | ss, 125 C | 1.0 to 1.8 | counter | extracted layout |
 | duty: output duty error | at most 5% | 0.67% | ff | 0.45 to 0.67 | buffer | schematic |
 | duty_mismatch: 20 mismatch samples, bands 0 and 7 | at most 5% | 3.42% | tt, sample 5 | 0.64 to 3.42 | buffer | schematic |
 | power: analog IP locked at 800 MHz | at most 8 mW | 5.09 mW | tt | | loop | schematic |
@@ -260,22 +260,22 @@ The counter and the four small blocks are over their budgets (by 0.9 and 0.07 mW
 
 ### Area
 
-`make area` (`doc/area.tcl`) prints the area by block. Only the counter is drawn. Every other figure is an estimate: the block's device area from its schematic netlist, times 16.5, the counter's ratio of drawn area to its own device area. That ratio is high for large devices and capacitors, so the table also gives the estimate with the capacitors and resistors at their own size.
+`make area` (`doc/area.tcl`) prints the area by block. Only the counter is drawn. Every other figure is an estimate: the block's device area from its schematic netlist, times 16.6, the counter's ratio of drawn area to its own device area. That ratio is high for large devices and capacitors, so the table also gives the estimate with the capacitors and resistors at their own size.
 
 | Block | Area (um2) | With passives at their own size (um2) | Source |
 |---|---|---|---|
-| etspc_counter | 3165 | 3165 | drawn layout (66.0 by 47.95 um) |
-| counter_switch | 6196 | 6196 | estimate |
-| cpump | 68565 | 9054 | estimate |
-| bias | 12812 | 4803 | estimate |
-| dstage (three) | 7211 | 5174 | estimate |
-| lpf | 4668 | 399 | estimate |
-| pfd | 1972 | 1972 | estimate |
-| dlbias | 1532 | 811 | estimate |
-| clkbuf | 1359 | 1359 | estimate |
-| injmux | 803 | 803 | estimate |
-| refrx | 302 | 302 | estimate |
-| Analog total | 108583 | 34037 | |
+| etspc_counter | 3136 | 3136 | drawn layout (66.0 by 47.51 um) |
+| counter_switch | 6217 | 6217 | estimate |
+| cpump | 68797 | 9072 | estimate |
+| bias | 12855 | 4818 | estimate |
+| dstage (three) | 7235 | 5191 | estimate |
+| lpf | 4684 | 399 | estimate |
+| pfd | 1979 | 1979 | estimate |
+| dlbias | 1537 | 814 | estimate |
+| clkbuf | 1363 | 1363 | estimate |
+| injmux | 806 | 806 | estimate |
+| refrx | 303 | 303 | estimate |
+| Analog total | 108911 | 34096 | |
 | Logic, routed block | 62983 | | flow report, CI run of 693dd12 (19374 um2 of cells at 25% utilisation) |
 
 ### Trim on transistors
@@ -305,7 +305,7 @@ The specification's ranges allow any supply and temperature at any process, and 
 | trim_reach | at least 1.2 | 0.55 at A, 1.04 at B | the same offsets against 6.2 and 5.0 ps a code |
 | duty_mismatch | at most 5% | 5.57% at A (2 of 20 samples) | the buffer's threshold mismatch on the slowest fb edges of any crossing |
 
-Every other row holds at every crossing, among them the bandwidth (at most 6.18 MHz), the counter at 1.0 GHz (A and D at the limit) and the injection window (39.5 ps at E). The misses stand in the pending list.
+Every other row holds at every crossing, among them the bandwidth (at most 6.18 MHz), the counter at 1.0 GHz (D at the limit, with N = 8 failing at 1.1 GHz; the others at 1.2 to 1.7 GHz) and the injection window (39.5 ps at E). The misses stand in the pending list.
 
 ## Open items
 

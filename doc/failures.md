@@ -96,6 +96,7 @@ Each note gives what failed, why, and what fixed it. Figures are from the schema
 - **Sizing on the extracted layout.** At ss 125 C the arm flop samples tc in the mux-high phase of the cycle in which tc rises, and tc came 640 ps after fb (170 ps for fb_b, 290 ps through the tc register, 180 ps for its output inverter into 21 fF), later than the mux fall, so arm never fired. At ss -40 C the one clock inverter (2.5/1.25) lifted fb_b to only 1.42 V into 40 fF of wire and 24 gates. A three-stage clock buffer alone was slower than the one inverter (fb_b 265 ps after fb). The tc register on the first buffer stage (fb_inv) and drawn beside the arm flop brought tc to 255 ps after fb, but raced the bit flops on tc_b, fixed with a slow tc inverter (L 0.5); the load path after start then loaded the count twice at ss -40 C, fixed with stronger load and synchroniser outputs. The arm flop's NORs were moved beside it (arm_z 29 to 20.5 fF, tc 21 to 12.8 fF). Result on the extracted layout (counter bench): 1.0 GHz at ss both temperatures, 1.2 to 1.3 GHz at tt and 1.5 GHz at ff; the 1.2 GHz aim at ss was not reached, and the first window after start is what fails at 1.1 GHz. The gate load on fb, mux and d1 was held, and the counter draws about 0.9 mW more, most of it in the clock buffer.
 - **Window closing with the extracted counter.** injection_window went negative at ss (-5.6 ps, and -47.5 ps with a faster ring): the fb fall after the injected edge came before sel fell. The clear flop sampled in time, but clear_z to cleared took 105 ps and cleared to sel 115 ps. Stronger clearinv, clear_n3 and selnor_nb moved the d1-to-sel fall from 297 to about 190 ps but let sel fall only 47 ps after selb rose (make_before_break); a wider selnand pull-up and a slightly weaker selnor_nb balanced the two terms at 52.6 ps (ss, faster ring), 53.6 ps (tt) and 39.8 ps (ff) (inject bench, extracted counter).
 - **Notched tracks.** With tracks narrower than their via pads, two pads of one net closer than the metal2 spacing left a notch that both Magic and the kit's deck flagged (met2.2, m2.2). Pads closer than 0.7 um are now joined at their full height.
+- **N = 7 at 1.0 GHz on the ring's own edges.** With fb from the ring's third stage (309 ps rise, 283 ps fall at ss 125 C) and the core's loads on fb, N = 7 divided by 8 at 1.0 GHz at ss, both temperatures, where the bench's faster 166 ps edges had hidden it (counter bench, extracted counter). After each terminal count the count stayed at 000 for two cycles: bit0 fell about 260 ps after fb_b, bit0_b followed 220 ps later and match0 200 ps after that, so the tc register's x rose 35 ps after fb_inv had fallen and tc stayed high for a second cycle, and tc_b through the 0.5 um inverter rose after the bit flops had sampled again. Four attempts, each drawn, extracted and probed at N = 7 and 8, 1.0 GHz, ss -40 and 125 C and ff -40 C. A short pull-up in tc_b alone still divided by 8, because the decode was late. bit0 xor nsel0 as two series branches in the register's stage 1 put 2.2 fF more wire and two drains on x (10.3 against 8.1 fF of wire), and N = 8 then never raised tc at ss 125 C; with the branches' static device next to x it counted with 80 ps to spare, a stronger n1 (0.55 um) left x under half supply with a branch on at ss -40 C, and a stage 1.5 times wider made the cell 77 um long for no gain. The AOI kept and upsized left x rising 27 ps before fb_inv at ss -40 C. Kept: match0 from a transmission gate on bit0 or bit0_b (bit0 itself for N = 5 and 7), bit0inv 1.68/0.84, the register's match0 pfet 1.68, and tcinv with a 0.15 um pfet and a 0.6 um nfet, since only a falling tc_b can upset a bit flop that is holding. At 1.0 GHz the bit flops' x now falls 344 to 359 ps before they sample after tc_b rises at ss, the register's x crosses half supply at least 145 ps (ss 125 C, N = 8, against 178 before) and 129 ps (ss -40 C, N = 8) before fb_inv falls, and tc_b falls 108 to 113 ps after the bit flops' y nodes have risen at ff -40 C (103 to 108 before). counter_1ghz is then 1.0 GHz at ss 125 C (N = 8 misses its first window at 1.1), 1.2 at ss -40 C, 1.5 and 1.3 at tt and 1.8 and 1.6 at ff, -40 and 125 C (counter bench, extracted counter, scratch probes of the same decks for the margins).
 
 ## Bias
 

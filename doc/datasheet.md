@@ -66,7 +66,7 @@ The chip team applies the supply with enable low, starts the reference, and then
 | acquire | up to 48 a band | the loop pulls vctrl down from the top of the window; lock after 8 consecutive compares inside the lock window, with at most two band steps |
 | trim | up to 20 x 8 | one trim code a step every 8 compares from early, frozen after four reversals |
 
-lock rises with the end of acquire, and clk_out starts with it, whole. The trim then runs with lock asserted, because at the sign-off corners the lock window is wider than the worst untrimmed offset by a factor of two (row lock_window).
+lock rises with the end of acquire, and clk_out starts with it, whole. The trim then runs with lock asserted, because at the sign-off corners the lock window is wider than the worst untrimmed offset by a factor of two (row lock_window). Until the trim freezes (STATUS state 5), which took 97 reference cycles after lock in the trim run at tt (Trim on transistors, below), the error of the injected cycle is bounded only by the lock window, and the dj_injected figure holds from the freeze on.
 
 ### Cold start in the model
 

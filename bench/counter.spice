@@ -14,7 +14,7 @@ vcount vcount 0 {vdd}
 * window, so that it has the ring's fastest edges at every corner and
 * temperature. Two stages shape its input from a pulse through 500 ohm. The
 * mux's ref input has a chain of its own, so that fb carries the core's loads
-* alone, and the mux output follows fb whichever input sel picks.
+* alone, and the mux output follows the source whichever input sel picks.
 vclock clock_src 0 pulse(0 {vdd} {0.25*period} {0.2*period} {0.2*period} {0.3*period} {period})
 rclock clock_src drive 500
 xdrive1 drive drive1 vbn_drive vbp_drive 0 0 0 vdd 0 dstage

@@ -51,7 +51,12 @@ proc counter::follows {fb_rises start n} {
 
 # 1 when the counter divides by n and keeps sel, selb and gate idle before start,
 # then divides by n with sel and gate in the cycle of every tc pulse after it.
-proc counter::run_passes {path n vdd} {
+# fb comes from the ring's own third stage, which stops swinging rail to rail
+# well above the ring's own range (about 1.7 GHz at ss -40 C). A step where it
+# loses cycles is taken as a fail, so fmax is never above the highest input
+# the stage passes. At or below the first step it is an error.
+proc counter::run_passes {path n vdd step} {
+    variable first_step
     set table [measure::read_table $path]
     set half [expr {$vdd / 2.0}]
 
@@ -63,6 +68,10 @@ proc counter::run_passes {path n vdd} {
     }
     set start [lindex $starts 0]
     if {![follows $fb_rises $start $n]} {
+        if {$step > $first_step} {
+            puts "counter: N = $n: fb loses cycles of the source at [expr {$step / 10.0}] GHz, taken as a fail"
+            return 0
+        }
         error "$path: fb rises [llength [within $fb_rises 0 $start]] times before start and [llength [within $fb_rises $start Inf]] after, the source is broken"
     }
     set tc_rises [edges_of $table tc $half rise]
@@ -231,26 +240,9 @@ proc counter::run {folder nsel step} {
     return [file join $run counter.txt]
 }
 
-# fb comes from the ring's own third stage, which stops swinging rail to rail
-# well above the ring's own range (about 1.7 GHz at ss -40 C). A step where it
-# loses cycles is taken as a fail, so fmax is never above the highest input
-# the stage passes. At or below the first step it is an error. Returns 1 or 0.
-proc counter::verdict {path n vdd step} {
-    variable first_step
-    set table [measure::read_table $path]
-    set half [expr {$vdd / 2.0}]
-    set starts [edges_of $table start $half rise]
-    if {[llength $starts] == 1 && $step > $first_step
-            && ![follows [edges_of $table fb $half rise] [lindex $starts 0] $n]} {
-        puts "counter: N = $n: fb loses cycles of the source at [expr {$step / 10.0}] GHz, taken as a fail"
-        return 0
-    }
-    return [run_passes $path $n $vdd]
-}
-
 proc counter::run_step {folder nsel vdd step} {
     set n [expr {5 + $nsel}]
-    set pass [verdict [run $folder $nsel $step] $n $vdd $step]
+    set pass [run_passes [run $folder $nsel $step] $n $vdd $step]
     puts "counter: N = $n [expr {$pass ? {counts} : {fails}}] at [expr {$step / 10.0}] GHz"
     return $pass
 }

@@ -108,26 +108,27 @@ proc test_counter::table {period stop} {
     return $path
 }
 
-test counter_verdict_takes_lost_source_cycles_above_the_first_step_as_a_fail {
+test counter_run_passes_takes_lost_source_cycles_above_the_first_step_as_a_fail {
     # fb stops at 28 ns: 20 rises before start, 8 after, short for N = 5
     set path [test_counter::table 1.0 28.0]
-    expect_equal [counter::verdict $path 5 1.8 17] 0
+    expect_equal [counter::run_passes $path 5 1.8 17] 0
 }
 
-test counter_verdict_refuses_lost_source_cycles_at_the_first_step {
+test counter_run_passes_refuses_lost_source_cycles_at_the_first_step {
     set path [test_counter::table 1.0 28.0]
-    expect_error {counter::verdict $path 5 1.8 10} {*source is broken*}
-    expect_error {counter::verdict $path 5 1.8 9} {*source is broken*}
+    expect_error {counter::run_passes $path 5 1.8 10} {*source is broken*}
+    expect_error {counter::run_passes $path 5 1.8 9} {*source is broken*}
 }
 
-test counter_verdict_fails_on_a_missing_table_or_column {
-    expect_error {counter::verdict [file join $::cases no_such_counter_table.txt] 5 1.8 17} {*no such file*}
-    expect_error {counter::verdict [file join $::cases header_only.txt] 5 1.8 17}
+test counter_run_passes_fails_on_a_missing_table_or_column {
+    expect_error {counter::run_passes [file join $::cases no_such_counter_table.txt] 5 1.8 17} {*no such file*}
+    expect_error {counter::run_passes [file join $::cases header_only.txt] 5 1.8 17}
 }
 
-test counter_verdict_judges_a_whole_source_by_the_count {
+test counter_run_passes_judges_a_whole_source_by_the_count {
     # every cycle is there, so the count is read, and this table has no tc
     set path [test_counter::table 1.0 41.0]
-    expect_equal [counter::follows [measure::crossings [measure::column [measure::read_table $path] time] [measure::column [measure::read_table $path] fb] 0.9 rise] 20.4e-9 5] 1
-    expect_error {counter::verdict $path 5 1.8 17} {*tc*}
+    set table [measure::read_table $path]
+    expect_equal [counter::follows [counter::edges_of $table fb 0.9 rise] 20.4e-9 5] 1
+    expect_error {counter::run_passes $path 5 1.8 17} {*tc*}
 }
